@@ -1,0 +1,28 @@
+* channel_ac: small-signal response from IN to OUT
+* ==============================================================================
+* channel_ac.sp    Centre frequency, gain and pass band
+* ==============================================================================
+
+.option num_threads=1
+.include $ROOT/circuits/biquad.spice
+.include $ROOT/circuits/channel.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 100n
+
+* signal and analog ground through the source resistance
+vcm vcm_src 0 0.45
+vsig in_src vcm_src dc 0 ac 1
+rsi in_src in 10k
+rsc vcm_src vcm 10k
+
+* channel and its load
+xdut in vcm iref out vdd 0 channel
+cload out 0 1p
+
+.control
+ac dec 200 50 20k
+wrdata channel_ac.txt vm(out)
+.endc
+.end

@@ -1,0 +1,30 @@
+* channel_noise: output noise from 100 to 1250 Hz
+* ==============================================================================
+* channel_noise.sp    Integrated output noise from .noise
+* ==============================================================================
+
+.option num_threads=1
+.include $ROOT/circuits/biquad.spice
+.include $ROOT/circuits/channel.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 100n
+
+* quiet input through the source resistance
+vcm vcm_src 0 0.45
+vsig in_src vcm_src dc 0 ac 1
+rsi in_src in 10k
+rsc vcm_src vcm 10k
+
+* channel and its load
+xdut in vcm iref out vdd 0 channel
+cload out 0 1p
+
+.control
+noise v(out) vsig dec 50 100 1250
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

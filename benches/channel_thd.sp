@@ -1,0 +1,45 @@
+* channel_thd: distortion at 618 Hz and 400 mVpp output
+* ==============================================================================
+* channel_thd.sp    Tone set for 400 mVpp at OUT, then 40 periods
+* ==============================================================================
+
+.option num_threads=1
+.include $ROOT/circuits/biquad.spice
+.include $ROOT/circuits/channel.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 100n
+
+* tone through the source resistance, amplitude set below
+vcm vcm_src 0 0.45
+vsig in_src vcm_src dc 0 ac 1 sin(0 0.2 618)
+rsi in_src in 10k
+rsc vcm_src vcm 10k
+
+* channel and its load
+xdut in vcm iref out vdd 0 channel
+cload out 0 1p
+
+.save v(out)
+
+.control
+* small-signal gain at 618 Hz sets the tone for 400 mVpp out
+ac lin 3 608 628
+meas ac gain find vm(out) at=618
+let amplitude = 0.2/gain
+set tone = $&amplitude
+alter @vsig[sin] = [ 0 $tone 618 ]
+
+* one large-signal pass corrects the tone for Gm compression
+tran 2u 32.37m 0 5u
+meas tran swing pp v(out) from=29.13m to=32.37m
+let amplitude = $tone*0.4/swing
+let tone_mvpp = 2e3*amplitude
+echo "tone_mvpp = $&tone_mvpp"
+set tone = $&amplitude
+alter @vsig[sin] = [ 0 $tone 618 ]
+tran 2u 64.73m 0 5u
+wrdata channel_thd.txt v(out)
+.endc
+.end

@@ -1,0 +1,33 @@
+* channel_tran: power-up, idle current and gain at 618 Hz
+* ==============================================================================
+* channel_tran.sp    Power-up from 0 V, then a 100 mVpp tone
+* ==============================================================================
+
+.option num_threads=1
+.include $ROOT/circuits/biquad.spice
+.include $ROOT/circuits/channel.spice
+
+* supply ramps from 0 V, reference present from the start
+vdd vdd 0 pwl(0 0 100u {vdd})
+iref iref 0 100n
+
+* 100 mVpp at 618 Hz from 20 ms, through the source resistance
+vcm vcm_src 0 0.45
+vsig in_src vcm_src dc 0 sin(0 0.05 618 20m)
+rsi in_src in 10k
+rsc vcm_src vcm 10k
+
+* channel and its load
+xdut in vcm iref out vdd 0 channel
+cload out 0 1p
+
+.save v(in) v(out) i(vdd)
+
+.control
+tran 2u 62.2m 0 10u
+meas tran idd_avg avg i(vdd) from=15m to=20m
+let idd_ua = (-idd_avg - 100n)*1e6
+echo "idd_ua = $&idd_ua"
+wrdata channel_tran.txt v(in) v(out)
+.endc
+.end

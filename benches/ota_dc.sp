@@ -1,0 +1,32 @@
+* ota_dc: Gm against differential input, INN at VCM
+* ==============================================================================
+* ota_dc.sp    Transfer sweep of one ota for its linear range
+* ==============================================================================
+
+.option num_threads=1
+
+* supply and bias
+vdd vdd 0 {vdd}
+iref iref 0 100n
+xbias iref vdd bias
+
+* inputs through the source resistance
+vcm vcm_src 0 0.45
+vid inp_src vcm_src 0
+rsp inp_src inp 10k
+rsn vcm_src inn 10k
+
+* device under test, output held at VCM
+xdut inp inn out iref vdd 0 ota
+vhold out vcm_src 0
+
+.control
+dc vid -0.5 0.5 0.004
+let iout = i(vhold)
+wrdata ota_dc.txt iout
+let gm0 = deriv(iout)
+meas dc gm0_s find gm0 at=0
+let gm0_ns = gm0_s*1e9
+echo "gm0_sim_ns = $&gm0_ns"
+.endc
+.end

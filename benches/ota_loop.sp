@@ -1,0 +1,52 @@
+* ota_loop: phase margin of ota_f0 and ota as unity-gain followers
+* ==============================================================================
+* ota_loop.sp    Loop gain with the loop broken for AC
+* ==============================================================================
+
+.option num_threads=1
+
+* supply and bias
+vdd vdd 0 {vdd}
+iref iref 0 100n
+xbias iref vdd bias
+
+* analog ground through the source resistance
+vcm vcm_src 0 0.45
+rsc vcm_src vcm 10k
+
+* ota_f0 follower: the inductor closes the loop at DC only, the capacitor injects
+xloop_f0 vcm inn_f0 out_f0 iref vdd 0 ota_f0
+lbreak_f0 out_f0 inn_f0 1e9
+cinject_f0 inn_f0 ac_src 1
+xnext_f0 out_f0 vcm nc_f0 iref vdd 0 ota
+cint_f0 out_f0 0 27p
+
+* ota follower, the same way
+xloop vcm inn out iref vdd 0 ota
+lbreak out inn 1e9
+cinject inn ac_src 1
+xnext out vcm nc iref vdd 0 ota
+cint out 0 27p
+
+vac ac_src 0 dc 0 ac 1
+
+.control
+ac dec 50 10 1meg
+let loop_f0 = -v(out_f0)/v(inn_f0)
+let loop = -v(out)/v(inn)
+let mag_f0 = vdb(loop_f0)
+let mag = vdb(loop)
+let phase_f0 = 180/pi*cph(loop_f0)
+let phase = 180/pi*cph(loop)
+meas ac ugf_f0 when mag_f0=0 fall=1
+meas ac ugf when mag=0 fall=1
+meas ac ph_f0 find phase_f0 at=ugf_f0
+meas ac ph find phase at=ugf
+let pm_f0 = 180 + ph_f0
+let pm = 180 + ph
+echo "pm_deg = $&pm_f0"
+echo "pm_deg = $&pm"
+echo "ugf_hz = $&ugf_f0"
+echo "ugf_hz = $&ugf"
+.endc
+.end

@@ -1,0 +1,27 @@
+* ota_offset: input-referred offset of one ota in unity-gain feedback
+* ==============================================================================
+* ota_offset.sp    Follower offset at VCM, one mismatch sample
+* ==============================================================================
+
+.option num_threads=1
+
+* supply and bias
+vdd vdd 0 {vdd}
+iref iref 0 100n
+xbias iref vdd bias
+
+* analog ground through the source resistance
+vcm vcm_src 0 0.45
+rsc vcm_src vcm 10k
+
+* follower, loaded by its integrating capacitor and the next ota input
+xdut vcm out out iref vdd 0 ota
+xnext out vcm nc_next iref vdd 0 ota
+cint out 0 27p
+
+.control
+op
+let vos_mv = (v(out) - v(vcm))*1e3
+echo "vos_mv = $&vos_mv"
+.endc
+.end

@@ -1,0 +1,325 @@
+# ==============================================================================
+# measure.py    Linearity, THD and band-pass measurements
+# ==============================================================================
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+MIN_SWEEP_POINTS            = 20
+MIN_AC_POINTS               = 10
+MIN_THD_SAMPLES             = 4096
+SAMPLES_PER_HARMONIC_PERIOD = 64
+
+# Band edges are taken at exactly half power (-3.0103 dB), the level at which
+# the analytic second-order edges are defined.
+EDGE_DB = 10.0 * math.log10(0.5)
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def read_columns(path, ncols=None):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        try:
+            rows.append([float(token) for token in tokens])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(rows[-1]) != len(rows[0]):
+            raise MeasurementError(
+                f"{path}:{number}: {len(rows[-1])} columns, earlier rows have {len(rows[0])}")
+
+    if not rows:
+        raise MeasurementError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinite value")
+    if ncols is not None and data.shape[1] != ncols:
+        raise MeasurementError(f"{path}: {data.shape[1]} columns, expected {ncols}")
+    return data
+
+
+def _vector(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def _ascending(x, y, xname, yname, min_points):
+    x = _vector(x, xname)
+    y = _vector(y, yname)
+    if x.size != y.size:
+        raise MeasurementError(f"{xname} has {x.size} points, {yname} has {y.size}")
+    if x.size < min_points:
+        raise MeasurementError(f"{x.size} points, at least {min_points} are needed")
+
+    step = np.diff(x)
+    if np.any(step == 0):
+        raise MeasurementError(f"duplicate {xname} points")
+    if np.all(step < 0):
+        return x[::-1], y[::-1]
+    if not np.all(step > 0):
+        raise MeasurementError(f"{xname} is not monotonic")
+    return x, y
+
+
+# ------------------------------------------------------------------------------
+# Gm linearity
+# ------------------------------------------------------------------------------
+
+def gm_curve(vid, iout):
+    vid, iout = _ascending(vid, iout, "vid", "iout", 3)
+    return vid, np.gradient(iout, vid)
+
+
+def gm_at_zero(vid, gm):
+    vid, gm = _ascending(vid, gm, "vid", "gm", 3)
+    if not vid[0] < 0.0 < vid[-1]:
+        raise MeasurementError(
+            f"sweep {vid[0]:g} to {vid[-1]:g} V does not span vid = 0")
+    return float(np.interp(0.0, vid, gm))
+
+
+def _band_exit(distance, excess):
+    # Walk outward from vid = 0 and interpolate the first band exit.
+    outside = np.nonzero(excess > 0.0)[0]
+    if outside.size == 0:
+        return None
+    k = outside[0]
+    fraction = -excess[k - 1] / (excess[k] - excess[k - 1])
+    return distance[k - 1] + fraction * (distance[k] - distance[k - 1])
+
+
+def linear_range(vid, gm, tolerance=0.10):
+    vid, gm = _ascending(vid, gm, "vid", "gm", MIN_SWEEP_POINTS)
+    if not (math.isfinite(tolerance) and tolerance > 0.0):
+        raise MeasurementError(f"tolerance {tolerance} must be positive")
+
+    gm0 = gm_at_zero(vid, gm)
+    if not gm0 > 0.0:
+        raise MeasurementError(f"Gm at vid = 0 is {gm0:g}, not positive")
+    excess = np.abs(gm / gm0 - 1.0) - tolerance
+
+    # Each side starts from vid = 0, where the excess is -tolerance.
+    exits = []
+    for side, label in ((vid < 0.0, "negative"), (vid > 0.0, "positive")):
+        distance = np.abs(vid[side])
+        order = np.argsort(distance)
+        distance = np.concatenate(([0.0], distance[order]))
+        side_excess = np.concatenate(([-tolerance], excess[side][order]))
+        edge = _band_exit(distance, side_excess)
+        if edge is None:
+            raise MeasurementError(
+                f"Gm stays within {100 * tolerance:g} % to the {label} end of the sweep, "
+                "so the sweep is too short to measure the range")
+        exits.append(edge)
+
+    return 2.0 * min(exits)
+
+
+def linear_range_from_file(path, tolerance=0.10):
+    data = read_columns(path, ncols=2)
+    vid, gm = gm_curve(data[:, 0], data[:, 1])
+    return {
+        "gm0_ns":            1e9 * gm_at_zero(vid, gm),
+        "linear_range_mvpp": 1e3 * linear_range(vid, gm, tolerance),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Harmonic distortion
+# ------------------------------------------------------------------------------
+
+def thd(t, v, frequency, periods=10, harmonics=9):
+    t, v = _vector(t, "t"), _vector(v, "v")
+    if t.size != v.size:
+        raise MeasurementError(f"t has {t.size} points, v has {v.size}")
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise MeasurementError("time is not strictly increasing")
+    if not (math.isfinite(frequency) and frequency > 0.0):
+        raise MeasurementError(f"frequency {frequency} must be positive")
+    if int(periods) != periods or periods < 1:
+        raise MeasurementError(f"periods {periods} must be a positive whole number")
+    if int(harmonics) != harmonics or harmonics < 2:
+        raise MeasurementError(f"harmonics {harmonics} must be a whole number of at least 2")
+    periods, harmonics = int(periods), int(harmonics)
+
+    # Window of whole periods at the end of the record
+    period = 1.0 / frequency
+    length = periods * period
+    start = t[-1] - length
+    if start < t[0] - 1e-6 * period:
+        raise MeasurementError(
+            f"record of {t[-1] - t[0]:g} s is shorter than {periods} periods ({length:g} s)")
+    start = max(start, t[0])
+
+    # Uniform resampling and spectrum
+    count = max(MIN_THD_SAMPLES, SAMPLES_PER_HARMONIC_PERIOD * harmonics * periods)
+    grid = start + length * np.arange(count) / count
+    window = np.interp(grid, t, v)
+    spectrum = np.fft.rfft(window - window.mean())
+    amplitude = 2.0 * np.abs(spectrum) / count
+
+    fundamental = amplitude[periods]
+    if fundamental <= 1e-9 * np.max(np.abs(window)):
+        raise MeasurementError(f"no fundamental at {frequency:g} Hz")
+    distortion = amplitude[periods * np.arange(2, harmonics + 1)]
+
+    return {
+        "thd_pct":         100.0 * math.sqrt(np.sum(distortion**2)) / fundamental,
+        "fundamental_vpp": 2.0 * fundamental,
+        "vpp":             float(window.max() - window.min()),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Band-pass figures
+# ------------------------------------------------------------------------------
+
+def _crossing(x, db, level):
+    # x and db run outward from the peak sample.
+    below = np.nonzero(db < level)[0]
+    if below.size == 0:
+        return None
+    k = below[0]
+    fraction = (level - db[k - 1]) / (db[k] - db[k - 1])
+    return x[k - 1] + fraction * (x[k] - x[k - 1])
+
+
+def bandpass(f, mag):
+    f, mag = _ascending(f, mag, "f", "mag", MIN_AC_POINTS)
+    if np.any(f <= 0.0):
+        raise MeasurementError("frequency must be positive")
+    if np.any(mag <= 0.0):
+        raise MeasurementError("magnitude must be positive")
+    x = np.log10(f)
+    db = 20.0 * np.log10(mag)
+
+    k = int(np.argmax(db))
+    if k == 0 or k == f.size - 1:
+        raise MeasurementError(f"peak at the end of the sweep ({f[k]:g} Hz)")
+
+    # Parabola through the three samples about the peak
+    a, b, c = np.polyfit(x[k - 1:k + 2] - x[k], db[k - 1:k + 2], 2)
+    x0 = x[k] - b / (2.0 * a)
+    peak_db = c - b * b / (4.0 * a)
+
+    level = peak_db + EDGE_DB
+    if db[k] < level:
+        raise MeasurementError("sweep too coarse to resolve the peak")
+    low = _crossing(x[k::-1], db[k::-1], level)
+    high = _crossing(x[k:], db[k:], level)
+    if low is None or high is None:
+        side = "lower" if low is None else "upper"
+        raise MeasurementError(f"no {side} -3 dB crossing within the sweep")
+
+    f0, f_low, f_high = 10.0**x0, 10.0**low, 10.0**high
+    return {
+        "f0_hz":        f0,
+        "peak_gain_db": peak_db,
+        "f_low_hz":     f_low,
+        "f_high_hz":    f_high,
+        "q":            f0 / (f_high - f_low),
+    }
+
+def gain_db(t, vin, vout, frequency, periods=10):
+    """Gain of the fundamental from vin to vout over the last whole periods."""
+    source = thd(t, vin, frequency, periods)["fundamental_vpp"]
+    output = thd(t, vout, frequency, periods)["fundamental_vpp"]
+    return 20.0 * math.log10(output / source)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _linearity(args):
+    result = linear_range_from_file(args.file)
+    print(f"gm0_ns = {result['gm0_ns']:.3f}")
+    print(f"linear_range_mvpp = {result['linear_range_mvpp']:.1f}")
+
+
+def _thd(args):
+    data = read_columns(args.file, ncols=2)
+    result = thd(data[:, 0], data[:, 1], args.frequency, args.periods)
+    print(f"thd_pct = {result['thd_pct']:.4f}")
+    print(f"out_mvpp = {1e3 * result['fundamental_vpp']:.2f}")
+
+
+def _gain(args):
+    data = read_columns(args.file, ncols=4)
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise MeasurementError(f"{args.file}: the two signals have different time axes")
+    print(f"gain_db = {gain_db(data[:, 0], data[:, 1], data[:, 3], args.frequency, args.periods):.4f}")
+
+
+def _bandpass(args):
+    data = read_columns(args.file, ncols=2)
+    result = bandpass(data[:, 0], data[:, 1])
+    print(f"f0_hz = {result['f0_hz']:.3f}")
+    print(f"peak_gain_db = {result['peak_gain_db']:.4f}")
+    print(f"f_low_hz = {result['f_low_hz']:.3f}")
+    print(f"f_high_hz = {result['f_high_hz']:.3f}")
+    print(f"q = {result['q']:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ciegm.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    linearity = commands.add_parser("linearity", help="Gm and its 10 % linear range")
+    linearity.add_argument("file")
+    linearity.set_defaults(run=_linearity)
+
+    distortion = commands.add_parser("thd", help="harmonic distortion of a transient")
+    distortion.add_argument("file")
+    distortion.add_argument("frequency", type=float, metavar="FREQ_HZ")
+    distortion.add_argument("periods", type=int, nargs="?", default=10, metavar="PERIODS")
+    distortion.set_defaults(run=_thd)
+
+    transfer = commands.add_parser("gain", help="gain of the fundamental, input to output")
+    transfer.add_argument("file")
+    transfer.add_argument("frequency", type=float, metavar="FREQ_HZ")
+    transfer.add_argument("periods", type=int, nargs="?", default=10, metavar="PERIODS")
+    transfer.set_defaults(run=_gain)
+
+    response = commands.add_parser("bandpass", help="centre, edges and Q of an AC sweep")
+    response.add_argument("file")
+    response.set_defaults(run=_bandpass)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasurementError as error:
+        print(f"measure {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,654 @@
+# ==============================================================================
+# sizing.py    EKV sizing of the linearized OTA
+# ==============================================================================
+
+import functools
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+from scipy.special import expit
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ciegm.limits.toml"
+
+
+# ------------------------------------------------------------------------------
+# Design targets
+# ------------------------------------------------------------------------------
+
+BOLTZMANN    = 1.380649e-23      # J/K
+CHARGE       = 1.602176634e-19   # C
+KELVIN       = 273.15
+TEMP_NOMINAL = 27.0              # C
+
+IREF      = 100e-9               # A
+I0        = IREF / 4             # A, one tail unit of the four in the bias diode
+GM_TARGET = 75e-9                # S
+F_CENTRE  = 618.0                # Hz
+
+IC_INPUT = 3.5
+IC_SPAN  = (2.5, 3.5, 4.6)
+IC_UNIT  = 9.0
+PEAK_MAX = 0.05
+BAND     = 0.10
+
+AREA_PAIR_MIN = 120.0            # um^2
+SEGMENT_MAX   = 20.0             # um
+WIDTH_MIN     = 0.42             # um
+GRID          = 0.01             # um
+COX           = 8.3e-15          # F/um^2
+CGG_FRACTION  = 0.6
+
+BIAS_DIODE_UNITS    = 4
+MIRROR_DIODE_UNITS  = 7
+MIRROR_OUTPUT_UNITS = 7          # 5 gives the 7:5 mirror
+
+# Every mirror pole is held above 20 kHz, so its excess phase at the centre
+# frequency stays under 2 degrees. A higher floor shrinks the mirrors until
+# their mismatch no longer fits the offset budget.
+MIRROR_POLE_MIN = 20e3           # Hz
+
+# Diffusor ratios closer than this in range are taken as equal.
+RANGE_TIE = 1e-3
+
+VID_STEP     = 1e-3              # V
+VID_POINTS   = 600               # each side of zero
+GM_STEP      = 1e-5              # V
+NEWTON_STEPS = 100
+NEWTON_CLAMP = 2.0               # UT
+
+
+# ------------------------------------------------------------------------------
+# Kit parameters
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    model:     str
+    n:         float
+    is_square: float             # A, 2 n mu Cox UT^2
+    avt:       float             # V um, continuous-model mismatch constant
+
+
+# Each row was fitted with fit_ekv between 0.25 and 100 nA to the ngspice 45
+# sweep of tests/cases/sizing/ekv_fit.spice (tt, 27 C). The sweep takes every
+# stack at its sized geometry (the PMOS mirror segment at 19.11 um), so Is
+# per square belongs to the whole stack and includes the loss between its
+# segments. The fit leaves 1.9 to 3.4 % rms error in gm/ID over the window
+# and under 1.5 % at 25 nA. The input row was taken with the source 0.15 V
+# below the well, where M1 sits at a 0.9 V input common mode.
+KIT = {
+    "input":       Device("sky130_fd_pr__pfet_01v8_lvt", 2.0696, 388.3e-9, 10.9e-3),
+    "tail":        Device("sky130_fd_pr__pfet_01v8",     2.1310, 480.0e-9,  5.9e-3),
+    "nmos_mirror": Device("sky130_fd_pr__nfet_01v8_lvt", 1.4466, 724.8e-9,  5.5e-3),
+    "pmos_mirror": Device("sky130_fd_pr__pfet_01v8",     2.1328, 488.5e-9,  5.9e-3),
+}
+
+
+def signoff_limit(name, bound):
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    for spec in specs:
+        if spec["name"] == name:
+            return spec[bound]
+    raise KeyError(f"{LIMITS.name}: no spec row {name!r}")
+
+
+# ------------------------------------------------------------------------------
+# EKV core
+# ------------------------------------------------------------------------------
+
+def thermal_voltage(temp=TEMP_NOMINAL):
+    if not (math.isfinite(temp) and temp > -KELVIN):
+        raise ValueError(f"temperature {temp} C is below absolute zero")
+    return BOLTZMANN * (temp + KELVIN) / CHARGE
+
+
+def ekv_f(v):
+    return np.logaddexp(0.0, 0.5 * v) ** 2
+
+
+def ekv_f_slope(v):
+    return np.logaddexp(0.0, 0.5 * v) * expit(0.5 * v)
+
+
+def ekv_f_inverse(q):
+    return 2.0 * np.log(np.expm1(np.sqrt(q)))
+
+
+def pinch_off(vg, vt0, n):
+    return (vg - vt0) / n
+
+
+def drain_current(i_spec, vp, vs, vd):
+    return i_spec * (ekv_f(vp - vs) - ekv_f(vp - vd))
+
+
+def well_referred(v, v_well, ut):
+    # PMOS potentials are counted down from the n-well, so the NMOS equations
+    # hold unchanged and the current comes out positive from source to drain.
+    return (v_well - v) / ut
+
+
+# This interpolation is the one the kit was fitted with, so gm1 and every
+# IC come from it. The ln^2 form of the solver gives up to 10 % more gm/ID
+# in moderate inversion and is used only for the shape of the core.
+def gm_over_id(ic, n, temp=TEMP_NOMINAL):
+    return 1.0 / (n * thermal_voltage(temp) * (0.5 + np.sqrt(0.25 + ic)))
+
+
+def fit_ekv(vgs, current, temp=TEMP_NOMINAL, window=(I0 / 100, 4 * I0)):
+    # Over a window of fixed currents the best n is linear in the data for
+    # every trial Is, so Is is found by a global scan and then refined. A
+    # window that follows Is slides to other optima, because n and Is trade
+    # off in moderate inversion.
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    ut = thermal_voltage(temp)
+    gm = np.gradient(current, vgs)
+    inside = (current > window[0]) & (current < window[1])
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"only {np.count_nonzero(inside)} sweep points between {window[0]:g} and {window[1]:g} A")
+    ratio = gm[inside] / current[inside]
+
+    def error(log_spec):
+        a = ratio * ut * (0.5 + np.sqrt(0.25 + current[inside] / np.exp(log_spec)))
+        n = a.sum() / (a * a).sum()
+        return math.sqrt(np.mean((n * a - 1.0) ** 2)), n
+
+    grid = np.log(np.geomspace(window[0] / 1e4, window[1] * 10, 801))
+    k = int(np.argmin([error(x)[0] for x in grid]))
+    best = minimize_scalar(lambda x: error(x)[0], method="bounded",
+                           bounds=(grid[max(k - 1, 0)], grid[min(k + 1, grid.size - 1)])).x
+    rms, n = error(best)
+    return n, math.exp(best), rms
+
+
+# ------------------------------------------------------------------------------
+# Input core with ideal tails
+# ------------------------------------------------------------------------------
+
+def _check_core(r, ic, n):
+    r, ic, n = (np.asarray(value, dtype=float) for value in (r, ic, n))
+    if not (np.all(np.isfinite(r)) and np.all(r > 0.0)):
+        raise ValueError(f"diffusor ratio r = {r} must be positive")
+    if not (np.all(np.isfinite(ic)) and np.all(ic > 0.0)):
+        raise ValueError(f"inversion coefficient {ic} must be positive")
+    if not (np.all(np.isfinite(n)) and np.all(n > 0.0)):
+        raise ValueError(f"slope factor n = {n} must be positive")
+    return r, ic, n
+
+
+def core_currents(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), tails=(1.0, 1.0)):
+    r, ic, n = _check_core(r, ic, n)
+    ut = thermal_voltage(temp)
+    vid, r, ic = np.broadcast_arrays(np.asarray(vid, dtype=float), r, ic)
+
+    # Pinch-off voltages of M1a, M1b, M2a, M2b in UT, well referred
+    gate = [well_referred(0.5 * sign * vid, 0.0, ut) for sign in (1.0, -1.0, 1.0, -1.0)]
+    p1a, p1b, p2a, p2b = (pinch_off(g, shift / ut, n) for g, shift in zip(gate, dvt))
+
+    # Currents in units of I0. The M1 drains are saturated, which an infinite
+    # drain potential expresses by dropping the reverse term.
+    spec1 = 1.0 / ic
+    spec2 = 1.0 / (r * ic)
+    vs1 = np.full(vid.shape, -ekv_f_inverse(ic))
+    vs2 = vs1.copy()
+    vx = vs1.copy()
+
+    for _ in range(NEWTON_STEPS):
+        i1a = drain_current(spec1, p1a, vs1, np.inf)
+        i1b = drain_current(spec1, p1b, vs2, np.inf)
+        i2a = drain_current(spec2, p2a, vs1, vx)
+        i2b = drain_current(spec2, p2b, vs2, vx)
+
+        # KCL at S1, S2 and X
+        kcl1 = i1a + i2a - tails[0]
+        kcl2 = i1b + i2b - tails[1]
+        kcl3 = i2a + i2b
+
+        g1a = spec1 * ekv_f_slope(p1a - vs1)
+        g1b = spec1 * ekv_f_slope(p1b - vs2)
+        g2a_s = spec2 * ekv_f_slope(p2a - vs1)
+        g2a_x = spec2 * ekv_f_slope(p2a - vx)
+        g2b_s = spec2 * ekv_f_slope(p2b - vs2)
+        g2b_x = spec2 * ekv_f_slope(p2b - vx)
+
+        # Jacobian rows (S1: vs1, vx), (S2: vs2, vx), (X: vs1, vs2, vx)
+        a11 = -(g1a + g2a_s)
+        a22 = -(g1b + g2b_s)
+        a13, a23 = g2a_x, g2b_x
+        a31, a32, a33 = -g2a_s, -g2b_s, g2a_x + g2b_x
+
+        step_x = (-kcl3 + a31 * kcl1 / a11 + a32 * kcl2 / a22) / \
+            (a33 - a31 * a13 / a11 - a32 * a23 / a22)
+        step_1 = (-kcl1 - a13 * step_x) / a11
+        step_2 = (-kcl2 - a23 * step_x) / a22
+
+        vs1 = vs1 + np.clip(step_1, -NEWTON_CLAMP, NEWTON_CLAMP)
+        vs2 = vs2 + np.clip(step_2, -NEWTON_CLAMP, NEWTON_CLAMP)
+        vx = vx + np.clip(step_x, -NEWTON_CLAMP, NEWTON_CLAMP)
+
+        residual = max(np.max(np.abs(kcl1)), np.max(np.abs(kcl2)), np.max(np.abs(kcl3)))
+        largest = max(np.max(np.abs(step_1)), np.max(np.abs(step_2)), np.max(np.abs(step_x)))
+        if residual < 1e-12 and largest < 1e-9:
+            break
+    else:
+        raise RuntimeError(f"core solution did not converge in {NEWTON_STEPS} Newton steps")
+
+    return (drain_current(spec1, p1a, vs1, np.inf), drain_current(spec1, p1b, vs2, np.inf),
+            drain_current(spec2, p2a, vs1, vx), drain_current(spec2, p2b, vs2, vx))
+
+
+def transfer(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), tails=(1.0, 1.0)):
+    i1a, i1b, _, _ = core_currents(vid, r, ic, n, temp, dvt, tails)
+    return i1a - i1b
+
+
+def vid_sweep():
+    return VID_STEP * np.arange(-VID_POINTS, VID_POINTS + 1)
+
+
+def gm_curve(r, ic, n, temp=TEMP_NOMINAL, vid=None):
+    # The PMOS pair makes the output fall as vid rises, so Gm is reported
+    # with its sign turned.
+    vid = vid_sweep() if vid is None else np.asarray(vid, dtype=float)
+    rise = transfer(vid + GM_STEP, r, ic, n, temp)
+    fall = transfer(vid - GM_STEP, r, ic, n, temp)
+    return vid, -I0 * (rise - fall) / (2.0 * GM_STEP)
+
+
+def _band_exit(distance, excess):
+    outside = excess > 0.0
+    if not np.all(np.any(outside, axis=-1)):
+        raise ValueError("Gm stays inside the band to the end of the sweep")
+    k = np.argmax(outside, axis=-1)[..., None]
+    d0, d1 = np.take_along_axis(distance, k - 1, -1), np.take_along_axis(distance, k, -1)
+    e0, e1 = np.take_along_axis(excess, k - 1, -1), np.take_along_axis(excess, k, -1)
+    return (d0 + (d1 - d0) * -e0 / (e1 - e0))[..., 0]
+
+
+def range_from_curve(vid, gm, band=BAND):
+    centre = int(np.argmin(np.abs(vid)))
+    excess = np.abs(gm / gm[..., centre:centre + 1] - 1.0) - band
+    distance = np.broadcast_to(np.abs(vid), excess.shape)
+    positive = _band_exit(distance[..., centre:], excess[..., centre:])
+    negative = _band_exit(distance[..., centre::-1], excess[..., centre::-1])
+    return 2.0 * np.minimum(positive, negative)
+
+
+def linear_range(r, ic, n, temp=TEMP_NOMINAL):
+    vid, gm = gm_curve(r, ic, n, temp)
+    return float(range_from_curve(vid, gm))
+
+
+def gm_peak(r, ic, n, temp=TEMP_NOMINAL):
+    vid, gm = gm_curve(r, ic, n, temp)
+    return float(np.max(gm / gm[VID_POINTS]) - 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Degeneration factor K = gm1 / Gm
+# ------------------------------------------------------------------------------
+
+def k_closed_form(r, ic):
+    r, ic, _ = _check_core(r, ic, 1.0)
+    return 2.0 + (0.5 + np.sqrt(0.25 + r * ic)) / (0.5 + np.sqrt(0.25 + ic))
+
+
+def k_solver(r, ic, n, temp=TEMP_NOMINAL):
+    r, ic, n = _check_core(r, ic, n)
+    gm1 = I0 * ekv_f_slope(ekv_f_inverse(ic)) / (ic * n * thermal_voltage(temp))
+    _, gm0 = gm_curve(r, ic, n, temp, vid=np.zeros(1))
+    return float(gm1 / gm0[0])
+
+
+def offset_attenuation(r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), tails=(1.0, 1.0)):
+    # Input offset in units of Gm/I0 for a tail mismatch, or in volts of input
+    # per volt of threshold mismatch.
+    vid = np.zeros(1)
+    for _ in range(4):
+        _, gm = gm_curve(r, ic, n, temp, vid=vid)
+        vid = vid + I0 * transfer(vid, r, ic, n, temp, dvt, tails) / gm
+    offset = float(vid[0])
+    if dvt != (0.0, 0.0, 0.0, 0.0):
+        return offset / sum(dvt)
+    return offset * float(gm[0]) / (I0 * (tails[0] - tails[1]))
+
+
+# ------------------------------------------------------------------------------
+# Choice of diffusor ratio
+# ------------------------------------------------------------------------------
+
+def choose_r(candidates, n, temp=TEMP_NOMINAL):
+    candidates = np.asarray(candidates, dtype=float)
+    vid = vid_sweep()
+    _, gm = gm_curve(candidates[:, None, None], np.array(IC_SPAN)[None, :, None], n, temp, vid)
+    ranges = range_from_curve(vid, gm)
+    smallest = ranges.min(axis=1)
+    nominal = gm[:, IC_SPAN.index(IC_INPUT)]
+    peaks = np.max(nominal / nominal[:, VID_POINTS:VID_POINTS + 1], axis=-1) - 1.0
+
+    allowed = peaks <= PEAK_MAX
+    if not np.any(allowed):
+        raise ValueError(f"every candidate r peaks above {100 * PEAK_MAX:g} %")
+    best = smallest[allowed].max()
+
+    # The range of this core does not move with r, so the ties are settled by
+    # the Gm target at the nominal input IC.
+    tied = allowed & (smallest >= best * (1.0 - RANGE_TIE))
+    gm1 = I0 * gm_over_id(IC_INPUT, n, temp)
+    miss = np.where(tied, np.abs(gm1 / (1.0 + candidates) - GM_TARGET), np.inf)
+    pick = int(np.argmin(miss))
+    return candidates[pick], smallest, peaks
+
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stack:
+    name:     str
+    device:   Device
+    width:    float              # um
+    segment:  float              # um
+    segments: int
+    current:  float              # A
+
+    @property
+    def length(self):
+        return self.segment * self.segments
+
+    @property
+    def area(self):
+        return self.width * self.length
+
+    @property
+    def aspect(self):
+        return self.width / self.length
+
+    @property
+    def ic(self):
+        return self.current / (self.device.is_square * self.aspect)
+
+    def gm(self, temp=TEMP_NOMINAL):
+        return self.current * gm_over_id(self.ic, self.device.n, temp)
+
+
+def _up(value):
+    return GRID * math.ceil(value / GRID - 1e-9)
+
+
+def _down(value):
+    return GRID * math.floor(value / GRID + 1e-9)
+
+
+def stack_for(name, device, current, aspect, width, units=1, rounding=_up, segments=None):
+    # One unit of a series stack of equal segments
+    unit_length = width / aspect / units
+    if segments is None:
+        segments = math.ceil(unit_length / SEGMENT_MAX - 1e-9)
+    if unit_length / segments > SEGMENT_MAX + GRID:
+        raise ValueError(f"{name}: {segments} segments of {unit_length / segments:.2f} um exceed {SEGMENT_MAX} um")
+    return Stack(name, device, width, rounding(unit_length / segments), segments, current)
+
+
+def series(unit, units, name, current):
+    return Stack(name, unit.device, unit.width, unit.segment, unit.segments * units, current)
+
+
+def mirror_pole(diode, output, temp=TEMP_NOMINAL):
+    cgg = CGG_FRACTION * COX * (diode.area + output.area)
+    return diode.gm(temp) / (2.0 * math.pi * cgg)
+
+
+def mirror_unit(name, device, current, temp=TEMP_NOMINAL):
+    # Largest unit whose mirror keeps its pole at the floor
+    aspect = current / (IC_UNIT * device.is_square)
+    gm = current * gm_over_id(IC_UNIT, device.n, temp)
+    gate_area = gm / (2.0 * math.pi * MIRROR_POLE_MIN * CGG_FRACTION * COX)
+    diode_area = gate_area * MIRROR_DIODE_UNITS / (MIRROR_DIODE_UNITS + MIRROR_OUTPUT_UNITS)
+    width = max(WIDTH_MIN, _down(math.sqrt(diode_area * aspect)))
+    return stack_for(name, device, current, aspect, width, MIRROR_DIODE_UNITS, _down)
+
+
+def trimmed_ic(r, n, temp=TEMP_NOMINAL):
+    # Input IC at which gm1 / (1 + r) equals the Gm target
+    root = I0 / (n * thermal_voltage(temp) * (1.0 + r) * GM_TARGET) - 0.5
+    ic = root ** 2 - 0.25
+    if not (root > 0.5 and IC_SPAN[0] <= ic <= IC_SPAN[-1]):
+        raise ValueError(f"r = {r:g} needs an input IC of {ic:.2f}, outside the span {IC_SPAN}")
+    return ic
+
+
+@dataclass(frozen=True)
+class Design:
+    r:          float
+    ranges:     np.ndarray
+    peaks:      np.ndarray
+    candidates: np.ndarray
+    stacks:     dict
+    temp:       float
+
+    @property
+    def gm1(self):
+        return self.stacks["M1"].gm(self.temp)
+
+    @property
+    def gm_core(self):
+        return self.gm1 / (1.0 + self.r)
+
+    @property
+    def gm(self):
+        return self.gm_core * MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS
+
+
+@functools.lru_cache(maxsize=None)
+def design(temp=TEMP_NOMINAL):
+    lvt = KIT["input"]
+
+    # Input pair at the nominal IC with the offset area
+    aspect = I0 / (IC_INPUT * lvt.is_square)
+    m1 = stack_for("M1", lvt, I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)))
+
+    # M2 is built of M1 segments, so r is a ratio of segment counts
+    candidates = np.arange(1, 5 * m1.segments + 1) / m1.segments
+    r, ranges, peaks = choose_r(candidates, lvt.n, temp)
+
+    # The segment grid of r leaves a Gm step of several percent, which is
+    # taken up by trimming the IC of M1.
+    ic = trimmed_ic(r, lvt.n, temp)
+    aspect = I0 / (ic * lvt.is_square)
+    m1 = stack_for("M1", lvt, I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)), segments=m1.segments)
+    m2 = Stack("M2", lvt, m1.width, m1.segment, round(r * m1.segments), 0.0)
+
+    # Tail units take the input pair's area, which keeps their offset share under M1's
+    aspect = I0 / (IC_UNIT * KIT["tail"].is_square)
+    tail = stack_for("tail unit", KIT["tail"], I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)))
+
+    # Mirrors
+    output_current = I0 * MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS
+    nmos_unit = mirror_unit("NMOS mirror unit", KIT["nmos_mirror"], I0, temp)
+    pmos_unit = mirror_unit("PMOS mirror unit", KIT["pmos_mirror"], output_current, temp)
+
+    stacks = {
+        "M1": m1,
+        "M2": m2,
+        "tail": tail,
+        "nmos_unit": nmos_unit,
+        "nmos_diode": series(nmos_unit, MIRROR_DIODE_UNITS, "NMOS diode", I0),
+        "nmos_output": series(nmos_unit, MIRROR_OUTPUT_UNITS, "NMOS output", output_current),
+        "pmos_unit": pmos_unit,
+        "pmos_diode": series(pmos_unit, MIRROR_DIODE_UNITS, "PMOS diode", output_current),
+        "pmos_output": series(pmos_unit, MIRROR_DIODE_UNITS, "PMOS output", output_current),
+    }
+    return Design(float(r), ranges, peaks, candidates, stacks, temp)
+
+
+def predicted_gm():
+    return design().gm
+
+
+# ------------------------------------------------------------------------------
+# Offset budget
+# ------------------------------------------------------------------------------
+
+def pair_sigma(device, area_a, area_b=None):
+    area_b = area_a if area_b is None else area_b
+    return device.avt * math.sqrt(1.0 / area_a + 1.0 / area_b)
+
+
+def offset_budget(plan):
+    s = plan.stacks
+    n = s["M1"].device.n
+    temp = plan.temp
+    vt_step = 1e-3
+    current_step = 0.01
+
+    # Solver attenuation from each mismatch to the input
+    through_m1 = offset_attenuation(plan.r, s["M1"].ic, n, temp, dvt=(vt_step, 0.0, 0.0, 0.0))
+    through_m2 = offset_attenuation(plan.r, s["M1"].ic, n, temp, dvt=(0.0, 0.0, vt_step, 0.0))
+    through_tail = offset_attenuation(plan.r, s["M1"].ic, n, temp,
+                                      tails=(1.0 + current_step / 2, 1.0 - current_step / 2))
+
+    def mirror(diode, output):
+        return gm_over_id(diode.ic, diode.device.n, temp) * \
+            pair_sigma(diode.device, diode.area, output.area) * I0 / plan.gm_core
+
+    rows = [
+        ("M1 pair", through_m1, abs(through_m1) * pair_sigma(s["M1"].device, s["M1"].area)),
+        ("M2 pair", through_m2, abs(through_m2) * pair_sigma(s["M2"].device, s["M2"].area)),
+        ("tail pair", through_tail,
+         abs(through_tail) * gm_over_id(s["tail"].ic, s["tail"].device.n, temp)
+         * pair_sigma(s["tail"].device, s["tail"].area) * I0 / plan.gm_core),
+        ("NMOS mirror A", 1.0, mirror(s["nmos_diode"], s["nmos_output"])),
+        ("NMOS mirror B", 1.0, mirror(s["nmos_diode"], s["nmos_output"])),
+        ("PMOS mirror", 1.0, mirror(s["pmos_diode"], s["pmos_output"])),
+    ]
+    total = math.sqrt(sum(sigma ** 2 for _, _, sigma in rows))
+    return rows, total
+
+
+# ------------------------------------------------------------------------------
+# Design summary
+# ------------------------------------------------------------------------------
+
+def _title(text):
+    print()
+    print("-" * 78)
+    print(text)
+    print("-" * 78)
+
+
+def _table(header, rows):
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[k]) for row in cells) for k in range(len(header))]
+    for number, row in enumerate(cells):
+        print("  ".join(cell.ljust(widths[k]) if k == 0 else cell.rjust(widths[k])
+                        for k, cell in enumerate(row)))
+        if number == 0:
+            print("  ".join("-" * width for width in widths))
+
+
+def input_ic_for_range(minimum, n, r, temp=TEMP_NOMINAL, steps=24):
+    # Nominal input IC at which the low end of the span reaches the minimum range
+    low, high = math.log(IC_INPUT), math.log(200.0)
+    scale = IC_SPAN[0] / IC_INPUT
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if linear_range(r, scale * math.exp(middle), n, temp) < minimum:
+            low = middle
+        else:
+            high = middle
+    return math.exp(high)
+
+
+def summary():
+    plan = design()
+    s = plan.stacks
+    lvt = KIT["input"]
+    ut = thermal_voltage(plan.temp)
+    range_min = signoff_limit("gm_linear_range", "min") * 1e-3
+    offset_max = signoff_limit("ota_offset", "max")
+
+    _title("Kit EKV parameters at tt, 27 C")
+    _table(["stack", "model", "n", "Is/sq (nA)", "Avt (mV um)"],
+           [[key, d.model.removeprefix("sky130_fd_pr__"), f"{d.n:.3f}", f"{d.is_square * 1e9:.1f}",
+             f"{d.avt * 1e3:.1f}"] for key, d in KIT.items()])
+
+    _title("Diffusor ratio")
+    shown = sorted({int(np.argmin(np.abs(plan.candidates - r))) for r in (0.2, 1.0, plan.r, 3.0, 5.0)})
+    _table(["r", "smallest range (mVpp)", "peak at IC 3.5 (%)", "Gm at IC 3.5 (nS)"],
+           [[f"{plan.candidates[k]:.2f}", f"{plan.ranges[k] * 1e3:.1f}", f"{plan.peaks[k] * 100:.2f}",
+             f"{I0 * gm_over_id(IC_INPUT, lvt.n) / (1 + plan.candidates[k]) * 1e9:.1f}"]
+            for k in shown])
+    spread = plan.ranges.max() / plan.ranges.min() - 1.0
+    print(f"smallest range spread over {plan.candidates.size} candidates: {spread * 100:.3f} %, "
+          "so the Gm target settles r")
+    print(f"chosen r = {plan.r:.2f}  (M2 = {s['M2'].segments} M1 segments against {s['M1'].segments})")
+
+    _title("Degeneration factor K = gm1 / Gm")
+    _table(["IC of M1", "K closed form", "K solver", "1 + r", "Gm closed (nS)", "Gm solver (nS)"],
+           [[f"{ic:.1f}", f"{k_closed_form(plan.r, ic):.3f}", f"{k_solver(plan.r, ic, lvt.n):.3f}",
+             f"{1 + plan.r:.3f}",
+             f"{I0 * gm_over_id(ic, lvt.n) / k_closed_form(plan.r, ic) * 1e9:.1f}",
+             f"{I0 * gm_over_id(ic, lvt.n) / (1 + plan.r) * 1e9:.1f}"] for ic in IC_SPAN])
+
+    _title("Linearity of the input core")
+    low, high = linear_range(plan.r, IC_SPAN[0], lvt.n), linear_range(plan.r, IC_SPAN[-1], lvt.n)
+    needed = input_ic_for_range(range_min, lvt.n, plan.r)
+    _table(["quantity", "value"], [
+        [f"range at IC {IC_SPAN[0]} (mVpp)", f"{low * 1e3:.1f}"],
+        [f"range at IC {IC_SPAN[-1]} (mVpp)", f"{high * 1e3:.1f}"],
+        [f"Gm peak at IC {IC_INPUT} (%)", f"{gm_peak(plan.r, IC_INPUT, lvt.n) * 100:.2f}"],
+        ["signoff minimum range (mVpp)", f"{range_min * 1e3:.0f}"],
+        ["input IC that meets it", f"{needed:.1f}"],
+        ["r for the Gm target there", f"{I0 * gm_over_id(needed, lvt.n) / GM_TARGET - 1:.2f}"],
+    ])
+
+    _title("Device sizes")
+    rows = []
+    for key in ("M1", "M2", "tail", "nmos_unit", "nmos_diode", "nmos_output",
+                "pmos_unit", "pmos_diode", "pmos_output"):
+        d = s[key]
+        ic = "" if d.current == 0.0 or key.endswith("_unit") else f"{d.ic:.2f}"
+        rows.append([d.name, d.device.model.removeprefix("sky130_fd_pr__"), f"{d.width:.2f}",
+                     f"{d.segment:.2f}", d.segments, f"{d.length:.2f}", f"{d.area:.1f}", ic])
+    _table(["stack", "model", "W (um)", "L seg (um)", "segments", "L (um)", "W*L (um2)", "IC"], rows)
+    print(f"bias diode = {BIAS_DIODE_UNITS} tail units in parallel, each tail 1 unit; "
+          f"mirrors {MIRROR_DIODE_UNITS}:{MIRROR_OUTPUT_UNITS} units in series")
+
+    _title("Predicted transconductance at tt, 27 C")
+    _table(["quantity", "value"], [
+        ["UT (mV)", f"{ut * 1e3:.3f}"],
+        ["IC of M1", f"{s['M1'].ic:.3f}"],
+        ["gm1 (nS)", f"{plan.gm1 * 1e9:.1f}"],
+        ["K = 1 + r", f"{1 + plan.r:.3f}"],
+        ["mirror gain", f"{MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS:.3f}"],
+        ["Gm (nS)", f"{plan.gm * 1e9:.2f}"],
+        ["error against 75 nS (%)", f"{(plan.gm / GM_TARGET - 1) * 100:+.2f}"],
+    ])
+
+    _title("Offset budget, input referred")
+    rows, total = offset_budget(plan)
+    _table(["source", "attenuation", "sigma (mV)"],
+           [[name, f"{abs(gain):.3f}", f"{sigma * 1e3:.2f}"] for name, gain, sigma in rows]
+           + [["RSS total", "", f"{total * 1e3:.2f}"], ["3 sigma", "", f"{3 * total * 1e3:.2f}"],
+              ["signoff limit", "", f"{offset_max:.1f}"]])
+
+    _title("Mirror poles")
+    rows = []
+    for label, diode, output in (("NMOS mirror", s["nmos_diode"], s["nmos_output"]),
+                                 ("PMOS mirror", s["pmos_diode"], s["pmos_output"])):
+        pole = mirror_pole(diode, output)
+        cgg = CGG_FRACTION * COX * (diode.area + output.area)
+        rows.append([label, f"{diode.gm() * 1e9:.1f}", f"{cgg * 1e15:.0f}", f"{pole * 1e-3:.1f}",
+                     f"{math.degrees(math.atan(F_CENTRE / pole)):.2f}"])
+    _table(["mirror", "gm (nS)", "Cgg (fF)", "pole (kHz)", "phase at f0 (deg)"], rows)
+
+
+if __name__ == "__main__":
+    summary()

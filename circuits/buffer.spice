@@ -1,0 +1,23 @@
+* ==============================================================================
+* buffer.spice    PMOS source follower for the next stage
+* ==============================================================================
+
+.subckt buffer in out vbp vdd vss
+
+* current source: one tail unit, 25 nA
+xms_1 out vbp ms_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xms_2 ms_1 vbp ms_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xms_3 ms_2 vbp ms_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xms_4 ms_3 vbp ms_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xms_5 ms_4 vbp ms_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xms_6 ms_5 vbp ms_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xms_7 ms_6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* follower: own n-well tied to OUT, so no body effect on the gain
+xmf out in vss out sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* wire loads, estimated
+cw_in in vss 5f
+cw_out out vss 10f
+
+.ends buffer

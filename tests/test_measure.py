@@ -1,0 +1,395 @@
+# ==============================================================================
+# test_measure.py    Known-answer tests of the bench measurements
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from ciegm.measure import (
+    MeasurementError,
+    bandpass,
+    gm_at_zero,
+    gm_curve,
+    linear_range,
+    linear_range_from_file,
+    main,
+    read_columns,
+    thd,
+)
+
+# Distance from zero at which sech^2 falls to 0.9
+SECH_EDGE = math.acosh(1.0 / math.sqrt(0.9))
+
+
+def write_wrdata(path, *columns):
+    rows = np.column_stack(columns)
+    path.write_text("".join(" ".join(f"{value: .8e}" for value in row) + " \n" for row in rows))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Gm linearity
+# ------------------------------------------------------------------------------
+
+def tanh_sweep(scale, gm0=75e-9, span=1.0, step=0.005):
+    vid = np.arange(-span, span + step / 2, step)
+    return vid, gm0 * scale * np.tanh(vid / scale)
+
+
+def lopsided_sweep(negative_edge, positive_edge, gm0=75e-9):
+    vid = np.arange(-1.5, 1.5 + 0.0025, 0.005)
+    scale = np.where(vid < 0, negative_edge, positive_edge) / SECH_EDGE
+    return vid, gm0 * scale * np.tanh(vid / scale)
+
+
+def measured_range(vid, iout):
+    return linear_range(*gm_curve(vid, iout))
+
+
+@pytest.mark.parametrize("scale", [0.25, 0.5])
+def test_tanh_range_matches_sech_squared(scale):
+    vid, gm = gm_curve(*tanh_sweep(scale))
+    assert gm_at_zero(vid, gm) == pytest.approx(75e-9, rel=1e-3)
+    assert linear_range(vid, gm) == pytest.approx(2 * scale * SECH_EDGE, rel=0.01)
+
+
+def test_doubled_scale_doubles_range():
+    narrow = measured_range(*tanh_sweep(0.25))
+    wide = measured_range(*tanh_sweep(0.5))
+    assert wide / narrow == pytest.approx(2.0, rel=0.01)
+
+
+def test_tolerance_sets_edge():
+    vid, gm = gm_curve(*tanh_sweep(0.5))
+    edge = math.acosh(1.0 / math.sqrt(0.95))
+    assert linear_range(vid, gm, tolerance=0.05) == pytest.approx(2 * 0.5 * edge, rel=0.01)
+
+
+def test_rising_gm_ends_range_at_rise():
+    # gm/gm0 = 1 + a v^2 - b v^4 passes +10 % at b v^4 - a v^2 + 0.1 = 0.
+    a, b = 4.0, 8.0
+    vid = np.arange(-1.0, 1.0025, 0.005)
+    iout = 75e-9 * (vid + a * vid**3 / 3 - b * vid**5 / 5)
+    rise = math.sqrt((a - math.sqrt(a * a - 0.4 * b)) / (2 * b))
+    assert measured_range(vid, iout) == pytest.approx(2 * rise, rel=0.01)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_lopsided_curve_takes_nearer_edge(mirrored):
+    vid, iout = lopsided_sweep(0.150, 0.300)
+    if mirrored:
+        vid, iout = -vid[::-1], -iout[::-1]
+    assert measured_range(vid, iout) == pytest.approx(0.300, rel=0.01)
+
+
+def test_descending_sweep_matches_ascending():
+    vid, iout = lopsided_sweep(0.150, 0.300)
+    assert measured_range(vid[::-1], iout[::-1]) == pytest.approx(measured_range(vid, iout), rel=1e-12)
+
+
+@pytest.mark.parametrize("stop", [0.1, -0.1])
+def test_sweep_stopping_inside_band_fails(stop):
+    vid, iout = tanh_sweep(0.5)
+    keep = vid <= stop if stop > 0 else vid >= stop
+    with pytest.raises(MeasurementError, match="too short"):
+        measured_range(vid[keep], iout[keep])
+
+
+def test_sweep_not_spanning_zero_fails():
+    vid, iout = tanh_sweep(0.5)
+    with pytest.raises(MeasurementError, match="span"):
+        measured_range(vid[vid > 0.01], iout[vid > 0.01])
+
+
+def test_negative_gm_fails():
+    vid, iout = tanh_sweep(0.5)
+    with pytest.raises(MeasurementError, match="not positive"):
+        measured_range(vid, -iout)
+
+
+def test_short_sweep_fails():
+    vid, iout = tanh_sweep(0.5, step=0.125)
+    with pytest.raises(MeasurementError, match="points"):
+        measured_range(vid, iout)
+
+
+def test_duplicate_and_unsorted_points_fail():
+    vid, iout = tanh_sweep(0.5)
+    with pytest.raises(MeasurementError, match="duplicate"):
+        gm_curve(np.append(vid, vid[-1]), np.append(iout, iout[-1]))
+    with pytest.raises(MeasurementError, match="monotonic"):
+        gm_curve(np.roll(vid, 5), np.roll(iout, 5))
+
+
+def test_linearity_from_file(tmp_path):
+    path = write_wrdata(tmp_path / "ota_dc.txt", *lopsided_sweep(0.150, 0.300))
+    result = linear_range_from_file(path)
+    assert result["gm0_ns"] == pytest.approx(75.0, rel=1e-3)
+    assert result["linear_range_mvpp"] == pytest.approx(300.0, rel=0.01)
+
+
+def test_linearity_command(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "ota_dc.txt", *tanh_sweep(0.5))
+    assert main(["linearity", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["gm0_ns", "linear_range_mvpp"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(75.0, rel=1e-3)
+    assert float(lines[1].split(" = ")[1]) == pytest.approx(1e3 * SECH_EDGE, rel=0.01)
+
+
+def test_linearity_command_reports_error(tmp_path, capsys):
+    assert main(["linearity", str(tmp_path / "absent.txt")]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such file" in captured.err
+
+
+# ------------------------------------------------------------------------------
+# Reading wrdata files
+# ------------------------------------------------------------------------------
+
+def test_read_columns_shape(tmp_path):
+    x = np.linspace(0, 1, 5)
+    data = read_columns(write_wrdata(tmp_path / "two.txt", x, 2 * x, x, -x), ncols=4)
+    assert data.shape == (5, 4)
+    assert data[3, 1] == pytest.approx(2 * x[3])
+    assert data[3, 3] == pytest.approx(-x[3])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",                                     "no data"),
+    ("\n \n",                                "no data"),
+    (" 0.0 1.0\n 1.0 abc\n",                 "not a number"),
+    (" 0.0 1.0\n 1.0 2.0 3.0\n",             "columns"),
+    (" 0.0 1.0\n 1.0\n",                     "columns"),
+    (" 0.0 1.0\n 1.0 nan\n",                 "NaN"),
+    (" 0.0 1.0\n 1.0 -inf\n",                "NaN"),
+    (" 0.0 1.0 0.0 2.0\n 1.0 2.0 1.0 3.0\n", "expected 2"),
+])
+def test_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_columns(path, ncols=2)
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    path = write_wrdata(tmp_path / "ota_dc.txt", *tanh_sweep(0.5))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasurementError, match="not a number"):
+        linear_range_from_file(path)
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "binary.raw"
+    path.write_bytes(b"Title: bench\n\xff\xfe\x00\x01")
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        read_columns(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        linear_range_from_file(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# Harmonic distortion
+# ------------------------------------------------------------------------------
+
+F_TEST = 618.0
+
+
+def transient(second=0.01, third=0.005, amplitude=0.2, periods=14, extra=None, seed=1):
+    # Uneven time steps, as ngspice writes them, and clipping in the first
+    # periods, which lie outside the measured window.
+    period = 1.0 / F_TEST
+    rng = np.random.default_rng(seed)
+    steps = period / 2000 * rng.uniform(0.3, 1.7, size=periods * 2200)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t <= periods * period]
+    phase = 2 * np.pi * F_TEST * t
+    v = 0.9 + amplitude * (np.sin(phase + 0.3) + second * np.sin(2 * phase + 1.1)
+                           + third * np.sin(3 * phase - 0.7))
+    if extra is not None:
+        order, size = extra
+        v += amplitude * size * np.sin(order * phase)
+    v = np.where(t < 3 * period, np.clip(v, 0.8, 1.0), v)
+    return t, v
+
+
+def test_thd_known_harmonics():
+    result = thd(*transient(), F_TEST)
+    assert result["thd_pct"] == pytest.approx(math.sqrt(1.0 + 0.25), rel=0.02)
+    assert result["fundamental_vpp"] == pytest.approx(0.4, rel=0.005)
+
+
+def test_thd_window_swing():
+    t, v = transient()
+    result = thd(t, v, F_TEST)
+    late = t > t[-1] - 1.0 / F_TEST
+    assert result["vpp"] == pytest.approx(np.ptp(v[late]), rel=0.005)
+
+
+def test_doubled_harmonic_raises_thd():
+    base = thd(*transient(), F_TEST)["thd_pct"]
+    doubled = thd(*transient(second=0.02), F_TEST)["thd_pct"]
+    assert doubled == pytest.approx(math.sqrt(4.0 + 0.25), rel=0.02)
+    assert doubled / base == pytest.approx(math.sqrt(4.25 / 1.25), rel=0.02)
+
+
+def test_harmonic_count_limits_sum():
+    t, v = transient(second=0.0, third=0.0, extra=(10, 0.02))
+    assert thd(t, v, F_TEST, harmonics=9)["thd_pct"] < 0.05
+    assert thd(t, v, F_TEST, harmonics=10)["thd_pct"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_thd_short_record_fails():
+    t, v = transient(periods=8)
+    with pytest.raises(MeasurementError, match="shorter"):
+        thd(t, v, F_TEST, periods=10)
+
+
+def test_thd_nan_fails():
+    t, v = transient()
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        thd(t, v, F_TEST)
+
+
+def test_thd_time_out_of_order_fails():
+    t, v = transient()
+    t[100], t[101] = t[101], t[100]
+    with pytest.raises(MeasurementError, match="increasing"):
+        thd(t, v, F_TEST)
+
+
+def test_thd_without_fundamental_fails():
+    t, _ = transient()
+    with pytest.raises(MeasurementError, match="fundamental"):
+        thd(t, np.full_like(t, 0.9), F_TEST)
+
+
+def test_thd_command(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "channel_thd.txt", *transient())
+    assert main(["thd", str(path), "618", "10"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["thd_pct", "out_mvpp"]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(math.sqrt(1.25), rel=0.02)
+    assert float(lines[1].split(" = ")[1]) == pytest.approx(400.0, rel=0.005)
+
+
+def test_thd_command_missing_file_fails(tmp_path, capsys):
+    assert main(["thd", str(tmp_path / "absent.txt"), "618"]) != 0
+    assert "no such file" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Band-pass figures
+# ------------------------------------------------------------------------------
+
+F0, Q, GAIN = 618.0, 1.4, 0.93
+
+
+def response(f, bumps=()):
+    w, w0 = 2 * np.pi * f, 2 * np.pi * F0
+    mag = GAIN * (w0 / Q) * w / np.sqrt((w0**2 - w**2) ** 2 + (w0 / Q * w) ** 2)
+    for centre, height in bumps:
+        mag = mag * (1 + height * np.exp(-((np.log10(f / centre)) / 0.05) ** 2))
+    return mag
+
+
+def ac_sweep(start=50.0, stop=8000.0, per_decade=50):
+    count = int(math.floor(per_decade * math.log10(stop / start))) + 1
+    return start * 10.0 ** (np.arange(count) / per_decade)
+
+
+def analytic_edges():
+    root, half = math.sqrt(1 + 1 / (4 * Q * Q)), 1 / (2 * Q)
+    return F0 * (root - half), F0 * (root + half)
+
+
+def check_analytic(result):
+    low, high = analytic_edges()
+    assert result["f0_hz"] == pytest.approx(F0, rel=0.002)
+    assert result["q"] == pytest.approx(Q, rel=0.01)
+    assert result["f_low_hz"] == pytest.approx(low, rel=0.005)
+    assert result["f_high_hz"] == pytest.approx(high, rel=0.005)
+    assert result["peak_gain_db"] == pytest.approx(20 * math.log10(GAIN), abs=0.01)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_second_order_bandpass(descending):
+    f = ac_sweep()
+    mag = response(f)
+    if descending:
+        f, mag = f[::-1], mag[::-1]
+    check_analytic(bandpass(f, mag))
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_nearest_crossings_are_taken(descending):
+    # Bumps at 100 Hz and 3 kHz rise back above the -3 dB level beyond each edge.
+    f = ac_sweep()
+    mag = response(f, bumps=((100.0, 6.0), (3000.0, 5.0)))
+    peak = 20 * math.log10(GAIN)
+    far = (f < 110) | (f > 2800)
+    assert np.max(20 * np.log10(mag[far])) > peak - 3.0
+    if descending:
+        f, mag = f[::-1], mag[::-1]
+    check_analytic(bandpass(f, mag))
+
+
+@pytest.mark.parametrize("start, stop", [(50.0, 500.0), (800.0, 8000.0)])
+def test_peak_at_sweep_end_fails(start, stop):
+    f = ac_sweep(start, stop)
+    with pytest.raises(MeasurementError, match="end of the sweep"):
+        bandpass(f, response(f))
+
+
+@pytest.mark.parametrize("start, stop, side", [(450.0, 4000.0, "lower"), (100.0, 800.0, "upper")])
+def test_missing_crossing_fails(start, stop, side):
+    f = ac_sweep(start, stop)
+    with pytest.raises(MeasurementError, match=f"no {side}"):
+        bandpass(f, response(f))
+
+
+def test_bad_magnitude_fails():
+    f = ac_sweep()
+    mag = response(f)
+    for bad, message in ((0.0, "positive"), (-0.1, "positive"), (np.nan, "NaN")):
+        broken = mag.copy()
+        broken[30] = bad
+        with pytest.raises(MeasurementError, match=message):
+            bandpass(f, broken)
+
+
+def test_bad_sweep_shape_fails():
+    f = ac_sweep()
+    mag = response(f)
+    with pytest.raises(MeasurementError, match="points"):
+        bandpass(f, mag[:-1])
+    with pytest.raises(MeasurementError, match="at least"):
+        bandpass(f[40:45], mag[40:45])
+    with pytest.raises(MeasurementError, match="monotonic"):
+        bandpass(np.roll(f, 3), np.roll(mag, 3))
+
+
+def test_bandpass_command(tmp_path, capsys):
+    f = ac_sweep()
+    path = write_wrdata(tmp_path / "channel_ac.txt", f, response(f))
+    assert main(["bandpass", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["f0_hz", "peak_gain_db", "f_low_hz", "f_high_hz", "q"]
+    check_analytic({name: float(line.split(" = ")[1]) for name, line in zip(names, lines)})
+
+
+def test_bandpass_command_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "channel_ac.txt"
+    path.write_text(" 1.0e+01 9.9e-01\n 1.6e+01 9.9e-01 1.6e+01\n")
+    assert main(["bandpass", str(path)]) != 0
+    assert "columns" in capsys.readouterr().err
