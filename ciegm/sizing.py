@@ -29,8 +29,8 @@ I0        = IREF / 4             # A, one tail unit of the four in the bias diod
 GM_TARGET = 75e-9                # S
 F_CENTRE  = 618.0                # Hz
 
-IC_INPUT = 3.5
-IC_SPAN  = (2.5, 3.5, 4.6)
+IC_INPUT = 10.5
+IC_SPAN  = (7.5, 10.5, 13.8)
 IC_UNIT  = 9.0
 PEAK_MAX = 0.05
 BAND     = 0.10
@@ -462,8 +462,9 @@ def design(temp=TEMP_NOMINAL):
     # taken up by trimming the IC of M1.
     ic = trimmed_ic(r, lvt.n, temp)
     aspect = I0 / (ic * lvt.is_square)
-    m1 = stack_for("M1", lvt, I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)), segments=m1.segments)
-    m2 = Stack("M2", lvt, m1.width, m1.segment, round(r * m1.segments), 0.0)
+    m1 = stack_for("M1", lvt, I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)))
+    m2 = Stack("M2", lvt, m1.width, m1.segment, max(1, round(r * m1.segments)), 0.0)
+    r = m2.segments / m1.segments
 
     # Tail units take the input pair's area, which keeps their offset share under M1's
     aspect = I0 / (IC_UNIT * KIT["tail"].is_square)

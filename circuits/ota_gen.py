@@ -23,33 +23,33 @@ DIFFUSION_UM = 0.29
 # and the reason for its size. A leg of n segments is one long device of
 # length n * L drawn as a series stack, because the models stop at L = 20 um.
 
-TAIL = (PFET, 1.00, 20.0)
-NMIRROR = (NLVT, 1.14, 15.6)
-PMIRROR = (PFET, 1.00, 20.0)
+TAIL = (PFET, 0.84, 18.15)
+NMIRROR = (NLVT, 0.76, 14.16)
+PMIRROR = (PFET, 0.76, 19.09)
 
 
 def input_stage():
     return [
-        ("mt1", *TAIL[:1], "s1", "vbp", "vdd", "vdd", *TAIL[1:], 7,
-         "tail unit, IC 10 at 25 nA, 140 um2 for offset"),
-        ("mt2", *TAIL[:1], "s2", "vbp", "vdd", "vdd", *TAIL[1:], 7,
+        ("mt1", *TAIL[:1], "s1", "vbp", "vdd", "vdd", *TAIL[1:], 8,
+         "tail unit, IC 9 at 25 nA, 122 um2 for offset"),
+        ("mt2", *TAIL[:1], "s2", "vbp", "vdd", "vdd", *TAIL[1:], 8,
          "tail unit, matched to mt1 and the bias diode"),
-        ("m1a", PLVT, "da", "inp", "s1", "vdd", 0.88, 18.0, 8,
-         "input, IC 20 for linear range, 127 um2 for 1.4 mV sigma"),
-        ("m1b", PLVT, "db", "inn", "s2", "vdd", 0.88, 18.0, 8,
+        ("m1a", PLVT, "da", "inp", "s1", "vdd", 0.85, 17.91, 8,
+         "input, IC 11 for linear range, 122 um2 for 1.4 mV sigma"),
+        ("m1b", PLVT, "db", "inn", "s2", "vdd", 0.85, 17.91, 8,
          "input, matched to m1a"),
-        ("m2a", PLVT, "x", "inp", "s1", "vdd", 1.20, 18.0, 8,
-         "diffusor, W/L of m1a over r = 0.73"),
-        ("m2b", PLVT, "x", "inn", "s2", "vdd", 0.733, 18.0, 3,
+        ("m2a", PLVT, "x", "inp", "s1", "vdd", 0.85, 17.91, 5,
+         "diffusor, 5 m1 segments, r = 0.62 for Gm = 75 nS"),
+        ("m2b", PLVT, "x", "inn", "s2", "vdd", 0.85, 17.91, 5,
          "diffusor, carries no bias current, so its VT mismatch adds no offset"),
         ("mda", *NMIRROR[:1], "da", "da", "vss", "vss", *NMIRROR[1:], 14,
-         "diode a, 7 units of 2 segments, IC 8, 249 um2"),
+         "diode a, 7 units of 2 segments, IC 9, 151 um2"),
         ("mdb", *NMIRROR[:1], "db", "db", "vss", "vss", *NMIRROR[1:], 14,
          "diode b, same units as diode a"),
         ("mnc", *NMIRROR[:1], "c", "db", "vss", "vss", *NMIRROR[1:], 14,
          "mirror of diode b, 1:1 into the PMOS diode"),
         ("mpd", *PMIRROR[:1], "c", "c", "vdd", "vdd", *PMIRROR[1:], 7,
-         "PMOS diode, 7 units, IC 10"),
+         "PMOS diode, 7 units, IC 9, 102 um2"),
     ]
 
 
