@@ -10,6 +10,7 @@ import pytest
 from ciegm.measure import (
     MeasurementError,
     bandpass,
+    gain_db,
     gm_at_zero,
     gm_curve,
     linear_range,
@@ -280,6 +281,34 @@ def test_thd_command(tmp_path, capsys):
     assert [line.split(" = ")[0] for line in lines] == ["thd_pct", "out_mvpp"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(math.sqrt(1.25), rel=0.02)
     assert float(lines[1].split(" = ")[1]) == pytest.approx(400.0, rel=0.005)
+
+
+def test_gain_known_ratio():
+    t, vin = transient(amplitude=0.05, second=0.0, third=0.0)
+    _, vout = transient(amplitude=0.0447, second=0.02, third=0.0)
+    assert gain_db(t, vin, vout, F_TEST) == pytest.approx(20 * math.log10(0.0447 / 0.05), abs=0.01)
+
+
+def test_gain_sign_follows_direction():
+    t, small = transient(amplitude=0.05)
+    _, large = transient(amplitude=0.1)
+    assert gain_db(t, small, large, F_TEST) == pytest.approx(6.0206, abs=0.01)
+    assert gain_db(t, large, small, F_TEST) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_gain_command(tmp_path, capsys):
+    t, vin = transient(amplitude=0.05)
+    _, vout = transient(amplitude=0.05)
+    path = write_wrdata(tmp_path / "tran.txt", t, vin, t, vout)
+    assert main(["gain", str(path), str(F_TEST)]) == 0
+    assert capsys.readouterr().out == "gain_db = 0.0000\n"
+
+
+def test_gain_command_wrong_columns_fails(tmp_path, capsys):
+    t, vin = transient()
+    path = write_wrdata(tmp_path / "tran.txt", t, vin)
+    assert main(["gain", str(path), str(F_TEST)]) == 1
+    assert "columns" in capsys.readouterr().err
 
 
 def test_thd_command_missing_file_fails(tmp_path, capsys):

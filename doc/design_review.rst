@@ -1,0 +1,63 @@
+=====================================
+ciegm design review, findings
+=====================================
+
+1 Summary
+=========
+
+The plan of the channel was reviewed against the specification and the locked rows before the first circuit was drawn, and the cases below were worked from the plan and the kit's model files. A second reading of the plan added two more cases, which were then checked by simulation of one block at one corner. The table gives each failing case, its severity, the fix taken and the test or run that covers it. A case marked open is in signoff/pending.
+
+2 Findings
+==========
+
+The findings are listed with the serious ones first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Offset budget assumed strong-inversion mirrors. A 150 um² pfet_01v8 tail at 36 nA runs at IC 0.03, gives 6 mV at the input, and with 2.8 mV of systematic offset the total reaches 3 sigma of about 32 mV against ±15 mV. The older micro-binned lvt constant (13.9 mV·um) was also used in place of the continuous models' 10.9 mV·um.
+     - high
+     - Tails and mirrors at IC 9, long series stacks, areas from the continuous models' constants. The sizing script prints the budget (8.9 mV at 3 sigma).
+     - ota_offset row, 30 samples at tt: 6.95 mV. Sizing script budget in tests/test_sizing.py.
+   * - LP swung 566 mVpp with four equal OTAs and C1 = 2·C2, so the input of the feedback OTA left its window at fast, 70 C.
+     - high
+     - C1 = C2 and loop OTAs with 7:5 output mirrors, so LP swings as much as BP. nfet_01v8_lvt mirrors.
+     - thd row at every corner and temperature (1.17 % worst), thd_output_level row.
+   * - Diffusor ratio chosen at one inversion level, so a small change of curvature lifts the Gm peak above +10 % and ends the range early.
+     - high
+     - The sizing script evaluates the range over the IC span of the corners and holds the peak to +5 %. The EKV solution shows that this core never peaks and that its range does not depend on r (doc/notes/linear-range.md).
+     - tests/test_sizing.py, gm_linear_range row at every corner (open, 215.9 mVpp).
+   * - Tail current not a whole-unit ratio of IREF, which put f0 at 563 to 590 Hz, and a typical f0 above 641 Hz would fail the corner row at fast, 0 C.
+     - medium
+     - I0 = IREF/4 exactly (four tail units in the bias diode). C set after Gm was simulated, with the node capacitances counted, for f0 near 612 Hz.
+     - f0_typical (612.3 Hz) and f0_corners (742.9 Hz at fast, 0 C).
+   * - channel_ac did not print the band edges, so the band-edge rows could not run.
+     - medium
+     - The bench writes the AC sweep and ciegm/measure.py reports both −3 dB crossings relative to the peak.
+     - band_low_edge and band_high_edge rows, tests/test_measure.py on an analytic band-pass in both orders of the frequency vector.
+   * - Mirror poles sized for offset sit near 10 to 20 kHz, not 30 to 80 kHz. The lag of the loop OTAs raises Q and the centre gain beyond their limits.
+     - high
+     - A 0.42 MOhm res_high_po resistor in series with C1 and with C2 cancels the lag (doc/notes/mirror-pole-lag.md).
+     - Case held: without the resistors channel_ac gave Q = 1.72 and +1.57 dB. With them, peak_gain (−0.47 to +0.05 dB) and the band-edge rows.
+   * - The linear range could be read as total width, so a lopsided Gm curve would pass the 400 mVpp row.
+     - medium
+     - The range is twice the smaller distance from zero input to the first 10 % excursion on either side.
+     - tests/test_measure.py with a lopsided curve in both orientations.
+   * - Noise budget took NEF = 8 and no flicker noise.
+     - low
+     - Budget corrected to NEF of about 17 with flicker noise of the NMOS mirrors.
+     - output_noise row (103.4 uVrms worst).
+   * - The cap-low corner raises f0 by 13.7 %, not 11.5 %.
+     - low
+     - Corner budget taken as +25 % and −22 %.
+     - f0_corners row.
+
+3 Cases that held
+=================
+
+The biquad's signs give a stable band-pass with positive centre gain, and the biquad recovers from power-up without a start-up circuit because one input of every OTA sits at VCM (channel_tran row, power-up from 0 V). The OTA phase margin is above 85 degrees (ota_loop row, 86.8 degrees worst).

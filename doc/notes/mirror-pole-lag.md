@@ -1,0 +1,13 @@
+# Mirror-pole lag raised Q and the centre gain
+
+## Failure
+
+With plain C1 and C2, channel_ac at tt gave Q = 1.72 and a centre gain of +1.57 dB at 0 C and +1.52 dB at 70 C, against Q = 1.40 and the ±1 dB peak_gain row. The lower band edge sat at 490 Hz, above its 458.9 Hz limit.
+
+## Cause
+
+The tails and mirrors are long devices at IC 8 to 10, sized for the offset budget, and the gate capacitance of each mirror puts its pole near 12 to 20 kHz. Each loop OTA then lags by a few hundredths of a radian at 618 Hz. In a two-integrator loop the lag of both integrators adds to negative damping, which cuts 1/Q from 0.71 to 0.58 and lifts the centre gain.
+
+## Fix
+
+A res_high_po resistor is placed in series with each integrating capacitor. Its zero gives a lead of ωRC at f0 that cancels the lag. With the mirrors of the sizing script (poles near 20 kHz), 0.42 MOhm (4 × 105 kOhm) against 27.5 pF restores Q = 1.40 and a centre gain of −0.29 dB at tt (signoff sim of channel_ac). The lag and the lead both follow Gm/C to first order, so the cancellation holds over the corners: the centre gain stays within −0.47 to +0.05 dB in `signoff run`.
