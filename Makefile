@@ -27,9 +27,13 @@ sizing:
 # Benches at one corner, results table
 # ------------------------------------------------------------------------------
 
+# A missed row does not stop the table, which is the point of the run, but
+# a bench that gives no value does.
 benches: netlists
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/bench
-	@cat build/bench/spec/table.md
+	@mkdir -p build
+	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/bench > build/bench.log 2>&1
+	@grep "^row " build/bench.log || { cat build/bench.log; exit 1; }
+	@! grep -q "not measured" build/bench.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -29,6 +29,10 @@ I0        = IREF / 4             # A, one tail unit of the four in the bias diod
 GM_TARGET = 75e-9                # S
 F_CENTRE  = 618.0                # Hz
 
+# M1 runs at IC 10.5 rather than 3 to 4, because the range of this core grows
+# with the square root of IC and not with r. Above about 11 the source-gate
+# voltage of M1 takes the tails' headroom at 1.7 V. The span is the nominal
+# times 0.71 and 1.31, which the corners and temperatures cover.
 IC_INPUT = 10.5
 IC_SPAN  = (7.5, 10.5, 13.8)
 IC_UNIT  = 9.0
@@ -582,7 +586,7 @@ def summary():
 
     _title("Diffusor ratio")
     shown = sorted({int(np.argmin(np.abs(plan.candidates - r))) for r in (0.2, 1.0, plan.r, 3.0, 5.0)})
-    _table(["r", "smallest range (mVpp)", "peak at IC 3.5 (%)", "Gm at IC 3.5 (nS)"],
+    _table(["r", "smallest range (mVpp)", f"peak at IC {IC_INPUT} (%)", f"Gm at IC {IC_INPUT} (nS)"],
            [[f"{plan.candidates[k]:.2f}", f"{plan.ranges[k] * 1e3:.1f}", f"{plan.peaks[k] * 100:.2f}",
              f"{I0 * gm_over_id(IC_INPUT, lvt.n) / (1 + plan.candidates[k]) * 1e9:.1f}"]
             for k in shown])

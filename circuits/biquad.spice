@@ -12,7 +12,7 @@ xq  vcm bp  bp vbp vdd vss ota
 xlp bp  vcm lp vbp vdd vss ota_f0
 xfb vcm lp  bp vbp vdd vss ota_f0
 
-* lead resistors: 0.42 MOhm, whose lead of wRC = 0.05 rad at f0 cancels the
+* series resistors: 0.42 MOhm, whose phase advance of wRC = 0.045 rad at f0 cancels the
 * mirror-pole lag of the integrators, so Q and the centre gain hold
 xr1_1 bp r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=113
 xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=113

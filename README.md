@@ -16,7 +16,7 @@ The channel is a two-integrator OTA-C biquad, a bias bank that divides the bench
  IREF ◄── bias (4 tail units) ── VBP ──► every tail and the buffer source
 ```
 
-With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. R1 and R2 (0.42 MOhm of res_high_po each) add a lead that cancels the lag of the OTA mirror poles, which would otherwise raise Q to 1.7 and the centre gain by 1.5 dB.
+With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. R1 and R2 (0.42 MOhm of res_high_po each) add a phase advance that cancels the lag of the OTA mirror poles, which would otherwise raise Q to 1.7 and the centre gain by 1.5 dB.
 
 ## 2 Ports
 
