@@ -5,7 +5,7 @@ ciegm design review, findings
 1 Summary
 =========
 
-The plan of the channel was reviewed against the specification and the locked rows before the first circuit was drawn, and the cases below were worked from the plan and the kit's model files. A second reading of the plan added two more cases, which were then checked by simulation of one block at one corner. The table gives each failing case, its severity, the fix taken and the test or run that covers it. A case marked open is in signoff/pending.
+The plan of the channel was reviewed against the specification and the locked rows before the first circuit was drawn, and the cases below were worked from the plan and the kit's model files. A second reading of the plan added two more cases, which were then checked by simulation of one block at one corner. The table gives each failing case, its severity, the fix taken and the test or run that covers it. A case marked open is in signoff/pending. The figures in the last column come from `signoff run signoff/ciegm.toml` on the schematic, except the offset budget, which the sizing model prints (`make sizing`), and the case without series resistors, which is a `signoff sim` run of channel_ac at tt on the schematic.
 
 2 Findings
 ==========
@@ -22,7 +22,7 @@ The findings are listed with the serious ones first.
      - Covered by
    * - Offset budget assumed strong-inversion mirrors. A 150 um² pfet_01v8 tail at 36 nA runs at IC 0.03, gives 6 mV at the input, and with 2.8 mV of systematic offset the total reaches 3 sigma of about 32 mV against ±15 mV. The older micro-binned lvt constant (13.9 mV·um) was also used in place of the continuous models' 10.9 mV·um.
      - high
-     - Tails and mirrors at IC 9, long series stacks, areas from the continuous models' constants. The sizing script prints the budget (8.9 mV at 3 sigma).
+     - Tails and mirrors at IC 9, long series stacks, areas from the continuous models' constants. The sizing model prints the budget (8.9 mV at 3 sigma).
      - ota_offset row, 30 samples at tt: 6.95 mV. Sizing script budget in tests/test_sizing.py.
    * - LP swung 566 mVpp with four equal OTAs and C1 = 2·C2, so the input of the feedback OTA left its window at fast, 70 C.
      - high

@@ -2,7 +2,7 @@
 
 ## Failure
 
-With plain C1 and C2, channel_ac at tt gave Q = 1.72 and a centre gain of +1.57 dB at 0 C and +1.52 dB at 70 C, against Q = 1.40 and the ±1 dB peak_gain row. The lower band edge sat at 490 Hz, above its 458.9 Hz limit.
+With plain C1 and C2 and the first-cut mirrors (249 um2 NMOS legs), `signoff sim` of channel_ac at tt on the schematic gave Q = 1.72 and a centre gain of +1.57 dB at 0 C and +1.52 dB at 70 C, against Q = 1.40 and the ±1 dB peak_gain row. The lower band edge sat at 490 Hz, above its 458.9 Hz limit.
 
 ## Cause
 
