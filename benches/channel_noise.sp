@@ -4,6 +4,11 @@
 * ==============================================================================
 
 .option num_threads=1
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/ota_f0.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/buffer.spice
+.include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
 

@@ -4,11 +4,13 @@
 * ==============================================================================
 
 .option num_threads=1
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/bias.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
 iref iref 0 100n
-xbias iref vdd bias
+xbias iref vdd 0 bias
 
 * inputs through the source resistance
 vcm vcm_src 0 0.45
@@ -21,7 +23,7 @@ xdut inp inn out iref vdd 0 ota
 vhold out vcm_src 0
 
 .control
-dc vid -0.5 0.5 0.004
+dc vid -0.8 0.8 0.004
 let iout = i(vhold)
 wrdata ota_dc.txt iout
 let gm0 = deriv(iout)

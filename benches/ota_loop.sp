@@ -4,11 +4,15 @@
 * ==============================================================================
 
 .option num_threads=1
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/ota_f0.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/intcap.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
 iref iref 0 100n
-xbias iref vdd bias
+xbias iref vdd 0 bias
 
 * analog ground through the source resistance
 vcm vcm_src 0 0.45
@@ -19,14 +23,14 @@ xloop_f0 vcm inn_f0 out_f0 iref vdd 0 ota_f0
 lbreak_f0 out_f0 inn_f0 1e9
 cinject_f0 inn_f0 ac_src 1
 xnext_f0 out_f0 vcm nc_f0 iref vdd 0 ota
-cint_f0 out_f0 0 27p
+xint_f0 out_f0 0 intcap
 
 * ota follower, the same way
 xloop vcm inn out iref vdd 0 ota
 lbreak out inn 1e9
 cinject inn ac_src 1
 xnext out vcm nc iref vdd 0 ota
-cint out 0 27p
+xint out 0 intcap
 
 vac ac_src 0 dc 0 ac 1
 

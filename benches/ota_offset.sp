@@ -4,11 +4,14 @@
 * ==============================================================================
 
 .option num_threads=1
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/intcap.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
 iref iref 0 100n
-xbias iref vdd bias
+xbias iref vdd 0 bias
 
 * analog ground through the source resistance
 vcm vcm_src 0 0.45
@@ -17,7 +20,7 @@ rsc vcm_src vcm 10k
 * follower, loaded by its integrating capacitor and the next ota input
 xdut vcm out out iref vdd 0 ota
 xnext out vcm nc_next iref vdd 0 ota
-cint out 0 27p
+xint out 0 intcap
 
 .control
 op

@@ -115,7 +115,9 @@ def _band_exit(distance, excess):
     return distance[k - 1] + fraction * (distance[k] - distance[k - 1])
 
 
-def linear_range(vid, gm, tolerance=0.10):
+def linear_edges(vid, gm, tolerance=0.10):
+    """Distances from vid = 0 to the first Gm excursion beyond the tolerance,
+    on the negative and on the positive side."""
     vid, gm = _ascending(vid, gm, "vid", "gm", MIN_SWEEP_POINTS)
     if not (math.isfinite(tolerance) and tolerance > 0.0):
         raise MeasurementError(f"tolerance {tolerance} must be positive")
@@ -139,15 +141,22 @@ def linear_range(vid, gm, tolerance=0.10):
                 "so the sweep is too short to measure the range")
         exits.append(edge)
 
-    return 2.0 * min(exits)
+    return tuple(exits)
+
+
+def linear_range(vid, gm, tolerance=0.10):
+    return 2.0 * min(linear_edges(vid, gm, tolerance))
 
 
 def linear_range_from_file(path, tolerance=0.10):
     data = read_columns(path, ncols=2)
     vid, gm = gm_curve(data[:, 0], data[:, 1])
+    negative, positive = linear_edges(vid, gm, tolerance)
     return {
-        "gm0_ns":            1e9 * gm_at_zero(vid, gm),
-        "linear_range_mvpp": 1e3 * linear_range(vid, gm, tolerance),
+        "gm0_ns":             1e9 * gm_at_zero(vid, gm),
+        "linear_range_mvpp":  2e3 * min(negative, positive),
+        "linear_edge_neg_mv": 1e3 * negative,
+        "linear_edge_pos_mv": 1e3 * positive,
     }
 
 
@@ -262,6 +271,8 @@ def _linearity(args):
     result = linear_range_from_file(args.file)
     print(f"gm0_ns = {result['gm0_ns']:.3f}")
     print(f"linear_range_mvpp = {result['linear_range_mvpp']:.1f}")
+    print(f"linear_edge_neg_mv = {result['linear_edge_neg_mv']:.1f}")
+    print(f"linear_edge_pos_mv = {result['linear_edge_pos_mv']:.1f}")
 
 
 def _thd(args):

@@ -29,18 +29,22 @@ I0        = IREF / 4             # A, one tail unit of the four in the bias diod
 GM_TARGET = 75e-9                # S
 F_CENTRE  = 618.0                # Hz
 
-# M1 runs at IC 10.5 rather than 3 to 4, because the range of this core grows
-# with the square root of IC and not with r. Above about 11 the source-gate
-# voltage of M1 takes the tails' headroom at 1.7 V. The span is the nominal
-# times 0.71 and 1.31, which the corners and temperatures cover.
-IC_INPUT = 10.5
-IC_SPAN  = (7.5, 10.5, 13.8)
+# The span is the IC of M1 that the corners and temperatures cover.
+IC_INPUT = 3.5
+IC_SPAN  = (2.5, 3.5, 4.6)
 IC_UNIT  = 9.0
 PEAK_MAX = 0.05
 BAND     = 0.10
 
 AREA_PAIR_MIN = 120.0            # um^2
 SEGMENT_MAX   = 20.0             # um
+
+# M1 is a stack of four 20 um segments, split into two units for the common
+# centroid. M2 takes M1's segment at a fraction of its width, so the ratio
+# S1/S2 = M2 segments / (DIFFUSOR_WIDTH_FRACTION * INPUT_SEGMENTS) moves in
+# steps of one M2 segment pair.
+INPUT_SEGMENTS          = 4
+DIFFUSOR_WIDTH_FRACTION = 0.5
 WIDTH_MIN     = 0.42             # um
 GRID          = 0.01             # um
 COX           = 8.3e-15          # F/um^2
@@ -55,11 +59,8 @@ MIRROR_OUTPUT_UNITS = 7          # 5 gives the 7:5 mirror
 # their mismatch no longer fits the offset budget.
 MIRROR_POLE_MIN = 20e3           # Hz
 
-# Diffusor ratios closer than this in range are taken as equal.
-RANGE_TIE = 1e-3
-
 VID_STEP     = 1e-3              # V
-VID_POINTS   = 600               # each side of zero
+VID_POINTS   = 1200              # each side of zero
 GM_STEP      = 1e-5              # V
 NEWTON_STEPS = 100
 NEWTON_CLAMP = 2.0               # UT
@@ -186,6 +187,8 @@ def _check_core(r, ic, n):
 
 
 def core_currents(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), tails=(1.0, 1.0)):
+    # r = S1/S2. M2a and M2b both join S1 to S2, gated by INP and INN, and
+    # their currents are counted from S1 to S2.
     r, ic, n = _check_core(r, ic, n)
     ut = thermal_voltage(temp)
     vid, r, ic = np.broadcast_arrays(np.asarray(vid, dtype=float), r, ic)
@@ -200,50 +203,40 @@ def core_currents(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), ta
     spec2 = 1.0 / (r * ic)
     vs1 = np.full(vid.shape, -ekv_f_inverse(ic))
     vs2 = vs1.copy()
-    vx = vs1.copy()
 
     for _ in range(NEWTON_STEPS):
         i1a = drain_current(spec1, p1a, vs1, np.inf)
         i1b = drain_current(spec1, p1b, vs2, np.inf)
-        i2a = drain_current(spec2, p2a, vs1, vx)
-        i2b = drain_current(spec2, p2b, vs2, vx)
+        i2a = drain_current(spec2, p2a, vs1, vs2)
+        i2b = drain_current(spec2, p2b, vs1, vs2)
 
-        # KCL at S1, S2 and X
-        kcl1 = i1a + i2a - tails[0]
-        kcl2 = i1b + i2b - tails[1]
-        kcl3 = i2a + i2b
+        # KCL at S1 and S2
+        kcl1 = i1a + i2a + i2b - tails[0]
+        kcl2 = i1b - i2a - i2b - tails[1]
 
         g1a = spec1 * ekv_f_slope(p1a - vs1)
         g1b = spec1 * ekv_f_slope(p1b - vs2)
-        g2a_s = spec2 * ekv_f_slope(p2a - vs1)
-        g2a_x = spec2 * ekv_f_slope(p2a - vx)
-        g2b_s = spec2 * ekv_f_slope(p2b - vs2)
-        g2b_x = spec2 * ekv_f_slope(p2b - vx)
+        g2_s1 = spec2 * (ekv_f_slope(p2a - vs1) + ekv_f_slope(p2b - vs1))
+        g2_s2 = spec2 * (ekv_f_slope(p2a - vs2) + ekv_f_slope(p2b - vs2))
 
-        # Jacobian rows (S1: vs1, vx), (S2: vs2, vx), (X: vs1, vs2, vx)
-        a11 = -(g1a + g2a_s)
-        a22 = -(g1b + g2b_s)
-        a13, a23 = g2a_x, g2b_x
-        a31, a32, a33 = -g2a_s, -g2b_s, g2a_x + g2b_x
-
-        step_x = (-kcl3 + a31 * kcl1 / a11 + a32 * kcl2 / a22) / \
-            (a33 - a31 * a13 / a11 - a32 * a23 / a22)
-        step_1 = (-kcl1 - a13 * step_x) / a11
-        step_2 = (-kcl2 - a23 * step_x) / a22
+        a11, a12 = -(g1a + g2_s1), g2_s2
+        a21, a22 = g2_s1, -(g1b + g2_s2)
+        det = a11 * a22 - a12 * a21
+        step_1 = (-kcl1 * a22 + kcl2 * a12) / det
+        step_2 = (-kcl2 * a11 + kcl1 * a21) / det
 
         vs1 = vs1 + np.clip(step_1, -NEWTON_CLAMP, NEWTON_CLAMP)
         vs2 = vs2 + np.clip(step_2, -NEWTON_CLAMP, NEWTON_CLAMP)
-        vx = vx + np.clip(step_x, -NEWTON_CLAMP, NEWTON_CLAMP)
 
-        residual = max(np.max(np.abs(kcl1)), np.max(np.abs(kcl2)), np.max(np.abs(kcl3)))
-        largest = max(np.max(np.abs(step_1)), np.max(np.abs(step_2)), np.max(np.abs(step_x)))
+        residual = max(np.max(np.abs(kcl1)), np.max(np.abs(kcl2)))
+        largest = max(np.max(np.abs(step_1)), np.max(np.abs(step_2)))
         if residual < 1e-12 and largest < 1e-9:
             break
     else:
         raise RuntimeError(f"core solution did not converge in {NEWTON_STEPS} Newton steps")
 
     return (drain_current(spec1, p1a, vs1, np.inf), drain_current(spec1, p1b, vs2, np.inf),
-            drain_current(spec2, p2a, vs1, vx), drain_current(spec2, p2b, vs2, vx))
+            drain_current(spec2, p2a, vs1, vs2), drain_current(spec2, p2b, vs1, vs2))
 
 
 def transfer(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), tails=(1.0, 1.0)):
@@ -298,8 +291,18 @@ def gm_peak(r, ic, n, temp=TEMP_NOMINAL):
 # ------------------------------------------------------------------------------
 
 def k_closed_form(r, ic):
+    # The reference paper's expression, which takes M2 biased at M1's current
+    # with r = S1/S2. The diffusors here idle at balance, so k_solver, not
+    # this, gives K for the drawn core.
     r, ic, _ = _check_core(r, ic, 1.0)
     return 2.0 + (0.5 + np.sqrt(0.25 + r * ic)) / (0.5 + np.sqrt(0.25 + ic))
+
+
+def k_small_signal(r):
+    # The diffusor pair is a conductance 2 g2 between the sources, with
+    # gms1 / g2 = r at every inversion level.
+    r, _, _ = _check_core(r, 1.0, 1.0)
+    return 1.0 + r / 4.0
 
 
 def k_solver(r, ic, n, temp=TEMP_NOMINAL):
@@ -327,6 +330,8 @@ def offset_attenuation(r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), ta
 # ------------------------------------------------------------------------------
 
 def choose_r(candidates, n, temp=TEMP_NOMINAL):
+    # Widest smallest range over the IC span, with the Gm peak at the nominal
+    # IC held under PEAK_MAX
     candidates = np.asarray(candidates, dtype=float)
     vid = vid_sweep()
     _, gm = gm_curve(candidates[:, None, None], np.array(IC_SPAN)[None, :, None], n, temp, vid)
@@ -338,14 +343,7 @@ def choose_r(candidates, n, temp=TEMP_NOMINAL):
     allowed = peaks <= PEAK_MAX
     if not np.any(allowed):
         raise ValueError(f"every candidate r peaks above {100 * PEAK_MAX:g} %")
-    best = smallest[allowed].max()
-
-    # The range of this core does not move with r, so the ties are settled by
-    # the Gm target at the nominal input IC.
-    tied = allowed & (smallest >= best * (1.0 - RANGE_TIE))
-    gm1 = I0 * gm_over_id(IC_INPUT, n, temp)
-    miss = np.where(tied, np.abs(gm1 / (1.0 + candidates) - GM_TARGET), np.inf)
-    pick = int(np.argmin(miss))
+    pick = int(np.argmax(np.where(allowed, smallest, -np.inf)))
     return candidates[pick], smallest, peaks
 
 
@@ -419,15 +417,6 @@ def mirror_unit(name, device, current, temp=TEMP_NOMINAL):
     return stack_for(name, device, current, aspect, width, MIRROR_DIODE_UNITS, _down)
 
 
-def trimmed_ic(r, n, temp=TEMP_NOMINAL):
-    # Input IC at which gm1 / (1 + r) equals the Gm target
-    root = I0 / (n * thermal_voltage(temp) * (1.0 + r) * GM_TARGET) - 0.5
-    ic = root ** 2 - 0.25
-    if not (root > 0.5 and IC_SPAN[0] <= ic <= IC_SPAN[-1]):
-        raise ValueError(f"r = {r:g} needs an input IC of {ic:.2f}, outside the span {IC_SPAN}")
-    return ic
-
-
 @dataclass(frozen=True)
 class Design:
     r:          float
@@ -443,7 +432,7 @@ class Design:
 
     @property
     def gm_core(self):
-        return self.gm1 / (1.0 + self.r)
+        return self.gm1 / k_small_signal(self.r)
 
     @property
     def gm(self):
@@ -454,21 +443,19 @@ class Design:
 def design(temp=TEMP_NOMINAL):
     lvt = KIT["input"]
 
-    # Input pair at the nominal IC with the offset area
-    aspect = I0 / (IC_INPUT * lvt.is_square)
-    m1 = stack_for("M1", lvt, I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)))
+    # Input pair: the longest even stack, as wide as the offset area needs
+    length = INPUT_SEGMENTS * SEGMENT_MAX
+    m1 = Stack("M1", lvt, _up(AREA_PAIR_MIN / length), SEGMENT_MAX, INPUT_SEGMENTS, I0)
+    if not 3.0 <= m1.ic <= 4.0:
+        raise ValueError(f"M1 at IC {m1.ic:.2f}, outside 3 to 4")
 
-    # M2 is built of M1 segments, so r is a ratio of segment counts
-    candidates = np.arange(1, 5 * m1.segments + 1) / m1.segments
+    # M2 in unit pairs of M1 segments at a fraction of M1's width
+    pairs = np.arange(1, 13)
+    candidates = 2 * pairs / (DIFFUSOR_WIDTH_FRACTION * INPUT_SEGMENTS)
     r, ranges, peaks = choose_r(candidates, lvt.n, temp)
-
-    # The segment grid of r leaves a Gm step of several percent, which is
-    # taken up by trimming the IC of M1.
-    ic = trimmed_ic(r, lvt.n, temp)
-    aspect = I0 / (ic * lvt.is_square)
-    m1 = stack_for("M1", lvt, I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)))
-    m2 = Stack("M2", lvt, m1.width, m1.segment, max(1, round(r * m1.segments)), 0.0)
-    r = m2.segments / m1.segments
+    segments = round(r * DIFFUSOR_WIDTH_FRACTION * INPUT_SEGMENTS)
+    m2 = Stack("M2", lvt, _up(DIFFUSOR_WIDTH_FRACTION * m1.width), m1.segment, segments, 0.0)
+    r = m1.aspect / m2.aspect
 
     # Tail units take the input pair's area, which keeps their offset share under M1's
     aspect = I0 / (IC_UNIT * KIT["tail"].is_square)
@@ -558,19 +545,6 @@ def _table(header, rows):
             print("  ".join("-" * width for width in widths))
 
 
-def input_ic_for_range(minimum, n, r, temp=TEMP_NOMINAL, steps=24):
-    # Nominal input IC at which the low end of the span reaches the minimum range
-    low, high = math.log(IC_INPUT), math.log(200.0)
-    scale = IC_SPAN[0] / IC_INPUT
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if linear_range(r, scale * math.exp(middle), n, temp) < minimum:
-            low = middle
-        else:
-            high = middle
-    return math.exp(high)
-
-
 def summary():
     plan = design()
     s = plan.stacks
@@ -584,35 +558,28 @@ def summary():
            [[key, d.model.removeprefix("sky130_fd_pr__"), f"{d.n:.3f}", f"{d.is_square * 1e9:.1f}",
              f"{d.avt * 1e3:.1f}"] for key, d in KIT.items()])
 
-    _title("Diffusor ratio")
-    shown = sorted({int(np.argmin(np.abs(plan.candidates - r))) for r in (0.2, 1.0, plan.r, 3.0, 5.0)})
-    _table(["r", "smallest range (mVpp)", f"peak at IC {IC_INPUT} (%)", f"Gm at IC {IC_INPUT} (nS)"],
+    _title("Diffusor ratio S1/S2")
+    shown = sorted({int(np.argmin(np.abs(plan.candidates - r))) for r in (3.0, 5.0, plan.r, 7.0, 8.0)})
+    _table(["r", "smallest range (mVpp)", f"peak at IC {IC_INPUT} (%)", "K = 1 + r/4",
+            f"Gm at IC {IC_INPUT} (nS)"],
            [[f"{plan.candidates[k]:.2f}", f"{plan.ranges[k] * 1e3:.1f}", f"{plan.peaks[k] * 100:.2f}",
-             f"{I0 * gm_over_id(IC_INPUT, lvt.n) / (1 + plan.candidates[k]) * 1e9:.1f}"]
+             f"{k_small_signal(plan.candidates[k]):.3f}",
+             f"{I0 * gm_over_id(IC_INPUT, lvt.n) / k_small_signal(plan.candidates[k]) * 1e9:.1f}"]
             for k in shown])
-    spread = plan.ranges.max() / plan.ranges.min() - 1.0
-    print(f"smallest range spread over {plan.candidates.size} candidates: {spread * 100:.3f} %, "
-          "so the Gm target settles r")
-    print(f"chosen r = {plan.r:.2f}  (M2 = {s['M2'].segments} M1 segments against {s['M1'].segments})")
+    print(f"chosen r = {plan.r:.2f}  (M2 of {s['M2'].segments} segments at {s['M2'].width:.2f} um "
+          f"against M1 of {s['M1'].segments} at {s['M1'].width:.2f} um)")
 
     _title("Degeneration factor K = gm1 / Gm")
-    _table(["IC of M1", "K closed form", "K solver", "1 + r", "Gm closed (nS)", "Gm solver (nS)"],
-           [[f"{ic:.1f}", f"{k_closed_form(plan.r, ic):.3f}", f"{k_solver(plan.r, ic, lvt.n):.3f}",
-             f"{1 + plan.r:.3f}",
-             f"{I0 * gm_over_id(ic, lvt.n) / k_closed_form(plan.r, ic) * 1e9:.1f}",
-             f"{I0 * gm_over_id(ic, lvt.n) / (1 + plan.r) * 1e9:.1f}"] for ic in IC_SPAN])
+    _table(["IC of M1", "K solver", "K = 1 + r/4", "paper's closed form", "Gm (nS)"],
+           [[f"{ic:.1f}", f"{k_solver(plan.r, ic, lvt.n):.3f}", f"{k_small_signal(plan.r):.3f}",
+             f"{k_closed_form(plan.r, ic):.3f}",
+             f"{I0 * gm_over_id(ic, lvt.n) / k_small_signal(plan.r) * 1e9:.1f}"] for ic in IC_SPAN])
 
     _title("Linearity of the input core")
-    low, high = linear_range(plan.r, IC_SPAN[0], lvt.n), linear_range(plan.r, IC_SPAN[-1], lvt.n)
-    needed = input_ic_for_range(range_min, lvt.n, plan.r)
-    _table(["quantity", "value"], [
-        [f"range at IC {IC_SPAN[0]} (mVpp)", f"{low * 1e3:.1f}"],
-        [f"range at IC {IC_SPAN[-1]} (mVpp)", f"{high * 1e3:.1f}"],
-        [f"Gm peak at IC {IC_INPUT} (%)", f"{gm_peak(plan.r, IC_INPUT, lvt.n) * 100:.2f}"],
-        ["signoff minimum range (mVpp)", f"{range_min * 1e3:.0f}"],
-        ["input IC that meets it", f"{needed:.1f}"],
-        ["r for the Gm target there", f"{I0 * gm_over_id(needed, lvt.n) / GM_TARGET - 1:.2f}"],
-    ])
+    _table(["IC of M1", "range (mVpp)", "Gm peak (%)"],
+           [[f"{ic:.1f}", f"{linear_range(plan.r, ic, lvt.n) * 1e3:.1f}",
+             f"{gm_peak(plan.r, ic, lvt.n) * 100:.2f}"] for ic in IC_SPAN])
+    print(f"signoff minimum range {range_min * 1e3:.0f} mVpp")
 
     _title("Device sizes")
     rows = []
@@ -631,7 +598,7 @@ def summary():
         ["UT (mV)", f"{ut * 1e3:.3f}"],
         ["IC of M1", f"{s['M1'].ic:.3f}"],
         ["gm1 (nS)", f"{plan.gm1 * 1e9:.1f}"],
-        ["K = 1 + r", f"{1 + plan.r:.3f}"],
+        ["K = 1 + r/4", f"{k_small_signal(plan.r):.3f}"],
         ["mirror gain", f"{MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS:.3f}"],
         ["Gm (nS)", f"{plan.gm * 1e9:.2f}"],
         ["error against 75 nS (%)", f"{(plan.gm / GM_TARGET - 1) * 100:+.2f}"],

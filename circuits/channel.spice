@@ -4,7 +4,7 @@
 
 .subckt channel in vcm iref out vdd vss
 
-xbias   iref vdd bias
+xbias   iref vdd vss bias
 xbiquad in vcm bp lp iref vdd vss biquad
 xbuffer bp out iref vdd vss buffer
 

@@ -13,6 +13,7 @@ from ciegm.measure import (
     gain_db,
     gm_at_zero,
     gm_curve,
+    linear_edges,
     linear_range,
     linear_range_from_file,
     main,
@@ -85,6 +86,17 @@ def test_lopsided_curve_takes_nearer_edge(mirrored):
     assert measured_range(vid, iout) == pytest.approx(0.300, rel=0.01)
 
 
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_edges_keep_their_sides(mirrored):
+    vid, iout = lopsided_sweep(0.150, 0.300)
+    if mirrored:
+        vid, iout = -vid[::-1], -iout[::-1]
+    negative, positive = linear_edges(*gm_curve(vid, iout))
+    expected = (0.300, 0.150) if mirrored else (0.150, 0.300)
+    assert negative == pytest.approx(expected[0], rel=0.01)
+    assert positive == pytest.approx(expected[1], rel=0.01)
+
+
 def test_descending_sweep_matches_ascending():
     vid, iout = lopsided_sweep(0.150, 0.300)
     assert measured_range(vid[::-1], iout[::-1]) == pytest.approx(measured_range(vid, iout), rel=1e-12)
@@ -129,13 +141,16 @@ def test_linearity_from_file(tmp_path):
     result = linear_range_from_file(path)
     assert result["gm0_ns"] == pytest.approx(75.0, rel=1e-3)
     assert result["linear_range_mvpp"] == pytest.approx(300.0, rel=0.01)
+    assert result["linear_edge_neg_mv"] == pytest.approx(150.0, rel=0.01)
+    assert result["linear_edge_pos_mv"] == pytest.approx(300.0, rel=0.01)
 
 
 def test_linearity_command(tmp_path, capsys):
     path = write_wrdata(tmp_path / "ota_dc.txt", *tanh_sweep(0.5))
     assert main(["linearity", str(path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["gm0_ns", "linear_range_mvpp"]
+    assert [line.split(" = ")[0] for line in lines] == [
+        "gm0_ns", "linear_range_mvpp", "linear_edge_neg_mv", "linear_edge_pos_mv"]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(75.0, rel=1e-3)
     assert float(lines[1].split(" = ")[1]) == pytest.approx(1e3 * SECH_EDGE, rel=0.01)
 

@@ -18,15 +18,13 @@ def simulated_gm(tmp_path):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert kit.is_file(), f"kit models not found at {kit}"
 
-    # ota_dc deck at tt and 27 C, with the cells it names
+    # ota_dc deck at tt and 27 C, which includes the cells it names from $ROOT
     lines = (ROOT / "benches/ota_dc.sp").read_text().splitlines()
-    header = [f".lib {kit} tt", ".temp 27", ".param vdd=1.8",
-              f".include {ROOT / 'circuits/bias.spice'}",
-              f".include {ROOT / 'circuits/ota.spice'}"]
+    header = [f".lib {kit} tt", ".temp 27", ".param vdd=1.8"]
     deck = tmp_path / "ota_dc.sp"
     deck.write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
 
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env={**os.environ, "ROOT": str(ROOT)},
                          capture_output=True, text=True, timeout=600)
     found = re.search(r"^gm0_sim_ns = (\S+)$", run.stdout, re.MULTILINE)
     assert run.returncode == 0 and found, f"ngspice failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}"

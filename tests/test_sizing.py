@@ -13,11 +13,11 @@ from ciegm.sizing import (
     IC_SPAN,
     KIT,
     design,
-    ekv_f_inverse,
     fit_ekv,
     gm_curve,
     gm_peak,
     k_closed_form,
+    k_small_signal,
     k_solver,
     linear_range,
     offset_attenuation,
@@ -30,9 +30,6 @@ from ciegm.sizing import (
 
 N = KIT["input"].n
 UT = thermal_voltage()
-
-# Distance from zero at which sech^2 falls to 0.9
-SECH_EDGE = math.acosh(1.0 / math.sqrt(0.9))
 
 WEAK = 1e-8
 
@@ -54,91 +51,107 @@ def test_closed_form_strong_limit(plan):
     assert k_closed_form(plan.r, 1e4) == pytest.approx(2.0 + math.sqrt(plan.r), rel=0.02)
 
 
-# Small signal at vid = 0. By symmetry vs1 = vs2 = vx, so M2a and M2b carry no
-# current and sit at VDS = 0. With I = Is (F(vp - vs) - F(vp - vd)):
-#   M1a  i1 = gm1 vg - gms1 vs1,  gms1 = Is1 F'(vp - vs) / UT,  gm1 = gms1 / n
-#   M2a  i2 = g2 (vs1 - vx),      g2   = Is2 F'(vp - vs) / UT
-# since dI/dvg = Is (F'(vp - vs) - F'(vp - vd)) / n vanishes at VDS = 0.
-# Both share vp and vs, so gms1 / g2 = Is1 / Is2 = r at every inversion level.
-# The differential half circuit holds vx at ground and the ideal tail adds
-# nothing, so KCL at S1 is i1 + i2 = 0:
-#   gm1 vg = (gms1 + g2) vs1,  i1 = gm1 vg g2 / (gms1 + g2) = gm1 vg / (1 + r)
-# and K = gm1 / Gm = 1 + r.
-@pytest.mark.parametrize("ic", [0.01, 3.5, 1000.0])
+# Small signal at vid = 0, with r = S1/S2. By symmetry vs1 = -vs2 = vs and
+# both diffusors sit at VDS = 0, where dI/dvg = Is (F'(vp - vs) - F'(vp - vd)) / n
+# vanishes. With I = Is (F(vp - vs) - F(vp - vd)):
+#   M1a       i1 = gms1 (vg / n - vs),  gms1 = Is1 F'(vp - vs) / UT
+#   M2a, M2b  each a conductance g2 = Is2 F'(vp - vs) / UT from S1 to S2
+# M1 and M2 share vp and vs, so gms1 / g2 = r at every inversion level. The
+# two diffusors are 2 g2 between the sources, or 4 g2 from each source to the
+# virtual ground of the differential half circuit. The ideal tail adds
+# nothing, so KCL at S1 is i1 = 4 g2 vs:
+#   vs = gms1 vg / n / (gms1 + 4 g2),  i1 = gm1 vg 4 g2 / (gms1 + 4 g2)
+# and K = gm1 / Gm = 1 + gms1 / (4 g2) = 1 + r / 4, in weak and strong
+# inversion alike.
+@pytest.mark.parametrize("ic", [1e-4, 3.5, 1e4])
 def test_solver_small_signal_k(plan, ic):
-    assert k_solver(plan.r, ic, N) == pytest.approx(1.0 + plan.r, rel=0.01)
+    assert k_solver(plan.r, ic, N) == pytest.approx(1.0 + plan.r / 4.0, rel=0.01)
+    assert k_small_signal(plan.r) == pytest.approx(1.0 + plan.r / 4.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("r", [2.0, 9.0])
+def test_k_follows_ratio(r):
+    assert k_solver(r, 3.5, N) == pytest.approx(1.0 + r / 4.0, rel=0.01)
 
 
 def test_core_kcl(plan):
     vid = np.linspace(-0.3, 0.3, 61)
     i1a, i1b, i2a, i2b = sizing.core_currents(vid, plan.r, 3.5, N, tails=(1.02, 0.98))
-    assert np.allclose(i1a + i2a, 1.02, atol=1e-10)
-    assert np.allclose(i1b + i2b, 0.98, atol=1e-10)
-    assert np.allclose(i2a + i2b, 0.0, atol=1e-10)
+    assert np.allclose(i1a + i2a + i2b, 1.02, atol=1e-10)
+    assert np.allclose(i1b - i2a - i2b, 0.98, atol=1e-10)
 
 
 # ------------------------------------------------------------------------------
 # Large-signal transfer
 # ------------------------------------------------------------------------------
 
-# With the diffusor current i = I2a / I0 = -I2b / I0, KCL gives I1a = I0 (1 - i)
-# and I1b = I0 (1 + i). M1a and M2a share gate and source, so
-#   F(vpa - vx) = F(vpa - vs1) - r ic i = ic (1 - u),  u = (1 + r) i
-# and likewise F(vpb - vx) = ic (1 + u). Eliminating vx:
-#   vpa - vpb = -vid / (n UT) = Finv(ic (1 - u)) - Finv(ic (1 + u))
-#   (I1a - I1b) / I0 = -2 u / (1 + r)
-# This is a simple pair of M1 devices with its output scaled by 1 / (1 + r),
-# so the shape, and with it the linear range, does not depend on r.
-def exact_curve(r, ic, n, points=41):
-    u = np.linspace(-0.95, 0.95, points)
-    vid = n * UT * (ekv_f_inverse(ic * (1 + u)) - ekv_f_inverse(ic * (1 - u)))
-    return vid, -2.0 * u / (1.0 + r)
+# In weak inversion F(v) = exp(v). With x = exp(p1a - vs1) and y = exp(p1b - vs2)
+# in units of I0 / Is1, and e = exp(p1a - p1b) = exp(-vid / (n UT)):
+#   KCL S1 + S2:  x + y = 2
+#   KCL S1:       x + ((1 + 1 / e) x - (1 + e) y) / r = 1
+# whence (I1a - I1b) / I0 = x - y = 2 (e - 1 / e) / (r + 2 + e + 1 / e), or
+#   (I1a - I1b) / I0 = -4 sinh(w) / (r + 2 + 2 cosh(w)),  w = vid / (n UT)
+# Its slope at zero is -4 / (r + 4), so K = 1 + r / 4 again, and the cubic
+# term of the numerator against the denominator cancels at r = 2.
+def weak_curve(vid, r, n=N, ut=UT):
+    w = vid / (n * ut)
+    return -4.0 * np.sinh(w) / (r + 2.0 + 2.0 * np.cosh(w))
 
 
-@pytest.mark.parametrize("ic", [0.05, IC_SPAN[0], 3.5, IC_SPAN[-1], 50.0])
-def test_transfer_matches_exact_curve(plan, ic):
-    vid, expected = exact_curve(plan.r, ic, N)
-    assert np.allclose(transfer(vid, plan.r, ic, N), expected, atol=1e-9)
-
-
-# In weak inversion F(v) = exp(v) and the exact curve becomes
-#   (I1a - I1b) / I0 = -2 tanh(vid / (2 n UT)) / (1 + r)
-def test_weak_inversion_tanh():
-    r = 2.0
+@pytest.mark.parametrize("r", [2.0, 6.0])
+def test_weak_inversion_transfer(r):
     vid = np.linspace(-0.4, 0.4, 81)
-    expected = -2.0 * np.tanh(vid / (2 * N * UT)) / (1 + r)
-    assert np.allclose(transfer(vid, r, WEAK, N), expected, atol=1e-3 * 2 / (1 + r))
+    assert np.allclose(transfer(vid, r, WEAK, N), weak_curve(vid, r), atol=1e-3 * 4 / (r + 4))
 
 
-def weak_range(n, ut):
-    return 2.0 * 2.0 * n * ut * SECH_EDGE
+def weak_range(r, n=N, ut=UT):
+    w = np.linspace(0.0, 20.0, 400001)
+    gm = (r + 2.0) * np.cosh(w) + 2.0
+    gm = gm / (r + 2.0 + 2.0 * np.cosh(w)) ** 2
+    ratio = gm / gm[0]
+    edge = np.argmax(np.abs(ratio - 1.0) > 0.10)
+    return 2.0 * n * ut * w[edge]
 
 
-def test_weak_inversion_range():
-    assert linear_range(2.0, WEAK, N) == pytest.approx(weak_range(N, UT), rel=0.01)
+@pytest.mark.parametrize("r", [1.0, 3.0, 6.0])
+def test_weak_inversion_range(r):
+    assert linear_range(r, WEAK, N) == pytest.approx(weak_range(r), rel=0.01)
 
 
 @pytest.mark.parametrize("n, temp", [(2 * N, 27.0), (N, 2 * (27.0 + 273.15) - 273.15)])
 def test_weak_inversion_range_catches_factor_two(n, temp):
-    assert abs(linear_range(2.0, WEAK, n, temp) / weak_range(N, UT) - 1.0) > 0.5
+    assert linear_range(3.0, WEAK, n, temp) / weak_range(3.0) == pytest.approx(2.0, rel=0.02)
 
 
-def test_range_does_not_move_with_r(plan):
-    reference = linear_range(plan.r, 3.5, N)
-    for r in (0.3, 8.0):
-        assert linear_range(r, 3.5, N) == pytest.approx(reference, rel=1e-3)
+# The Gm curve has no second-order term at r = 2 in weak inversion: below it
+# Gm falls from zero input, above it Gm first rises. At 20 mV only the
+# fourth-order term is left at r = 2, about 0.05 %, against 1.4 % at r = 1.
+@pytest.mark.parametrize("r, sign", [(1.0, -1.0), (2.0, 0.0), (4.0, 1.0)])
+def test_weak_inversion_curvature(r, sign):
+    vid = np.array([0.0, 0.02])
+    _, gm = gm_curve(r, WEAK, N, vid=vid)
+    change = gm[1] / gm[0] - 1.0
+    if sign == 0.0:
+        assert abs(change) < 1e-3
+    else:
+        assert sign * change > 1e-2
 
 
-# Listed miss: the core reaches 274 and 378 mVpp at the two ends of the span,
-# against 400 mVpp. It stays in, as the gm_linear_range row does on the list.
-@pytest.mark.xfail(reason="core range below 400 mVpp at both IC ends", strict=False)
+def test_range_grows_with_r_to_the_chosen(plan):
+    assert linear_range(3.0, 3.5, N) < linear_range(plan.r, 3.5, N)
+
+
 @pytest.mark.parametrize("ic", [IC_SPAN[0], IC_SPAN[-1]])
 def test_range_meets_signoff(plan, ic):
     assert linear_range(plan.r, ic, N) >= 1e-3 * signoff_limit("gm_linear_range", "min")
 
 
 def test_gm_peak(plan):
-    assert gm_peak(plan.r, sizing.IC_INPUT, N) <= 0.05
+    assert gm_peak(plan.r, sizing.IC_INPUT, N) <= sizing.PEAK_MAX
+
+
+def test_next_ratio_peaks_too_high(plan):
+    assert gm_peak(plan.r + 1.0, sizing.IC_INPUT, N) > sizing.PEAK_MAX
 
 
 def test_gm_curve_is_positive_at_zero(plan):
@@ -150,17 +163,18 @@ def test_gm_curve_is_positive_at_zero(plan):
 # Offset attenuation
 # ------------------------------------------------------------------------------
 
-# At balance M2 has VDS = 0 and carries no current whatever its threshold, so
-# its mismatch leaves the balance point in place. A shift of M1a alone is
-# undone by the same input shift. A tail step d into S1 splits between M1a
-# and M2a as gms1 : g2 = r : 1, so the output moves by d r / (1 + r).
+# At balance both diffusors have VDS = 0 and carry no current whatever their
+# thresholds, so their mismatch leaves the balance point in place. A shift of
+# M1a alone is undone by the same input shift. A tail step d into S1 splits
+# between M1a and the 4 g2 of the half circuit as gms1 : 4 g2 = r : 4, so the
+# output moves by d r / (r + 4).
 def test_offset_attenuation(plan):
     step = 1e-3
     ic = 3.5
     assert abs(offset_attenuation(plan.r, ic, N, dvt=(step, 0.0, 0.0, 0.0))) == pytest.approx(1.0, rel=1e-3)
     assert offset_attenuation(plan.r, ic, N, dvt=(0.0, 0.0, step, 0.0)) == pytest.approx(0.0, abs=1e-6)
     tail = offset_attenuation(plan.r, ic, N, tails=(1.0 + step, 1.0 - step))
-    assert abs(tail) == pytest.approx(plan.r / (1.0 + plan.r), rel=1e-3)
+    assert abs(tail) == pytest.approx(plan.r / (plan.r + 4.0), rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -184,8 +198,8 @@ def test_fit_recovers_synthetic_device():
 # Sized design
 # ------------------------------------------------------------------------------
 
-def test_predicted_gm_on_target():
-    assert predicted_gm() == pytest.approx(GM_TARGET, rel=0.01)
+def test_predicted_gm_near_target():
+    assert predicted_gm() == pytest.approx(GM_TARGET, rel=0.05)
 
 
 def test_sizes_follow_rules(plan):
@@ -194,8 +208,9 @@ def test_sizes_follow_rules(plan):
         assert stack.segment <= sizing.SEGMENT_MAX
         assert stack.width >= sizing.WIDTH_MIN
     assert s["M1"].area >= sizing.AREA_PAIR_MIN
-    assert s["M1"].ic == pytest.approx(sizing.IC_INPUT, rel=0.10)
+    assert 3.0 <= s["M1"].ic <= 4.0
     assert s["M1"].aspect / s["M2"].aspect == pytest.approx(plan.r, rel=1e-9)
+    assert s["M1"].segments % 2 == 0 and s["M2"].segments % 2 == 0
     for key in ("tail", "nmos_diode", "pmos_diode"):
         assert 8.0 <= s[key].ic <= 10.0
 

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# core_gen.py    Types out ota.spice, ota_f0.spice and bias.spice
+# ==============================================================================
+"""The drawn core (ota, ota_f0 and the bias bank) shares one hand-written
+description, below. This script expands its series stacks into SPICE lines,
+and layout/core.py draws the same legs, so edit the description and run
+`python3 circuits/core_gen.py` rather than the generated files."""
+
+import pathlib
+from typing import NamedTuple
+
+HERE = pathlib.Path(__file__).resolve().parent
+
+PFET = "sky130_fd_pr__pfet_01v8"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+DIFFUSION_UM = 0.29
+
+
+class Leg(NamedTuple):
+    """A series stack of equal segments, drawn as `units` diffusion strips."""
+    name:     str
+    model:    str
+    drain:    str
+    gate:     str
+    source:   str
+    body:     str
+    width:    float          # um
+    length:   float          # um, one segment
+    segments: int
+    units:    int
+    reason:   str
+
+
+# ------------------------------------------------------------------------------
+# Description (hand-written)
+# ------------------------------------------------------------------------------
+# A leg of n segments is one long device of length n * L, built as a series
+# stack because the models stop at L = 20 um. Its units are the strips that
+# the layout interdigitates or folds.
+
+TAIL    = dict(model=PFET, width=0.84, length=18.15, segments=8)
+INPUT   = dict(model=PLVT, width=1.50, length=20.00)
+NMIRROR = dict(model=NLVT, width=0.76, length=14.16)
+PMIRROR = dict(model=PFET, width=0.76, length=19.09)
+
+DIFFUSOR_WIDTH    = 0.75
+DIFFUSOR_SEGMENTS = 12
+
+
+def input_stage():
+    return [
+        Leg("mt1", drain="s1", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
+            reason="tail unit, IC 9 at 25 nA, 122 um2 for offset"),
+        Leg("mt2", drain="s2", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
+            reason="tail unit, matched to mt1 and the bias diode"),
+        Leg("m1a", drain="da", gate="inp", source="s1", body="vdd", segments=4, units=2, **INPUT,
+            reason="input, IC 3.4 at 25 nA, 120 um2 for 1.4 mV sigma"),
+        Leg("m1b", drain="db", gate="inn", source="s2", body="vdd", segments=4, units=2, **INPUT,
+            reason="input, matched to m1a"),
+        Leg("m2a", PLVT, "s2", "inp", "s1", "vdd", DIFFUSOR_WIDTH, INPUT["length"],
+            DIFFUSOR_SEGMENTS, 2,
+            "diffusor across the sources, S1/S2 = 6 for the widest range at a 5 % peak"),
+        Leg("m2b", PLVT, "s2", "inn", "s1", "vdd", DIFFUSOR_WIDTH, INPUT["length"],
+            DIFFUSOR_SEGMENTS, 2,
+            "diffusor, idle at balance, so its VT mismatch adds no offset"),
+        Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14, units=7, **NMIRROR,
+            reason="diode a, 7 units of 2 segments, IC 9, 151 um2"),
+        Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14, units=7, **NMIRROR,
+            reason="diode b, same units as diode a"),
+        Leg("mnc", drain="c", gate="db", source="vss", body="vss", segments=14, units=7, **NMIRROR,
+            reason="mirror of diode b, 1:1 into the PMOS diode"),
+        Leg("mpd", drain="c", gate="c", source="vdd", body="vdd", segments=7, units=7, **PMIRROR,
+            reason="PMOS diode, 7 units, IC 9, 102 um2"),
+    ]
+
+
+def output_stage(units):
+    ratio = f"7:{units}"
+    return [
+        Leg("mpo", drain="out", gate="c", source="vdd", body="vdd", segments=units, units=units,
+            **PMIRROR, reason=f"PMOS output, {units} units, ratio {ratio}"),
+        Leg("mno", drain="out", gate="da", source="vss", body="vss", segments=2 * units,
+            units=units, **NMIRROR, reason=f"NMOS output from diode a, {units} units, ratio {ratio}"),
+    ]
+
+
+def bias_bank():
+    diode = [Leg(f"mr{k}", drain="iref", gate="iref", source="vdd", body="vdd", units=1, **TAIL,
+                 reason="reference diode unit, 4 tail units, so I0 = IREF/4 exactly")
+             for k in range(1, 5)]
+    dummies = [Leg(f"md{k}", drain="vdd", gate="vdd", source="vdd", body="vdd", units=1, **TAIL,
+                   reason="end dummy, off, every node on vdd") for k in (1, 2)]
+    return diode + dummies
+
+
+class Cell(NamedTuple):
+    title: str
+    ports: str
+    legs:  list
+
+
+# Every cell here is drawn, so its wiring comes from the extracted layout and
+# the schematic carries no estimated wire loads, which LVS would refuse.
+CELLS = {
+    "ota":    Cell("Linearized OTA, output ratio 1:1", "inp inn out vbp vdd vss",
+                   input_stage() + output_stage(7)),
+    "ota_f0": Cell("Linearized OTA, output ratio 7:5", "inp inn out vbp vdd vss",
+                   input_stage() + output_stage(5)),
+    "bias":   Cell("Reference diode dividing IREF into tail units", "iref vdd vss",
+                   bias_bank()),
+}
+
+
+# ------------------------------------------------------------------------------
+# Expansion
+# ------------------------------------------------------------------------------
+
+def junctions(width):
+    area = width * DIFFUSION_UM
+    perimeter = 2 * (width + DIFFUSION_UM)
+    return f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u"
+
+
+def nodes(leg):
+    # A dummy, whose drain, gate and source share a net, has every node on it.
+    inner = [leg.drain] * (leg.segments - 1) if leg.drain == leg.gate == leg.source else \
+        [f"{leg.name}_{k}" for k in range(1, leg.segments)]
+    return [leg.drain] + inner + [leg.source]
+
+
+def stack(leg):
+    points = nodes(leg)
+    lines = [f"* {leg.name}: {leg.reason}"]
+    for k in range(leg.segments):
+        lines.append(f"x{leg.name}_{k + 1} {points[k]} {leg.gate} {points[k + 1]} {leg.body} "
+                     f"{leg.model} w={leg.width:g} l={leg.length:g} {junctions(leg.width)}")
+    return lines
+
+
+def netlist(name, cell):
+    rule = "* " + "=" * 78
+    lines = [rule, f"* {name}.spice    {cell.title}", rule,
+             "* Generated by core_gen.py from its hand-written description.", "",
+             f".subckt {name} {cell.ports}", ""]
+    for leg in cell.legs:
+        lines += stack(leg)
+    lines += ["", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def main():
+    for name, cell in CELLS.items():
+        (HERE / f"{name}.spice").write_text(netlist(name, cell))
+
+
+if __name__ == "__main__":
+    main()

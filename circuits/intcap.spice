@@ -1,0 +1,30 @@
+* ==============================================================================
+* intcap.spice    Integrating capacitor with its series resistor
+* ==============================================================================
+
+.subckt intcap top vss
+
+* series resistor: 0.32 MOhm, whose phase advance of wRC = 0.034 rad at f0 cancels the
+* mirror-pole lag of the integrating OTA, so Q and the centre gain hold
+xr_1 top r_1 vss sky130_fd_pr__res_high_po w=0.35 l=113
+xr_2 r_1 r_2 vss sky130_fd_pr__res_high_po w=0.35 l=113
+xr_3 r_2 plate vss sky130_fd_pr__res_high_po w=0.35 l=113
+
+* 15 MIM units of 30.6 x 30.6 um, 28 pF, top plate toward the resistor
+xc_1 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_2 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_3 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_4 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_5 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_6 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_7 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_8 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_9 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_10 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_11 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_12 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_13 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_14 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_15 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+
+.ends intcap

@@ -2,26 +2,22 @@
 
 ## Failure
 
-The first cut of the OTA, with M1 at an inversion coefficient of about 3 and a diffusor ratio r = 3, kept Gm within 10 % over only 173 mVpp at tt, 27 C, against the 400 mVpp of the gm_linear_range row. Sweeps of the ota_dc deck with r from 2 to 35 moved the range by less than 15 mVpp.
+The first cut of the OTA kept Gm within 10 % over only 215.9 mVpp at slow, 0 C, against the 400 mVpp of the gm_linear_range row. Sweeps of the ota_dc deck with the diffusor ratio from 2 to 35 moved the range by less than 15 mVpp, and raising the inversion coefficient of M1 to 11 bought little before the source-gate voltage of M1 took the tails' headroom at 1.7 V.
 
 ## Cause
 
-The diffusors share gate and source with the input devices, so at balance they sit at the same normalized inversion level as M1, with zero drain-source voltage. The EKV solution of the four devices (ciegm/sizing.py) gives K = gm1/Gm = 1 + r exactly at every inversion level, and a Gm(vid) curve whose shape depends on the inversion coefficient of M1 alone. The range grows roughly as n·UT·√IC, and r only scales Gm. The closed form of the reference paper (A simple approach to the design, fabrication and characterization of a linearized OTA for low-power applications, Section II) takes M2 as biased at M1's current, which this circuit does not do.
-
-## Attempts
-
-The attempts are listed in order. Attempts 1 and 2 and the present design are `signoff run` or `signoff sim` results on the schematic. The first cut and attempt 3 were ngspice sweeps of the ota_dc deck at tt and ss with the kit's continuous models, run outside the sign-off.
-
-| Attempt | Change | Worst range | Where |
-|---------|--------|-------------|-------|
-| first cut | IC 3, r = 3, VCM 0.57 V | 173 mVpp | tt, 27 C |
-| 1 | M1 raised to IC 11 (0.88 × 144 um), r = 0.73, VCM 0.45 V | 199.8 mVpp | slow, 0 C |
-| 2 | VCM lowered to 0.40 V to free the top of the input window | 231.2 mVpp | slow, 0 C |
-| 3 | sizing script at IC 21 (0.60 × 203 um), r = 0.18 | 161 mVpp | ss, 1.7 V, 0 C |
-| present | sizing script at IC 11 (0.85 × 143 um), r = 0.62, VCM 0.45 V | 215.9 mVpp | slow, 0 C |
-
-Attempt 2 was withdrawn because THD at tt, 70 C rose from 1.0 % to 3.7 %, since the NMOS output devices leave saturation at the bottom of a 0.2 V swing. Attempt 3 loses the top of the input window at 1.7 V, where the larger source-gate voltage of M1 leaves the tails no headroom.
+The diffusors were wired in series through a node x, m2a from S1 to x and m2b from x to S2, each gated by its own side's input. For that wiring the EKV solution of the four devices is an identity: the output is S2/(S1 + S2) times that of a plain pair of M1 at the tail current, at any inversion level. The diffusors only divided Gm and left the 10 % range at M1's own, which grows as n·UT·√IC and not with the ratio.
 
 ## Fix
 
-None yet, so the row stays in signoff/pending with its best figure of 215.9 mVpp. The channel still meets the THD row (1.17 % worst), because the input and damping OTAs see equal swings and their errors cancel at the centre frequency. A wider range needs a change of the input stage, such as resistive source degeneration in place of or beside the diffusors, which changes the architecture and needs its own review.
+Krummenacher's pair joins each diffusor across the two sources: m2a from S1 to S2 gated by INP and m2b from S1 to S2 gated by INN, in parallel, with no node x. At balance both diffusors sit at VDS = 0 and form a conductance between the sources that falls as the pair unbalances, which counters the compression of M1. The small-signal attenuation is K = gm1/Gm = 1 + (S1/S2)/4 at every inversion level, and in weak inversion the Gm curve has no second-order term at S1/S2 = 2. ciegm/sizing.py solves the four devices for this wiring and picks S1/S2 = 6, the widest smallest range over IC 2.5 to 4.6 with the Gm peak under +5 % at IC 3.5 (887 mVpp at IC 3.5 in the model). M1 is four segments of 1.5 × 20 um (IC 3.4, 120 um² for the offset budget) and each diffusor twelve segments of 0.75 × 20 um. The capacitor units grew from 30.2 to 30.6 um and the series resistor fell from four to three segments to re-centre f0 and Q for the new Gm.
+
+The table gives the worst range of ota_dc over tt, slow and fast at 0 and 70 C, from `signoff sim` on the schematic for the trials and `signoff run signoff/ciegm.toml` on the schematic for the landed design.
+
+| Input stage | Gm at zero input | Worst range | Where | Largest Gm peak |
+|---|---|---|---|---|
+| first cut, series diffusors, M1 at IC 11 | 70 to 83 nS | 215.9 mVpp | slow, 0 C | none |
+| across the sources, S1/S2 = 5 (ten 0.75 um segments) | 81 to 96 nS | 490.8 mVpp | slow, 0 C | +2.1 % |
+| across the sources, S1/S2 = 6, landed | 73 to 88 nS | 596.5 mVpp | slow, 0 C | +6.0 % (tt, 0 C) |
+
+The worst case is bounded on the positive side (+298 mV at slow, 0 C), where INP rises, S1 follows it and the tail at 1.7 V leaves saturation. The negative side reaches 440 mV there. The 600 mVpp stretch row is therefore missed by 3.5 mVpp at that one point and met at the five others. A lower analog ground would move the window down, but VCM is set by the preceding stage, so it was not changed.
