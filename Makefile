@@ -3,11 +3,12 @@
 # ==============================================================================
 
 CONFIG  := signoff/ciegm.toml
+CONFIGS := signoff/ciegm.toml signoff/ota.toml signoff/ota_f0.toml signoff/bias.toml
 CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise
 PYTHON  := python3
 
-.PHONY: all netlists sizing benches check test signoff clean
+.PHONY: all netlists layout picture sizing benches crossings check test signoff clean
 
 all: benches
 
@@ -15,10 +16,21 @@ all: benches
 # Design
 # ------------------------------------------------------------------------------
 
-netlists: circuits/ota.spice circuits/ota_f0.spice
+NETLISTS := circuits/ota.spice circuits/ota_f0.spice circuits/bias.spice
+LAYOUTS  := build/layout/ota.gds build/layout/ota_f0.gds build/layout/bias.gds
 
-circuits/ota.spice circuits/ota_f0.spice: circuits/ota_gen.py
-	$(PYTHON) circuits/ota_gen.py
+netlists: $(NETLISTS)
+
+$(NETLISTS): circuits/core_gen.py
+	$(PYTHON) circuits/core_gen.py
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS): layout/core.py circuits/core_gen.py
+	$(PYTHON) layout/core.py
+
+picture: layout
+	$(PYTHON) layout/picture.py
 
 sizing:
 	$(PYTHON) -m ciegm.sizing
@@ -29,11 +41,16 @@ sizing:
 
 # A missed row does not stop the table, which is the point of the run, but
 # a bench that gives no value does.
-benches: netlists
+benches: netlists layout
 	@mkdir -p build
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/bench > build/bench.log 2>&1
 	@grep "^row " build/bench.log || { cat build/bench.log; exit 1; }
 	@! grep -q "not measured" build/bench.log
+
+# The crossings of the corner ranges, run once outside CI and recorded in
+# doc/crossings.md.
+crossings: netlists layout
+	$(PYTHON) sweeps/crossings.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -44,8 +61,9 @@ check: test signoff
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Every configuration runs whole, and the first failure does not hide the rest.
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

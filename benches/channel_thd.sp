@@ -1,6 +1,6 @@
 * channel_thd: distortion at 618 Hz and 400 mVpp output
 * ==============================================================================
-* channel_thd.sp    Tone set for 400 mVpp at OUT, then 40 periods
+* channel_thd.sp    Tone set for 400 mVpp at OUT, then 25 periods
 * ==============================================================================
 
 .option num_threads=1
@@ -37,14 +37,14 @@ set tone = $&amplitude
 alter @vsig[sin] = [ 0 $tone 618 ]
 
 * one large-signal pass corrects the tone for Gm compression
-tran 2u 32.37m 0 5u
-meas tran swing pp v(out) from=29.13m to=32.37m
+tran 2u 24.27m 0 5u
+meas tran swing pp v(out) from=21.04m to=24.27m
 let amplitude = $tone*0.4/swing
 let tone_mvpp = 2e3*amplitude
 echo "tone_mvpp = $&tone_mvpp"
 set tone = $&amplitude
 alter @vsig[sin] = [ 0 $tone 618 ]
-tran 2u 64.73m 0 5u
+tran 2u 40.45m 0 5u
 wrdata channel_thd.txt v(out)
 .endc
 .end

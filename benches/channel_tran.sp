@@ -12,13 +12,13 @@
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
 
-* supply ramps from 0 V, reference present from the start
+* supply, reference and analog ground rise together from 0 V
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref iref 0 100n
+iref iref 0 pwl(0 0 100u 100n)
 
-* 100 mVpp at 618 Hz from 20 ms, through the source resistance
-vcm vcm_src 0 0.45
-vsig in_src vcm_src dc 0 sin(0 0.05 618 20m)
+* 100 mVpp at 618 Hz from 10 ms, through the source resistance
+vcm vcm_src 0 pwl(0 0 100u 0.45)
+vsig in_src vcm_src dc 0 sin(0 0.05 618 10m)
 rsi in_src in 10k
 rsc vcm_src vcm 10k
 
@@ -29,8 +29,12 @@ cload out 0 1p
 .save v(in) v(out) i(vdd)
 
 .control
-tran 2u 62.2m 0 10u
-meas tran idd_avg avg i(vdd) from=15m to=20m
+* Every node starts at 0 V (uic), because an operating point at 0 V supply
+* with the extracted cells leaves the solver at nanosecond steps. Twenty
+* periods of tone follow the idle window, and the gain is taken over the
+* last ten.
+tran 20u 42.36m 0 20u uic
+meas tran idd_avg avg i(vdd) from=6m to=10m
 let idd_ua = (-idd_avg - 100n)*1e6
 echo "idd_ua = $&idd_ua"
 wrdata channel_tran.txt v(in) v(out)

@@ -23,7 +23,7 @@ xdut inp inn out iref vdd 0 ota
 vhold out vcm_src 0
 
 .control
-dc vid -0.8 0.8 0.004
+dc vid -0.65 0.65 0.005
 let iout = i(vhold)
 wrdata ota_dc.txt iout
 let gm0 = deriv(iout)

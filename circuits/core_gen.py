@@ -118,10 +118,12 @@ CELLS = {
 # Expansion
 # ------------------------------------------------------------------------------
 
+# The kit sets scale = 1u, so areas are in um2 and perimeters in um, and a
+# p or u suffix would shrink them to nothing.
 def junctions(width):
     area = width * DIFFUSION_UM
     perimeter = 2 * (width + DIFFUSION_UM)
-    return f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u"
+    return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
 
 
 def nodes(leg):

@@ -4,7 +4,7 @@
 
 .subckt intcap top vss
 
-* series resistor: 0.32 MOhm, whose phase advance of wRC = 0.034 rad at f0 cancels the
+* series resistor: 0.34 MOhm, whose phase advance of wRC = 0.037 rad at f0 cancels the
 * mirror-pole lag of the integrating OTA, so Q and the centre gain hold
 xr_1 top r_1 vss sky130_fd_pr__res_high_po w=0.35 l=113
 xr_2 r_1 r_2 vss sky130_fd_pr__res_high_po w=0.35 l=113

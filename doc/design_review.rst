@@ -61,3 +61,45 @@ The findings are listed with the serious ones first.
 =================
 
 The biquad's signs give a stable band-pass with positive centre gain, and the biquad recovers from power-up without a start-up circuit because one input of every OTA sits at VCM (channel_tran row, power-up from 0 V). The OTA phase margin is above 85 degrees (ota_loop row, 86.8 degrees worst).
+
+4 Review of the first cut
+=========================
+
+The landed first cut was then read against the specification and the plan, and the netlists were rewired and simulated to settle the first case. Its findings are listed below with the serious ones first. The figures come from `signoff run` of each configuration, with the drawn ota, ota_f0 and bias extracted, except where the table names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The diffusors were wired in series through a node between the sources, each gated by its own side's input. For that wiring the EKV solution is an identity, Iout = S2/(S1 + S2) times a plain pair of M1, so the range stayed at M1's own, 215.9 mVpp at slow, 0 C, against 400 mVpp.
+     - high
+     - Krummenacher's pair, each diffusor across the two sources, with S1/S2 = 6 chosen by the sizing script (doc/notes/linear-range.md).
+     - gm_linear_range at every corner and temperature: FIGURE_RANGE. tests/test_sizing.py checks K = 1 + r/4 in weak and strong inversion and the weak-inversion transfer.
+   * - The ota_dc sweep of ±0.5 V was shorter than the range of the rewired stage, which exceeds 800 mVpp at some corners, so the linearity post refused the run.
+     - medium
+     - The sweep runs to ±0.8 V, and the bench prints both band edges (linear_edge_neg_mv, linear_edge_pos_mv) beside the range.
+     - The gm_linear_range row at every point. tests/test_measure.py rejects a sweep that ends inside the band and keeps each edge on its own side.
+   * - signoff writes only the listed cells into a run, so the configurations of the drawn cells, which list one cell each, would stop on an unknown subcircuit in ota_offset, ota_f0_loop and channel_ac.
+     - high
+     - Every bench includes each project cell that it uses, and signoff drops the copy of a listed cell.
+     - `signoff run` of ota.toml, ota_f0.toml and bias.toml in CI.
+   * - Once the channel simulates the extracted cells, a circuit fault that rebuilds only the netlist leaves the GDS clean, and the fault would go uncaught.
+     - high
+     - The layout script reads the same description as the netlist script, and the build of short_output_stack runs both.
+     - The faults check of ciegm.toml: FIGURE_FAULT.
+   * - The loop and offset benches loaded the OTA with an ideal 27 pF capacitor.
+     - medium
+     - The integrating capacitor and its series resistor are one cell (intcap) of the kit's MIM units and res_high_po, used by the biquad and by every OTA bench.
+     - ota_phase_margin and ota_f0_phase_margin at every corner and temperature.
+   * - The mirror-pole lag of the loop OTAs raises Q and the centre gain (doc/notes/mirror-pole-lag.md).
+     - high
+     - Fixed in the first cut by the series resistors, now three segments (0.32 MOhm) for the rewired OTA.
+     - peak_gain at every corner and temperature, and both band edges at tt.
+   * - A poly resistor that loses its noise in ngspice would make the noise row read low.
+     - medium
+     - The res_high_po stack of intcap was checked alone in .noise (doc/notes/resistor-noise.md).
+     - tests/test_resistor_noise.py.

@@ -1,0 +1,41 @@
+* ota_f0_loop: phase margin of ota_f0 as a unity-gain follower
+* ==============================================================================
+* ota_f0_loop.sp    Loop gain of ota_f0 with the loop broken for AC
+* ==============================================================================
+
+.option num_threads=1
+.include $ROOT/circuits/ota_f0.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/intcap.spice
+
+* supply and bias
+vdd vdd 0 {vdd}
+iref iref 0 100n
+xbias iref vdd 0 bias
+
+* analog ground through the source resistance
+vcm vcm_src 0 0.45
+rsc vcm_src vcm 10k
+
+* follower: the inductor closes the loop at DC only, the capacitor injects
+xdut vcm inn out iref vdd 0 ota_f0
+lbreak out inn 1e9
+cinject inn ac_src 1
+vac ac_src 0 dc 0 ac 1
+
+* load as at LP: the integrating capacitor and the inverting input of the next ota_f0
+xint out 0 intcap
+xnext vcm out nc_next iref vdd 0 ota_f0
+
+.control
+ac dec 50 10 1meg
+let loop = -v(out)/v(inn)
+let mag = vdb(loop)
+let phase = 180/pi*cph(loop)
+meas ac ugf when mag=0 fall=1
+meas ac ph find phase at=ugf
+let pm_deg = 180 + ph
+echo "pm_deg = $&pm_deg"
+echo "ugf_hz = $&ugf"
+.endc
+.end

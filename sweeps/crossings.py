@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# crossings.py    Short benches at the crossing corners, tabulated
+# ==============================================================================
+
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+CONFIG   = "sweeps/crossings.toml"
+CHANNEL  = "signoff/ciegm.toml"
+LIMITS   = "signoff/ciegm.limits.toml"
+BENCHES  = ("ota_dc", "ota_loop", "channel_ac")
+OUT      = "build/crossings"
+DOCUMENT = "doc/crossings.md"
+CORES    = 2
+
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# values.csv holds rows only, so the ota_dc figures without a row are read
+# from the post log of that bench, where the linearity measurement prints them.
+FIGURES = [
+    # figure                        description                 unit
+    ("channel_ac.f0_hz",            "Centre frequency",         "Hz"),
+    ("channel_ac.peak_gain_db",     "Centre gain",              "dB"),
+    ("ota_dc.linear_range_mvpp",    "Gm linear range (10 %)",   "mVpp"),
+    ("ota_dc.linear_edge_neg_mv",   "Linear edge, negative",    "mV"),
+    ("ota_dc.linear_edge_pos_mv",   "Linear edge, positive",    "mV"),
+    ("ota_dc.gm0_ns",               "Gm at zero input",         "nS"),
+    ("ota_loop.pm_deg",             "Phase margin, worst OTA",  "deg"),
+]
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Configuration and limits
+# ------------------------------------------------------------------------------
+
+def load_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"{path}: cannot be read ({error})") from None
+
+
+def crossing_corners(config):
+    corners = config.get("corner", [])
+    if not corners:
+        raise CrossingError(f"{CONFIG}: no [[corner]] to run")
+    return corners
+
+
+# Rows restricted to named corners or marked stretch do not bind at a crossing.
+def binding_row(limits, figure):
+    rows = [row for row in limits.get("spec", [])
+            if row.get("figure") == figure
+            and not row.get("stretch", False)
+            and "corners" not in row]
+    if len(rows) > 1:
+        names = ", ".join(row["name"] for row in rows)
+        raise CrossingError(f"{figure}: more than one binding row ({names})")
+    return rows[0] if rows else None
+
+
+# A [[cell]] layout key overrides the library's, and an empty one keeps the schematic.
+def drawn_cells(channel):
+    cells = channel.get("library", {}).get("cells", [])
+    layouts = {cell: channel.get("library", {}).get("layout", "") for cell in cells}
+    for cell in channel.get("cell", []):
+        if "layout" in cell:
+            layouts[cell["name"]] = cell["layout"]
+    return [cell for cell in cells if layouts.get(cell)]
+
+
+def listing(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def view_sentence(channel):
+    cells = channel.get("library", {}).get("cells", [])
+    drawn = drawn_cells(channel)
+    rest = [cell for cell in cells if cell not in drawn]
+    if not drawn:
+        return (f"Every cell ({listing(cells)}) was simulated as its schematic, "
+                "because no cell has a layout key in the sign-off configuration of the channel.")
+    sentence = (f"The extracted netlists of {listing(drawn)} were simulated, as their layout keys "
+                "in the sign-off configuration of the channel ask")
+    if rest:
+        sentence += f", together with the schematic{'s' if len(rest) > 1 else ''} of {listing(rest)}"
+    return sentence + "."
+
+
+# ------------------------------------------------------------------------------
+# Run results
+# ------------------------------------------------------------------------------
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such file")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CrossingError(f"{path}: cannot be read ({error})") from None
+
+    records = list(csv.reader(lines))
+    if not records or records[0] != VALUE_COLUMNS:
+        raise CrossingError(f"{path}: header is not {','.join(VALUE_COLUMNS)}")
+
+    values = []
+    for number, record in enumerate(records[1:], start=2):
+        if len(record) != len(VALUE_COLUMNS):
+            raise CrossingError(f"{path}:{number}: {len(record)} fields, expected {len(VALUE_COLUMNS)}")
+        entry = dict(zip(VALUE_COLUMNS, record))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise CrossingError(f"{path}:{number}: value {entry['value']!r} is not a number") from None
+        if not math.isfinite(entry["value"]):
+            raise CrossingError(f"{path}:{number}: value is not finite")
+        values.append(entry)
+
+    if not values:
+        raise CrossingError(f"{path}: no values")
+    return values
+
+
+def read_printed(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such file")
+    printed = {}
+    for line in path.read_text().splitlines():
+        found = PRINTED.match(line)
+        if not found:
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise CrossingError(f"{path}: {found.group(1)} = {found.group(2)} is not a number") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{path}: {found.group(1)} is not finite")
+        printed.setdefault(found.group(1), []).append(value)
+    return printed
+
+
+# A cell whose layout cannot be used would leave every value on the schematic.
+def check_netlists(corner, values, drawn):
+    netlists = {entry["netlist"] for entry in values}
+    if not drawn and netlists != {"schematic"}:
+        raise CrossingError(f"{corner}: netlists {sorted(netlists)}, but no cell has a layout key")
+    if drawn and netlists == {"schematic"}:
+        raise CrossingError(f"{corner}: every value is from the schematic, but {', '.join(drawn)} have layout keys")
+
+
+# ------------------------------------------------------------------------------
+# Judgement against the rows
+# ------------------------------------------------------------------------------
+
+def margin(value, row):
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
+def limit_text(row):
+    if row is None:
+        return "no row"
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    return f"at most {row['max']:g}"
+
+
+def figure_results(corner, values, printed, limits):
+    results = {}
+    for figure, _, _ in FIGURES:
+        row = binding_row(limits, figure)
+
+        if row is None:
+            name = figure.split(".", 1)[1]
+            found = printed.get(name, [])
+            if len(found) != 1:
+                raise CrossingError(f"{corner}: {figure} printed {len(found)} values, expected one")
+            results[figure] = (found[0], None)
+            continue
+
+        found = [entry for entry in values if entry["row"] == row["name"]]
+        if not found:
+            raise CrossingError(f"{corner}: no value of row {row['name']} ({figure})")
+        for entry in found:
+            if entry["where"].split()[0] != corner:
+                raise CrossingError(f"{corner}: row {row['name']} was run at {entry['where']!r}")
+        worst = min((entry["value"] for entry in found), key=lambda value: margin(value, row))
+        results[figure] = (worst, "met" if margin(worst, row) >= 0 else "missed")
+    return results
+
+
+# A missed row makes signoff sim exit 1, which is recorded here and not an
+# error. Any other failure, or exit 1 with every row in its limits, stops the run.
+def check_run(corner, returncode, output, values, limits):
+    if "not measured" in output:
+        raise CrossingError(f"{corner}: a bench gave no value (see {OUT}/{corner}.log)")
+    if returncode == 0:
+        return
+    rows = {row["name"]: row for row in limits.get("spec", []) if not row.get("stretch", False)}
+    missed = [entry for entry in values
+              if entry["row"] in rows and margin(entry["value"], rows[entry["row"]]) < 0]
+    if returncode != 1 or not missed:
+        raise CrossingError(f"{corner}: signoff sim failed with exit {returncode} (see {OUT}/{corner}.log)")
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def command_line(corner):
+    return (f"signoff sim {CONFIG} {' '.join(BENCHES)} --corner {corner['name']} "
+            f"--at temp={corner['temp']:g} --out {OUT}/{corner['name']} -j {CORES}")
+
+
+def cell_text(value, status):
+    text = f"{value:.4g}"
+    return text if status is None else f"{text} {status}"
+
+
+def render(corners, results, limits, channel):
+    names = [corner["name"] for corner in corners]
+    lines = [
+        "# Crossing corners of the ciegm channel",
+        "",
+        "The ciegm channel is a Gm-C band-pass filter of Krummenacher linearized OTAs on SKY130 "
+        "1.8 V devices, centred at 618 Hz. Its sign-off corners move process, supply, temperature "
+        "and passives together. The shortest bench of each block (ota_dc, ota_loop and channel_ac) "
+        "was also run at the crossings that the ranges of the specification allow, and the results "
+        "are recorded here. This document is generated by sweeps/crossings.py and is not part of CI.",
+        "",
+        "## 1 Run",
+        "",
+        "Each crossing was run once at its own temperature, with the following command.",
+        "",
+        "```",
+        f"signoff sim {CONFIG} {' '.join(BENCHES)} --corner CORNER --at temp=TEMP --out {OUT}/CORNER -j {CORES}",
+        "```",
+        "",
+        view_sentence(channel) + " No other bench and no mismatch sample was run at the crossings.",
+        "",
+        "## 2 Crossing corners",
+        "",
+        "The crossing corners are defined as follows. Passives without a setting are typical.",
+        "",
+        "| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",
+        "|--------|---------|------------|-----------------|-----------|------------|",
+    ]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} "
+                     f"| {corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |")
+
+    lines += [
+        "",
+        "## 3 Results",
+        "",
+        "The figures at each crossing are compared below with the limits of the rows that hold at "
+        "every corner. A figure without such a row is given for the record only. The phase margin "
+        "is the lower of the two OTAs.",
+        "",
+        "| Figure | Unit | Row | Limit | " + " | ".join(names) + " |",
+        "|--------|------|-----|-------|" + "|".join("-" * (len(name) + 2) for name in names) + "|",
+    ]
+    missed = []
+    for figure, description, unit in FIGURES:
+        row = binding_row(limits, figure)
+        cells = []
+        for name in names:
+            value, status = results[name][figure]
+            cells.append(cell_text(value, status))
+            if status == "missed":
+                missed.append(f"{description.lower()} at {name}")
+        lines.append(f"| {description} | {unit} | {row['name'] if row else ''} | {limit_text(row)} | "
+                     + " | ".join(cells) + " |")
+
+    lines.append("")
+    if missed:
+        lines.append("The following figures miss their rows: " + ", ".join(missed) + ".")
+    else:
+        lines.append("Every figure with a row meets it at every crossing.")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Crossing run
+# ------------------------------------------------------------------------------
+
+def run_corner(corner, limits, drawn):
+    name = corner["name"]
+    out = ROOT / OUT / name
+    log = ROOT / OUT / f"{name}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+
+    print(command_line(corner), flush=True)
+    try:
+        run = subprocess.run(command_line(corner).split(), cwd=ROOT,
+                             capture_output=True, text=True, timeout=3600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CrossingError(f"{name}: signoff sim did not complete ({error})") from None
+    output = run.stdout + run.stderr
+    log.write_text(output)
+
+    values = read_values(out / "spec" / "values.csv")
+    check_run(name, run.returncode, output, values, limits)
+
+    post_logs = sorted((out / "spec" / "ota_dc").glob("*/post.log"))
+    if len(post_logs) != 1:
+        raise CrossingError(f"{name}: {len(post_logs)} ota_dc post logs, expected one")
+    printed = read_printed(post_logs[0])
+
+    check_netlists(name, values, drawn)
+    return figure_results(name, values, printed, limits)
+
+
+def main():
+    try:
+        config = load_toml(ROOT / CONFIG)
+        limits = load_toml(ROOT / LIMITS)
+        channel = load_toml(ROOT / CHANNEL)
+        channel_text = (ROOT / CHANNEL).read_text()
+        corners = crossing_corners(config)
+
+        drawn = drawn_cells(channel)
+        results = {corner["name"]: run_corner(corner, limits, drawn) for corner in corners}
+
+        # The view is named from the configuration, so it must not change under the runs.
+        if (ROOT / CHANNEL).read_text() != channel_text:
+            raise CrossingError(f"{CHANNEL} changed during the run, so the crossings used mixed netlists")
+
+        document = render(corners, results, limits, channel)
+    except (CrossingError, OSError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+    (ROOT / DOCUMENT).write_text(document)
+    print(f"wrote {DOCUMENT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

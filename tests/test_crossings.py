@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_crossings.py    Tables of the crossing run from known values
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+spec = importlib.util.spec_from_file_location("crossings", ROOT / "sweeps/crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+LIMITS = crossings.load_toml(ROOT / crossings.LIMITS)
+CORNER = "ss_cold"
+
+PRINTED = {"gm0_ns": [84.98], "linear_edge_neg_mv": [440.2], "linear_edge_pos_mv": [298.3]}
+
+
+def write_values(path, rows, header="row,where,value,unit,netlist"):
+    lines = [header] + [f"{name},{CORNER} temp=0.0,{value},{unit},schematic"
+                        for name, value, unit in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def channel_rows(linear_range=596.5):
+    return [
+        ("f0_typical",          645.4,        "Hz"),
+        ("f0_corners",          645.4,        "Hz"),
+        ("peak_gain",           -0.2987,      "dB"),
+        ("gm_linear_range",     linear_range, "mVpp"),
+        ("gm_linear_range_600", linear_range, "mVpp"),
+        ("ota_phase_margin",    90.16,        "deg"),
+        ("ota_phase_margin",    89.84,        "deg"),
+    ]
+
+
+def results_of(tmp_path, rows):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", rows))
+    return crossings.figure_results(CORNER, values, PRINTED, LIMITS)
+
+
+# ------------------------------------------------------------------------------
+# Figures against the rows
+# ------------------------------------------------------------------------------
+
+def test_every_figure_met(tmp_path):
+    results = results_of(tmp_path, channel_rows())
+    assert results["channel_ac.f0_hz"] == (645.4, "met")
+    assert results["channel_ac.peak_gain_db"] == (-0.2987, "met")
+    assert results["ota_dc.linear_range_mvpp"] == (596.5, "met")
+    assert results["ota_dc.gm0_ns"] == (84.98, None)
+    assert results["ota_dc.linear_edge_pos_mv"] == (298.3, None)
+
+
+def test_short_range_missed(tmp_path):
+    results = results_of(tmp_path, channel_rows(linear_range=215.9))
+    assert results["ota_dc.linear_range_mvpp"] == (215.9, "missed")
+
+
+def test_worst_phase_margin_taken(tmp_path):
+    assert results_of(tmp_path, channel_rows())["ota_loop.pm_deg"] == (89.84, "met")
+
+
+def test_two_sided_limit_missed_above(tmp_path):
+    rows = [row if row[0] != "peak_gain" else ("peak_gain", 1.2, "dB") for row in channel_rows()]
+    assert results_of(tmp_path, rows)["channel_ac.peak_gain_db"] == (1.2, "missed")
+
+
+def test_stretch_and_typical_rows_do_not_bind():
+    assert crossings.binding_row(LIMITS, "ota_dc.linear_range_mvpp")["name"] == "gm_linear_range"
+    assert crossings.binding_row(LIMITS, "channel_ac.f0_hz")["name"] == "f0_corners"
+    assert crossings.binding_row(LIMITS, "ota_dc.gm0_ns") is None
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled results
+# ------------------------------------------------------------------------------
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="no such file"):
+        crossings.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", channel_rows())
+    path.write_text(path.read_text() + "peak_gain,ss_cold temp=0.0,-0.3x,dB,schematic\n")
+    with pytest.raises(crossings.CrossingError, match="not a number"):
+        crossings.read_values(path)
+
+
+def test_short_line_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", channel_rows())
+    path.write_text(path.read_text() + "peak_gain,ss_cold temp=0.0\n")
+    with pytest.raises(crossings.CrossingError, match="fields"):
+        crossings.read_values(path)
+
+
+def test_other_header_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", channel_rows(), header="row,value")
+    with pytest.raises(crossings.CrossingError, match="header"):
+        crossings.read_values(path)
+
+
+def test_row_without_value_fails(tmp_path):
+    rows = [row for row in channel_rows() if row[0] != "ota_phase_margin"]
+    with pytest.raises(crossings.CrossingError, match="ota_phase_margin"):
+        results_of(tmp_path, rows)
+
+
+def test_figure_not_printed_fails(tmp_path):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
+    with pytest.raises(crossings.CrossingError, match="gm0_ns"):
+        printed = {name: found for name, found in PRINTED.items() if name != "gm0_ns"}
+        crossings.figure_results(CORNER, values, printed, LIMITS)
+
+
+def test_value_from_other_corner_fails(tmp_path):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
+    with pytest.raises(crossings.CrossingError, match="was run at"):
+        crossings.figure_results("ff_passives_high", values, PRINTED, LIMITS)
+
+
+def test_printed_figures_read(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("gm0_ns = 84.982\nlinear_range_mvpp = 596.5\nnot a figure\n")
+    assert crossings.read_printed(log) == {"gm0_ns": [84.982], "linear_range_mvpp": [596.5]}
+
+
+# ------------------------------------------------------------------------------
+# Exit status of signoff sim
+# ------------------------------------------------------------------------------
+
+def test_exit_one_with_missed_row_recorded(tmp_path):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows(215.9)))
+    crossings.check_run(CORNER, 1, "row gm_linear_range, missed", values, LIMITS)
+
+
+def test_exit_one_with_every_row_met_fails(tmp_path):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()[1:]))
+    with pytest.raises(crossings.CrossingError, match="exit 1"):
+        crossings.check_run(CORNER, 1, "", values, LIMITS)
+
+
+@pytest.mark.parametrize("returncode, output", [(2, ""), (0, "row peak_gain, not measured")])
+def test_failed_run_fails(tmp_path, returncode, output):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
+    with pytest.raises(crossings.CrossingError):
+        crossings.check_run(CORNER, returncode, output, values, LIMITS)
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def test_document_marks_missed_figure(tmp_path):
+    corners = [{"name": CORNER, "process": "ss", "vdd": 1.7, "temp": 0}]
+    results = {CORNER: results_of(tmp_path, channel_rows(215.9))}
+    channel = {"library": {"cells": ["ota", "bias"]}}
+    text = crossings.render(corners, results, LIMITS, channel)
+    assert "| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 215.9 missed |" in text
+    assert "generated by sweeps/crossings.py" in text
+    assert "as its schematic" in text
+
+
+# ------------------------------------------------------------------------------
+# Netlist view
+# ------------------------------------------------------------------------------
+
+DRAWN_CHANNEL = {
+    "library": {"cells": ["ota", "ota_f0", "bias", "buffer"], "layout": "build/layout/{cell}.gds"},
+    "cell": [{"name": "buffer", "layout": ""}],
+}
+
+
+def test_empty_cell_layout_keeps_schematic():
+    assert crossings.drawn_cells(DRAWN_CHANNEL) == ["ota", "ota_f0", "bias"]
+    sentence = crossings.view_sentence(DRAWN_CHANNEL)
+    assert "extracted netlists of ota, ota_f0 and bias" in sentence
+    assert "schematic of buffer" in sentence
+
+
+def test_values_off_the_schematic_without_layout_fail(tmp_path):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
+    values[0]["netlist"] = "configured"
+    with pytest.raises(crossings.CrossingError, match="no cell has a layout"):
+        crossings.check_netlists(CORNER, values, [])
+
+
+def test_schematic_values_with_layout_fail(tmp_path):
+    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
+    with pytest.raises(crossings.CrossingError, match="layout keys"):
+        crossings.check_netlists(CORNER, values, ["ota"])
