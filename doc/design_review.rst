@@ -5,7 +5,7 @@ ciegm design review, findings
 1 Summary
 =========
 
-The plan of the channel was reviewed against the specification and the locked rows before the first circuit was drawn, and the cases below were worked from the plan and the kit's model files. A second reading of the plan added two more cases, which were then checked by simulation of one block at one corner. The table gives each failing case, its severity, the fix taken and the test or run that covers it. A case marked open is in signoff/pending. The figures in the last column come from `signoff run signoff/ciegm.toml` on the schematic, except the offset budget, which the sizing model prints (`make sizing`), and the case without series resistors, which is a `signoff sim` run of channel_ac at tt on the schematic.
+The plan of the channel was reviewed against the specification and the locked rows before the first circuit was drawn, and the cases below were worked from the plan and the kit's model files. A second reading of the plan added two more cases, which were then checked by simulation of one block at one corner. The table gives each failing case, its severity, the fix taken and the test or run that covers it. A case marked open is in signoff/pending. The figures in the last column of section 2 come from the first cut's `signoff run signoff/ciegm.toml` on the schematic, except the offset budget, which the sizing model prints (`make sizing`), and the case without series resistors, which is a `signoff sim` run of channel_ac at tt on the schematic. The first cut was then reviewed in its turn, and section 4 gives those findings with the figures of the present design.
 
 2 Findings
 ==========
@@ -31,7 +31,7 @@ The findings are listed with the serious ones first.
    * - Diffusor ratio chosen at one inversion level, so a small change of curvature lifts the Gm peak above +10 % and ends the range early.
      - high
      - The sizing script evaluates the range over the IC span of the corners and holds the peak to +5 %. The EKV solution shows that this core never peaks and that its range does not depend on r (doc/notes/linear-range.md).
-     - tests/test_sizing.py, gm_linear_range row at every corner (open, 215.9 mVpp).
+     - tests/test_sizing.py, gm_linear_range row at every corner (215.9 mVpp in the first cut, see section 4 for the rewired stage).
    * - Tail current not a whole-unit ratio of IREF, which put f0 at 563 to 590 Hz, and a typical f0 above 641 Hz would fail the corner row at fast, 0 C.
      - medium
      - I0 = IREF/4 exactly (four tail units in the bias diode). C set after Gm was simulated, with the node capacitances counted, for f0 near 612 Hz.
@@ -78,7 +78,7 @@ The landed first cut was then read against the specification and the plan, and t
    * - The diffusors were wired in series through a node between the sources, each gated by its own side's input. For that wiring the EKV solution is an identity, Iout = S2/(S1 + S2) times a plain pair of M1, so the range stayed at M1's own, 215.9 mVpp at slow, 0 C, against 400 mVpp.
      - high
      - Krummenacher's pair, each diffusor across the two sources, with S1/S2 = 6 chosen by the sizing script (doc/notes/linear-range.md).
-     - gm_linear_range at every corner and temperature: FIGURE_RANGE. tests/test_sizing.py checks K = 1 + r/4 in weak and strong inversion and the weak-inversion transfer.
+     - gm_linear_range at every corner and temperature: 596.6 to 817.5 mVpp, worst at slow, 0 C. tests/test_sizing.py checks K = 1 + r/4 in weak and strong inversion and the weak-inversion transfer.
    * - The ota_dc sweep of ±0.5 V was shorter than the range of the rewired stage, which exceeds 800 mVpp at some corners, so the linearity post refused the run.
      - medium
      - The sweep runs to ±0.8 V, and the bench prints both band edges (linear_edge_neg_mv, linear_edge_pos_mv) beside the range.
@@ -90,16 +90,24 @@ The landed first cut was then read against the specification and the plan, and t
    * - Once the channel simulates the extracted cells, a circuit fault that rebuilds only the netlist leaves the GDS clean, and the fault would go uncaught.
      - high
      - The layout script reads the same description as the netlist script, and the build of short_output_stack runs both.
-     - The faults check of ciegm.toml: FIGURE_FAULT.
+     - The faults check of ciegm.toml: short_output_stack is caught by ota_offset at −55.6 mV with the extracted ota. The layout fault abut_foreign_units is caught by LVS in ota.toml.
    * - The loop and offset benches loaded the OTA with an ideal 27 pF capacitor.
      - medium
      - The integrating capacitor and its series resistor are one cell (intcap) of the kit's MIM units and res_high_po, used by the biquad and by every OTA bench.
      - ota_phase_margin and ota_f0_phase_margin at every corner and temperature.
    * - The mirror-pole lag of the loop OTAs raises Q and the centre gain (doc/notes/mirror-pole-lag.md).
      - high
-     - Fixed in the first cut by the series resistors, now three segments (0.32 MOhm) for the rewired OTA.
+     - Fixed in the first cut by the series resistors, now three segments (0.34 MOhm) for the rewired OTA.
      - peak_gain at every corner and temperature, and both band edges at tt.
    * - A poly resistor that loses its noise in ngspice would make the noise row read low.
      - medium
      - The res_high_po stack of intcap was checked alone in .noise (doc/notes/resistor-noise.md).
      - tests/test_resistor_noise.py.
+   * - Junction areas and perimeters were written with p and u suffixes, which the kit's scale of 1u shrank by a further 1e-12 and 1e-6, so every schematic ran with no junction capacitance (doc/notes/junction-units.md).
+     - medium
+     - The netlists give ad and as in um² and pd and ps in um, as the extraction does.
+     - tests/test_netlists.py, and the centre frequency at tt within 0.6 % between the schematic and the extracted cells.
+   * - With the extracted cells, the power-up transient from an operating point at 0 V supply stepped at nanoseconds and timed out after 30 minutes (doc/notes/power-up-transient.md).
+     - medium
+     - channel_tran starts from 0 V on every node, with the reference current and the analog ground rising with the supply.
+     - centre_gain_transient and supply_current at tt: −0.19 dB and 0.445 uA.

@@ -1,6 +1,6 @@
 # ciegm
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and draws under 0.5 uA from a 1.7 to 1.9 V supply on SKY130 1.8 V devices. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair. This release is the first cut: every block is transistors on the schematic, and no block is drawn yet.
+ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and draws under 0.5 uA from a 1.7 to 1.9 V supply on SKY130 1.8 V devices. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The two OTAs and the bias bank are drawn, and the channel is signed off with their extracted netlists. The buffer is not drawn yet and is simulated as its schematic.
 
 ## 1 Block diagram
 
@@ -8,15 +8,15 @@ The channel is a two-integrator OTA-C biquad, a bias bank that divides the bench
 
 ```
  IN ──►[ota    xin  + IN  − VCM]──┐
-                                   ├─ BP ─┬─ R1 ─ C1 ─ VSS
-       [ota    xq   + VCM − BP ]──┤      ├──►[ota_f0 xlp + BP − VCM]── LP ─┬─ R2 ─ C2 ─ VSS
+                                   ├─ BP ─┬─ intcap (R1, C1) ─ VSS
+       [ota    xq   + VCM − BP ]──┤      ├──►[ota_f0 xlp + BP − VCM]── LP ─┬─ intcap (R2, C2) ─ VSS
        [ota_f0 xfb  + VCM − LP ]──┘      │                                 │
                  ▲                        └──►[buffer]──► OUT (1 pF)        │
                  └──────────────────────────────────────────────────────────┘
  IREF ◄── bias (4 tail units) ── VBP ──► every tail and the buffer source
 ```
 
-With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. R1 and R2 (0.42 MOhm of res_high_po each) add a phase advance that cancels the lag of the OTA mirror poles, which would otherwise raise Q to 1.7 and the centre gain by 1.5 dB.
+With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.34 MOhm of res_high_po, whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 keeps Gm within 10 % over more than 590 mVpp.
 
 ## 2 Ports
 
@@ -33,51 +33,76 @@ The channel subcircuit has the following ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ciegm.toml` on the schematic, with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, res and cap high) and fast (ff, 1.9 V, res and cap low), each at 0 and 70 C where the row asks for temperature. The worst value over those runs is given.
+The channel's figures come from one `signoff run signoff/ciegm.toml`, with the extracted netlists of ota, ota_f0 and bias (capacitance only) and the schematic of buffer, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, res and cap high) and fast (ff, 1.9 V, res and cap low), each at 0 and 70 C where the row asks for temperature. signoff labels these rows "on the schematic" because the buffer is still a schematic. The worst value over those runs is given.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| Centre frequency, typical | 587.1 to 648.9 Hz | 612.3 Hz | tt | met |
-| Centre frequency, every corner | 432.6 to 803.4 Hz | 742.9 Hz | fast, 0 C | met |
-| Lower −3 dB edge | 415.2 to 458.9 Hz | 432.1 Hz | tt | met |
-| Upper −3 dB edge | 831.3 to 918.8 Hz | 868.0 Hz | tt | met |
-| Centre gain, small signal | −1 to 1 dB | −0.47 dB | slow, 0 C | met |
-| Gain at 618 Hz after power-up | −1 to 1 dB | −0.26 dB | tt | met |
-| Gm linear range (10 %) | at least 400 mVpp | 215.9 mVpp | slow, 0 C | missed, pending |
-| THD at 400 mVpp out | at most 2 % | 1.17 % | slow, 70 C | met |
-| Output noise, 100 to 1250 Hz | at most 400 uVrms | 103.4 uVrms | fast, 70 C | met |
-| OTA offset, 3 sigma of 30 samples | ±15 mV | 6.95 mV | tt | met |
-| Supply current, IREF excluded | at most 1.5 uA | 0.444 uA | tt | met |
-| OTA phase margin | at least 60 deg | 86.8 deg | slow, 0 C | met |
+| Centre frequency, typical | 587.1 to 648.9 Hz | 611.1 Hz | tt | met |
+| Centre frequency, every corner | 432.6 to 803.4 Hz | 490.9 to 744.5 Hz | slow, 70 C and fast, 0 C | met |
+| Lower −3 dB edge | 415.2 to 458.9 Hz | 433.4 Hz | tt | met |
+| Upper −3 dB edge | 831.3 to 918.8 Hz | 861.5 Hz | tt | met |
+| Centre gain, small signal | −1 to 1 dB | −0.39 dB | slow, 0 C | met |
+| Gain at 618 Hz after power-up | −1 to 1 dB | −0.19 dB | tt | met |
+| Gm linear range (10 %) | at least 400 mVpp | 596.6 mVpp | slow, 0 C | met |
+| Gm linear range, stretch | at least 600 mVpp | 596.6 mVpp | slow, 0 C | missed, stretch row, met at the five other points |
+| THD at 400 mVpp out | at most 2 % | 1.34 % | slow, 70 C | met |
+| Output noise, 100 to 1250 Hz | at most 400 uVrms | 101.3 uVrms | fast, 70 C | met |
+| OTA offset, 3 sigma of 30 samples | ±15 mV | 9.03 mV | tt | met |
+| Supply current, IREF excluded | at most 1.5 uA | 0.445 uA | tt | met |
+| OTA phase margin | at least 60 deg | 89.2 deg | fast, 70 C | met |
 | Model centre frequency error | at most 3 % | not measured | | pending, no model yet |
 
-The linear range of the OTA is the one binding row not met. Its analysis and attempts are in doc/notes/linear-range.md. Every open item is listed in signoff/pending, which CI prints.
+The centre frequency at tt is 614.7 Hz on the schematic of every cell (`signoff sim signoff/ciegm.toml channel_ac --corner tt --schematic`) and 611.1 Hz with the extracted cells, a difference of 0.6 %.
 
-## 4 Use
+Each drawn cell is also signed off alone, with the rows below from one `signoff run` of its configuration. The cell named is extracted and the other cells of the bench are schematics.
+
+| Configuration | Row | Limit | Worst | Status |
+|---------------|-----|-------|-------|--------|
+| signoff/ota.toml | offset of the drawn ota, 3 sigma of 30 samples | ±15 mV | 9.03 mV | met, SIGNOFF PASS |
+| signoff/ota_f0.toml | phase margin of the drawn ota_f0 | at least 60 deg | 89.3 deg (fast, 70 C) | met, SIGNOFF PASS |
+| signoff/bias.toml | centre frequency with the drawn bias bank | 587.1 to 648.9 Hz | 614.7 Hz | met, SIGNOFF PASS |
+
+The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md. Every open item is listed in signoff/pending, which CI prints.
+
+## 4 Drawn cells
+
+The three cells are drawn by layout/core.py from the same description that types out their netlists, so a change of a size or a segment count moves both views. Each passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in netgen. The areas below are those that signoff reports.
+
+| Cell | Size | Area |
+|------|------|------|
+| ota | 168.8 × 141.7 um | 23 919 um² |
+| ota_f0 | 168.8 × 141.7 um | 23 919 um² |
+| bias | 155.6 × 30.8 um | 4 786 um² |
+
+The input and diffusor units of each OTA form one common-centroid column inside the n-well (m1a m1b m1b m1a over m2b m2a m2a m2b). The tails and the bias diode units have dummy rows at both ends, every mirror row has a dummy at each end, and each cell has an n-tap ring and a p-tap ring with a tap bar under every row. doc/layout_ota.png shows the drawn ota (`make picture`).
+
+## 5 Use
 
 Two commands serve on a fresh machine:
 
 ```
 make          # every bench at tt, then the results table
-make check    # unit tests, then signoff run on signoff/ciegm.toml
+make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `python3 circuits/ota_gen.py` types out circuits/ota.spice and circuits/ota_f0.spice from the hand-written description in the script, and `make` runs it when the script changes.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `python3 circuits/core_gen.py` types out circuits/ota.spice, circuits/ota_f0.spice and circuits/bias.spice from the hand-written description in the script, and `python3 layout/core.py` draws the same cells into build/layout/. `make` runs both when their scripts change. `make crossings` runs the crossing corners and rewrites doc/crossings.md.
 
-## 5 Sign-off
+## 6 Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of signoff/ciegm.toml at every corner and judges each figure against the locked rows in signoff/ciegm.limits.toml. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-## 6 Files
+## 7 Files
 
 The repository is laid out as follows.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | one SPICE subcircuit a block: ota, ota_f0 (typed out by ota_gen.py), bias, buffer, biquad, channel |
+| circuits/ | one SPICE subcircuit a block: ota, ota_f0 and bias (typed out by core_gen.py), intcap, buffer, biquad, channel |
+| layout/ | klayout.db script of the drawn core, and the script of its picture |
 | benches/ | ngspice decks, one a bench |
 | ciegm/sizing.py | EKV sizing of the linearized OTA and its offset budget |
 | ciegm/measure.py | linear range, THD, gain and band-pass measurements used by the benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
+| sweeps/ | the crossing corners and their script |
 | tests/ | unit tests, self-written cases and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, crossings, design notes and the layout picture |

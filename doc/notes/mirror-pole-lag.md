@@ -11,3 +11,5 @@ The tails and mirrors are long devices at IC 8 to 10, sized for the offset budge
 ## Fix
 
 A res_high_po resistor is placed in series with each integrating capacitor. Its zero gives a phase advance of ωRC at f0 that cancels the lag. With the mirrors of the sizing script (poles near 20 kHz), 0.42 MOhm (4 × 105 kOhm) against 27.5 pF restores Q = 1.40 and a centre gain of −0.29 dB at tt (signoff sim of channel_ac). The lag and the advance both follow Gm/C to first order, so the cancellation holds over the corners: the centre gain stays within −0.47 to +0.05 dB in `signoff run`.
+
+With the input stage rewired (doc/notes/linear-range.md), 0.42 MOhm over-compensated and gave Q = 1.36 at tt. Three segments (0.34 MOhm) against the 28 pF of the present capacitor restore Q = 1.40 and a centre gain of −0.33 dB at tt on the schematic (`signoff sim signoff/ciegm.toml channel_ac --corner tt --schematic`).
