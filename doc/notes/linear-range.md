@@ -12,12 +12,12 @@ The diffusors were wired in series through a node x, m2a from S1 to x and m2b fr
 
 Krummenacher's pair joins each diffusor across the two sources: m2a from S1 to S2 gated by INP and m2b from S1 to S2 gated by INN, in parallel, with no node x. At balance both diffusors sit at VDS = 0 and form a conductance between the sources that falls as the pair unbalances, which counters the compression of M1. The small-signal attenuation is K = gm1/Gm = 1 + (S1/S2)/4 at every inversion level, and in weak inversion the Gm curve has no second-order term at S1/S2 = 2. ciegm/sizing.py solves the four devices for this wiring and picks S1/S2 = 6, the widest smallest range over IC 2.5 to 4.6 with the Gm peak under +5 % at IC 3.5 (887 mVpp at IC 3.5 in the model). M1 is four segments of 1.5 × 20 um (IC 3.4, 120 um² for the offset budget) and each diffusor twelve segments of 0.75 × 20 um. The capacitor units grew from 30.2 to 30.6 um and the series resistor fell from four to three segments to re-centre f0 and Q for the new Gm.
 
-The table gives the worst range of ota_dc over tt, slow and fast at 0 and 70 C, from `signoff sim` on the schematic for the trials and `signoff run signoff/ciegm.toml` on the schematic for the landed design.
+The table gives the worst range of ota_dc over tt, slow and fast at 0 and 70 C, from `signoff sim` on the schematic for the trials and `signoff run signoff/ciegm.toml` with the extracted ota for the present design.
 
 | Input stage | Gm at zero input | Worst range | Where | Largest Gm peak |
 |---|---|---|---|---|
 | first cut, series diffusors, M1 at IC 11 | 70 to 83 nS | 215.9 mVpp | slow, 0 C | none |
 | across the sources, S1/S2 = 5 (ten 0.75 um segments) | 81 to 96 nS | 490.8 mVpp | slow, 0 C | +2.1 % |
-| across the sources, S1/S2 = 6, landed | 73 to 88 nS | 596.5 mVpp | slow, 0 C | +6.0 % (tt, 0 C) |
+| across the sources, S1/S2 = 6, present | 73 to 88 nS | 596.6 mVpp | slow, 0 C | +6.0 % (tt, 0 C) |
 
-The worst case is bounded on the positive side (+298 mV at slow, 0 C), where INP rises, S1 follows it and the tail at 1.7 V leaves saturation. The negative side reaches 440 mV there. The 600 mVpp stretch row is therefore missed by 3.5 mVpp at that one point and met at the five others. A lower analog ground would move the window down, but VCM is set by the preceding stage, so it was not changed.
+The worst case is bounded on the positive side (+298 mV at slow, 0 C), where INP rises, S1 follows it and the tail at 1.7 V leaves saturation. The negative side reaches 440 mV there. The 600 mVpp stretch row is therefore missed by 3.4 mVpp at that one point and met at the five others. A lower analog ground would move the window down, but VCM is set by the preceding stage, so it was not changed.
