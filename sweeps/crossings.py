@@ -22,9 +22,12 @@ DOCUMENT = "doc/crossings.md"
 CORES    = 2
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
-# values.csv holds rows only, so the ota_dc figures without a row are read
-# from the post log of that bench, where the linearity measurement prints them.
+# signoff judges each row and writes its worst value and status to table.md,
+# which is taken as it stands. values.csv gives the netlist of each value.
+# Both hold rows only, so the ota_dc figures without a row are read from the
+# post log of that bench, where the linearity measurement prints them.
 FIGURES = [
     # figure                        description                 unit
     ("channel_ac.f0_hz",            "Centre frequency",         "Hz"),
@@ -139,6 +142,37 @@ def read_values(path):
     return values
 
 
+def read_table(path, limits):
+    """Worst value and status of each row, by row name, as signoff wrote them."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such file")
+    names = {row["about"]: row["name"] for row in limits.get("spec", [])}
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
+    if len(cells) < 3 or cells[0] != TABLE_COLUMNS:
+        raise CrossingError(f"{path}: header is not {' | '.join(TABLE_COLUMNS)}")
+
+    table = {}
+    for number, record in enumerate(cells[2:], start=3):
+        if len(record) != len(TABLE_COLUMNS):
+            raise CrossingError(f"{path}:{number}: {len(record)} fields, expected {len(TABLE_COLUMNS)}")
+        entry = dict(zip(TABLE_COLUMNS, record))
+        if entry["Row"] not in names:
+            raise CrossingError(f"{path}:{number}: row {entry['Row']!r} is not in {LIMITS}")
+        status = entry["Status"].split()[0] if entry["Status"] else ""
+        if status not in ("met", "missed", "not"):
+            raise CrossingError(f"{path}:{number}: status {entry['Status']!r} is not read")
+        worst = None
+        if status != "not":
+            try:
+                worst = float(entry["Worst"])
+            except ValueError:
+                raise CrossingError(f"{path}:{number}: worst {entry['Worst']!r} is not a number") from None
+        table[names[entry["Row"]]] = {"worst": worst, "status": status, "where": entry["Where"]}
+    return table
+
+
 def read_printed(path):
     path = Path(path)
     if not path.is_file():
@@ -171,15 +205,6 @@ def check_netlists(corner, values, drawn):
 # Judgement against the rows
 # ------------------------------------------------------------------------------
 
-def margin(value, row):
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins)
-
-
 def limit_text(row):
     if row is None:
         return "no row"
@@ -190,7 +215,7 @@ def limit_text(row):
     return f"at most {row['max']:g}"
 
 
-def figure_results(corner, values, printed, limits):
+def figure_results(corner, table, printed, limits):
     results = {}
     for figure, _, _ in FIGURES:
         row = binding_row(limits, figure)
@@ -203,27 +228,23 @@ def figure_results(corner, values, printed, limits):
             results[figure] = (found[0], None)
             continue
 
-        found = [entry for entry in values if entry["row"] == row["name"]]
-        if not found:
+        entry = table.get(row["name"])
+        if entry is None or entry["status"] == "not":
             raise CrossingError(f"{corner}: no value of row {row['name']} ({figure})")
-        for entry in found:
-            if entry["where"].split()[0] != corner:
-                raise CrossingError(f"{corner}: row {row['name']} was run at {entry['where']!r}")
-        worst = min((entry["value"] for entry in found), key=lambda value: margin(value, row))
-        results[figure] = (worst, "met" if margin(worst, row) >= 0 else "missed")
+        if entry["where"].split()[0] != corner:
+            raise CrossingError(f"{corner}: row {row['name']} was run at {entry['where']!r}")
+        results[figure] = (entry["worst"], entry["status"])
     return results
 
 
 # A missed row makes signoff sim exit 1, which is recorded here and not an
-# error. Any other failure, or exit 1 with every row in its limits, stops the run.
-def check_run(corner, returncode, output, values, limits):
-    if "not measured" in output:
+# error. Any other failure, or exit 1 with no row missed, stops the run.
+def check_run(corner, returncode, output, table):
+    if "not measured" in output or any(entry["status"] == "not" for entry in table.values()):
         raise CrossingError(f"{corner}: a bench gave no value (see {OUT}/{corner}.log)")
     if returncode == 0:
         return
-    rows = {row["name"]: row for row in limits.get("spec", []) if not row.get("stretch", False)}
-    missed = [entry for entry in values
-              if entry["row"] in rows and margin(entry["value"], rows[entry["row"]]) < 0]
+    missed = [name for name, entry in table.items() if entry["status"] == "missed"]
     if returncode != 1 or not missed:
         raise CrossingError(f"{corner}: signoff sim failed with exit {returncode} (see {OUT}/{corner}.log)")
 
@@ -325,7 +346,8 @@ def run_corner(corner, limits, drawn):
     log.write_text(output)
 
     values = read_values(out / "spec" / "values.csv")
-    check_run(name, run.returncode, output, values, limits)
+    table = read_table(out / "spec" / "table.md", limits)
+    check_run(name, run.returncode, output, table)
 
     post_logs = sorted((out / "spec" / "ota_dc").glob("*/post.log"))
     if len(post_logs) != 1:
@@ -333,7 +355,7 @@ def run_corner(corner, limits, drawn):
     printed = read_printed(post_logs[0])
 
     check_netlists(name, values, drawn)
-    return figure_results(name, values, printed, limits)
+    return figure_results(name, table, printed, limits)
 
 
 def main():

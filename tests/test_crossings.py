@@ -38,36 +38,55 @@ def channel_rows(linear_range=596.5):
     ]
 
 
-def results_of(tmp_path, rows):
-    values = crossings.read_values(write_values(tmp_path / "values.csv", rows))
-    return crossings.figure_results(CORNER, values, PRINTED, LIMITS)
+# signoff's table gives one line a row, with its worst value and status.
+TABLE_HEADER = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                "|---|---|---|---|---|---|---|---|\n")
+
+
+def table_line(name, worst, unit, status, where=f"{CORNER} temp=0.0"):
+    about = next(row["about"] for row in LIMITS["spec"] if row["name"] == name)
+    return f"| {about} | limit | {worst} | {unit} | {where} | {worst} | {worst} | {status} |\n"
+
+
+def write_table(path, lines):
+    path.write_text(TABLE_HEADER + "".join(lines))
+    return path
+
+
+def table_of(tmp_path, lines):
+    return crossings.read_table(write_table(tmp_path / "table.md", lines), LIMITS)
+
+
+def met_lines(linear_range=596.5, range_status="met on the schematic"):
+    return [
+        table_line("f0_corners",       645.4,        "Hz",   "met on the schematic"),
+        table_line("peak_gain",        -0.2987,      "dB",   "met on the schematic"),
+        table_line("gm_linear_range",  linear_range, "mVpp", range_status),
+        table_line("ota_phase_margin", 89.84,        "deg",  "met"),
+    ]
+
+
+def results_of(tmp_path, lines):
+    return crossings.figure_results(CORNER, table_of(tmp_path, lines), PRINTED, LIMITS)
 
 
 # ------------------------------------------------------------------------------
-# Figures against the rows
+# Figures with signoff's status
 # ------------------------------------------------------------------------------
 
 def test_every_figure_met(tmp_path):
-    results = results_of(tmp_path, channel_rows())
+    results = results_of(tmp_path, met_lines())
     assert results["channel_ac.f0_hz"] == (645.4, "met")
     assert results["channel_ac.peak_gain_db"] == (-0.2987, "met")
     assert results["ota_dc.linear_range_mvpp"] == (596.5, "met")
+    assert results["ota_loop.pm_deg"] == (89.84, "met")
     assert results["ota_dc.gm0_ns"] == (84.98, None)
     assert results["ota_dc.linear_edge_pos_mv"] == (298.3, None)
 
 
-def test_short_range_missed(tmp_path):
-    results = results_of(tmp_path, channel_rows(linear_range=215.9))
+def test_missed_status_kept(tmp_path):
+    results = results_of(tmp_path, met_lines(215.9, "missed on the schematic"))
     assert results["ota_dc.linear_range_mvpp"] == (215.9, "missed")
-
-
-def test_worst_phase_margin_taken(tmp_path):
-    assert results_of(tmp_path, channel_rows())["ota_loop.pm_deg"] == (89.84, "met")
-
-
-def test_two_sided_limit_missed_above(tmp_path):
-    rows = [row if row[0] != "peak_gain" else ("peak_gain", 1.2, "dB") for row in channel_rows()]
-    assert results_of(tmp_path, rows)["channel_ac.peak_gain_db"] == (1.2, "missed")
 
 
 def test_stretch_and_typical_rows_do_not_bind():
@@ -105,23 +124,48 @@ def test_other_header_fails(tmp_path):
         crossings.read_values(path)
 
 
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="no such file"):
+        crossings.read_table(tmp_path / "table.md", LIMITS)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("| centre frequency within 30 % of 618 Hz, fixed reference current, untuned | limit | 64x | Hz "
+     "| ss_cold temp=0.0 | 1 | 1 | met |\n", "not a number"),
+    ("| a row of another project | limit | 1 | Hz | ss_cold | 1 | 1 | met |\n", "not in"),
+    ("| centre frequency within 30 % of 618 Hz, fixed reference current, untuned | 1 | met |\n", "fields"),
+    ("| centre frequency within 30 % of 618 Hz, fixed reference current, untuned | limit | 1 | Hz "
+     "| ss_cold | 1 | 1 | passed |\n", "status"),
+])
+def test_garbled_table_fails(tmp_path, line, message):
+    with pytest.raises(crossings.CrossingError, match=message):
+        table_of(tmp_path, met_lines() + [line])
+
+
+def test_other_table_header_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Worst |\n|---|---|\n")
+    with pytest.raises(crossings.CrossingError, match="header"):
+        crossings.read_table(path, LIMITS)
+
+
 def test_row_without_value_fails(tmp_path):
-    rows = [row for row in channel_rows() if row[0] != "ota_phase_margin"]
+    lines = [line for line in met_lines() if "unity-gain feedback" not in line]
     with pytest.raises(crossings.CrossingError, match="ota_phase_margin"):
-        results_of(tmp_path, rows)
+        results_of(tmp_path, lines)
 
 
 def test_figure_not_printed_fails(tmp_path):
-    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
+    table = table_of(tmp_path, met_lines())
     with pytest.raises(crossings.CrossingError, match="gm0_ns"):
         printed = {name: found for name, found in PRINTED.items() if name != "gm0_ns"}
-        crossings.figure_results(CORNER, values, printed, LIMITS)
+        crossings.figure_results(CORNER, table, printed, LIMITS)
 
 
 def test_value_from_other_corner_fails(tmp_path):
-    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
+    table = table_of(tmp_path, met_lines())
     with pytest.raises(crossings.CrossingError, match="was run at"):
-        crossings.figure_results("ff_passives_high", values, PRINTED, LIMITS)
+        crossings.figure_results("ff_passives_high", table, PRINTED, LIMITS)
 
 
 def test_printed_figures_read(tmp_path):
@@ -135,21 +179,25 @@ def test_printed_figures_read(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_exit_one_with_missed_row_recorded(tmp_path):
-    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows(215.9)))
-    crossings.check_run(CORNER, 1, "row gm_linear_range, missed", values, LIMITS)
+    table = table_of(tmp_path, met_lines(215.9, "missed on the schematic"))
+    crossings.check_run(CORNER, 1, "row gm_linear_range, missed", table)
 
 
 def test_exit_one_with_every_row_met_fails(tmp_path):
-    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()[1:]))
     with pytest.raises(crossings.CrossingError, match="exit 1"):
-        crossings.check_run(CORNER, 1, "", values, LIMITS)
+        crossings.check_run(CORNER, 1, "", table_of(tmp_path, met_lines()))
+
+
+def test_row_not_measured_fails(tmp_path):
+    lines = met_lines() + [table_line("peak_gain", "", "dB", "not measured")]
+    with pytest.raises(crossings.CrossingError, match="no value"):
+        crossings.check_run(CORNER, 0, "", table_of(tmp_path, lines))
 
 
 @pytest.mark.parametrize("returncode, output", [(2, ""), (0, "row peak_gain, not measured")])
 def test_failed_run_fails(tmp_path, returncode, output):
-    values = crossings.read_values(write_values(tmp_path / "values.csv", channel_rows()))
     with pytest.raises(crossings.CrossingError):
-        crossings.check_run(CORNER, returncode, output, values, LIMITS)
+        crossings.check_run(CORNER, returncode, output, table_of(tmp_path, met_lines()))
 
 
 # ------------------------------------------------------------------------------
@@ -158,7 +206,7 @@ def test_failed_run_fails(tmp_path, returncode, output):
 
 def test_document_marks_missed_figure(tmp_path):
     corners = [{"name": CORNER, "process": "ss", "vdd": 1.7, "temp": 0}]
-    results = {CORNER: results_of(tmp_path, channel_rows(215.9))}
+    results = {CORNER: results_of(tmp_path, met_lines(215.9, "missed"))}
     channel = {"library": {"cells": ["ota", "bias"]}}
     text = crossings.render(corners, results, LIMITS, channel)
     assert "| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 215.9 missed |" in text

@@ -29,7 +29,7 @@ The figures at each crossing are compared below with the limits of the rows that
 
 | Figure | Unit | Row | Limit | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |--------|------|-----|-------|---------|-------------------|------------------|-----------------|
-| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 641.7 met | 621.1 met | 505.9 met | 723.2 met |
+| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 641.6 met | 621.1 met | 505.9 met | 723.2 met |
 | Centre gain | dB | peak_gain | -1 to 1 | -0.1453 met | 0.0387 met | -0.4449 met | 0.1325 met |
 | Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 596.6 met | 613.4 met | 680.4 met | 596.6 met |
 | Linear edge, negative | mV |  | no row | 440.2 | 306.7 | 340.2 | 440.2 |
