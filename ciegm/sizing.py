@@ -38,6 +38,10 @@ BAND     = 0.10
 
 AREA_PAIR_MIN = 120.0            # um^2
 SEGMENT_MAX   = 20.0             # um
+WIDTH_MIN     = 0.42             # um
+GRID          = 0.01             # um
+COX           = 8.3e-15          # F/um^2
+CGG_FRACTION  = 0.6
 
 # M1 is a stack of four 20 um segments, split into two units for the common
 # centroid. M2 takes M1's segment at a fraction of its width, so the ratio
@@ -45,10 +49,6 @@ SEGMENT_MAX   = 20.0             # um
 # steps of one M2 segment pair.
 INPUT_SEGMENTS          = 4
 DIFFUSOR_WIDTH_FRACTION = 0.5
-WIDTH_MIN     = 0.42             # um
-GRID          = 0.01             # um
-COX           = 8.3e-15          # F/um^2
-CGG_FRACTION  = 0.6
 
 BIAS_DIODE_UNITS    = 4
 MIRROR_DIODE_UNITS  = 7

@@ -2,7 +2,9 @@
 # test_sizing.py    Known-answer tests of the OTA sizing model
 # ==============================================================================
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -247,3 +249,22 @@ def test_mirror_poles_above_floor(plan):
 def test_garbled_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# ------------------------------------------------------------------------------
+# Description against the sizing
+# ------------------------------------------------------------------------------
+
+def test_description_follows_sizing(plan):
+    path = Path(__file__).resolve().parents[1] / "circuits" / "core_gen.py"
+    spec = importlib.util.spec_from_file_location("core_gen", path)
+    core_gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(core_gen)
+    legs = {leg.name: leg for leg in core_gen.CELLS["ota"].legs}
+
+    s = plan.stacks
+    for leg, stack in (("m1a", "M1"), ("m2a", "M2"), ("mt1", "tail"), ("mda", "nmos_diode"),
+                       ("mno", "nmos_output"), ("mpd", "pmos_diode"), ("mpo", "pmos_output")):
+        assert legs[leg].width == pytest.approx(s[stack].width, abs=1e-6), leg
+        assert legs[leg].length == pytest.approx(s[stack].segment, abs=1e-6), leg
+        assert legs[leg].segments == s[stack].segments, leg
