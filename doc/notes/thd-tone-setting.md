@@ -10,4 +10,4 @@ A one-point AC sweep gives a scalar, which cannot be indexed. A vector made in t
 
 ## Fix
 
-The gain is measured by `meas ac` on a three-point sweep, and the amplitude is carried between analyses in a shell variable (`set tone`). A first transient of 15 periods measures the output swing and scales the tone once more before a run of 25 periods, whose last 10 are analysed. The output level now lies within 394.3 to 398.9 mVpp over the corners in `signoff run`.
+The gain is measured by `meas ac` on a three-point sweep, and the amplitude is carried between analyses in a shell variable (`set tone`). A first transient of 15 periods measures the output swing and scales the tone once more before a run of 25 periods, whose last 10 are analysed. The output level now lies within 398.9 to 400.5 mVpp over the corners in `signoff run signoff/ciegm.toml`, with the extracted OTAs and bias.
