@@ -5,7 +5,7 @@
 CONFIG  := signoff/ciegm.toml
 CONFIGS := signoff/ciegm.toml signoff/ota.toml signoff/ota_f0.toml signoff/bias.toml
 CORNER  := tt
-BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise
+BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
 PYTHON  := python3
 
 .PHONY: all netlists layout picture sizing benches crossings check test signoff clean

@@ -28,6 +28,8 @@ cload out 0 1p
 
 .control
 noise v(out) vsig dec 50 100 1250
+setplot noise1
+wrdata channel_noise.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"

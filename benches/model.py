@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py    Channel model at one corner against the transistors
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ciegm import blocks, measure, model  # noqa: E402
+
+DECKS     = ["op", "dc", "swing", "ac", "passive", "noise", "channel"]
+TONE_HZ   = 618.0
+THD_VPP   = 0.4
+LEVELS    = [0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7]
+NOISE_HZ  = np.logspace(2, np.log10(1250.0), 60)
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Block simulations
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def simulate(name, settings):
+    """Write one deck with the corner's header and cells, run it, check its log."""
+    directory = Path(settings["SIGNOFF_DIR"])
+    text = (ROOT / "benches" / "model" / f"{name}.sp").read_text()
+    deck = Template(text).safe_substitute(
+        SIGNOFF_HEADER=settings["SIGNOFF_HEADER"],
+        SIGNOFF_NETLIST=settings["SIGNOFF_NETLIST"],
+        ROOT=str(ROOT),
+    )
+    if re.search(r"\$(SIGNOFF_\w+|ROOT)\b", deck):
+        raise BenchError(f"{name}.sp: a path was left unset")
+    (directory / f"{name}.sp").write_text(deck)
+
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
+                         cwd=directory, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    log = directory / f"{name}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    errors = [line for line in text.splitlines() + run.stderr.splitlines() if ERROR_LINE.match(line)]
+    if run.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {run.returncode}"
+        raise BenchError(f"{name}.sp failed: {detail}")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def write_columns(path, rows, header):
+    with open(path, "w") as stream:
+        stream.write(f"# {header}\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def main():
+    try:
+        settings = environment()
+        directory = Path(settings["SIGNOFF_DIR"])
+        for name in DECKS:
+            simulate(name, settings)
+
+        channel = blocks.channel(directory, float(settings["SIGNOFF_TEMP"]))
+        figures = model.bandpass(channel)
+        data = measure.read_columns(directory / "model_channel.txt", 2)
+        transistors = measure.bandpass(data[:, 0], data[:, 1])
+
+        thd_pct, _ = model.distortion_at(channel, THD_VPP, TONE_HZ)
+        sweep = [model.distortion_at(channel, level, TONE_HZ, passes=1) for level in LEVELS]
+        level = model.thd_limit_level(channel, TONE_HZ)
+        noise = model.integrated_noise(channel)
+        density = model.noise_density(channel, NOISE_HZ)
+    except (BenchError, model.ModelError, measure.MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    write_columns(directory / "model_thd.txt",
+                  [(1e3 * out_vpp, thd) for thd, out_vpp in sweep], "out_mvpp thd_pct")
+    write_columns(directory / "model_noise.txt", zip(NOISE_HZ, density), "frequency_hz density_v_rthz")
+
+    f0_error = 100.0 * abs(figures["f0_hz"] - transistors["f0_hz"]) / transistors["f0_hz"]
+    gm = channel.gm
+    printed = [
+        ("f0_model_hz",          figures["f0_hz"],                 "{:.3f}"),
+        ("f0_channel_hz",        transistors["f0_hz"],             "{:.3f}"),
+        ("f0_error_pct",         f0_error,                         "{:.4f}"),
+        ("q_model",              figures["q"],                     "{:.4f}"),
+        ("q_channel",            transistors["q"],                 "{:.4f}"),
+        ("peak_gain_model_db",   figures["peak_gain_db"],          "{:.4f}"),
+        ("f_low_model_hz",       figures["f_low_hz"],              "{:.3f}"),
+        ("f_high_model_hz",      figures["f_high_hz"],             "{:.3f}"),
+        ("thd_model_pct",        thd_pct,                          "{:.4f}"),
+        ("thd_limit_level_mvpp", 1e3 * level,                      "{:.1f}"),
+        ("vn_model_uvrms",       1e6 * noise,                      "{:.2f}"),
+        ("dr_db",                model.dynamic_range_db(level, noise), "{:.2f}"),
+        ("gm_ota_ns",            1e9 * gm["input"],                "{:.3f}"),
+        ("gm_ota_f0_ns",         1e9 * gm["forward"],              "{:.3f}"),
+        ("lag_ota_us",           1e6 * channel.input.lag,          "{:.3f}"),
+        ("c1_pf",                1e12 * channel.bp.capacitor,      "{:.4f}"),
+        ("r1_kohm",              1e-3 * channel.bp.resistor,       "{:.2f}"),
+        ("c_bp_pf",              1e12 * channel.c_bp,              "{:.4f}"),
+        ("c_lp_pf",              1e12 * channel.c_lp,              "{:.4f}"),
+    ]
+    for name, value, form in printed:
+        print(f"{name} = {form.format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

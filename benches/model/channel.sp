@@ -1,0 +1,31 @@
+* model channel: small-signal response of the transistor channel
+* ==============================================================================
+* channel.sp    Channel AC at the model's corner
+* ==============================================================================
+
+.option num_threads=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/intcap.spice
+.include $ROOT/circuits/biquad.spice
+.include $ROOT/circuits/channel.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 100n
+
+* signal and analog ground through the source resistance
+vcm vcm_src 0 0.45
+vsig in_src vcm_src dc 0 ac 1
+rsi in_src in 10k
+rsc vcm_src vcm 10k
+
+* channel and its load
+xdut in vcm iref out vdd 0 channel
+cload out 0 1p
+
+.control
+ac dec 200 50 20k
+wrdata model_channel.txt vm(out)
+.endc
+.end

@@ -1,0 +1,60 @@
+* model dc: output current of ota and ota_f0 against differential input
+* ==============================================================================
+* dc.sp    Gm(vid) curves for the channel model
+* ==============================================================================
+
+.option num_threads=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* supply and analog ground
+vdd vdd 0 {vdd}
+vcm vcm_src 0 0.45
+
+* one cell with its own bias bank
+.subckt fixture_ota inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota
+.ends
+
+.subckt fixture_ota_f0 inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota_f0
+.ends
+
+* Each cell is swept from the input that carries the signal in the biquad,
+* inp for xin and xlp, inn for xq and xfb, because the input common mode
+* moves the other way in the two cases.
+* The sweep is a slow transient ramp, because signoff's HSPICE-compatible
+* setup makes each DC sweep point restart from source or gmin stepping.
+* Charging currents at 1.6 V/s stay under 1e-4 of the output current.
+vid vid_src vcm_src pwl(0 -0.8 0.02 -0.8 1.02 0.8)
+
+rpa_p vid_src inp_a_p 10k
+rna_p vcm_src inn_a_p 10k
+xa_p inp_a_p inn_a_p out_a_p vdd fixture_ota
+vhold_a_p out_a_p vcm_src 0
+
+rpa_n vcm_src inp_a_n 10k
+rna_n vid_src inn_a_n 10k
+xa_n inp_a_n inn_a_n out_a_n vdd fixture_ota
+vhold_a_n out_a_n vcm_src 0
+
+rpb_p vid_src inp_b_p 10k
+rnb_p vcm_src inn_b_p 10k
+xb_p inp_b_p inn_b_p out_b_p vdd fixture_ota_f0
+vhold_b_p out_b_p vcm_src 0
+
+rpb_n vcm_src inp_b_n 10k
+rnb_n vid_src inn_b_n 10k
+xb_n inp_b_n inn_b_n out_b_n vdd fixture_ota_f0
+vhold_b_n out_b_n vcm_src 0
+
+.control
+tran 5m 1.02 0 5m
+let vid = v(vid_src) - v(vcm_src)
+wrdata model_dc.txt vid i(vhold_a_p) i(vhold_a_n) i(vhold_b_p) i(vhold_b_n)
+.endc
+.end

@@ -1,0 +1,67 @@
+* model noise: input-referred noise density of ota, ota_f0 and the buffer
+* ==============================================================================
+* noise.sp    Noise densities for the channel model
+* ==============================================================================
+
+.option num_threads=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* supply and analog ground
+vdd vdd 0 {vdd}
+vcm vcm_src 0 0.45
+
+.subckt fixture_ota inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota
+.ends
+
+.subckt fixture_ota_f0 inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota_f0
+.ends
+
+.subckt fixture_buffer in out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut in out iref vdd 0 buffer
+.ends
+
+* Each output current is held at VCM and read by a CCVS, which makes no
+* noise, so the noise taken at its node is that of the cell alone.
+vsa sa vcm_src dc 0 ac 1
+rpa sa inp_a 10k
+rna vcm_src inn_a 10k
+xa inp_a inn_a out_a vdd fixture_ota
+vhold_a out_a vcm_src 0
+hsense_a sense_a 0 vhold_a 1
+
+vsb sb vcm_src dc 0 ac 1
+rpb sb inp_b 10k
+rnb vcm_src inn_b 10k
+xb inp_b inn_b out_b vdd fixture_ota_f0
+vhold_b out_b vcm_src 0
+hsense_b sense_b 0 vhold_b 1
+
+* buffer with its 1 pF load
+vsc sc vcm_src dc 0 ac 1
+rbuf sc buf_in 10k
+xbuf buf_in buf_out vdd fixture_buffer
+cload buf_out 0 1p
+
+.control
+noise v(sense_a) vsa dec 20 10 10k
+setplot noise1
+wrdata model_noise_ota.txt inoise_spectrum
+
+noise v(sense_b) vsb dec 20 10 10k
+setplot noise3
+wrdata model_noise_ota_f0.txt inoise_spectrum
+
+noise v(buf_out) vsc dec 20 10 10k
+setplot noise5
+wrdata model_noise_buffer.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,60 @@
+* model op: follower offsets of ota and ota_f0, level shift of the buffer
+* ==============================================================================
+* op.sp    Operating point figures for the channel model
+* ==============================================================================
+
+.option num_threads=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/intcap.spice
+
+* supply and analog ground
+vdd vdd 0 {vdd}
+vcm vcm_src 0 0.45
+
+* one cell with its own bias bank
+.subckt fixture_ota inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota
+.ends
+
+.subckt fixture_ota_f0 inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota_f0
+.ends
+
+.subckt fixture_buffer in out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut in out iref vdd 0 buffer
+.ends
+
+* followers loaded as the loop sees them
+rfa vcm_src vcm_fa 10k
+xfa vcm_fa fol_a fol_a vdd fixture_ota
+xfa_next fol_a vcm_fa nc_fa vdd fixture_ota
+xfa_int fol_a 0 intcap
+
+rfb vcm_src vcm_fb 10k
+xfb vcm_fb fol_b fol_b vdd fixture_ota_f0
+xfb_next vcm_fb fol_b nc_fb vdd fixture_ota_f0
+xfb_int fol_b 0 intcap
+
+* buffer at VCM with its 1 pF load
+vbuf buf_src vcm_src 0
+rbuf buf_src buf_in 10k
+xbuf buf_in buf_out vdd fixture_buffer
+cload buf_out 0 1p
+
+.control
+op
+let vos_ota_mv = (v(fol_a) - v(vcm_fa))*1e3
+let vos_ota_f0_mv = (v(fol_b) - v(vcm_fb))*1e3
+let shift_buffer_mv = (v(buf_out) - v(buf_in))*1e3
+echo "vos_ota_mv = $&vos_ota_mv"
+echo "vos_ota_f0_mv = $&vos_ota_f0_mv"
+echo "shift_buffer_mv = $&shift_buffer_mv"
+.endc
+.end

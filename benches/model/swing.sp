@@ -1,0 +1,55 @@
+* model swing: output current of ota and ota_f0 against output voltage
+* ==============================================================================
+* swing.sp    Output compliance for the channel model
+* ==============================================================================
+
+.option num_threads=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* supply and analog ground
+vdd vdd 0 {vdd}
+vcm vcm_src 0 0.45
+
+* one cell with its own bias bank
+.subckt fixture_ota inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota
+.ends
+
+.subckt fixture_ota_f0 inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota_f0
+.ends
+
+* One cell of each kind, driven at inp, serves both uses, because the
+* output stage does not see which input carries the signal.
+
+* A slow transient in place of a DC sweep, because signoff's HSPICE-compatible
+* setup makes each DC point restart from source or gmin stepping. The input
+* steps through nine levels, one a second, and the output ramps from -0.45 V
+* to +0.9 V about VCM in the middle 0.9 s of each, then returns.
+vid vid_src vcm_src pwl(0 -0.8 1 -0.8 1.002 -0.6 2 -0.6 2.002 -0.4 3 -0.4
++ 3.002 -0.2 4 -0.2 4.002 0.0 5 0.0 5.002 0.2 6 0.2
++ 6.002 0.4 7 0.4 7.002 0.6 8 0.6 8.002 0.8 9 0.8)
+vout out_src vcm_src pwl(0 -0.45 0.05 -0.45 0.95 0.9 1 -0.45) r=0
+
+rpa vid_src inp_a 10k
+rna vcm_src inn_a 10k
+xa inp_a inn_a out_a vdd fixture_ota
+vhold_a out_a out_src 0
+
+rpb vid_src inp_b 10k
+rnb vcm_src inn_b 10k
+xb inp_b inn_b out_b vdd fixture_ota_f0
+vhold_b out_b out_src 0
+
+.control
+tran 5m 9 0 5m
+let vid = v(vid_src) - v(vcm_src)
+let out = v(out_src) - v(vcm_src)
+wrdata model_swing.txt vid out i(vhold_a) i(vhold_b)
+.endc
+.end

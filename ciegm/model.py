@@ -1,0 +1,422 @@
+# ==============================================================================
+# model.py    Behavioural model of the ciegm channel
+# ==============================================================================
+
+import math
+from bisect import bisect_right
+from dataclasses import dataclass
+from functools import cached_property
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq, fsolve, minimize_scalar
+
+from ciegm import measure
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+NOISE_BAND_HZ  = (100.0, 1250.0)
+THD_LIMIT_PCT  = 2.0
+SETTLE_PERIODS = 15
+RECORD_PERIODS = 10
+HARMONICS      = 9
+
+# Tolerances of the transient. ATOL leaves the OTA currents (some 10 nA) to
+# RTOL alone; tighter settings move THD by less than 1e-6 of its value.
+RTOL = 1e-6
+ATOL = 1e-12
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Spectrum:
+    """A noise density in V/sqrt(Hz), interpolated on log axes."""
+    frequency: np.ndarray
+    density: np.ndarray
+
+    def __call__(self, f):
+        if self.frequency.size == 0:
+            return np.zeros_like(np.asarray(f, dtype=float))
+        f = np.asarray(f, dtype=float)
+        if np.any(f < self.frequency[0]) or np.any(f > self.frequency[-1]):
+            raise ModelError(
+                f"noise density asked outside {self.frequency[0]:g} to {self.frequency[-1]:g} Hz")
+        return np.exp(np.interp(np.log(f), np.log(self.frequency), np.log(self.density)))
+
+
+SILENT = Spectrum(np.array([]), np.array([]))
+
+
+@dataclass(frozen=True)
+class Swing:
+    """Output current less its value at OUT = VCM, over input and output voltage.
+
+    The table comes from a coarse sweep and is read bilinearly. It holds the
+    output conductance and the collapse of the current as the output mirrors
+    leave saturation near either rail.
+    """
+    vid: np.ndarray           # V, ascending
+    out: np.ndarray           # V from VCM, ascending, with 0 among them
+    change: np.ndarray        # A, change[i, j] at vid[i], out[j], zero where out is 0
+
+    def __post_init__(self):
+        vid = np.asarray(self.vid, dtype=float)
+        out = np.asarray(self.out, dtype=float)
+        change = np.asarray(self.change, dtype=float)
+        if change.shape != (vid.size, out.size) or vid.size < 2 or out.size < 2:
+            raise ModelError("swing table does not match its axes")
+        if not (np.all(np.diff(vid) > 0) and np.all(np.diff(out) > 0)):
+            raise ModelError("swing axes must ascend")
+        object.__setattr__(self, "_vid", [float(x) for x in vid])
+        object.__setattr__(self, "_out", [float(x) for x in out])
+        object.__setattr__(self, "_change", change.tolist())
+
+    @staticmethod
+    def _cell(axis, x, name):
+        if not axis[0] <= x <= axis[-1]:
+            raise ModelError(f"{name} of {x:.3f} V lies beyond the swing table "
+                             f"({axis[0]:.3f} to {axis[-1]:.3f} V)")
+        k = min(bisect_right(axis, x), len(axis) - 1) - 1
+        return k, (x - axis[k]) / (axis[k + 1] - axis[k])
+
+    def __call__(self, vid, out):
+        i, u = self._cell(self._vid, float(vid), "input")
+        j, w = self._cell(self._out, float(out), "output")
+        table = self._change
+        return ((1 - u) * ((1 - w) * table[i][j] + w * table[i][j + 1])
+                + u * ((1 - w) * table[i + 1][j] + w * table[i + 1][j + 1]))
+
+
+@dataclass(frozen=True)
+class Ota:
+    """One OTA: i = f(vid + offset) + swing(vid + offset, out), through the mirror lag."""
+    vid: np.ndarray           # V, ascending
+    current: np.ndarray       # A, output current with OUT at VCM, f(0) = 0
+    offset: float = 0.0       # V, follower output less its input
+    lag: float = 0.0          # s, output-mirror time constant
+    g_out: float = 0.0        # S
+    c_out: float = 0.0        # F
+    c_inp: float = 0.0        # F
+    c_inn: float = 0.0        # F
+    noise: Spectrum = SILENT  # input-referred
+    swing: Swing = None       # without a table, the output is a plain g_out
+
+    def __post_init__(self):
+        vid = np.asarray(self.vid, dtype=float)
+        current = np.asarray(self.current, dtype=float)
+        if vid.size < 4 or vid.size != current.size or not np.all(np.diff(vid) > 0):
+            raise ModelError("an OTA needs an ascending transfer curve of at least 4 points")
+        if not (vid[0] < 0.0 < vid[-1]):
+            raise ModelError("the transfer curve must span zero input")
+        spline = CubicSpline(vid, current)
+        object.__setattr__(self, "vid", vid)
+        object.__setattr__(self, "current", current)
+        object.__setattr__(self, "_breaks", [float(x) for x in vid])
+        object.__setattr__(self, "_pieces", [tuple(map(float, column)) for column in spline.c.T])
+
+    # The transient calls these once per OTA and step, so they work on plain
+    # floats: a cubic piece found by bisection, highest power first.
+    def _piece(self, vid):
+        x = float(vid) + self.offset
+        if not self._breaks[0] <= x <= self._breaks[-1]:
+            raise ModelError(
+                f"input of {x:.3f} V lies beyond the transfer curve "
+                f"({self._breaks[0]:.3f} to {self._breaks[-1]:.3f} V)")
+        k = min(bisect_right(self._breaks, x), len(self._pieces)) - 1
+        return x - self._breaks[k], self._pieces[k]
+
+    def output(self, vid):
+        d, (a, b, c, e) = self._piece(vid)
+        return ((a * d + b) * d + c) * d + e
+
+    def gm(self, vid):
+        d, (a, b, c, _) = self._piece(vid)
+        return (3.0 * a * d + 2.0 * b) * d + c
+
+    def current_into(self, vid, out):
+        """Large-signal output current with OUT at `out` from VCM."""
+        if self.swing is None:
+            return self.output(vid) - self.g_out * out
+        return self.output(vid) + self.swing(float(vid) + self.offset, out)
+
+
+def linear_ota(gm, span=1.0, **kwargs):
+    vid = np.linspace(-span, span, 41)
+    return Ota(vid, gm * vid, **kwargs)
+
+
+@dataclass(frozen=True)
+class Node:
+    """The network at BP or LP: C in series with R, beside the wire capacitance."""
+    capacitor: float
+    resistor: float = 0.0
+    wire: float = 0.0
+
+    def branch(self, s):
+        return s * self.capacitor / (1.0 + s * self.resistor * self.capacitor)
+
+
+@dataclass(frozen=True)
+class Buffer:
+    gain: float = 1.0
+    shift: float = 0.0
+    c_in: float = 0.0
+    noise: Spectrum = SILENT
+
+
+@dataclass(frozen=True)
+class Channel:
+    """xin and xq drive BP, xlp drives LP, xfb feeds LP back to BP."""
+    input: Ota
+    damping: Ota
+    forward: Ota
+    feedback: Ota
+    bp: Node
+    lp: Node
+    buffer: Buffer = Buffer()
+    temperature: float = 27.0
+
+    # BP carries xin, xq and xfb outputs, the inverting input of xq, the
+    # non-inverting input of xlp and the buffer; LP carries xlp and xfb.
+    @property
+    def c_bp(self):
+        return (self.bp.wire + self.input.c_out + self.damping.c_out + self.feedback.c_out
+                + self.damping.c_inn + self.forward.c_inp + self.buffer.c_in)
+
+    @property
+    def c_lp(self):
+        return self.lp.wire + self.forward.c_out + self.feedback.c_inn
+
+    @property
+    def g_bp(self):
+        return self.input.g_out + self.damping.g_out + self.feedback.g_out
+
+    @property
+    def g_lp(self):
+        return self.forward.g_out
+
+    @cached_property
+    def gm(self):
+        """Small-signal Gm of each OTA at the operating point."""
+        bp, lp = operating_point(self)
+        return {
+            "input":    float(self.input.gm(0.0)),
+            "damping":  float(self.damping.gm(-bp)),
+            "forward":  float(self.forward.gm(bp)),
+            "feedback": float(self.feedback.gm(-lp)),
+        }
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+def operating_point(channel):
+    """BP and LP at DC with IN at VCM, from the offsets and output stages."""
+    def balance(v):
+        bp, lp = v
+        return [
+            channel.input.current_into(0.0, bp) + channel.damping.current_into(-bp, bp)
+            + channel.feedback.current_into(-lp, bp),
+            channel.forward.current_into(bp, lp),
+        ]
+
+    solution, _, status, message = fsolve(balance, [0.0, 0.0], full_output=True, xtol=1e-13)
+    if status != 1:
+        raise ModelError(f"no operating point: {message}")
+    return solution
+
+
+# ------------------------------------------------------------------------------
+# Small-signal response
+# ------------------------------------------------------------------------------
+
+def _lag(ota, s):
+    return 1.0 / (1.0 + s * ota.lag)
+
+
+def _nodes(channel, s, j_bp, j_lp):
+    """Solve Y_bp V_bp + Gq V_bp + Gfb V_lp = J_bp, Y_lp V_lp - Glp V_bp = J_lp."""
+    gm = channel.gm
+    y_bp = s * channel.c_bp + channel.g_bp + channel.bp.branch(s)
+    y_lp = s * channel.c_lp + channel.g_lp + channel.lp.branch(s)
+    damping = gm["damping"] * _lag(channel.damping, s)
+    feedback = gm["feedback"] * _lag(channel.feedback, s)
+    forward = gm["forward"] * _lag(channel.forward, s)
+
+    determinant = (y_bp + damping) * y_lp + feedback * forward
+    v_bp = (j_bp * y_lp - feedback * j_lp) / determinant
+    v_lp = (j_lp + forward * v_bp) / y_lp
+    return v_bp, v_lp
+
+
+def response(channel, f):
+    """Gain from IN to OUT."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    gm = channel.gm
+    v_bp, _ = _nodes(channel, s, gm["input"] * _lag(channel.input, s), 0.0)
+    return channel.buffer.gain * v_bp
+
+
+def bandpass(channel, low=10.0, high=100e3):
+    """Centre, edges and Q, each solved to 1e-10 relative."""
+    def magnitude(f):
+        return float(np.abs(response(channel, f)))
+
+    grid = np.logspace(math.log10(low), math.log10(high), 400)
+    k = int(np.argmax(np.abs(response(channel, grid))))
+    if k == 0 or k == grid.size - 1:
+        raise ModelError(f"no peak between {low:g} and {high:g} Hz")
+    peak = minimize_scalar(lambda x: -magnitude(10.0**x),
+                           bounds=(math.log10(grid[k - 1]), math.log10(grid[k + 1])),
+                           method="bounded", options={"xatol": 1e-12})
+    f0 = 10.0**peak.x
+    edge = magnitude(f0) / math.sqrt(2.0)
+    f_low = brentq(lambda f: magnitude(f) - edge, low, f0, xtol=1e-12, rtol=1e-12)
+    f_high = brentq(lambda f: magnitude(f) - edge, f0, high, xtol=1e-12, rtol=1e-12)
+    return {
+        "f0_hz":        f0,
+        "q":            f0 / (f_high - f_low),
+        "peak_gain_db": 20.0 * math.log10(magnitude(f0)),
+        "f_low_hz":     f_low,
+        "f_high_hz":    f_high,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def noise_density(channel, f):
+    """Output noise density in V/sqrt(Hz): each OTA at its input, 4kTR, the buffer."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * math.pi * f
+    gm = channel.gm
+    kt = BOLTZMANN * (channel.temperature + ZERO_CELSIUS)
+
+    sources = [
+        (gm["input"] * _lag(channel.input, s), 0.0, channel.input.noise(f) ** 2),
+        (gm["damping"] * _lag(channel.damping, s), 0.0, channel.damping.noise(f) ** 2),
+        (gm["feedback"] * _lag(channel.feedback, s), 0.0, channel.feedback.noise(f) ** 2),
+        (0.0, gm["forward"] * _lag(channel.forward, s), channel.forward.noise(f) ** 2),
+        (channel.bp.branch(s), 0.0, 4.0 * kt * channel.bp.resistor),
+        (0.0, channel.lp.branch(s), 4.0 * kt * channel.lp.resistor),
+    ]
+    power = channel.buffer.noise(f) ** 2
+    for j_bp, j_lp, density in sources:
+        v_bp, _ = _nodes(channel, s, j_bp, j_lp)
+        power = power + np.abs(v_bp) ** 2 * density
+    return channel.buffer.gain * np.sqrt(power)
+
+
+def integrated_noise(channel, band=NOISE_BAND_HZ, points=400):
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+    return math.sqrt(np.trapezoid(noise_density(channel, f) ** 2, f))
+
+
+# ------------------------------------------------------------------------------
+# Large signal
+# ------------------------------------------------------------------------------
+
+def _state_equations(channel):
+    """dx/dt for x = (v_bp, v_lp, c1, c2, i_in, i_q, i_lp, i_fb)."""
+    ota = (channel.input, channel.damping, channel.forward, channel.feedback)
+    for cell in ota:
+        if cell.lag <= 0.0:
+            raise ModelError("the large-signal model needs a positive mirror lag")
+    if min(channel.c_bp, channel.c_lp, channel.bp.resistor, channel.lp.resistor) <= 0.0:
+        raise ModelError("the large-signal model needs node capacitance and series resistance")
+
+    c_bp, c_lp = channel.c_bp, channel.c_lp
+    r1, c1 = channel.bp.resistor, channel.bp.capacitor
+    r2, c2 = channel.lp.resistor, channel.lp.capacitor
+    tau_in, tau_q, tau_lp, tau_fb = (cell.lag for cell in ota)
+
+    def derivatives(x, vin):
+        v_bp, v_lp, p1, p2, i_in, i_q, i_lp, i_fb = x
+        return np.array([
+            (i_in + i_q + i_fb - (v_bp - p1) / r1) / c_bp,
+            (i_lp - (v_lp - p2) / r2) / c_lp,
+            (v_bp - p1) / (r1 * c1),
+            (v_lp - p2) / (r2 * c2),
+            (channel.input.current_into(vin, v_bp) - i_in) / tau_in,
+            (channel.damping.current_into(-v_bp, v_bp) - i_q) / tau_q,
+            (channel.forward.current_into(v_bp, v_lp) - i_lp) / tau_lp,
+            (channel.feedback.current_into(-v_lp, v_bp) - i_fb) / tau_fb,
+        ])
+
+    return derivatives
+
+
+def tone(channel, amplitude, frequency):
+    """BP over the last whole periods for a sine of this peak amplitude at IN."""
+    derivatives = _state_equations(channel)
+    omega = 2.0 * math.pi * frequency
+    period = 1.0 / frequency
+
+    bp, lp = operating_point(channel)
+    start = np.array([bp, lp, bp, lp,
+                      channel.input.current_into(0.0, bp), channel.damping.current_into(-bp, bp),
+                      channel.forward.current_into(bp, lp), channel.feedback.current_into(-lp, bp)])
+
+    # Sample the record on the grid that measure.thd resamples to, so that its
+    # interpolation is exact.
+    end = (SETTLE_PERIODS + RECORD_PERIODS) * period
+    count = max(measure.MIN_THD_SAMPLES,
+                measure.SAMPLES_PER_HARMONIC_PERIOD * HARMONICS * RECORD_PERIODS)
+    length = RECORD_PERIODS * period
+    t = end - length + length * np.arange(count + 1) / count
+
+    solution = solve_ivp(lambda time, x: derivatives(x, amplitude * math.sin(omega * time)),
+                         (0.0, end), start, method="Radau", t_eval=t, rtol=RTOL, atol=ATOL)
+    if not solution.success:
+        raise ModelError(f"transient failed: {solution.message}")
+    return solution.t, solution.y[0]
+
+
+def distortion(channel, amplitude, frequency):
+    """THD in % and the fundamental in Vpp at OUT."""
+    t, v_bp = tone(channel, amplitude, frequency)
+    result = measure.thd(t, v_bp, frequency, RECORD_PERIODS, HARMONICS)
+    return result["thd_pct"], channel.buffer.gain * result["fundamental_vpp"]
+
+
+def distortion_at(channel, out_vpp, frequency, passes=3):
+    """THD at a given output level, the input set from the small-signal gain and corrected."""
+    amplitude = 0.5 * out_vpp / abs(complex(response(channel, frequency)))
+    for _ in range(passes):
+        thd_pct, level = distortion(channel, amplitude, frequency)
+        amplitude *= out_vpp / level
+    return distortion(channel, amplitude, frequency)
+
+
+def thd_limit_level(channel, frequency, limit_pct=THD_LIMIT_PCT, low_vpp=0.2, high_vpp=1.2):
+    """Output level in Vpp at which THD reaches the limit."""
+    gain = abs(complex(response(channel, frequency)))
+
+    def excess(log_amplitude):
+        return distortion(channel, 10.0**log_amplitude, frequency)[0] - limit_pct
+
+    low = math.log10(0.5 * low_vpp / gain)
+    high = math.log10(0.5 * high_vpp / gain)
+    if excess(low) >= 0.0:
+        raise ModelError(f"THD exceeds {limit_pct} % already at {1e3 * low_vpp:.0f} mVpp")
+    if excess(high) <= 0.0:
+        raise ModelError(f"THD stays under {limit_pct} % up to {1e3 * high_vpp:.0f} mVpp")
+    root = brentq(excess, low, high, xtol=1e-4)
+    return distortion(channel, 10.0**root, frequency)[1]
+
+
+def dynamic_range_db(level_vpp, noise_vrms):
+    if level_vpp <= 0.0 or noise_vrms <= 0.0:
+        raise ModelError("level and noise must be positive")
+    return 20.0 * math.log10(level_vpp / (2.0 * math.sqrt(2.0)) / noise_vrms)
