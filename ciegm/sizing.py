@@ -35,6 +35,7 @@ IC_SPAN  = (2.5, 3.5, 4.6)
 IC_UNIT  = 9.0
 PEAK_MAX = 0.05
 BAND     = 0.10
+TAIL_WIDENING = 2                # tail width over its offset-area width
 
 AREA_PAIR_MIN = 120.0            # um^2
 SEGMENT_MAX   = 20.0             # um
@@ -460,6 +461,11 @@ def design(temp=TEMP_NOMINAL):
     # Tail units take the input pair's area, which keeps their offset share under M1's
     aspect = I0 / (IC_UNIT * KIT["tail"].is_square)
     tail = stack_for("tail unit", KIT["tail"], I0, aspect, _up(math.sqrt(AREA_PAIR_MIN * aspect)))
+
+    # The tails are then widened, which halves their IC and lowers their
+    # saturation voltage. At 1.7 V and 0 C the rising edge of the linear range
+    # is where the tail leaves saturation, so this widens the range there.
+    tail = Stack(tail.name, tail.device, TAIL_WIDENING * tail.width, tail.segment, tail.segments, I0)
 
     # Mirrors
     output_current = I0 * MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS

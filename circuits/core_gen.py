@@ -41,7 +41,7 @@ class Leg(NamedTuple):
 # stack because the models stop at L = 20 um. Its units are the strips that
 # the layout interdigitates or folds.
 
-TAIL    = dict(model=PFET, width=0.84, length=18.15, segments=8)
+TAIL    = dict(model=PFET, width=1.68, length=18.15, segments=8)
 INPUT   = dict(model=PLVT, width=1.50, length=20.00)
 NMIRROR = dict(model=NLVT, width=0.76, length=14.16)
 PMIRROR = dict(model=PFET, width=0.76, length=19.09)

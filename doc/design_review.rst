@@ -77,8 +77,8 @@ The landed first cut was then read against the specification and the plan, and t
      - Covered by
    * - The diffusors were wired in series through a node between the sources, each gated by its own side's input. For that wiring the EKV solution is an identity, Iout = S2/(S1 + S2) times a plain pair of M1, so the range stayed at M1's own, 215.9 mVpp at slow, 0 C, against 400 mVpp.
      - high
-     - Krummenacher's pair, each diffusor across the two sources, with S1/S2 = 6 chosen by the sizing script (doc/notes/linear-range.md).
-     - gm_linear_range at every corner and temperature: 596.6 to 817.5 mVpp, worst at slow, 0 C. tests/test_sizing.py checks K = 1 + r/4 in weak and strong inversion and the weak-inversion transfer.
+     - Krummenacher's pair, each diffusor across the two sources, with S1/S2 = 6 chosen by the sizing script, and later tails of twice the width for headroom at 1.7 V (doc/notes/linear-range.md).
+     - gm_linear_range at every corner and temperature: 652.0 to 835.1 mVpp, worst at slow, 0 C. tests/test_sizing.py checks K = 1 + r/4 in weak and strong inversion and the weak-inversion transfer.
    * - The ota_dc sweep of ±0.5 V was shorter than the range of the rewired stage, which exceeds 800 mVpp at some corners, so the linearity post refused the run.
      - medium
      - The sweep runs to ±0.8 V, and the bench prints both band edges (linear_edge_neg_mv, linear_edge_pos_mv) beside the range.

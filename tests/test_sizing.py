@@ -213,8 +213,9 @@ def test_sizes_follow_rules(plan):
     assert 3.0 <= s["M1"].ic <= 4.0
     assert s["M1"].aspect / s["M2"].aspect == pytest.approx(plan.r, rel=1e-9)
     assert s["M1"].segments % 2 == 0 and s["M2"].segments % 2 == 0
-    for key in ("tail", "nmos_diode", "pmos_diode"):
+    for key in ("nmos_diode", "pmos_diode"):
         assert 8.0 <= s[key].ic <= 10.0
+    assert 8.0 <= s["tail"].ic * sizing.TAIL_WIDENING <= 10.0
 
 
 def test_offset_within_signoff(plan):

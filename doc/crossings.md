@@ -29,12 +29,12 @@ The figures at each crossing are compared below with the limits of the rows that
 
 | Figure | Unit | Row | Limit | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |--------|------|-----|-------|---------|-------------------|------------------|-----------------|
-| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 641.6 met | 621.1 met | 505.9 met | 723.2 met |
-| Centre gain | dB | peak_gain | -1 to 1 | -0.1453 met | 0.0387 met | -0.4449 met | 0.1325 met |
-| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 596.6 met | 613.4 met | 680.4 met | 596.6 met |
-| Linear edge, negative | mV |  | no row | 440.2 | 306.7 | 340.2 | 440.2 |
-| Linear edge, positive | mV |  | no row | 298.3 | 450.1 | 489.5 | 298.3 |
-| Gm at zero input | nS |  | no row | 84.98 | 72.98 | 74.9 | 84.98 |
-| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.58 met | 89.24 met | 90.09 met | 89.09 met |
+| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 638.2 met | 621.1 met | 505.9 met | 719.3 met |
+| Centre gain | dB | peak_gain | -1 to 1 | -0.1482 met | 0.0383 met | -0.4451 met | 0.1283 met |
+| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 652 met | 613.4 met | 680.6 met | 652 met |
+| Linear edge, negative | mV |  | no row | 442.1 | 306.7 | 340.3 | 442.1 |
+| Linear edge, positive | mV |  | no row | 326 | 458.5 | 490.1 | 326 |
+| Gm at zero input | nS |  | no row | 84.51 | 72.98 | 74.9 | 84.51 |
+| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.6 met | 89.24 met | 90.09 met | 89.11 met |
 
 Every figure with a row meets it at every crossing.

@@ -18,6 +18,7 @@ The table gives the worst range of ota_dc over tt, slow and fast at 0 and 70 C, 
 |---|---|---|---|---|
 | first cut, series diffusors, M1 at IC 11 | 70 to 83 nS | 215.9 mVpp | slow, 0 C | none |
 | across the sources, S1/S2 = 5 (ten 0.75 um segments) | 81 to 96 nS | 490.8 mVpp | slow, 0 C | +2.1 % |
-| across the sources, S1/S2 = 6, present | 73 to 88 nS | 596.6 mVpp | slow, 0 C | +6.0 % (tt, 0 C) |
+| across the sources, S1/S2 = 6, tails at IC 9 | 73 to 88 nS | 596.6 mVpp | slow, 0 C | +6.0 % (tt, 0 C) |
+| across the sources, S1/S2 = 6, tails twice as wide (IC 4.5), present | 72 to 88 nS | 652.0 mVpp | slow, 0 C | +6.3 % (slow, 0 C) |
 
-The worst case is bounded on the positive side (+298 mV at slow, 0 C), where INP rises, S1 follows it and the tail at 1.7 V leaves saturation. The negative side reaches 440 mV there. The 600 mVpp stretch row is therefore missed by 3.4 mVpp at that one point and met at the five others. A lower analog ground would move the window down, but VCM is set by the preceding stage, so it was not changed.
+With tails at IC 9 the worst case was bounded on the positive side (+298 mV at slow, 0 C), where INP rises, S1 follows it and the tail at 1.7 V leaves saturation. The negative side reached 440 mV there, so the 600 mVpp stretch row was missed by 3.4 mVpp at that one point and met at the five others. Doubling the width of every tail unit (and of the bias diode units and the buffer's source, which mirror them) halves their IC and lowers their saturation voltage. A `signoff sim` of ota_dc on the schematic at the six corner and temperature points gave 652.3 mVpp at slow, 0 C, and the drawn cells followed. The tails then sit below the IC of 8 to 10 that the offset budget assumed, but the doubled area more than pays for the higher gm/ID, and the 3 sigma offset of the drawn ota stays at 9.34 mV. The cells grew by 567 um² (ota) and 784 um² (bias).
