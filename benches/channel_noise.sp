@@ -27,7 +27,8 @@ xdut in vcm iref out vdd 0 channel
 cload out 0 1p
 
 .control
-noise v(out) vsig dec 50 100 1250
+* A linear sweep ends exactly at 1250 Hz, which a decade sweep does not.
+noise v(out) vsig lin 1151 100 1250
 setplot noise1
 wrdata channel_noise.txt onoise_spectrum
 setplot noise2
