@@ -8,7 +8,7 @@ CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
 PYTHON  := python3
 
-.PHONY: all netlists layout picture sizing benches crossings check test signoff clean
+.PHONY: all netlists layout picture sizing benches crossings vcm curves check test signoff clean
 
 all: benches
 
@@ -51,6 +51,14 @@ benches: netlists layout
 # doc/crossings.md.
 crossings: netlists layout
 	$(PYTHON) sweeps/crossings.py
+
+# The channel rows against VCM, recorded in doc/vcm_range.md.
+vcm: netlists layout
+	$(PYTHON) sweeps/vcm_range.py
+
+# The datasheet's curves from one run, drawn into doc/curves/.
+curves: netlists layout
+	$(PYTHON) sweeps/curves.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .option num_threads=1
+.param vcm=0.45
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/bias.spice
 
@@ -13,7 +14,7 @@ iref iref 0 100n
 xbias iref vdd 0 bias
 
 * inputs through the source resistance
-vcm vcm_src 0 0.45
+vcm vcm_src 0 {vcm}
 vid inp_src vcm_src 0
 rsp inp_src inp 10k
 rsn vcm_src inn 10k
