@@ -1,0 +1,35 @@
+* channel_iref: small-signal response against the reference current
+* ==============================================================================
+* channel_iref.sp    Centre frequency against the reference current
+* ==============================================================================
+
+.option num_threads=1
+.param vcm=0.45
+.param iref=100n
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/ota_f0.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/buffer.spice
+.include $ROOT/circuits/intcap.spice
+.include $ROOT/circuits/biquad.spice
+.include $ROOT/circuits/channel.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref iref 0 {iref}
+
+* signal and analog ground through the source resistance
+vcm vcm_src 0 {vcm}
+vsig in_src vcm_src dc 0 ac 1
+rsi in_src in 10k
+rsc vcm_src vcm 10k
+
+* channel and its load
+xdut in vcm iref out vdd 0 channel
+cload out 0 1p
+
+.control
+ac dec 200 50 20k
+wrdata channel_iref.txt vm(out)
+.endc
+.end
