@@ -16,7 +16,7 @@ The channel is a two-integrator OTA-C biquad, a bias bank that divides the bench
  IREF ◄── bias (4 tail units) ── VBP ──► every tail and the buffer source
 ```
 
-With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.34 MOhm of res_high_po, whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 keeps Gm within 10 % over more than 590 mVpp.
+With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.34 MOhm of res_high_po, whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 with tails at half the inversion level of the mirrors keeps Gm within 10 % over more than 650 mVpp.
 
 ## 2 Ports
 
@@ -38,31 +38,37 @@ The channel's figures come from one `signoff run signoff/ciegm.toml`, with the e
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | Centre frequency, typical | 587.1 to 648.9 Hz | 611.1 Hz | tt | met |
-| Centre frequency, every corner | 432.6 to 803.4 Hz | 490.9 to 744.5 Hz | slow, 70 C and fast, 0 C | met |
+| Centre frequency, every corner | 432.6 to 803.4 Hz | 489.7 to 744.5 Hz | slow, 70 C and fast, 0 C | met |
 | Lower −3 dB edge | 415.2 to 458.9 Hz | 433.4 Hz | tt | met |
 | Upper −3 dB edge | 831.3 to 918.8 Hz | 861.5 Hz | tt | met |
 | Centre gain, small signal | −1 to 1 dB | −0.39 dB | slow, 0 C | met |
 | Gain at 618 Hz after power-up | −1 to 1 dB | −0.19 dB | tt | met |
-| Gm linear range (10 %) | at least 400 mVpp | 596.6 mVpp | slow, 0 C | met |
-| Gm linear range, stretch | at least 600 mVpp | 596.6 mVpp | slow, 0 C | missed, stretch row, met at the five other points |
-| THD at 400 mVpp out | at most 2 % | 1.34 % | slow, 70 C | met |
-| Output noise, 100 to 1250 Hz | at most 400 uVrms | 101.3 uVrms | fast, 70 C | met |
-| OTA offset, 3 sigma of 30 samples | ±15 mV | 9.03 mV | tt | met |
+| Gm linear range (10 %) | at least 400 mVpp | 652.0 mVpp | slow, 0 C | met |
+| Gm linear range, stretch | at least 600 mVpp | 652.0 mVpp | slow, 0 C | met |
+| THD at 400 mVpp out | at most 2 % | 1.11 % | slow, 70 C | met |
+| Output noise, 100 to 1250 Hz | at most 400 uVrms | 103.0 uVrms | fast, 70 C | met |
+| OTA offset, 3 sigma of 30 samples | ±15 mV | 9.35 mV | tt | met |
 | Supply current, IREF excluded | at most 1.5 uA | 0.445 uA | tt | met |
 | OTA phase margin | at least 60 deg | 89.2 deg | fast, 70 C | met |
-| Model centre frequency error | at most 3 % | not measured | | pending, no model yet |
+| Model centre frequency error | at most 3 % | 0.029 % | fast | met |
+| Model dynamic range, stretch | at least 55 dB | 63.4 dB | fast | met |
+| Model centre frequency, own row | 587.1 to 648.9 Hz | 611.0 Hz | tt | met |
 
-The centre frequency at tt is 614.7 Hz on the schematic of every cell (`signoff sim signoff/ciegm.toml channel_ac --corner tt --schematic`) and 611.1 Hz with the extracted cells, a difference of 0.6 %.
+This run ends SIGNOFF PASS and catches both planted circuit faults: an OTA output stack one unit short (offset −56.7 mV at 3 sigma) and an integrating capacitor one MIM unit short (model centre frequency 653.0 Hz). Both stretch rows are met.
+
+The channel model (ciegm/model.py) takes the Gm(vid) curves, output swing, offsets, mirror lags, pin and node admittances and noise densities of the cells from block simulations at each corner, inside the `model` bench, and that bench runs the channel's AC response as well. Its centre frequency lies within 0.03 % of the transistors' at tt, slow and fast, its Q within 0.1 %, and its noise within 0.01 uVrms of channel_noise at slow and fast. It predicts THD against output level by integrating the nonlinear state equations, and gives 2 % THD at 432 to 514 mVpp and a dynamic range of 63.4 to 67.0 dB. doc/datasheet.rst gives the channel's characteristics and curves.
+
+The centre frequency at tt is 614.7 Hz with only the bias bank extracted (signoff/bias.toml) and 611.1 Hz with every drawn cell extracted, a difference of 0.6 %.
 
 Each drawn cell is also signed off alone, with the rows below from one `signoff run` of its configuration. The cell named is extracted and the other cells of the bench are schematics.
 
 | Configuration | Row | Limit | Worst | Status |
 |---------------|-----|-------|-------|--------|
-| signoff/ota.toml | offset of the drawn ota, 3 sigma of 30 samples | ±15 mV | 9.03 mV | met, SIGNOFF PASS |
+| signoff/ota.toml | offset of the drawn ota, 3 sigma of 30 samples | ±15 mV | 9.34 mV | met, SIGNOFF PASS |
 | signoff/ota_f0.toml | phase margin of the drawn ota_f0 | at least 60 deg | 89.3 deg (fast, 70 C) | met, SIGNOFF PASS |
 | signoff/bias.toml | centre frequency with the drawn bias bank | 587.1 to 648.9 Hz | 614.7 Hz | met, SIGNOFF PASS |
 
-The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md. Every open item is listed in signoff/pending, which CI prints.
+The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, and the rows against VCM in doc/vcm_range.md. Every row holds for VCM from 0.45 to 0.55 V, and the THD row fails at 0.40 V, so the nominal 0.45 V sits at the lower edge of that window. signoff/pending, which CI prints, lists every open item and is empty at present.
 
 ## 4 Drawn cells
 
@@ -70,9 +76,9 @@ The three cells are drawn by layout/core.py from the same description that types
 
 | Cell | Size | Area |
 |------|------|------|
-| ota | 168.8 × 141.7 um | 23 919 um² |
-| ota_f0 | 168.8 × 141.7 um | 23 919 um² |
-| bias | 155.6 × 30.8 um | 4 786 um² |
+| ota | 168.8 × 145.0 um | 24 486 um² |
+| ota_f0 | 168.8 × 145.0 um | 24 486 um² |
+| bias | 155.6 × 35.8 um | 5 570 um² |
 
 The input and diffusor units of each OTA form one common-centroid column inside the n-well (m1a m1b m1b m1a over m2b m2a m2a m2b). The tails and the bias diode units have dummy rows at both ends, every mirror row has a dummy at each end, and each cell has an n-tap ring and a p-tap ring with a tap bar under every row. doc/layout_ota.png shows the drawn ota (`make picture`).
 
@@ -85,7 +91,7 @@ make          # every bench at tt, then the results table
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `python3 circuits/core_gen.py` types out circuits/ota.spice, circuits/ota_f0.spice and circuits/bias.spice from the hand-written description in the script, and `python3 layout/core.py` draws the same cells into build/layout/. `make` runs both when their scripts change. `make crossings` runs the crossing corners and rewrites doc/crossings.md.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `python3 circuits/core_gen.py` types out circuits/ota.spice, circuits/ota_f0.spice and circuits/bias.spice from the hand-written description in the script, and `python3 layout/core.py` draws the same cells into build/layout/. `make` runs both when their scripts change. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the channel rows against VCM and rewrites doc/vcm_range.md, and `make curves` runs the datasheet's curves and redraws doc/curves/. These three run outside CI.
 
 ## 6 Sign-off
 
@@ -99,10 +105,11 @@ The repository is laid out as follows.
 |------|----------|
 | circuits/ | one SPICE subcircuit a block: ota, ota_f0 and bias (typed out by core_gen.py), intcap, buffer, biquad, channel |
 | layout/ | klayout.db script of the drawn core, and the script of its picture |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench; model.py and benches/model/ make the model bench |
 | ciegm/sizing.py | EKV sizing of the linearized OTA and its offset budget |
 | ciegm/measure.py | linear range, THD, gain and band-pass measurements used by the benches |
+| ciegm/model.py, ciegm/blocks.py | the channel model, and its parameters from the block simulations |
 | signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
-| sweeps/ | the crossing corners and their script |
+| sweeps/ | the crossing corners, the VCM steps and the datasheet curves, with their scripts |
 | tests/ | unit tests, self-written cases and planted faults |
-| doc/ | design review, crossings, design notes and the layout picture |
+| doc/ | datasheet with its curves, design review, crossings, VCM range, design notes and the layout picture |
