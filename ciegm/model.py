@@ -268,7 +268,7 @@ def response(channel, f):
 
 
 def bandpass(channel, low=10.0, high=100e3):
-    """Centre, edges and Q, each solved to 1e-10 relative."""
+    """Centre by a bounded search about the peak, edges by root finding."""
     def magnitude(f):
         return float(np.abs(response(channel, f)))
 
