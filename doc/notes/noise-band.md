@@ -10,4 +10,4 @@ A decade sweep takes only the points of its grid that lie at or below the stop f
 
 ## Fix
 
-The bench sweeps linearly, `lin 1151 100 1250`, which ends exactly at 1250 Hz. In `signoff run signoff/ciegm.toml` with the extracted cells the worst noise moved from 101.3 to 103.0 uVrms at fast, 70 C, and the model's noise now agrees with it within 0.01 uVrms at slow and fast.
+The bench sweeps linearly, `lin 1151 100 1250`, which ends exactly at 1250 Hz. In `signoff run signoff/ciegm.toml` with the extracted cells the worst noise moved from 101.3 to 103.0 uVrms at fast, 70 C, a run that also carries the wider tail units, and the model's noise now agrees with it within 0.01 uVrms at slow and fast.
