@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .option num_threads=1
+.param vcm=0.45
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/ota_f0.spice
 .include $ROOT/circuits/bias.spice
@@ -17,7 +18,7 @@ vdd vdd 0 pwl(0 0 100u {vdd})
 iref iref 0 pwl(0 0 100u 100n)
 
 * 100 mVpp at 618 Hz from 10 ms, through the source resistance
-vcm vcm_src 0 pwl(0 0 100u 0.45)
+vcm vcm_src 0 pwl(0 0 100u {vcm})
 vsig in_src vcm_src dc 0 sin(0 0.05 618 10m)
 rsi in_src in 10k
 rsc vcm_src vcm 10k

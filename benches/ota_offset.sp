@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .option num_threads=1
+.param vcm=0.45
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/intcap.spice
@@ -14,7 +15,7 @@ iref iref 0 100n
 xbias iref vdd 0 bias
 
 * analog ground through the source resistance
-vcm vcm_src 0 0.45
+vcm vcm_src 0 {vcm}
 rsc vcm_src vcm 10k
 
 * follower, loaded by its integrating capacitor and the next ota input

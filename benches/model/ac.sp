@@ -6,10 +6,11 @@
 .option num_threads=1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param vcm=0.45
 
 * supply and analog ground
 vdd vdd 0 {vdd}
-vcm vcm_src 0 0.45
+vcm vcm_src 0 {vcm}
 
 * one cell with its own bias bank, so no copy reaches another through VBP
 .subckt fixture_ota inp inn out vdd

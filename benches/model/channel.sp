@@ -6,6 +6,7 @@
 .option num_threads=1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param vcm=0.45
 .include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
@@ -15,7 +16,7 @@ vdd vdd 0 {vdd}
 iref iref 0 100n
 
 * signal and analog ground through the source resistance
-vcm vcm_src 0 0.45
+vcm vcm_src 0 {vcm}
 vsig in_src vcm_src dc 0 ac 1
 rsi in_src in 10k
 rsc vcm_src vcm 10k

@@ -5,6 +5,7 @@
 
 .option num_threads=1
 .include $SIGNOFF_HEADER
+.param vcm=0.45
 .include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 
@@ -17,7 +18,7 @@
 
 * supply, analog ground and bias line, each only to close the open pins
 vdd vdd 0 {vdd}
-vcm vcm_src 0 0.45
+vcm vcm_src 0 {vcm}
 vbias vbp 0 1.2
 
 * BP driven, LP at VCM

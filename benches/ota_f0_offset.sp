@@ -1,0 +1,31 @@
+* ota_f0_offset: input-referred offset of one ota_f0 in unity-gain feedback
+* ==============================================================================
+* ota_f0_offset.sp    Follower offset at VCM, one mismatch sample
+* ==============================================================================
+
+.option num_threads=1
+.param vcm=0.45
+.include $ROOT/circuits/ota_f0.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/intcap.spice
+
+* supply and bias
+vdd vdd 0 {vdd}
+iref iref 0 100n
+xbias iref vdd 0 bias
+
+* analog ground through the source resistance
+vcm vcm_src 0 {vcm}
+rsc vcm_src vcm 10k
+
+* follower, loaded by its integrating capacitor and the next ota input
+xdut vcm out out iref vdd 0 ota_f0
+xnext out vcm nc_next iref vdd 0 ota_f0
+xint out 0 intcap
+
+.control
+op
+let vos_mv = (v(out) - v(vcm))*1e3
+echo "vos_mv = $&vos_mv"
+.endc
+.end
