@@ -4,7 +4,7 @@
 * ==============================================================================
 
 .option num_threads=1
-.param vcm=0.45
+.param vcm=0.50
 .param iref=100n
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/ota_f0.spice

@@ -4,7 +4,7 @@
 * ==============================================================================
 
 .option num_threads=1
-.param vcm=0.45
+.param vcm=0.50
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/intcap.spice

@@ -15,7 +15,7 @@ xms_7 ms_6 vbp ms_7 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=18.15 ad=0.4872 as=0.48
 xms_8 ms_7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=18.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * follower: own n-well tied to OUT, so no body effect on the gain
-xmf out in vss out sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmf vss in out out sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads, estimated
 cw_in in vss 5f

@@ -53,7 +53,7 @@ DIFFUSOR_SEGMENTS = 12
 def input_stage():
     return [
         Leg("mt1", drain="s1", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
-            reason="tail unit, IC 9 at 25 nA, 122 um2 for offset"),
+            reason="tail unit, IC 4.5 at 25 nA, 244 um2, widened for headroom at 1.7 V"),
         Leg("mt2", drain="s2", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
             reason="tail unit, matched to mt1 and the bias diode"),
         Leg("m1a", drain="da", gate="inp", source="s1", body="vdd", segments=4, units=2, **INPUT,

@@ -81,7 +81,7 @@ The landed first cut was then read against the specification and the plan, and t
      - gm_linear_range at every corner and temperature: 652.0 to 835.1 mVpp, worst at slow, 0 C. tests/test_sizing.py checks K = 1 + r/4 in weak and strong inversion and the weak-inversion transfer.
    * - The ota_dc sweep of ±0.5 V was shorter than the range of the rewired stage, which exceeds 800 mVpp at some corners, so the linearity post refused the run.
      - medium
-     - The sweep runs to ±0.8 V, and the bench prints both band edges (linear_edge_neg_mv, linear_edge_pos_mv) beside the range.
+     - The sweep runs to ±0.65 V, and the bench prints both band edges (linear_edge_neg_mv, linear_edge_pos_mv) beside the range.
      - The gm_linear_range row at every point. tests/test_measure.py rejects a sweep that ends inside the band and keeps each edge on its own side.
    * - signoff writes only the listed cells into a run, so the configurations of the drawn cells, which list one cell each, would stop on an unknown subcircuit in ota_offset, ota_f0_loop and channel_ac.
      - high

@@ -5,7 +5,7 @@
 
 .option num_threads=1
 .include $SIGNOFF_HEADER
-.param vcm=0.45
+.param vcm=0.50
 .include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 
