@@ -285,7 +285,7 @@ The input and diffusor units of each OTA form one common-centroid column in a sh
 
 The channel needs VCM from a low-impedance source shared with the preceding stage, and a reference current of 100 nA into IREF. The output follower sits about 0.29 V above BP and is meant to drive the gate load of the next stage, up to 1 pF.
 
-The lower channels of a filter bank (219 to 437 Hz and 109 to 219 Hz) reuse the biquad with the same capacitors and divide the output current of every OTA by 2 and by 4. The division is made in the output mirrors, with fewer output units than diode units, so that the input stage keeps its tail current. Its linear range and its input-referred noise density then stay those of this channel, while Gm and f0 scale with the ratio. The mirrors of ota_f0 (7:5) carry the Q ratio, so they take the same division. These channels are not built or simulated here.
+The lower channels of a filter bank (219 to 437 Hz and 109 to 219 Hz) are planned to reuse the biquad with the same capacitors and to divide the output current of every OTA by 2 and by 4 in its output mirrors, so that the input stage keeps its tail current and its linear range. The mirrors are series stacks of equal segments, and the output current of a stack goes as the inverse of its segment count, so halving the current takes twice as many output segments in series as the diode, not fewer. For the PMOS output mirror that is 14 segments against the diode's 7 in ota, and 10 against 7 in ota_f0, whose 7:5 ratio carries Q. These channels are not built, and no figure has been run for them.
 
 The centre frequency follows the MIM capacitance and the Gm of the OTAs. At fixed IREF the capacitor corners alone move it by about ±12 % (C1 is 31.8 pF at the high corner and 25.1 pF at the low one, from the model bench), and temperature moves it from 652.2 Hz at 0 C to 559.0 Hz at 70 C at tt. IREF tunes it with the law of figure 5: 75 nA lowers f0 by 16 % and 125 nA raises it by 14 %, so a trim of IREF between about 75 and 125 nA holds f0 at 618 Hz against the capacitor spread. Q and the centre gain are ratios of Gm, and over that range Q moves by 1.4 % and the centre gain by 0.13 dB. The tuning loop itself (a replica biquad or a reference tone) is not part of this IP.
 

@@ -14,80 +14,153 @@ from crossings import CrossingError, load_toml, read_table  # noqa: E402
 
 CHANNEL  = "signoff/ciegm.toml"
 LIMITS   = "signoff/ciegm.limits.toml"
-BENCHES  = ["ota_dc", "channel_ac", "channel_thd"]
-CORNERS  = "slow,fast"
-LEVELS   = ["0.35", "0.40", "0.50", "0.55"]
+NOMINAL  = "0.50"
 OUT      = "build/vcm"
 DOCUMENT = "doc/vcm_range.md"
 CORES    = 6
 
+# Both ends of the stated window run every bench, once at tt and once at slow
+# and fast, with each row's own temperatures. Rows held to tt are read from
+# the tt run only. The steps beyond the ends run the short benches at slow
+# and fast, to show where the window ends.
+EVERY_BENCH  = ["ota_dc", "ota_offset", "ota_f0_offset", "ota_loop", "channel_ac",
+                "channel_tran", "channel_thd", "channel_noise", "model"]
+CORNER_BENCH = ["ota_dc", "ota_loop", "channel_ac", "channel_thd", "channel_noise", "model"]
+SHORT_BENCH  = ["ota_dc", "channel_ac", "channel_thd"]
+ENDS         = ["0.45", "0.55"]
+STEPS        = ["0.40", "0.43", "0.60", "0.65"]
 
-# Rows that hold at every corner; the tt-only rows do not bind at slow and fast.
-def binding_rows(limits):
-    benches = tuple(f"{bench}." for bench in BENCHES)
-    return [row for row in limits.get("spec", [])
-            if row.get("figure", "").startswith(benches)
-            and not row.get("stretch", False) and "corners" not in row]
 
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
 
-# The channel's own rows sit beside the locked ones in its configuration.
 def all_rows():
+    """The locked rows and the channel's own, which sit beside them in its configuration."""
     return {"spec": load_toml(ROOT / LIMITS).get("spec", []) + load_toml(ROOT / CHANNEL).get("spec", [])}
 
 
-def run(level):
-    out = f"{OUT}/{level}"
-    command = ["signoff", "sim", CHANNEL, *BENCHES, "--corner", CORNERS,
-               "--at", f"vcm={level}", "--at", "temp=0,70", "--out", out, "-j", str(CORES)]
-    with open(ROOT / f"{out}.log", "w") as log:
+def sets_vcm(row):
+    return "vcm" in row.get("at", {})
+
+
+def rows_of(limits, benches, every_corner):
+    """Rows whose bench is run. Rows that step VCM themselves are left out, and
+    with every_corner the rows held to named corners too."""
+    prefixes = tuple(f"{bench}." for bench in benches)
+    rows = [row for row in limits.get("spec", [])
+            if row.get("figure", "").startswith(prefixes) and not sets_vcm(row)]
+    if every_corner:
+        rows = [row for row in rows if "corners" not in row]
+    return rows
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']} {unit}"
+    if "min" in row:
+        return f"at least {row['min']} {unit}"
+    return f"at most {row['max']} {unit}"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def runs():
+    """Name, command and the benches and corners of every run, in order."""
+    plans = []
+    for level in ENDS:
+        plans.append((f"{level}/tt", level, EVERY_BENCH, ["--corner", "tt"], False))
+        plans.append((f"{level}/corners", level, CORNER_BENCH, ["--corner", "slow,fast"], True))
+    for level in STEPS:
+        plans.append((f"{level}/corners", level, SHORT_BENCH,
+                      ["--corner", "slow,fast", "--at", "temp=0,70"], True))
+    return [(name, level, benches, every_corner,
+             ["signoff", "sim", CHANNEL, *benches, *corners, "--at", f"vcm={level}",
+              "--out", f"{OUT}/{name}", "-j", str(CORES)])
+            for name, level, benches, corners, every_corner in plans]
+
+
+def run(name, benches, every_corner, command, limits):
+    (ROOT / OUT / name).parent.mkdir(parents=True, exist_ok=True)
+    with open(ROOT / f"{OUT}/{name}.log", "w") as log:
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    return command, read_table(ROOT / out / "spec" / "table.md", all_rows())
+    table = read_table(ROOT / OUT / name / "spec" / "table.md", limits)
+    expected = rows_of(limits, benches, every_corner)
+    missing = [row["name"] for row in expected if row["name"] not in table]
+    if missing:
+        raise CrossingError(f"{name}: no result for {', '.join(missing)}")
+    return {row["name"]: table[row["name"]] for row in expected}
+
+
+def held(table, rows):
+    return all(table[row["name"]]["status"] == "met" for row in rows if not row.get("stretch", False))
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def section(title, names, rows, results):
+    lines = [f"## {title}", "",
+             "| Row | Limit | " + " | ".join(f"VCM {name.replace('/', ', ')}" for name in names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for row in rows:
+        cells = []
+        for name in names:
+            entry = results[name].get(row["name"])
+            if entry is None:
+                cells.append("not run here")
+            elif entry["worst"] is None:
+                cells.append(f"not measured, {entry['status']}")
+            else:
+                cells.append(f"{entry['worst']:g} {row.get('unit', '')} ({entry['where']}), {entry['status']}")
+        stretch = " (stretch)" if row.get("stretch", False) else ""
+        lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 
 def main():
-    rows = binding_rows(all_rows())
+    limits = all_rows()
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
 
     results, commands = {}, []
-    for level in LEVELS:
-        command, table = run(level)
+    for name, level, benches, every_corner, command in runs():
+        results[name] = run(name, benches, every_corner, command, limits)
         commands.append(" ".join(command))
-        missing = [row["name"] for row in rows if row["name"] not in table]
-        if missing:
-            raise CrossingError(f"VCM {level} V: no result for {', '.join(missing)}")
-        results[level] = table
+
+    ends = [name for name, level, *_ in runs() if level in ENDS]
+    steps = [name for name, level, *_ in runs() if level in STEPS]
+    window = [level for level in ENDS
+              if all(held(results[name], rows_of(limits, EVERY_BENCH, False))
+                     for name in ends if name.startswith(f"{level}/"))]
+    stepped = [name.split("/")[0] for name in steps
+               if held(results[name], rows_of(limits, SHORT_BENCH, True))]
 
     lines = [
         "# Channel rows against VCM",
         "",
-        "Generated by sweeps/vcm_range.py (`make vcm`), outside CI. Each level of VCM was run with "
-        "the commands below, at the slow and fast corners and at 0 and 70 C. The extracted netlists "
-        "of ota, ota_f0 and bias were simulated with the schematic of the buffer. Worst value, "
-        "where it fell and signoff's status are taken from each run's table.md. The nominal "
-        "level of 0.45 V is that of every bench, which `signoff run signoff/ciegm.toml` judges.",
+        "Generated by sweeps/vcm_range.py (`make vcm`), outside CI, with the commands listed at the "
+        "end. The extracted netlists of ota, ota_f0 and bias were simulated with the schematic of the "
+        "buffer. Worst value, where it fell and signoff's status are taken from each run's table.md. "
+        f"The nominal level of {NOMINAL} V is that of every bench, which `signoff run "
+        "signoff/ciegm.toml` judges, together with the own row thd_vcm_margin at 0.45 and 0.55 V.",
         "",
-        "| Row | Limit | " + " | ".join(f"VCM {level} V" for level in LEVELS) + " |",
-        "|---|---|" + "---|" * len(LEVELS),
     ]
-    for row in rows:
-        limit = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
-        if "min" in row and "max" not in row:
-            limit = f"at least {row['min']}"
-        if "max" in row and "min" not in row:
-            limit = f"at most {row['max']}"
-        cells = []
-        for level in LEVELS:
-            entry = results[level][row["name"]]
-            cells.append(f"{entry['worst']:g} {row.get('unit', '')} ({entry['where']}), {entry['status']}")
-        lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
-
-    held = [level for level in LEVELS
-            if all(results[level][row["name"]]["status"] == "met" for row in rows)]
-    lines += ["", f"Every row above is met at VCM = {', '.join(held) if held else 'none'} V.", "",
+    lines += section("Ends of the window, every bench", ends,
+                     rows_of(limits, EVERY_BENCH, every_corner=False), results)
+    lines += [f"Every binding row is met at VCM = {', '.join(window) if window else 'none of these levels'} V. "
+              "Stretch rows are printed and do not close the window.", ""]
+    lines += section("Steps beyond the window, slow and fast at 0 and 70 C", steps,
+                     rows_of(limits, SHORT_BENCH, every_corner=True), results)
+    lines += [f"Every row of these benches that binds at every corner is met at VCM = "
+              f"{', '.join(stepped) if stepped else 'none of these levels'} V.", "",
               "Commands:", ""] + [f"    {command}" for command in commands] + [""]
     (ROOT / DOCUMENT).write_text("\n".join(lines))
     print("\n".join(lines))
-    return 0
+    return 0 if len(window) == len(ENDS) else 1
 
 
 if __name__ == "__main__":

@@ -9,19 +9,46 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sweeps"))
 
 import vcm_range  # noqa: E402
 
+LIMITS = {"spec": [
+    {"name": "f0_corners",     "figure": "channel_ac.f0_hz"},
+    {"name": "f0_typical",     "figure": "channel_ac.f0_hz", "corners": ["tt"]},
+    {"name": "range_600",      "figure": "ota_dc.linear_range_mvpp", "stretch": True},
+    {"name": "thd",            "figure": "channel_thd.thd_pct"},
+    {"name": "thd_vcm_margin", "figure": "channel_thd.thd_pct", "at": {"vcm": [0.45, 0.55]}},
+    {"name": "noise",          "figure": "channel_noise.vn_uvrms"},
+    {"name": "other",          "figure": "elsewhere.value"},
+]}
 
-def test_rows_binding_at_every_corner():
-    limits = {"spec": [
-        {"name": "f0_corners",  "figure": "channel_ac.f0_hz"},
-        {"name": "f0_typical",  "figure": "channel_ac.f0_hz", "corners": ["tt"]},
-        {"name": "range_600",   "figure": "ota_dc.linear_range_mvpp", "stretch": True},
-        {"name": "thd",         "figure": "channel_thd.thd_pct"},
-        {"name": "noise",       "figure": "channel_noise.vn_uvrms"},
-    ]}
-    names = [row["name"] for row in vcm_range.binding_rows(limits)]
-    assert names == ["f0_corners", "thd"]
+
+def names(rows):
+    return [row["name"] for row in rows]
+
+
+def test_corner_runs_leave_out_rows_held_to_tt():
+    rows = vcm_range.rows_of(LIMITS, vcm_range.SHORT_BENCH, every_corner=True)
+    assert names(rows) == ["f0_corners", "range_600", "thd"]
+
+
+def test_ends_take_every_row_of_their_benches():
+    rows = vcm_range.rows_of(LIMITS, vcm_range.EVERY_BENCH, every_corner=False)
+    assert names(rows) == ["f0_corners", "f0_typical", "range_600", "thd", "noise"]
+
+
+def test_stretch_row_missed_does_not_close_the_window():
+    rows = LIMITS["spec"][:4]
+    table = {"f0_corners": {"status": "met"}, "f0_typical": {"status": "met"},
+             "range_600": {"status": "missed"}, "thd": {"status": "met"}}
+    assert vcm_range.held(table, rows)
+    table["thd"] = {"status": "missed"}
+    assert not vcm_range.held(table, rows)
+
+
+def test_nominal_lies_inside_the_ends():
+    low, high = (float(level) for level in vcm_range.ENDS)
+    assert low < float(vcm_range.NOMINAL) < high
 
 
 def test_channel_rows_are_read():
-    names = [row["name"] for row in vcm_range.binding_rows(vcm_range.all_rows())]
-    assert names == ["f0_corners", "peak_gain", "gm_linear_range", "thd", "thd_output_level"]
+    rows = vcm_range.rows_of(vcm_range.all_rows(), vcm_range.SHORT_BENCH, every_corner=True)
+    assert names(rows) == ["f0_corners", "peak_gain", "gm_linear_range", "gm_linear_range_600",
+                           "thd", "thd_output_level"]

@@ -2,12 +2,14 @@
 
 ## Failure
 
-With VCM stepped below its nominal 0.45 V (`make vcm`, extracted cells, slow and fast at 0 and 70 C), the THD row failed at 0.40 V with 4.28 % at fast, 70 C, and the output level of the distortion run fell to 389.8 mVpp. At 0.35 V THD reached 10.1 %. Every row held at 0.45, 0.50 and 0.55 V.
+Every bench ran with VCM at 0.45 V. Stepping VCM (`make vcm`, extracted cells, slow and fast at 0 and 70 C) showed that this was the lower edge of the window. At fast, 70 C the THD row read 1.11 % at 0.45 V, 2.06 % at 0.43 V and 4.28 % at 0.40 V, against 0.23 % at 0.50 V. The 3-sigma offsets of the OTAs move the DC levels of BP and LP by about 9 and 15 mV, so the row held only near zero offset with an exact analog ground.
 
 ## Cause
 
-At 400 mVpp the trough of BP and LP lies 0.2 V below VCM. Once it falls under about 0.25 V the NMOS output mirrors of the OTAs leave saturation and the output current departs from its Gm(vid) value. The model's output-swing sweep shows the same knee, and its THD against level rises there as the transistors' does.
+At 400 mVpp the troughs of BP and LP lie 0.2 V below VCM. Once they fall under about 0.25 V the NMOS output stacks of the OTAs leave saturation and the output current departs from its Gm(vid) value. At the other end the tails of the input stage run out of headroom at 1.7 V. There the Gm linear range at slow, 0 C falls from 629.7 mVpp at 0.50 V to 583.1 mVpp at 0.55 V, 503.9 mVpp at 0.60 V and 396.6 mVpp at 0.65 V, below the 400 mVpp row. THD stays under 0.9 % up to 0.65 V.
 
 ## Fix
 
-None in the circuit. VCM is set by the preceding stage, so the datasheet gives the window that was measured, 0.45 to 0.55 V, and says that 0.50 V centres it (worst THD 0.59 %, worst linear range 629.7 mVpp at 0.50 V).
+The nominal VCM of every deck is now 0.50 V. The locked rows hold from about 0.435 to 0.645 V, whose centre is 0.54 V. The stretch row of 600 mVpp, already met, ends near 0.53 V, so 0.54 V would lose it. At 0.50 V the THD edge lies 70 mV below and the stretch edge 30 mV above, and both own rows of THD at 0.45 and 0.55 V fall inside the window. Output stacks of lower inversion would lower the THD edge, since VDSAT falls by about 75 mV from IC 9 to IC 2.3. That costs four times the mirror area and a new layout, so it was not taken.
+
+The own rows thd_vcm_margin (0.45 and 0.55 V, every corner and temperature) and thd_mismatch (10 mismatch samples at fast, 0 C, where THD is worst at 0.50 V) now hold this margin in `signoff run signoff/ciegm.toml`.
