@@ -5,16 +5,19 @@
 """Every leg of circuits/core_gen.py is drawn as its units, one horizontal
 diffusion strip per unit, crossed by the gates of its series segments. Strips
 sit in rows, each row with a channel of met2 tracks below it. Nets that leave
-a row run up and down in met1 columns right of the guard rings, except the
-supply and ground, whose tracks end on the n-tap and p-tap rings."""
+a row run up and down in met1 columns outside the guard rings, left or right
+as their pins lie. Strip ends on the supply or the ground drop in li1 to the
+tap bar under their row."""
 
+import math
 import pathlib
+import random
 import sys
 from typing import NamedTuple
 
 import klayout.db as db
 
-sys.path.insert(0, "circuits")
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "circuits"))
 import core_gen  # noqa: E402
 from core_gen import CELLS  # noqa: E402
 
@@ -63,6 +66,7 @@ RING        = 0.41
 RING_CLEAR  = 1.00
 WELL_MARGIN = 0.30
 WELL_CLEAR  = 1.50
+ROW_PITCH   = 5.00      # typical mirror row, weighs row against column error
 
 
 def snap(value):
@@ -116,6 +120,7 @@ class Strip(NamedTuple):
     right:    str
     gate:     str
     shorted:  bool = False
+    leg:      str = ""
 
     @property
     def span(self):
@@ -132,11 +137,11 @@ def units(leg):
     nodes = core_gen.nodes(leg)
     step = leg.segments // leg.units
     return [Strip(leg.model, leg.width, leg.length, step, nodes[k * step], nodes[(k + 1) * step],
-                  leg.gate) for k in range(leg.units)]
+                  leg.gate, leg=leg.name) for k in range(leg.units)]
 
 
 def dummy(strip, net):
-    return strip._replace(left=net, right=net, gate=net, shorted=True)
+    return strip._replace(left=net, right=net, gate=net, shorted=True, leg="")
 
 
 def frame(strip, x, y):
@@ -194,6 +199,14 @@ def draw_strip(canvas, strip, x, y):
         canvas.box("li1", gate_x - CUT / 2, gate_y, gate_x + CUT / 2, cuts[0])
 
 
+def strap(canvas, strip, x, y, tap_top, net):
+    """li1 from each end of the strip on net down into the tap bar under its row."""
+    _, ends, cuts, _ = frame(strip, x, y)
+    for column, end in zip(ends, (strip.left, strip.right)):
+        if end == net:
+            canvas.box("li1", column - CUT / 2, tap_top - RING / 2, column + CUT / 2, cuts[0])
+
+
 def abuts(first, second):
     """Consecutive units of one leg share their end contact."""
     return (not first.shorted and not second.shorted and first.right == second.left
@@ -228,17 +241,163 @@ def column(strips, ends=None):
     return [row(strips) for strips in rows]
 
 
-def fill(strips, width, net):
-    """Rows no wider than width, with a dummy at each end of every row."""
-    rows, current = [], []
-    for strip in strips:
-        trial = [dummy(strip, net)] + current + [strip, dummy(strip, net)]
-        if current and row(trial).width > width:
-            rows.append(current)
-            current = []
-        current.append(strip)
-    rows.append(current)
-    return [row([dummy(part[0], net)] + part + [dummy(part[-1], net)]) for part in rows]
+# ------------------------------------------------------------------------------
+# Common-centroid arrays
+# ------------------------------------------------------------------------------
+
+def scatter(groups, weight):
+    """Sum of squared distances between the centroids of every two groups;
+    groups hold slot coordinates, and weight scales x against y."""
+    centres = [(sum(x for x, _ in group) / len(group), sum(y for _, y in group) / len(group))
+               for group in groups]
+    return sum((weight * (xa - xb)) ** 2 + (ya - yb) ** 2
+               for k, (xa, ya) in enumerate(centres) for xb, yb in centres[k + 1:])
+
+
+def spread(counts, rows, columns, weight, rounds=400):
+    """Group of every slot of a rows x columns array, row by row, with -1 for
+    an empty slot, chosen so that the centroids of the groups coincide as
+    closely as the slots allow."""
+    slots = [(column - (columns - 1) / 2, row - (rows - 1) / 2)
+             for row in range(rows) for column in range(columns)]
+    if sum(counts) > len(slots):
+        raise ValueError(f"{sum(counts)} units do not fit {rows} x {columns} slots")
+    labels = [group for group, count in enumerate(counts) for _ in range(count)]
+    labels += [-1] * (len(slots) - len(labels))
+
+    def cost(labels):
+        return scatter([[slots[k] for k, label in enumerate(labels) if label == group]
+                        for group in range(len(counts))], weight)
+
+    # Steepest descent over swaps, restarted from a few random swaps of the
+    # best so far. The seed is fixed, so the drawing is repeatable.
+    generator = random.Random(1)
+    best, best_cost = labels[:], cost(labels)
+    current = labels[:]
+    for _ in range(rounds):
+        current_cost = cost(current)
+        while True:
+            trials = []
+            for first in range(len(slots)):
+                for second in range(first + 1, len(slots)):
+                    if current[first] != current[second]:
+                        current[first], current[second] = current[second], current[first]
+                        trials.append((cost(current), first, second))
+                        current[first], current[second] = current[second], current[first]
+            trial_cost, first, second = min(trials)
+            if trial_cost >= current_cost - 1e-12:
+                break
+            current[first], current[second] = current[second], current[first]
+            current_cost = trial_cost
+        if current_cost < best_cost - 1e-12:
+            best, best_cost = current[:], current_cost
+        if best_cost < 1e-12:
+            break
+        current = best[:]
+        for _ in range(3):
+            first, second = generator.sample(range(len(slots)), 2)
+            current[first], current[second] = current[second], current[first]
+    return best
+
+
+def flipped(strip):
+    return strip._replace(left=strip.right, right=strip.left)
+
+
+def array_cost(grid, tap, leaving, sides):
+    """Abutting neighbours, most and total track lanes of a row, and nets
+    that need a column, for an array of strips on an even pitch routed as
+    draw_cell routes it, with the side of every such net. Only the nets in
+    leaving have pins outside, and those in sides keep the side given."""
+    pitch = grid[0][0].span + STRIP_SPACE
+    abutting = sum(abuts(first, second)
+                   for strips in grid for first, second in zip(strips, strips[1:]))
+    pins = []
+    for strips in grid:
+        row_pins = set()
+        for column, strip in enumerate(strips, 1):
+            x = column * pitch
+            for net, at in ((strip.left, x + END / 2), (strip.right, x + strip.span - END / 2),
+                            (strip.gate, x + strip.span / 2)):
+                if net != tap:
+                    row_pins.add((net, at))
+        pins.append(row_pins)
+
+    rows_of, places_of = {}, {}
+    for level, row_pins in enumerate(pins):
+        for net, at in row_pins:
+            rows_of.setdefault(net, set()).add(level)
+            places_of.setdefault(net, []).append(at)
+    middle = ((len(grid[0]) + 2) * pitch - STRIP_SPACE) / 2
+    side = {net: sides.get(net, -1 if sum(xs) / len(xs) < middle else 1)
+            for net, xs in places_of.items() if net in leaving or len(rows_of[net]) > 1}
+
+    counts = []
+    for row_pins in pins:
+        xs_of = {}
+        for net, at in row_pins:
+            xs_of.setdefault(net, []).append(at)
+        spans = {}
+        for net, xs in xs_of.items():
+            if net in side:
+                spans[net] = (-math.inf, max(xs)) if side[net] < 0 else (min(xs), math.inf)
+            elif len(xs) > 1:
+                spans[net] = (min(xs), max(xs))
+        counts.append(max(lanes(spans, TRACK_PITCH).values(), default=-1) + 1)
+    return (abutting, max(counts), sum(counts), len(side)), side
+
+
+def common_centroid(groups, columns, net, sides, guard=(True, True), rounds=2000):
+    """Rows of the units of every group from the top, interleaved so that all
+    groups share one centroid, with a dummy in each empty slot and at both
+    ends of every row, and a dummy row along the whole array above and below
+    it where guard says so. The side of the column of every net that leaves a
+    row is added to sides."""
+    template = groups[0][0]
+    if any(strip.span != template.span for group in groups for strip in group):
+        raise ValueError("common-centroid units must have one span")
+    rows = -(-sum(len(group) for group in groups) // columns)
+    weight = (template.span + STRIP_SPACE) / ROW_PITCH
+    labels = spread([len(group) for group in groups], rows, columns, weight)
+    leaving = {strip.gate for group in groups for strip in group}
+    leaving |= {group[0].left for group in groups}
+
+    # Units of a stack first fill its slots right to left, so that no two
+    # neighbours of one stack abut and the column pitch stays even.
+    slots_of = [sorted((index for index, label in enumerate(labels) if label == group),
+                       key=lambda index: (index // columns, -(index % columns)))
+                for group in range(len(groups))]
+    choice = [[(unit, False) for unit in group] for group in groups]
+
+    def grid_of(choice):
+        slots = [dummy(template, net)] * len(labels)
+        for group, picks in enumerate(choice):
+            for index, (unit, flip) in zip(slots_of[group], picks):
+                slots[index] = flipped(unit) if flip else unit
+        return [slots[level * columns:(level + 1) * columns] for level in range(rows)]
+
+    # Which unit takes which slot of its stack, and which way round it is
+    # drawn, leaves every centroid as it is. A seeded search over both picks
+    # the order that needs the fewest track lanes.
+    generator = random.Random(1)
+    cost, chosen = array_cost(grid_of(choice), net, leaving, sides)
+    for _ in range(rounds):
+        trial = [picks[:] for picks in choice]
+        picks = trial[generator.randrange(len(trial))]
+        first, second = generator.sample(range(len(picks)), 2) if len(picks) > 1 else (0, 0)
+        if generator.random() < 0.5:
+            picks[first], picks[second] = picks[second], picks[first]
+        else:
+            picks[first] = (picks[first][0], not picks[first][1])
+        trial_cost, trial_sides = array_cost(grid_of(trial), net, leaving, sides)
+        if trial_cost <= cost:
+            choice, cost, chosen = trial, trial_cost, trial_sides
+
+    sides.update(chosen)
+    edge = [[dummy(template, net)] * columns]
+    grid = edge * guard[0] + grid_of(choice) + edge * guard[1]
+    end = dummy(template, net)
+    return [row([end] + strips + [end]) for strips in grid]
 
 
 # ------------------------------------------------------------------------------
@@ -246,23 +405,26 @@ def fill(strips, width, net):
 # ------------------------------------------------------------------------------
 # The inputs and diffusors form one common-centroid array of strips, crossed:
 # A B B A over the inputs and B A A B over the diffusors. Tails and the bias
-# diode units are flanked by dummy rows, the mirrors by a dummy at each end
-# of every row.
+# diode units are flanked by dummy rows. The four NMOS mirror stacks share
+# one centroid, with a dummy row on both sides of their array, and the PMOS
+# diode and output share another, with a dummy row on the side of the
+# n-well edge.
 
 def ota_plan(legs, supply, ground):
     m1a, m1b, m2a, m2b = (units(legs[name]) for name in ("m1a", "m1b", "m2a", "m2b"))
     tails = column(units(legs["mt1"]) + units(legs["mt2"]), ends=(supply, supply))
     array = column([m1a[0], m1b[0], m1b[1], m1a[1], m2b[0], m2a[0], m2a[1], m2b[1]])
-    width = max(part.width for part in tails + array)
-    pmirror = fill(units(legs["mpd"]) + units(legs["mpo"]), width, supply)
-    nmirror = fill(sum((units(legs[name]) for name in ("mda", "mdb", "mnc", "mno")), []),
-                   width, ground)
-    return [tails, array, pmirror], [nmirror]
+    sides = {}
+    nmirror = common_centroid([units(legs[name]) for name in ("mda", "mdb", "mnc", "mno")], 3,
+                              ground, sides)
+    pmirror = common_centroid([units(legs["mpd"]), units(legs["mpo"])], 5, supply, sides,
+                              guard=(False, True))
+    return [tails, array, pmirror], [nmirror], sides
 
 
 def bias_plan(legs, supply, ground):
     diodes = sum((units(legs[f"mr{k}"]) for k in range(1, 5)), [])
-    return [column(diodes, ends=(legs["md1"].drain, legs["md2"].drain))], []
+    return [column(diodes, ends=(legs["md1"].drain, legs["md2"].drain))], [], {}
 
 
 PLANS = {"ota": ota_plan, "ota_f0": ota_plan, "bias": bias_plan}
@@ -272,11 +434,12 @@ PLANS = {"ota": ota_plan, "ota_f0": ota_plan, "bias": bias_plan}
 # Drawing and wiring
 # ------------------------------------------------------------------------------
 
-def pins_of(part, shift):
+def pins_of(part, shift, tap):
+    """Pins of a row, less those on the net of its tap bar, which are strapped down to it."""
     pins = []
     for strip, x in zip(part.strips, part.places):
         for pin in strip_pins(strip, x + shift):
-            if pin not in pins:
+            if pin[0] != tap and pin not in pins:
                 pins.append(pin)
     return pins
 
@@ -290,6 +453,19 @@ def tracked(pins, rows_of, supply, ground, ports):
                 or len(distinct) > 1) and net not in nets:
             nets.append(net)
     return nets
+
+
+def lanes(spans, gap):
+    """Lane of every span (low, high), by the left-edge rule: spans that share
+    a lane lie at least gap apart."""
+    ends, chosen = [], {}
+    for key, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        lane = next((k for k, end in enumerate(ends) if low - end >= gap), len(ends))
+        if lane == len(ends):
+            ends.append(high)
+        ends[lane] = high
+        chosen[key] = lane
+    return chosen
 
 
 def channel_height(count):
@@ -322,7 +498,7 @@ def draw_cell(name, cell):
     # still needs for its p-tap ring.
     ground = next((leg.body for leg in cell.legs if "nfet" in leg.model), ports[-1])
     # rows bottom up
-    pmos_groups, nmos_groups = PLANS[name](legs, supply, ground)
+    pmos_groups, nmos_groups, planned_sides = PLANS[name](legs, supply, ground)
     groups = [group[::-1] for group in nmos_groups[::-1] + pmos_groups[::-1]]
     nmos = sum(groups[:len(nmos_groups)], [])
     pmos = sum(groups[len(nmos_groups):], [])
@@ -331,19 +507,39 @@ def draw_cell(name, cell):
 
     # nets of each row
     shifts = [snap((width - part.width) / 2) for part in parts]
-    pins = [pins_of(part, shift) for part, shift in zip(parts, shifts)]
+    taps = [ground] * len(nmos) + [supply] * len(pmos)
+    pins = [pins_of(part, shift, tap) for part, shift, tap in zip(parts, shifts, taps)]
     rows_of = {}
     for k, row_pins in enumerate(pins):
         for net, _, _ in row_pins:
             rows_of.setdefault(net, set()).add(k)
-    tracks = [tracked(row_pins, rows_of, supply, ground, ports) for row_pins in pins]
+
+    # Nets that leave their row go to a column on the side nearer their pins,
+    # and the supply and ground to their rails.
+    spines = [net for net in ports if net not in (supply, ground)]
+    spines += [net for net in rows_of if len(rows_of[net]) > 1
+               and net not in spines and net not in (supply, ground)]
+    side = {supply: -1, ground: 1}
+    for net in spines:
+        xs = [px for row_pins in pins for other, px, _ in row_pins if other == net]
+        side[net] = planned_sides.get(net, -1 if sum(xs) / len(xs) < width / 2 else 1)
+
+    # tracks of each row, shared by nets whose spans do not overlap
+    tracks = []
+    for row_pins in pins:
+        spans = {}
+        for net in tracked(row_pins, rows_of, supply, ground, ports):
+            xs = [px for other, px, _ in row_pins if other == net]
+            low, high = min(xs), max(xs)
+            spans[net] = {-1: (-math.inf, high), 1: (low, math.inf)}.get(side.get(net), (low, high))
+        tracks.append(lanes(spans, TRACK_PITCH))
 
     # Rows of a group share one channel height, which keeps the centroid of
     # the array true.
     heights, first = {}, 0
     for group in groups:
         last = first + len(group)
-        most = max(len(row_tracks) for row_tracks in tracks[first:last])
+        most = max(max(row_tracks.values(), default=-1) + 1 for row_tracks in tracks[first:last])
         for part in group:
             heights[id(part)] = channel_height(most)
         first = last
@@ -375,21 +571,33 @@ def draw_cell(name, cell):
     rail(canvas, supply_x, nring[1], nring[3], supply)
     rail(canvas, ground_x, pring[1], pring[3], ground)
 
-    # columns for nets that leave their row
-    spines = [net for net in ports if net not in (supply, ground)]
-    spines += [net for net in rows_of if len(rows_of[net]) > 1
-               and net not in spines and net not in (supply, ground)]
-    spine_x = {net: snap(pring[2] + RING_CLEAR + TRACK / 2 + k * SPINE_PITCH)
-               for k, net in enumerate(spines)}
-    spine_y = {}
+    # Columns for nets that leave their row, shared by nets whose tracks lie
+    # apart in height.
+    track_ys = {}
+    for base, row_tracks in zip(bases, tracks):
+        for net, lane in row_tracks.items():
+            track_ys.setdefault(net, []).append(snap(base + (lane + 0.5) * TRACK_PITCH))
+    spine_x = {}
+    for direction, edge in ((-1, pring[0]), (1, pring[2])):
+        spans = {net: (min(track_ys[net]), max(track_ys[net]))
+                 for net in spines if side[net] == direction}
+        for net, lane in lanes(spans, TRACK_PITCH).items():
+            spine_x[net] = snap(edge + direction * (RING_CLEAR + TRACK / 2 + lane * SPINE_PITCH))
 
     # strips, stubs and tracks
-    for part, base, shift, row_pins, row_tracks in zip(parts, bases, shifts, pins, tracks):
+    placed = {}
+    for part, base, shift, tap, row_pins, row_tracks in zip(parts, bases, shifts, taps, pins,
+                                                            tracks):
         diff_y = base + heights[id(part)]
         for strip, x in zip(part.strips, part.places):
             draw_strip(canvas, strip, x + shift, diff_y)
-        for index, net in enumerate(row_tracks):
-            track_y = snap(base + (index + 0.5) * TRACK_PITCH)
+            strap(canvas, strip, x + shift, diff_y, base - TAP_CLEAR, tap)
+            if not strip.shorted:
+                box = (x + shift, diff_y, x + shift + strip.span, diff_y + strip.width)
+                area = strip.segments * strip.length * strip.width
+                placed.setdefault(strip.leg, []).append((box, area))
+        for net, lane in row_tracks.items():
+            track_y = snap(base + (lane + 0.5) * TRACK_PITCH)
             xs = []
             for px, py in [(px, py) for other, px, py in row_pins if other == net]:
                 py = snap(py + diff_y)
@@ -402,12 +610,11 @@ def draw_cell(name, cell):
             if target is not None:
                 canvas.via(target, track_y)
                 xs.append(target)
-                spine_y.setdefault(net, []).append(track_y)
             canvas.box("met2", min(xs) - VIA_PAD, track_y - TRACK / 2,
                        max(xs) + VIA_PAD, track_y + TRACK / 2)
 
     for net, x in spine_x.items():
-        ys = spine_y[net]
+        ys = track_ys[net]
         low, high = min(ys) - VIA_PAD, max(ys) + VIA_PAD
         canvas.box("met1", x - TRACK / 2, low, x + TRACK / 2, high)
         canvas.text(net, x, (low + high) / 2)
@@ -415,7 +622,7 @@ def draw_cell(name, cell):
     OUT.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT / f"{name}.gds"))
     box = top.dbbox()
-    return box.width(), box.height()
+    return box.width(), box.height(), matching(placed, MATCHED[name], well)
 
 
 # ------------------------------------------------------------------------------
@@ -451,13 +658,73 @@ def rail(canvas, x, y0, y1, net):
 
 
 # ------------------------------------------------------------------------------
+# Matching report
+# ------------------------------------------------------------------------------
+# A unit is its diffusion box (x0, y0, x1, y1) with its gate area. Its gates
+# sit symmetrically along the strip, so the box centre is the centre of its
+# gate area. The centroid of a half is the gate-area weighted mean of those
+# centres, and the n-well distance is taken from the diffusion box.
+
+OTA_PAIRS = [(("m1a",), ("m1b",)), (("m2a",), ("m2b",)), (("mt1",), ("mt2",)),
+             (("mda",), ("mdb",)), (("mda",), ("mno",)), (("mdb",), ("mnc",)),
+             (("mpd",), ("mpo",))]
+
+MATCHED = {
+    "ota":    OTA_PAIRS,
+    "ota_f0": OTA_PAIRS,
+    "bias":   [(("mr1", "mr4"), ("mr2", "mr3"))],
+}
+
+
+def centroid(units):
+    area = sum(weight for _, weight in units)
+    if not units or area <= 0:
+        raise ValueError("a half without gate area has no centroid")
+    x = sum((box[0] + box[2]) / 2 * weight for box, weight in units) / area
+    y = sum((box[1] + box[3]) / 2 * weight for box, weight in units) / area
+    return x, y
+
+
+def well_distance(box, well):
+    """Distance from a diffusion box to the nearest n-well edge, from inside or outside."""
+    x0, y0, x1, y1 = box
+    left, bottom, right, top = well
+    if x0 >= left and x1 <= right and y0 >= bottom and y1 <= top:
+        return min(x0 - left, right - x1, y0 - bottom, top - y1)
+    dx = max(left - x1, x0 - right, 0.0)
+    dy = max(bottom - y1, y0 - top, 0.0)
+    if dx == 0 and dy == 0:
+        raise ValueError(f"diffusion {box} crosses the n-well edge")
+    return math.hypot(dx, dy)
+
+
+def matching(placed, pairs, well):
+    """Label, centroid distance and least n-well distance of every matched pair."""
+    table = []
+    for names in pairs:
+        halves = []
+        for half in names:
+            if not all(placed.get(name) for name in half):
+                raise ValueError(f"{' '.join(half)}: not drawn")
+            halves.append([unit for name in half for unit in placed[name]])
+        (xa, ya), (xb, yb) = (centroid(half) for half in halves)
+        nearest = min(well_distance(box, well) for half in halves for box, _ in half)
+        label = "/".join(" ".join(half) for half in names)
+        table.append((label, math.hypot(xa - xb, ya - yb), nearest))
+    return table
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def main():
     for name, cell in CELLS.items():
-        width, height = draw_cell(name, cell)
+        width, height, table = draw_cell(name, cell)
         print(f"{name:8s} {width:7.2f} x {height:7.2f} um  {width * height:8.0f} um2")
+        print(f"  {'pair':16s} {'centroids apart':>16s} {'to n-well':>10s}")
+        for label, distance, nearest in table:
+            print(f"  {label:16s} {distance:13.2f} um {nearest:7.2f} um")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,119 @@
+# ==============================================================================
+# test_layout.py    Matching figures and placement of the drawn core
+# ==============================================================================
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+spec = importlib.util.spec_from_file_location("core", ROOT / "layout/core.py")
+core = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(core)
+
+WELL = (0.0, 0.0, 100.0, 50.0)
+
+
+# ------------------------------------------------------------------------------
+# Centroid
+# ------------------------------------------------------------------------------
+
+def test_centroid_weights_by_gate_area():
+    units = [((0.0, 0.0, 2.0, 2.0), 1.0), ((10.0, 4.0, 12.0, 6.0), 3.0)]
+    assert core.centroid(units) == pytest.approx((8.5, 4.0))
+    assert core.centroid(units[::-1]) == pytest.approx((8.5, 4.0))
+
+
+def test_centroid_of_nothing_fails():
+    with pytest.raises(ValueError):
+        core.centroid([])
+    with pytest.raises(ValueError):
+        core.centroid([((0.0, 0.0, 1.0, 1.0), 0.0)])
+
+
+# ------------------------------------------------------------------------------
+# Distance to the n-well edge
+# ------------------------------------------------------------------------------
+
+def test_inside_takes_the_nearest_edge():
+    assert core.well_distance((3.0, 20.0, 13.0, 21.0), WELL) == pytest.approx(3.0)
+    assert core.well_distance((40.0, 44.0, 50.0, 45.0), WELL) == pytest.approx(5.0)
+    assert core.well_distance((80.0, 2.0, 93.0, 3.0), WELL) == pytest.approx(2.0)
+
+
+def test_outside_below_and_across_a_corner():
+    assert core.well_distance((10.0, -8.0, 40.0, -1.63), WELL) == pytest.approx(1.63)
+    assert core.well_distance((-7.0, -9.0, -3.0, -4.0), WELL) == pytest.approx(5.0)
+
+
+def test_diffusion_across_the_edge_fails():
+    with pytest.raises(ValueError):
+        core.well_distance((-1.0, 10.0, 5.0, 11.0), WELL)
+
+
+# ------------------------------------------------------------------------------
+# Matching table
+# ------------------------------------------------------------------------------
+
+def test_pair_distance_and_nearest_unit():
+    placed = {"ma": [((10.0, 10.0, 20.0, 11.0), 1.0), ((30.0, 10.0, 40.0, 11.0), 1.0)],
+              "mb": [((20.0, 14.0, 30.0, 15.0), 1.0)],
+              "mc": [((60.0, 2.5, 70.0, 3.5), 1.0)]}
+    (label, distance, nearest), = core.matching(placed, [(("ma",), ("mb",))], WELL)
+    assert label == "ma/mb"
+    assert distance == pytest.approx(4.0)
+    assert nearest == pytest.approx(10.0)
+    (_, distance, nearest), = core.matching(placed, [(("mc",), ("ma",))], WELL)
+    assert distance == pytest.approx(math.hypot(40.0, 7.5))
+    assert nearest == pytest.approx(2.5)
+    (_, _, nearest), = core.matching(placed, [(("ma",), ("mc",))], WELL)
+    assert nearest == pytest.approx(2.5)
+
+
+def test_pair_with_an_undrawn_half_fails():
+    placed = {"ma": [((10.0, 10.0, 20.0, 11.0), 1.0)]}
+    with pytest.raises(ValueError, match="mb"):
+        core.matching(placed, [(("ma",), ("mb",))], WELL)
+
+
+# ------------------------------------------------------------------------------
+# Tracks and placement
+# ------------------------------------------------------------------------------
+
+def test_lanes_share_only_spans_apart():
+    spans = {"a": (0.0, 5.0), "b": (5.5, 9.0), "c": (4.0, 6.0), "d": (5.2, math.inf)}
+    chosen = core.lanes(spans, 0.5)
+    assert chosen["a"] == chosen["b"]
+    assert len({chosen["a"], chosen["c"], chosen["d"]}) == 3
+
+
+@pytest.mark.parametrize("counts, rows, columns", [
+    ((7, 7, 7, 7), 10, 3), ((7, 7, 7, 5), 9, 3), ((7, 7, 7, 6), 9, 3), ((7, 7, 7, 4), 9, 3),
+    ((7, 7), 3, 5), ((7, 5), 3, 5)])
+def test_spread_gives_one_centroid(counts, rows, columns):
+    labels = core.spread(list(counts), rows, columns, 6.0)
+    assert [labels.count(group) for group in range(len(counts))] == list(counts)
+    slots = [(column, row) for row in range(rows) for column in range(columns)]
+    centres = [core.centroid([((x, y, x, y), 1.0) for (x, y), label in zip(slots, labels)
+                              if label == group]) for group in range(len(counts))]
+    for centre in centres[1:]:
+        assert centre == pytest.approx(centres[0], abs=1e-9)
+
+
+def test_spread_refuses_too_many_units():
+    with pytest.raises(ValueError):
+        core.spread([7, 7], 2, 5, 6.0)
+
+
+@pytest.mark.parametrize("name", ["ota", "ota_f0"])
+def test_drawn_mirrors_share_centroids_away_from_the_well(name, tmp_path, monkeypatch):
+    monkeypatch.setattr(core, "OUT", tmp_path)
+    _, _, table = core.draw_cell(name, core.CELLS[name])
+    figures = {label: (distance, nearest) for label, distance, nearest in table}
+    for pair in ("mda/mdb", "mda/mno", "mdb/mnc", "mpd/mpo", "m1a/m1b", "m2a/m2b"):
+        assert figures[pair][0] < 0.01, pair
+    for pair in ("mda/mdb", "mda/mno", "mdb/mnc", "mpd/mpo"):
+        assert figures[pair][1] > 5.0, pair
