@@ -258,8 +258,8 @@ def spread(counts, rows, columns, weight, rounds=400):
     """Group of every slot of a rows x columns array, row by row, with -1 for
     an empty slot, chosen so that the centroids of the groups coincide as
     closely as the slots allow."""
-    slots = [(column - (columns - 1) / 2, row - (rows - 1) / 2)
-             for row in range(rows) for column in range(columns)]
+    slots = [(column - (columns - 1) / 2, level - (rows - 1) / 2)
+             for level in range(rows) for column in range(columns)]
     if sum(counts) > len(slots):
         raise ValueError(f"{sum(counts)} units do not fit {rows} x {columns} slots")
     labels = [group for group, count in enumerate(counts) for _ in range(count)]
@@ -314,14 +314,14 @@ def array_cost(grid, tap, leaving, sides):
                    for strips in grid for first, second in zip(strips, strips[1:]))
     pins = []
     for strips in grid:
-        row_pins = set()
+        row_pins = {}
         for column, strip in enumerate(strips, 1):
             x = column * pitch
             for net, at in ((strip.left, x + END / 2), (strip.right, x + strip.span - END / 2),
                             (strip.gate, x + strip.span / 2)):
                 if net != tap:
-                    row_pins.add((net, at))
-        pins.append(row_pins)
+                    row_pins[net, at] = True
+        pins.append(list(row_pins))
 
     rows_of, places_of = {}, {}
     for level, row_pins in enumerate(pins):
@@ -363,7 +363,7 @@ def common_centroid(groups, columns, net, sides, guard=(True, True), rounds=2000
     leaving |= {group[0].left for group in groups}
 
     # Units of a stack first fill its slots right to left, so that no two
-    # neighbours of one stack abut and the column pitch stays even.
+    # neighbours of one stack abut.
     slots_of = [sorted((index for index, label in enumerate(labels) if label == group),
                        key=lambda index: (index // columns, -(index % columns)))
                 for group in range(len(groups))]
@@ -378,7 +378,9 @@ def common_centroid(groups, columns, net, sides, guard=(True, True), rounds=2000
 
     # Which unit takes which slot of its stack, and which way round it is
     # drawn, leaves every centroid as it is. A seeded search over both picks
-    # the order that needs the fewest track lanes.
+    # the order that needs the fewest track lanes. Abutting neighbours come
+    # first in its cost, because a shared contact shortens the row and moves
+    # the centroids off the even pitch.
     generator = random.Random(1)
     cost, chosen = array_cost(grid_of(choice), net, leaving, sides)
     for _ in range(rounds):
@@ -514,8 +516,8 @@ def draw_cell(name, cell):
         for net, _, _ in row_pins:
             rows_of.setdefault(net, set()).add(k)
 
-    # Nets that leave their row go to a column on the side nearer their pins,
-    # and the supply and ground to their rails.
+    # Nets that leave their row go to a column on the side that the mirror
+    # arrays chose, or else on the side nearer their pins.
     spines = [net for net in ports if net not in (supply, ground)]
     spines += [net for net in rows_of if len(rows_of[net]) > 1
                and net not in spines and net not in (supply, ground)]
