@@ -17,7 +17,7 @@ LIMITS   = "signoff/ciegm.limits.toml"
 NOMINAL  = "0.50"
 OUT      = "build/vcm"
 DOCUMENT = "doc/vcm_range.md"
-CORES    = 6
+CORES    = 4
 
 # Both ends of the stated window run every bench, once at tt and once at slow
 # and fast, with each row's own temperatures. Rows held to tt are read from

@@ -72,15 +72,31 @@ The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passiv
 
 ## 4 Drawn cells
 
-The three cells are drawn by layout/core.py from the same description that types out their netlists, so a change of a size or a segment count moves both views. Each passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in netgen. The areas below are those that signoff reports.
+The three cells are drawn by layout/core.py from the same description that types out their netlists, so a change of a size or a segment count moves both views. Each passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in netgen. The areas below are those that `python3 layout/core.py` prints and signoff reports.
 
 | Cell | Size | Area |
 |------|------|------|
-| ota | 168.8 × 145.0 um | 24 486 um² |
-| ota_f0 | 168.8 × 145.0 um | 24 486 um² |
-| bias | 155.6 × 35.8 um | 5 570 um² |
+| ota | 166.4 × 146.6 um | 24 396 um² |
+| ota_f0 | 168.8 × 141.6 um | 23 899 um² |
+| bias | 155.6 × 32.8 um | 5 103 um² |
 
-The input and diffusor units of each OTA form one common-centroid column inside the n-well (m1a m1b m1b m1a over m2b m2a m2a m2b). The tails and the bias diode units have dummy rows at both ends, every mirror row has a dummy at each end, and each cell has an n-tap ring and a p-tap ring with a tap bar under every row. doc/layout_ota.png shows the drawn ota (`make picture`).
+The input and diffusor units of each OTA form one common-centroid column inside the n-well (m1a m1b m1b m1a over m2b m2a m2a m2b). The NMOS mirror stacks (mda, mdb, mnc, mno) form a second common-centroid array, three units wide, in which all four share one centroid, with a dummy row on the n-well side and another along its far edge. The PMOS diode and output (mpd, mpo) share the centroid of a third array, five units wide, with a dummy row on the side of the n-well edge. Every row of these arrays has a dummy at each end, and an empty slot holds a dummy. The tails and the bias diode units have dummy rows at both ends, and each cell has an n-tap ring and a p-tap ring with a tap bar under every row. doc/layout_ota.png shows the drawn ota (`make picture`), and doc/notes/mirror-placement.md gives the placement that this replaced.
+
+`python3 layout/core.py` prints, for every matched pair, the distance between the centroids of its halves and the least distance of any of its units to the n-well edge. A centroid is the gate-area weighted mean of the units' gate centres, and the distance to the n-well is measured from the unit's diffusion. The tails and the bias units span the width of the well, so their end segments lie 2.89 um (ota, ota_f0) and 1.71 um (bias) from its side edges, and both units of each pair see that edge alike. The two tail units (mt1, mt2) are one row each between dummy rows, 4.95 um apart, as before.
+
+The table below gives the pairs of ota and ota_f0 as drawn.
+
+| Pair | Centroids apart, ota | To n-well, ota | Centroids apart, ota_f0 | To n-well, ota_f0 |
+|------|----------------------|----------------|-------------------------|-------------------|
+| m1a/m1b | 0.00 um | 21.64 um | 0.00 um | 21.64 um |
+| m2a/m2b | 0.00 um | 15.79 um | 0.00 um | 15.79 um |
+| mt1/mt2 | 4.95 um | 2.89 um | 4.95 um | 2.89 um |
+| mda/mdb | 0.00 um | 6.66 um | 0.00 um | 6.66 um |
+| mda/mno | 0.00 um | 6.66 um | 0.00 um | 6.66 um |
+| mdb/mnc | 0.00 um | 11.69 um | 0.00 um | 6.66 um |
+| mpd/mpo | 0.00 um | 10.48 um | 0.00 um | 10.48 um |
+
+In bias the outer diode units (mr1, mr4) and the inner ones (mr2, mr3) share their centroid, 1.71 um from the n-well edge.
 
 ## 5 Use
 
