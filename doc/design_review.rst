@@ -111,3 +111,53 @@ The landed first cut was then read against the specification and the plan, and t
      - medium
      - channel_tran starts from 0 V on every node, with the reference current and the analog ground rising with the supply.
      - centre_gain_transient and supply_current at tt: −0.19 dB and 0.445 uA.
+
+5 Review of the built channel
+=============================
+
+The built channel, with every configuration signed off, was read again as at a design review: netlists, layout script and drawn cells, benches, model and datasheet. Each case was found by reading and confirmed by one short run at one corner where a figure is given. The table lists the cases with the serious ones first, each with the run or test that now covers it. Unless the last column names another run, its figures come from `signoff run signoff/ciegm.toml` with the extracted ota, ota_f0 and bias and the schematic of the buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The analog ground sat at the lower edge of its window. At fast, 70 C THD read 1.11 % at VCM 0.45 V, 2.06 % at 0.43 V and 4.28 % at 0.40 V, because the troughs of BP and LP reached the compliance of the NMOS output stacks near 0.25 V, and the OTA offsets move those DC levels by 9 to 15 mV. Five decks hard-coded 0.45 V.
+     - high
+     - Nominal VCM moved to 0.50 V, between the THD edge near 0.435 V and the edge of the 600 mVpp stretch row near 0.53 V (doc/notes/vcm-window.md). Every deck takes VCM as {vcm}.
+     - Own rows thd_vcm_margin (VCM 0.45 and 0.55 V, every corner and temperature) and thd_mismatch (10 samples at fast, 0 C). `make vcm` runs every bench at 0.45 and 0.55 V (doc/vcm_range.md).
+   * - The halves of every OTA mirror were drawn apart (diode a and its output 45.9 um, the PMOS pair 18.5 um), and six segments of diode a lay 1.63 um from the n-well edge with no dummy. A 10 mV threshold shift on those segments moves the offset of ota by 14.6 mV, which no mismatch run can show because the models have no well-proximity term.
+     - high
+     - Each mirror block drawn as a common-centroid array with dummy rows toward the n-well and at the far edge (doc/notes/mirror-placement.md).
+     - The centroid table that layout/core.py prints (README, section 4): every mirror pair 0.00 um apart, every NMOS mirror unit at least 6.66 um from the n-well. tests/test_layout.py. DRC and LVS in signoff/ota.toml, ota_f0.toml and bias.toml.
+   * - Nine one-line mutations of the model passed all its tests, among them the feedback OTA's noise gain doubled, its output tied to LP in the transient, the offset's sign flipped and R2's noise dropped. Every test OTA had zero output conductance, no swing table and zero offset.
+     - high
+     - MODEL_TESTS_FIX
+     - MODEL_TESTS_COVER
+   * - ota_f0, whose output stacks are 29 % smaller than those of ota and whose offsets set the DC levels of BP and LP, had no mismatch run.
+     - medium
+     - Bench ota_f0_offset, the follower of ota_f0 loaded as LP is, 30 samples.
+     - Locked row ota_f0_offset at tt: F0_OFFSET.
+   * - The model's THD read up to 1.9 times the transistors' (0.348 % against 0.187 % at slow).
+     - medium
+     - MODEL_THD_FIX
+     - MODEL_THD_COVER
+   * - The model took only the nominal follower offsets, and one 3-sigma offset on xlp raised its THD at fast from 1.16 to 1.64 %.
+     - medium
+     - The model bench also solves the channel with the loop OTAs at plus and minus 3 sigma of the ota_f0 offset run.
+     - MODEL_OFFSET_COVER
+   * - The datasheet claimed more than was run: the VCM window for rows run at three benches only, the lower channels' division backwards, a 75 to 125 nA trim said to hold f0, and OUT about 0.29 V above BP. The IREF pin voltage, the load of IN and VCM, the power-up time, the supply rejection and the channel's area were missing.
+     - medium
+     - The datasheet states only what was run, and the integration figures come from named runs of `make integration` (doc/integration.md).
+     - INTEGRATION_COVER
+   * - The linear range is measured with the OTA output held at VCM, while in the channel each output swings to about 0.3 V.
+     - low
+     - The datasheet states the condition of the linear-range row.
+     - The THD rows at 400 mVpp out, with VCM at 0.45, 0.50 and 0.55 V and over mismatch, cover the swinging output.
+   * - Stale text: the review said the ota_dc sweep runs to ±0.8 V (it sweeps ±0.65 V), the tail comment of the netlist description still gave IC 9 and 122 um², and the buffer's follower had its source and drain written swapped.
+     - low
+     - Each mended.
+     - tests/test_netlists.py reads the netlists; the buffer's terminals are checked by reading.

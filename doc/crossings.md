@@ -29,12 +29,12 @@ The figures at each crossing are compared below with the limits of the rows that
 
 | Figure | Unit | Row | Limit | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |--------|------|-----|-------|---------|-------------------|------------------|-----------------|
-| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 638.2 met | 621.1 met | 505.9 met | 719.3 met |
-| Centre gain | dB | peak_gain | -1 to 1 | -0.1482 met | 0.0383 met | -0.4451 met | 0.1283 met |
-| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 652 met | 613.4 met | 680.6 met | 652 met |
-| Linear edge, negative | mV |  | no row | 442.1 | 306.7 | 340.3 | 442.1 |
-| Linear edge, positive | mV |  | no row | 326 | 458.5 | 490.1 | 326 |
-| Gm at zero input | nS |  | no row | 84.51 | 72.98 | 74.9 | 84.51 |
-| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.6 met | 89.24 met | 90.09 met | 89.11 met |
+| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 635.1 met | 618.1 met | 503.5 met | 715.8 met |
+| Centre gain | dB | peak_gain | -1 to 1 | -0.1245 met | 0.0744 met | -0.4116 met | 0.1528 met |
+| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 629.8 met | 721.7 met | 776.3 met | 629.8 met |
+| Linear edge, negative | mV |  | no row | 457 | 360.8 | 388.1 | 457 |
+| Linear edge, positive | mV |  | no row | 314.9 | 458.2 | 492.5 | 314.9 |
+| Gm at zero input | nS |  | no row | 84.05 | 72.56 | 74.49 | 84.05 |
+| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.6 met | 89.22 met | 90.08 met | 89.11 met |
 
 Every figure with a row meets it at every crossing.
