@@ -19,16 +19,19 @@ OUT      = "build/vcm"
 DOCUMENT = "doc/vcm_range.md"
 CORES    = 4
 
-# Both ends of the stated window run every bench, once at tt and once at slow
-# and fast, with each row's own temperatures. Rows held to tt are read from
-# the tt run only. The steps beyond the ends run the short benches at slow
-# and fast, to show where the window ends.
-EVERY_BENCH  = ["ota_dc", "ota_offset", "ota_f0_offset", "ota_loop", "channel_ac",
-                "channel_tran", "channel_thd", "channel_noise", "model"]
+# Both ends of the stated window run every bench with each row's own
+# temperatures: the offset benches with their 30 samples at tt, the rest
+# without samples at tt and at slow and fast. Rows held to tt are read from
+# the tt runs only. The steps beyond the ends run the short benches at slow
+# and fast, to show where the window ends. The mismatch row of THD stays with
+# `signoff run` at the nominal level.
+OFFSET_BENCH = ["ota_offset", "ota_f0_offset"]
+EVERY_BENCH  = ["ota_dc", "ota_loop", "channel_ac", "channel_tran", "channel_thd",
+                "channel_noise", "model"]
 CORNER_BENCH = ["ota_dc", "ota_loop", "channel_ac", "channel_thd", "channel_noise", "model"]
 SHORT_BENCH  = ["ota_dc", "channel_ac", "channel_thd"]
 ENDS         = ["0.45", "0.55"]
-STEPS        = ["0.40", "0.43", "0.60", "0.65"]
+STEPS        = ["0.40", "0.65"]
 
 
 # ------------------------------------------------------------------------------
@@ -44,12 +47,14 @@ def sets_vcm(row):
     return "vcm" in row.get("at", {})
 
 
-def rows_of(limits, benches, every_corner):
-    """Rows whose bench is run. Rows that step VCM themselves are left out, and
-    with every_corner the rows held to named corners too."""
+def rows_of(limits, benches, every_corner, sampled=False):
+    """Rows whose bench is run. Rows that step VCM themselves are left out, so
+    are rows with samples unless sampled, and with every_corner the rows held
+    to named corners."""
     prefixes = tuple(f"{bench}." for bench in benches)
     rows = [row for row in limits.get("spec", [])
-            if row.get("figure", "").startswith(prefixes) and not sets_vcm(row)]
+            if row.get("figure", "").startswith(prefixes) and not sets_vcm(row)
+            and bool(row.get("samples")) == sampled]
     if every_corner:
         rows = [row for row in rows if "corners" not in row]
     return rows
@@ -69,26 +74,28 @@ def limit_text(row):
 # ------------------------------------------------------------------------------
 
 def runs():
-    """Name, command and the benches and corners of every run, in order."""
+    """Name, level, benches, row selection and command of every run, in order."""
     plans = []
     for level in ENDS:
-        plans.append((f"{level}/tt", level, EVERY_BENCH, ["--corner", "tt"], False))
-        plans.append((f"{level}/corners", level, CORNER_BENCH, ["--corner", "slow,fast"], True))
+        plans.append((f"{level}/offset", level, OFFSET_BENCH, False, True, ["--corner", "tt"]))
+        plans.append((f"{level}/tt", level, EVERY_BENCH, False, False, ["--corner", "tt", "--samples", "0"]))
+        plans.append((f"{level}/corners", level, CORNER_BENCH, True, False,
+                      ["--corner", "slow,fast", "--samples", "0"]))
     for level in STEPS:
-        plans.append((f"{level}/corners", level, SHORT_BENCH,
-                      ["--corner", "slow,fast", "--at", "temp=0,70"], True))
-    return [(name, level, benches, every_corner,
-             ["signoff", "sim", CHANNEL, *benches, *corners, "--at", f"vcm={level}",
+        plans.append((f"{level}/corners", level, SHORT_BENCH, True, False,
+                      ["--corner", "slow,fast", "--at", "temp=0,70", "--samples", "0"]))
+    return [(name, level, benches, every_corner, sampled,
+             ["signoff", "sim", CHANNEL, *benches, *options, "--at", f"vcm={level}",
               "--out", f"{OUT}/{name}", "-j", str(CORES)])
-            for name, level, benches, corners, every_corner in plans]
+            for name, level, benches, every_corner, sampled, options in plans]
 
 
-def run(name, benches, every_corner, command, limits):
+def run(name, benches, every_corner, sampled, command, limits):
     (ROOT / OUT / name).parent.mkdir(parents=True, exist_ok=True)
     with open(ROOT / f"{OUT}/{name}.log", "w") as log:
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     table = read_table(ROOT / OUT / name / "spec" / "table.md", limits)
-    expected = rows_of(limits, benches, every_corner)
+    expected = rows_of(limits, benches, every_corner, sampled)
     missing = [row["name"] for row in expected if row["name"] not in table]
     if missing:
         raise CrossingError(f"{name}: no result for {', '.join(missing)}")
@@ -96,7 +103,10 @@ def run(name, benches, every_corner, command, limits):
 
 
 def held(table, rows):
-    return all(table[row["name"]]["status"] == "met" for row in rows if not row.get("stretch", False))
+    """Every binding row of this run met; a run reads only its own rows, which
+    run() has checked are all there."""
+    return all(table[row["name"]]["status"] == "met" for row in rows
+               if row["name"] in table and not row.get("stretch", False))
 
 
 # ------------------------------------------------------------------------------
@@ -127,15 +137,15 @@ def main():
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
 
     results, commands = {}, []
-    for name, level, benches, every_corner, command in runs():
-        results[name] = run(name, benches, every_corner, command, limits)
+    for name, level, benches, every_corner, sampled, command in runs():
+        results[name] = run(name, benches, every_corner, sampled, command, limits)
         commands.append(" ".join(command))
 
     ends = [name for name, level, *_ in runs() if level in ENDS]
     steps = [name for name, level, *_ in runs() if level in STEPS]
+    every = rows_of(limits, OFFSET_BENCH, False, sampled=True) + rows_of(limits, EVERY_BENCH, False)
     window = [level for level in ENDS
-              if all(held(results[name], rows_of(limits, EVERY_BENCH, False))
-                     for name in ends if name.startswith(f"{level}/"))]
+              if all(held(results[name], every) for name in ends if name.startswith(f"{level}/"))]
     stepped = [name.split("/")[0] for name in steps
                if held(results[name], rows_of(limits, SHORT_BENCH, True))]
 
@@ -149,8 +159,7 @@ def main():
         "signoff/ciegm.toml` judges, together with the own row thd_vcm_margin at 0.45 and 0.55 V.",
         "",
     ]
-    lines += section("Ends of the window, every bench", ends,
-                     rows_of(limits, EVERY_BENCH, every_corner=False), results)
+    lines += section("Ends of the window, every bench", ends, every, results)
     lines += [f"Every binding row is met at VCM = {', '.join(window) if window else 'none of these levels'} V. "
               "Stretch rows are printed and do not close the window.", ""]
     lines += section("Steps beyond the window, slow and fast at 0 and 70 C", steps,

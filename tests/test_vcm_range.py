@@ -15,6 +15,8 @@ LIMITS = {"spec": [
     {"name": "range_600",      "figure": "ota_dc.linear_range_mvpp", "stretch": True},
     {"name": "thd",            "figure": "channel_thd.thd_pct"},
     {"name": "thd_vcm_margin", "figure": "channel_thd.thd_pct", "at": {"vcm": [0.45, 0.55]}},
+    {"name": "thd_mismatch",   "figure": "channel_thd.thd_pct", "samples": 10, "corners": ["fast"]},
+    {"name": "offset",         "figure": "ota_offset.vos_mv", "samples": 30, "corners": ["tt"]},
     {"name": "noise",          "figure": "channel_noise.vn_uvrms"},
     {"name": "other",          "figure": "elsewhere.value"},
 ]}
@@ -34,11 +36,25 @@ def test_ends_take_every_row_of_their_benches():
     assert names(rows) == ["f0_corners", "f0_typical", "range_600", "thd", "noise"]
 
 
+def test_sampled_rows_run_apart():
+    rows = vcm_range.rows_of(LIMITS, vcm_range.OFFSET_BENCH, every_corner=False, sampled=True)
+    assert names(rows) == ["offset"]
+    rows = vcm_range.rows_of(LIMITS, ["channel_thd"], every_corner=False, sampled=True)
+    assert names(rows) == ["thd_mismatch"]
+
+
+def test_every_run_leaves_no_sample_behind():
+    for name, level, benches, every_corner, sampled, command in vcm_range.runs():
+        assert ("--samples" in command) != sampled, name
+        assert f"vcm={level}" in command
+
+
 def test_stretch_row_missed_does_not_close_the_window():
     rows = LIMITS["spec"][:4]
     table = {"f0_corners": {"status": "met"}, "f0_typical": {"status": "met"},
              "range_600": {"status": "missed"}, "thd": {"status": "met"}}
     assert vcm_range.held(table, rows)
+    assert vcm_range.held({"thd": {"status": "met"}}, rows)
     table["thd"] = {"status": "missed"}
     assert not vcm_range.held(table, rows)
 
