@@ -60,6 +60,10 @@ vcm: netlists layout
 curves: netlists layout
 	$(PYTHON) sweeps/curves.py
 
+# The figures for an integrator from one run, recorded in doc/integration.md.
+integration: netlists layout
+	$(PYTHON) sweeps/integration.py
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------

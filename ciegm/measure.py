@@ -264,6 +264,102 @@ def gain_db(t, vin, vout, frequency, periods=10):
 
 
 # ------------------------------------------------------------------------------
+# Power-up settling
+# ------------------------------------------------------------------------------
+
+SAMPLES_PER_PERIOD = 64
+
+
+def tone_envelope(t, v, frequency, steps_per_period=16):
+    """Amplitude of the tone at each step, fitted over one period centred on
+    it. The offset, the slope and a linear change of the tone are fitted with
+    it, so that neither a moving DC level nor the rise of the tone itself
+    biases the amplitude at the centre."""
+    t, v = _vector(t, "t"), _vector(v, "v")
+    if t.size != v.size:
+        raise MeasurementError(f"t has {t.size} points, v has {v.size}")
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise MeasurementError("time is not strictly increasing")
+    if not (math.isfinite(frequency) and frequency > 0.0):
+        raise MeasurementError(f"frequency {frequency} must be positive")
+    if int(steps_per_period) != steps_per_period or steps_per_period < 1:
+        raise MeasurementError(f"steps per period {steps_per_period} must be a positive whole number")
+
+    period = 1.0 / frequency
+    if t[-1] - t[0] < period:
+        raise MeasurementError(f"record of {t[-1] - t[0]:g} s is shorter than one period")
+    step = period / int(steps_per_period)
+    centres = t[0] + period / 2 + step * np.arange(int((t[-1] - t[0] - period) / step + 1e-9) + 1)
+
+    # least-squares fit over each window, phase 0 at its centre
+    phase = (np.arange(SAMPLES_PER_PERIOD) + 0.5) / SAMPLES_PER_PERIOD - 0.5
+    cosine, sine = np.cos(2 * np.pi * phase), np.sin(2 * np.pi * phase)
+    basis = np.column_stack([np.ones_like(phase), phase, cosine, sine, phase * cosine, phase * sine])
+    grid = centres[:, None] + period * phase[None, :]
+    windows = np.interp(grid, t, v)
+    fit = np.linalg.lstsq(basis, windows.T, rcond=None)[0]
+    return centres, np.hypot(fit[2], fit[3])
+
+
+def settling_time(t, v, frequency, tolerance_db=1.0, final_periods=10):
+    """Time from the start of the record after which the amplitude of the tone
+    stays within tolerance_db of its amplitude over the last final_periods.
+    The last excursion counts, whether above or below the band. The first
+    window is centred half a period from the start, so a tone that settles
+    sooner reads as half a period."""
+    if not (math.isfinite(tolerance_db) and tolerance_db > 0.0):
+        raise MeasurementError(f"tolerance {tolerance_db} dB must be positive")
+    centres, amplitude = tone_envelope(t, v, frequency)
+    t = _vector(t, "t")
+
+    final = thd(t, _vector(v, "v"), frequency, final_periods)["fundamental_vpp"] / 2
+
+    # excess over the band in dB, positive outside it
+    excess = np.abs(20.0 * np.log10(np.maximum(amplitude, 1e-30) / final)) - tolerance_db
+    outside = np.nonzero(excess > 0.0)[0]
+    if outside.size == 0:
+        settled = centres[0]
+    else:
+        k = outside[-1]
+        if k == centres.size - 1:
+            raise MeasurementError("the tone is outside its band at the end of the record")
+        fraction = excess[k] / (excess[k] - excess[k + 1])
+        settled = centres[k] + fraction * (centres[k + 1] - centres[k])
+
+    final_start = t[-1] - final_periods / frequency
+    if settled > final_start:
+        raise MeasurementError(
+            f"the tone settles at {settled:g} s, inside the final window from {final_start:g} s")
+    return {"settle_s": float(settled - t[0]), "final_vpp": 2.0 * final}
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def gain_at(f, mag, frequency):
+    """Magnitude at a frequency inside the sweep, straight between points in log-log."""
+    f, mag = _ascending(f, mag, "f", "mag", 2)
+    if np.any(f <= 0.0) or np.any(mag <= 0.0):
+        raise MeasurementError("frequency and magnitude must be positive")
+    if not f[0] <= frequency <= f[-1]:
+        raise MeasurementError(f"{frequency:g} Hz is outside the sweep of {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.exp(np.interp(math.log(frequency), np.log(f), np.log(mag))))
+
+
+def supply_rejection(f, signal, supply, frequency):
+    """Signal gain over supply gain in dB, at the given frequency and at the
+    centre frequency of the signal response."""
+    f = _vector(f, "f")
+    result = bandpass(f, signal)
+    rejection = {}
+    for name, at in (("tone", frequency), ("f0", result["f0_hz"])):
+        rejection[f"psrr_{name}_db"] = 20.0 * math.log10(gain_at(f, signal, at) / gain_at(f, supply, at))
+        rejection[f"supply_{name}_db"] = 20.0 * math.log10(gain_at(f, supply, at))
+    return {"f0_hz": result["f0_hz"], **rejection}
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -329,6 +425,45 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+# Entry points of the integration benches' post lines, which run them as
+# python3 -c "import sys, ciegm.measure as m; sys.exit(m.settling_command())" ARGS.
+def settling_command(argv=None):
+    parser = argparse.ArgumentParser(prog="settling")
+    parser.add_argument("file")
+    parser.add_argument("frequency", type=float, metavar="FREQ_HZ")
+    parser.add_argument("tolerance", type=float, nargs="?", default=1.0, metavar="TOLERANCE_DB")
+    args = parser.parse_args(argv)
+    try:
+        data = read_columns(args.file, ncols=2)
+        result = settling_time(data[:, 0], data[:, 1], args.frequency, args.tolerance)
+    except MeasurementError as error:
+        print(f"measure settling: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_ms = {1e3 * result['settle_s']:.3f}")
+    print(f"final_mvpp = {1e3 * result['final_vpp']:.2f}")
+    return 0
+
+
+def rejection_command(argv=None):
+    parser = argparse.ArgumentParser(prog="rejection")
+    parser.add_argument("file")
+    parser.add_argument("frequency", type=float, metavar="FREQ_HZ")
+    args = parser.parse_args(argv)
+    try:
+        data = read_columns(args.file, ncols=4)
+        if not np.array_equal(data[:, 0], data[:, 2]):
+            raise MeasurementError(f"{args.file}: the two responses have different frequency axes")
+        result = supply_rejection(data[:, 0], data[:, 1], data[:, 3], args.frequency)
+    except MeasurementError as error:
+        print(f"measure rejection: {error}", file=sys.stderr)
+        return 1
+    print(f"f0_hz = {result['f0_hz']:.3f}")
+    print(f"psrr_f0_db = {result['psrr_f0_db']:.3f}")
+    print(f"supply_f0_db = {result['supply_f0_db']:.3f}")
+    print(f"psrr_tone_db = {result['psrr_tone_db']:.3f}")
     return 0
 
 

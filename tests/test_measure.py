@@ -10,6 +10,7 @@ import pytest
 from ciegm.measure import (
     MeasurementError,
     bandpass,
+    gain_at,
     gain_db,
     gm_at_zero,
     gm_curve,
@@ -18,7 +19,12 @@ from ciegm.measure import (
     linear_range_from_file,
     main,
     read_columns,
+    rejection_command,
+    settling_command,
+    settling_time,
+    supply_rejection,
     thd,
+    tone_envelope,
 )
 
 # Distance from zero at which sech^2 falls to 0.9
@@ -437,3 +443,157 @@ def test_bandpass_command_garbled_file_fails(tmp_path, capsys):
     path.write_text(" 1.0e+01 9.9e-01\n 1.6e+01 9.9e-01 1.6e+01\n")
     assert main(["bandpass", str(path)]) != 0
     assert "columns" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Power-up settling
+# ------------------------------------------------------------------------------
+
+TONE_HZ = 618.0
+
+
+def powerup_record(envelope, stop=0.04, step=10e-6, offset=0.8):
+    """A tone of the given envelope riding on a DC level that ramps up and then holds."""
+    t = np.arange(0.0, stop + step / 2, step)
+    level = offset * np.minimum(t / 2e-3, 1.0)
+    return t, level + envelope(t) * np.sin(2 * np.pi * TONE_HZ * t)
+
+
+def bump(t, centre, height, width=0.5e-3):
+    return height * np.exp(-(((t - centre) / width) ** 2))
+
+
+@pytest.mark.parametrize("tau", [2e-3, 4e-3])
+def test_exponential_rise_settles_at_known_time(tau):
+    # 1 - exp(-t/tau) reaches -1 dB at t = tau ln(1/(1 - 10^(-1/20))).
+    t, v = powerup_record(lambda t: 0.05 * (1 - np.exp(-t / tau)), stop=0.01 + 10 * tau)
+    expected = tau * math.log(1 / (1 - 10 ** (-1 / 20)))
+    result = settling_time(t, v, TONE_HZ)
+    assert result["settle_s"] == pytest.approx(expected, rel=0.03)
+    assert result["final_vpp"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_tolerance_moves_settling():
+    tau = 3e-3
+    t, v = powerup_record(lambda t: 0.05 * (1 - np.exp(-t / tau)))
+    expected = tau * math.log(1 / (1 - 10 ** (-3 / 20)))
+    assert settling_time(t, v, TONE_HZ, tolerance_db=3.0)["settle_s"] == pytest.approx(expected, rel=0.03)
+
+
+def test_envelope_of_steady_tone_on_a_ramp():
+    t = np.arange(0.0, 0.02, 10e-6)
+    centres, amplitude = tone_envelope(t, 0.3 + 20 * t + 0.05 * np.sin(2 * np.pi * TONE_HZ * t), TONE_HZ)
+    assert centres[0] == pytest.approx(0.5 / TONE_HZ)
+    assert np.allclose(amplitude, 0.05, rtol=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, -0.5), (-0.5, 0.5)])
+def test_last_excursion_counts_in_either_order(first, second):
+    # Two excursions past 1 dB, one up and one down, 8 and 14 ms from the start.
+    t, v = powerup_record(lambda t: 0.05 * (1 + bump(t, 8e-3, first) + bump(t, 14e-3, second)))
+    settled = settling_time(t, v, TONE_HZ)["settle_s"]
+    assert 14e-3 < settled < 16e-3
+
+
+def test_settling_inside_final_window_fails():
+    t, v = powerup_record(lambda t: 0.05 * (1 - np.exp(-t / 5e-3)), stop=0.025)
+    with pytest.raises(MeasurementError, match="final window"):
+        settling_time(t, v, TONE_HZ)
+
+
+def test_settling_without_tone_fails():
+    t, v = powerup_record(lambda t: 0.0 * t)
+    with pytest.raises(MeasurementError, match="no fundamental"):
+        settling_time(t, v, TONE_HZ)
+
+
+def test_settling_bad_record_fails():
+    t, v = powerup_record(lambda t: 0.05 + 0.0 * t)
+    broken = v.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        settling_time(t, broken, TONE_HZ)
+    with pytest.raises(MeasurementError, match="points"):
+        settling_time(t, v[:-1], TONE_HZ)
+    with pytest.raises(MeasurementError, match="increasing"):
+        settling_time(t[::-1], v, TONE_HZ)
+    with pytest.raises(MeasurementError, match="shorter"):
+        settling_time(t[:100], v[:100], TONE_HZ)
+    with pytest.raises(MeasurementError, match="frequency"):
+        settling_time(t, v, float("nan"))
+
+
+def test_settling_command(tmp_path, capsys):
+    tau = 3e-3
+    t, v = powerup_record(lambda t: 0.05 * (1 - np.exp(-t / tau)))
+    path = write_wrdata(tmp_path / "channel_powerup.txt", t, v)
+    assert settling_command([str(path), "618"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["settle_ms"]) == pytest.approx(1e3 * tau * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.03)
+    assert float(lines["final_mvpp"]) == pytest.approx(100.0, rel=1e-3)
+
+
+def test_settling_command_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "channel_powerup.txt"
+    path.write_text(" 0.0e+00 1.0e-01\n 2.0e-05 nan-ish\n")
+    assert settling_command([str(path), "618"]) != 0
+    assert "not a number" in capsys.readouterr().err
+    assert settling_command([str(tmp_path / "missing.txt"), "618"]) != 0
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def test_gain_between_points_is_log_log():
+    f = np.array([100.0, 1000.0])
+    assert gain_at(f, 1e-3 * f, 316.227766) == pytest.approx(0.316227766, rel=1e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        gain_at(f, f, 50.0)
+
+
+def test_rejection_of_scaled_response():
+    # The supply reaches OUT as a band-pass 30 dB down, plus a flat leak
+    # 50 dB down, so the rejection is known at every frequency.
+    f = ac_sweep(per_decade=200)
+    signal = response(f)
+    supply = 10 ** (-30 / 20) * signal + 10 ** (-50 / 20)
+    result = supply_rejection(f, signal, supply, 618.0)
+    assert result["f0_hz"] == pytest.approx(F0, rel=0.002)
+    leak = GAIN * 10 ** (-30 / 20) + 10 ** (-50 / 20)
+    assert result["psrr_f0_db"] == pytest.approx(20 * math.log10(GAIN / leak), abs=0.01)
+    assert result["supply_f0_db"] == pytest.approx(20 * math.log10(leak), abs=0.01)
+
+
+def test_rejection_follows_the_supply_gain():
+    f = ac_sweep()
+    signal = response(f)
+    quiet = supply_rejection(f, signal, 0.01 * signal, 618.0)
+    loud = supply_rejection(f, signal, 0.02 * signal, 618.0)
+    assert quiet["psrr_tone_db"] == pytest.approx(40.0, abs=1e-6)
+    assert quiet["psrr_f0_db"] == pytest.approx(40.0, abs=1e-6)
+    assert quiet["psrr_tone_db"] - loud["psrr_tone_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_rejection_command(tmp_path, capsys):
+    f = ac_sweep()
+    signal = response(f)
+    path = write_wrdata(tmp_path / "channel_psrr.txt", f, signal, f, 0.1 * signal)
+    assert rejection_command([str(path), "618"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(lines) == ["f0_hz", "psrr_f0_db", "supply_f0_db", "psrr_tone_db"]
+    assert float(lines["psrr_f0_db"]) == pytest.approx(20.0, abs=1e-3)
+
+
+def test_rejection_command_bad_input_fails(tmp_path, capsys):
+    f = ac_sweep()
+    signal = response(f)
+    path = write_wrdata(tmp_path / "channel_psrr.txt", f, signal)
+    assert rejection_command([str(path), "618"]) != 0
+    assert "columns" in capsys.readouterr().err
+    path = write_wrdata(tmp_path / "shifted.txt", f, signal, 1.01 * f, signal)
+    assert rejection_command([str(path), "618"]) != 0
+    assert "frequency axes" in capsys.readouterr().err
+    path = write_wrdata(tmp_path / "dead.txt", f, signal, f, 0.0 * signal)
+    assert rejection_command([str(path), "618"]) != 0
+    assert "positive" in capsys.readouterr().err
