@@ -23,6 +23,12 @@ SWING_SLOT_S = 1.0
 SWING_RAMP_S = (0.05, 0.95)
 SWING_STEP_V = 0.05
 
+# Each fixture feeds 100 nA to its own bias bank, which gives every tail unit a
+# quarter of it, so the two input branches of an OTA carry 50 nA together. The
+# output mirrors of ota_f0 are 7:5.
+TAIL_SUM_A   = 50e-9
+MIRROR_RATIO = {"ota": 1.0, "ota_f0": 1.4}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -187,12 +193,20 @@ def swing_table(time, vid, out, current):
 # Blocks
 # ------------------------------------------------------------------------------
 
-def ota(curve, swing, ac, driven, offset, noise):
+def pin_law(f, low, centre, high, step):
+    """Slope and bend of a pin capacitance from its values at -step, 0 and +step."""
+    below, above = capacitance(f, low), capacitance(f, high)
+    return (above - below) / (2.0 * step), (above + below - 2.0 * centre) / (2.0 * step * step)
+
+
+def ota(curve, swing, ac, driven, offset, noise, ratio, pins=None):
     """One OTA as one of the biquad's four uses it, driven at inp or inn.
 
     curve:  input voltage and output current of the fine sweep at OUT = VCM
     swing:  input and output axes and the change of current from the coarse sweep
     ac:     frequency and the five vectors of the AC run
+    pins:   frequency, the admittances of inp and inn each below and above
+            VCM, and the step between them
     """
     drive, current = curve
     if driven == "inn":
@@ -201,6 +215,12 @@ def ota(curve, swing, ac, driven, offset, noise):
     shift = vid[0] - drive[0]
 
     f, (gm_p, gm_n, y_inp, y_inn, y_out) = ac
+    c_inp, c_inn = capacitance(f, y_inp), capacitance(f, y_inn)
+    laws = {"pin_inp": (0.0, 0.0), "pin_inn": (0.0, 0.0)}
+    if pins is not None:
+        f_pins, (inp_low, inp_high, inn_low, inn_high), step = pins
+        laws = {"pin_inp": pin_law(f_pins, inp_low, c_inp, inp_high, step),
+                "pin_inn": pin_law(f_pins, inn_low, c_inn, inn_high, step)}
     return Ota(
         vid=vid,
         current=current,
@@ -208,10 +228,13 @@ def ota(curve, swing, ac, driven, offset, noise):
         lag=mirror_lag(f, gm_p if driven == "inp" else gm_n),
         g_out=conductance(f, y_out),
         c_out=capacitance(f, y_out),
-        c_inp=capacitance(f, y_inp),
-        c_inn=capacitance(f, y_inn),
+        c_inp=c_inp,
+        c_inn=c_inn,
+        **laws,
         noise=noise,
         swing=Swing(swing[0] + shift, swing[1], swing[2]),
+        tail=TAIL_SUM_A,
+        ratio=ratio,
     )
 
 
@@ -228,15 +251,23 @@ def channel(directory, temperature):
 
     ac_ota = read_complex(directory / "model_ac_ota.txt", 5)
     ac_ota_f0 = read_complex(directory / "model_ac_ota_f0.txt", 5)
+    step = read_figures(directory / "ac.log", ["pin_step_v"])["pin_step_v"]
+    if not step > 0.0:
+        raise ModelError(f"{directory / 'ac.log'}: pin step must be positive")
+    pins_ota = (*read_complex(directory / "model_ac_pins_ota.txt", 4), step)
+    pins_ota_f0 = (*read_complex(directory / "model_ac_pins_ota_f0.txt", 4), step)
     noise_ota = read_spectrum(directory / "model_noise_ota.txt")
     noise_ota_f0 = read_spectrum(directory / "model_noise_ota_f0.txt")
     offset_ota = 1e-3 * op["vos_ota_mv"]
     offset_ota_f0 = 1e-3 * op["vos_ota_f0_mv"]
 
-    input_cell = ota((vid, currents[:, 0]), swing_ota, ac_ota, "inp", offset_ota, noise_ota)
-    damping = ota((vid, currents[:, 1]), swing_ota, ac_ota, "inn", offset_ota, noise_ota)
-    forward = ota((vid, currents[:, 2]), swing_ota_f0, ac_ota_f0, "inp", offset_ota_f0, noise_ota_f0)
-    feedback = ota((vid, currents[:, 3]), swing_ota_f0, ac_ota_f0, "inn", offset_ota_f0, noise_ota_f0)
+    small = (swing_ota, ac_ota)
+    large = (swing_ota_f0, ac_ota_f0)
+    ratio_ota, ratio_ota_f0 = MIRROR_RATIO["ota"], MIRROR_RATIO["ota_f0"]
+    input_cell = ota((vid, currents[:, 0]), *small, "inp", offset_ota, noise_ota, ratio_ota, pins_ota)
+    damping = ota((vid, currents[:, 1]), *small, "inn", offset_ota, noise_ota, ratio_ota, pins_ota)
+    forward = ota((vid, currents[:, 2]), *large, "inp", offset_ota_f0, noise_ota_f0, ratio_ota_f0, pins_ota_f0)
+    feedback = ota((vid, currents[:, 3]), *large, "inn", offset_ota_f0, noise_ota_f0, ratio_ota_f0, pins_ota_f0)
 
     f, (gain, y_in) = read_complex(directory / "model_ac_buffer.txt", 2)
     buffer = Buffer(gain=float(np.mean(gain[_band(f)].real)), shift=1e-3 * op["shift_buffer_mv"],

@@ -4,7 +4,7 @@
 
 import math
 from bisect import bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 
 import numpy as np
@@ -22,6 +22,11 @@ THD_LIMIT_PCT  = 2.0
 SETTLE_PERIODS = 15
 RECORD_PERIODS = 10
 HARMONICS      = 9
+
+# Share of twice the small-signal lag taken by each NMOS diode of an OTA, the
+# PMOS diode of the two-diode branch taking the rest. Fitted to 618 Hz tone
+# runs of both cells at slow, see doc/notes/model-thd.md.
+MIRROR_SPLIT = 0.39
 
 # Tolerances of the transient. ATOL leaves the OTA currents (some 10 nA) to
 # RTOL alone; tighter settings move THD by less than 1e-6 of its value.
@@ -98,7 +103,12 @@ class Swing:
 
 @dataclass(frozen=True)
 class Ota:
-    """One OTA: i = f(vid + offset) + swing(vid + offset, out), through the mirror lag."""
+    """One OTA: f(vid + offset) through the mirror lag, plus swing(vid + offset, out).
+
+    With a tail current, f is split into its two input branches, one through a
+    single NMOS diode and one through an NMOS and a PMOS diode in series, and
+    each diode's pole moves with its current as in weak inversion.
+    """
     vid: np.ndarray           # V, ascending
     current: np.ndarray       # A, output current with OUT at VCM, f(0) = 0
     offset: float = 0.0       # V, follower output less its input
@@ -107,8 +117,12 @@ class Ota:
     c_out: float = 0.0        # F
     c_inp: float = 0.0        # F
     c_inn: float = 0.0        # F
+    pin_inp: tuple = (0.0, 0.0)  # F/V and F/V2, change of c_inp with its own voltage
+    pin_inn: tuple = (0.0, 0.0)  # the same for c_inn
     noise: Spectrum = SILENT  # input-referred
     swing: Swing = None       # without a table, the output is a plain g_out
+    tail: float = 0.0         # A, both input branches together, 0 for one fixed lag
+    ratio: float = 1.0        # output mirror over its diode
 
     def __post_init__(self):
         vid = np.asarray(self.vid, dtype=float)
@@ -142,11 +156,26 @@ class Ota:
         d, (a, b, c, _) = self._piece(vid)
         return (3.0 * a * d + 2.0 * b) * d + c
 
-    def current_into(self, vid, out):
-        """Large-signal output current with OUT at `out` from VCM."""
+    def output_stage(self, vid, out):
+        """Change of output current with OUT at `out` from VCM."""
         if self.swing is None:
-            return self.output(vid) - self.g_out * out
-        return self.output(vid) + self.swing(float(vid) + self.offset, out)
+            return -self.g_out * out
+        return self.swing(float(vid) + self.offset, out)
+
+    def current_into(self, vid, out):
+        """Static output current with OUT at `out` from VCM."""
+        return self.output(vid) + self.output_stage(vid, out)
+
+    @property
+    def poles(self):
+        """Time constants of the single diode and of the two diodes in series."""
+        single = 2.0 * MIRROR_SPLIT * self.lag
+        return single, single, 2.0 * self.lag - 2.0 * single
+
+    def branches(self, vid):
+        """Currents of the input branches at rest, the single-diode one first."""
+        signal = self.output(vid) / self.ratio
+        return 0.5 * (self.tail - signal), 0.5 * (self.tail + signal)
 
 
 def linear_ota(gm, span=1.0, **kwargs):
@@ -196,6 +225,15 @@ class Channel:
     def c_lp(self):
         return self.lp.wire + self.forward.c_out + self.feedback.c_inn
 
+    # Input capacitance against the node voltage, c + slope v + bend v^2
+    @property
+    def bp_pins(self):
+        return tuple(a + b for a, b in zip(self.damping.pin_inn, self.forward.pin_inp))
+
+    @property
+    def lp_pins(self):
+        return self.feedback.pin_inn
+
     @property
     def g_bp(self):
         return self.input.g_out + self.damping.g_out + self.feedback.g_out
@@ -241,7 +279,10 @@ def operating_point(channel):
 # ------------------------------------------------------------------------------
 
 def _lag(ota, s):
-    return 1.0 / (1.0 + s * ota.lag)
+    if ota.tail <= 0.0:
+        return 1.0 / (1.0 + s * ota.lag)
+    single, first, second = ota.poles
+    return 0.5 / (1.0 + s * single) + 0.5 / ((1.0 + s * first) * (1.0 + s * second))
 
 
 def _nodes(channel, s, j_bp, j_lp):
@@ -327,46 +368,99 @@ def integrated_noise(channel, band=NOISE_BAND_HZ, points=400):
 # Large signal
 # ------------------------------------------------------------------------------
 
+def _mirror(cell):
+    """States, their rest values and their derivatives for one OTA's lag."""
+    if cell.lag <= 0.0:
+        raise ModelError("the large-signal model needs a positive mirror lag")
+
+    if cell.tail <= 0.0:
+        def rest(vid):
+            return [cell.output(vid)]
+
+        def step(state, vid):
+            return state[0], [(cell.output(vid) - state[0]) / cell.lag]
+
+        return 1, rest, step
+
+    single, first, second = cell.poles
+    if min(single, second) <= 0.0:
+        raise ModelError(f"mirror split of {MIRROR_SPLIT} leaves a pole of zero or less")
+    centre = 0.5 * cell.tail
+    floor = 1e-3 * centre
+
+    # A diode's pole is proportional to its own current, tau(i) = tau * centre / i.
+    def rest(vid):
+        a, b = cell.branches(vid)
+        if min(a, b) <= 0.0:
+            raise ModelError(f"input of {float(vid):.3f} V turns an input branch off")
+        return [a, b, b]
+
+    def step(state, vid):
+        a, b1, b2 = state
+        target_a, target_b = cell.branches(vid)
+        return cell.ratio * (b2 - a), [
+            (target_a - a) * max(a, floor) / (single * centre),
+            (target_b - b1) * max(b1, floor) / (first * centre),
+            (b1 - b2) * max(b2, floor) / (second * centre),
+        ]
+
+    return 3, rest, step
+
+
 def _state_equations(channel):
-    """dx/dt for x = (v_bp, v_lp, c1, c2, i_in, i_q, i_lp, i_fb)."""
+    """dx/dt for x = (v_bp, v_lp, c1, c2, then the lag states of xin, xq, xlp, xfb)."""
     ota = (channel.input, channel.damping, channel.forward, channel.feedback)
-    for cell in ota:
-        if cell.lag <= 0.0:
-            raise ModelError("the large-signal model needs a positive mirror lag")
+    mirrors = [_mirror(cell) for cell in ota]
     if min(channel.c_bp, channel.c_lp, channel.bp.resistor, channel.lp.resistor) <= 0.0:
         raise ModelError("the large-signal model needs node capacitance and series resistance")
 
     c_bp, c_lp = channel.c_bp, channel.c_lp
+    (slope_bp, bend_bp), (slope_lp, bend_lp) = channel.bp_pins, channel.lp_pins
     r1, c1 = channel.bp.resistor, channel.bp.capacitor
     r2, c2 = channel.lp.resistor, channel.lp.capacitor
-    tau_in, tau_q, tau_lp, tau_fb = (cell.lag for cell in ota)
+    slots, first = [], 4
+    for count, _, _ in mirrors:
+        slots.append(slice(first, first + count))
+        first += count
+
+    # Each OTA sees (vid, out): xin (IN, BP), xq (-BP, BP), xlp (BP, LP), xfb (-LP, BP).
+    def pins(x, vin):
+        v_bp, v_lp = x[0], x[1]
+        return ((vin, v_bp), (-v_bp, v_bp), (v_bp, v_lp), (-v_lp, v_bp))
 
     def derivatives(x, vin):
-        v_bp, v_lp, p1, p2, i_in, i_q, i_lp, i_fb = x
-        return np.array([
-            (i_in + i_q + i_fb - (v_bp - p1) / r1) / c_bp,
-            (i_lp - (v_lp - p2) / r2) / c_lp,
-            (v_bp - p1) / (r1 * c1),
-            (v_lp - p2) / (r2 * c2),
-            (channel.input.current_into(vin, v_bp) - i_in) / tau_in,
-            (channel.damping.current_into(-v_bp, v_bp) - i_q) / tau_q,
-            (channel.forward.current_into(v_bp, v_lp) - i_lp) / tau_lp,
-            (channel.feedback.current_into(-v_lp, v_bp) - i_fb) / tau_fb,
-        ])
+        v_bp, v_lp, p1, p2 = x[:4]
+        dx = np.empty_like(x)
+        current = []
+        for cell, (_, _, step), slot, (vid, out) in zip(ota, mirrors, slots, pins(x, vin)):
+            lagged, dx[slot] = step(x[slot], vid)
+            current.append(lagged + cell.output_stage(vid, out))
+        i_in, i_q, i_lp, i_fb = current
+        node_bp = c_bp + (slope_bp + bend_bp * v_bp) * v_bp
+        node_lp = c_lp + (slope_lp + bend_lp * v_lp) * v_lp
+        if min(node_bp, node_lp) <= 0.0:
+            raise ModelError("node capacitance falls to zero at this swing")
+        dx[0] = (i_in + i_q + i_fb - (v_bp - p1) / r1) / node_bp
+        dx[1] = (i_lp - (v_lp - p2) / r2) / node_lp
+        dx[2] = (v_bp - p1) / (r1 * c1)
+        dx[3] = (v_lp - p2) / (r2 * c2)
+        return dx
 
-    return derivatives
+    def start(bp, lp):
+        x = [bp, lp, bp, lp]
+        for (_, rest, _), (vid, _) in zip(mirrors, pins((bp, lp), 0.0)):
+            x.extend(rest(vid))
+        return np.array(x)
+
+    return derivatives, start
 
 
 def tone(channel, amplitude, frequency):
     """BP over the last whole periods for a sine of this peak amplitude at IN."""
-    derivatives = _state_equations(channel)
+    derivatives, start = _state_equations(channel)
     omega = 2.0 * math.pi * frequency
     period = 1.0 / frequency
-
     bp, lp = operating_point(channel)
-    start = np.array([bp, lp, bp, lp,
-                      channel.input.current_into(0.0, bp), channel.damping.current_into(-bp, bp),
-                      channel.forward.current_into(bp, lp), channel.feedback.current_into(-lp, bp)])
 
     # Sample the record on the grid that measure.thd resamples to, so that its
     # interpolation is exact.
@@ -377,7 +471,7 @@ def tone(channel, amplitude, frequency):
     t = end - length + length * np.arange(count + 1) / count
 
     solution = solve_ivp(lambda time, x: derivatives(x, amplitude * math.sin(omega * time)),
-                         (0.0, end), start, method="Radau", t_eval=t, rtol=RTOL, atol=ATOL)
+                         (0.0, end), start(bp, lp), method="Radau", t_eval=t, rtol=RTOL, atol=ATOL)
     if not solution.success:
         raise ModelError(f"transient failed: {solution.message}")
     return solution.t, solution.y[0]
@@ -414,6 +508,47 @@ def thd_limit_level(channel, frequency, limit_pct=THD_LIMIT_PCT, low_vpp=0.2, hi
         raise ModelError(f"THD stays under {limit_pct} % up to {1e3 * high_vpp:.0f} mVpp")
     root = brentq(excess, low, high, xtol=1e-4)
     return distortion(channel, 10.0**root, frequency)[1]
+
+
+# ------------------------------------------------------------------------------
+# Loop offsets
+# ------------------------------------------------------------------------------
+
+# Signs of the added offset on xlp and xfb in each case
+OFFSET_CASES = {
+    "both_plus":         (1, 1),
+    "both_minus":        (-1, -1),
+    "lp_plus_fb_minus":  (1, -1),
+    "lp_minus_fb_plus":  (-1, 1),
+    "lp_plus":           (1, 0),
+    "lp_minus":          (-1, 0),
+    "fb_plus":           (0, 1),
+    "fb_minus":          (0, -1),
+}
+
+
+def offset_cases(channel, shift):
+    """The channel with shift added to the offsets of xlp and xfb, as OFFSET_CASES lists."""
+    if not (math.isfinite(shift) and shift > 0.0):
+        raise ModelError(f"offset shift {shift} must be positive")
+    cases = {}
+    for name, (forward, feedback) in OFFSET_CASES.items():
+        cases[name] = replace(
+            channel,
+            forward=replace(channel.forward, offset=channel.forward.offset + forward * shift),
+            feedback=replace(channel.feedback, offset=channel.feedback.offset + feedback * shift))
+    return cases
+
+
+def worst(figures):
+    """Name and value of the largest figure."""
+    if not figures:
+        raise ModelError("no figures to take the worst of")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is {value}")
+    name = max(figures, key=figures.get)
+    return name, figures[name]
 
 
 def dynamic_range_db(level_vpp, noise_vrms):

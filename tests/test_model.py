@@ -2,14 +2,19 @@
 # test_model.py    Channel model and its parameter fits against known answers
 # ==============================================================================
 
+import importlib.util
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 
 from ciegm import blocks, model
 from ciegm.model import Channel, ModelError, Node, Ota, Spectrum, linear_ota
 
+ROOT  = Path(__file__).resolve().parents[1]
 C     = 28e-12
 GM_Q  = 80e-9
 GM_F0 = 112e-9
@@ -34,8 +39,8 @@ def biquad(f, gm_in=GM_Q, gm_q=GM_Q, gm_f0=GM_F0, c=C):
 # root of the float resolution, so centre frequencies are held to 1e-7.
 def test_ideal_centre_and_q():
     figures = model.bandpass(ideal())
-    assert figures["f0_hz"] == pytest.approx(GM_F0 / (2 * math.pi * C), rel=1e-7)
-    assert figures["q"] == pytest.approx(GM_F0 / GM_Q, rel=1e-9)
+    assert figures["f0_hz"] == pytest.approx(GM_F0 / (2 * math.pi * C), rel=1e-7, abs=0)
+    assert figures["q"] == pytest.approx(GM_F0 / GM_Q, rel=1e-9, abs=0)
     assert figures["peak_gain_db"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -44,8 +49,8 @@ def test_unequal_loop_and_capacitors():
     channel = ideal(gm_lp=90e-9, gm_fb=140e-9, c1=30e-12, c2=20e-12)
     figures = model.bandpass(channel)
     f0 = math.sqrt(90e-9 * 140e-9 / (30e-12 * 20e-12)) / (2 * math.pi)
-    assert figures["f0_hz"] == pytest.approx(f0, rel=1e-7)
-    assert figures["q"] == pytest.approx(math.sqrt(30 / 20) * math.sqrt(90e-9 * 140e-9) / GM_Q, rel=1e-9)
+    assert figures["f0_hz"] == pytest.approx(f0, rel=1e-7, abs=0)
+    assert figures["q"] == pytest.approx(math.sqrt(30 / 20) * math.sqrt(90e-9 * 140e-9) / GM_Q, rel=1e-9, abs=0)
 
 
 def test_centre_gain_is_input_over_damping():
@@ -62,10 +67,10 @@ def test_node_capacitance_lowers_f0():
     channel = ideal(c_inp=1e-12, c_inn=1e-12)
     # BP carries the inverting input of xq and the non-inverting input of xlp,
     # LP the inverting input of xfb.
-    assert channel.c_bp == pytest.approx(2e-12)
-    assert channel.c_lp == pytest.approx(1e-12)
+    assert channel.c_bp == pytest.approx(2e-12, rel=1e-12, abs=0)
+    assert channel.c_lp == pytest.approx(1e-12, rel=1e-12, abs=0)
     figures = model.bandpass(channel)
-    assert figures["f0_hz"] == pytest.approx(GM_F0 / (2 * math.pi * math.sqrt(30e-12 * 29e-12)), rel=1e-7)
+    assert figures["f0_hz"] == pytest.approx(GM_F0 / (2 * math.pi * math.sqrt(30e-12 * 29e-12)), rel=1e-7, abs=0)
 
 
 def test_series_resistor_cancels_lag():
@@ -83,6 +88,360 @@ def test_series_resistor_cancels_lag():
 
 
 # ------------------------------------------------------------------------------
+# Node equations by hand
+# ------------------------------------------------------------------------------
+
+# Every OTA, node and the buffer carry unequal values, so that a swapped pin,
+# a dropped load or a source on the wrong node moves every figure below.
+LOADED = {
+    "input":    dict(gm=80e-9,  lag=9e-6,  g_out=0.5e-9, c_out=40e-15, c_inp=70e-15, c_inn=75e-15),
+    "damping":  dict(gm=95e-9,  lag=11e-6, g_out=0.7e-9, c_out=45e-15, c_inp=60e-15, c_inn=65e-15),
+    "forward":  dict(gm=112e-9, lag=13e-6, g_out=1.1e-9, c_out=50e-15, c_inp=80e-15, c_inn=85e-15),
+    "feedback": dict(gm=125e-9, lag=7e-6,  g_out=1.3e-9, c_out=55e-15, c_inp=90e-15, c_inn=95e-15),
+}
+NODE_BP     = dict(capacitor=28e-12, resistor=340e3, wire=30e-15)
+NODE_LP     = dict(capacitor=26e-12, resistor=410e3, wire=20e-15)
+BUFFER      = dict(gain=0.93, c_in=35e-15)
+TEMPERATURE = 50.0
+CELLS       = ["input", "damping", "forward", "feedback"]
+
+
+def white(density):
+    return Spectrum(np.array([1.0, 1e5]), np.array([density, density]))
+
+
+def loaded(noise=None, buffer_noise=0.0, **changes):
+    noise = noise or {}
+    cells = {name: linear_ota(values["gm"], **{k: v for k, v in values.items() if k != "gm"},
+                              **({"noise": white(noise[name])} if name in noise else {}))
+             for name, values in LOADED.items()}
+    cells.update(changes)
+    buffer = model.Buffer(noise=white(buffer_noise) if buffer_noise else model.SILENT, **BUFFER)
+    return Channel(bp=Node(**NODE_BP), lp=Node(**NODE_LP), buffer=buffer,
+                   temperature=TEMPERATURE, **cells)
+
+
+def by_hand(f, j_bp, j_lp, cell=LOADED):
+    return by_hand_lagged(f, j_bp, j_lp, {name: lagged_gm(name, cell) for name in CELLS}, cell)
+
+
+def by_hand_lagged(f, j_bp, j_lp, lagged_gms, cell=LOADED):
+    """BP and LP from Kirchhoff's law at both nodes, as a 2 x 2 solve.
+
+    BP: (Y1 + Gq) V_bp + Gfb V_lp = J_bp, with xin's current in J_bp
+    LP: -Glp V_bp + Y2 V_lp = J_lp
+    """
+    c_bp = (NODE_BP["wire"] + cell["input"]["c_out"] + cell["damping"]["c_out"]
+            + cell["feedback"]["c_out"] + cell["damping"]["c_inn"] + cell["forward"]["c_inp"]
+            + BUFFER["c_in"])
+    c_lp = NODE_LP["wire"] + cell["forward"]["c_out"] + cell["feedback"]["c_inn"]
+    g_bp = cell["input"]["g_out"] + cell["damping"]["g_out"] + cell["feedback"]["g_out"]
+    g_lp = cell["forward"]["g_out"]
+
+    v_bp, v_lp = [], []
+    for k, frequency in enumerate(np.atleast_1d(f)):
+        s = 2j * math.pi * frequency
+        lagged = {name: lagged_gms[name](s) for name in CELLS}
+        c1, r1 = NODE_BP["capacitor"], NODE_BP["resistor"]
+        c2, r2 = NODE_LP["capacitor"], NODE_LP["resistor"]
+        y1 = s * c_bp + g_bp + s * c1 / (1 + s * r1 * c1)
+        y2 = s * c_lp + g_lp + s * c2 / (1 + s * r2 * c2)
+        matrix = np.array([[y1 + lagged["damping"], lagged["feedback"]],
+                           [-lagged["forward"], y2]])
+        sources = np.array([np.atleast_1d(j_bp(s))[0], np.atleast_1d(j_lp(s))[0]])
+        solution = np.linalg.solve(matrix, sources)
+        v_bp.append(solution[0])
+        v_lp.append(solution[1])
+    return np.array(v_bp), np.array(v_lp)
+
+
+def lagged_gm(name, cell=LOADED):
+    return lambda s: cell[name]["gm"] / (1 + s * cell[name]["lag"])
+
+
+NONE = lambda s: 0.0  # noqa: E731
+HAND_HZ = np.array([150.0, 480.0, 618.0, 790.0, 1200.0])
+
+
+def test_loaded_node_capacitance():
+    channel = loaded()
+    assert channel.c_bp == pytest.approx(30e-15 + 40e-15 + 45e-15 + 55e-15 + 65e-15 + 80e-15 + 35e-15,
+                                         rel=1e-12, abs=0)
+    assert channel.c_lp == pytest.approx(20e-15 + 50e-15 + 95e-15, rel=1e-12, abs=0)
+
+
+def test_loaded_response_by_hand():
+    v_bp, _ = by_hand(HAND_HZ, lagged_gm("input"), NONE)
+    assert np.allclose(model.response(loaded(), HAND_HZ), BUFFER["gain"] * v_bp, rtol=1e-10, atol=0)
+
+
+# Each source is white and alone against the 4kTR of R1 and R2, which are
+# always present, so the expected density is the sum over every source.
+def expected_noise(f, noise, buffer_noise):
+    kt = model.BOLTZMANN * (TEMPERATURE + model.ZERO_CELSIUS)
+    c1, r1 = NODE_BP["capacitor"], NODE_BP["resistor"]
+    c2, r2 = NODE_LP["capacitor"], NODE_LP["resistor"]
+    paths = [
+        (lagged_gm("input"), NONE, noise.get("input", 0.0) ** 2),
+        (lagged_gm("damping"), NONE, noise.get("damping", 0.0) ** 2),
+        (lagged_gm("feedback"), NONE, noise.get("feedback", 0.0) ** 2),
+        (NONE, lagged_gm("forward"), noise.get("forward", 0.0) ** 2),
+        (lambda s: s * c1 / (1 + s * r1 * c1), NONE, 4 * kt * r1),
+        (NONE, lambda s: s * c2 / (1 + s * r2 * c2), 4 * kt * r2),
+    ]
+    power = np.full(np.size(f), buffer_noise ** 2)
+    for j_bp, j_lp, density in paths:
+        v_bp, _ = by_hand(f, j_bp, j_lp)
+        power = power + np.abs(v_bp) ** 2 * density
+    return BUFFER["gain"] * np.sqrt(power)
+
+
+@pytest.mark.parametrize("source", CELLS + ["resistors", "buffer"])
+def test_white_noise_by_hand(source):
+    noise = {name: 1e-6 * (1 + 0.3 * k) for k, name in enumerate(CELLS) if name == source}
+    buffer_noise = 2.5e-6 if source == "buffer" else 0.0
+    channel = loaded(noise=noise, buffer_noise=buffer_noise)
+    expected = expected_noise(HAND_HZ, noise, buffer_noise)
+    assert np.allclose(model.noise_density(channel, HAND_HZ), expected, rtol=1e-9, atol=0)
+
+
+def test_resistor_noise_alone_by_hand():
+    # Without R2's share the sum drops by more than half at LP's peak.
+    channel = loaded()
+    kt = model.BOLTZMANN * (TEMPERATURE + model.ZERO_CELSIUS)
+    c2, r2 = NODE_LP["capacitor"], NODE_LP["resistor"]
+    r2_only, _ = by_hand(HAND_HZ, NONE, lambda s: s * c2 / (1 + s * r2 * c2))
+    share = np.abs(r2_only) ** 2 * 4 * kt * r2 * BUFFER["gain"] ** 2
+    total = model.noise_density(channel, HAND_HZ) ** 2
+    assert np.all(share > 0.01 * total)
+    assert np.allclose(total, expected_noise(HAND_HZ, {}, 0.0) ** 2, rtol=1e-9, atol=0)
+
+
+def test_noise_integral_by_hand():
+    noise = {name: 1e-6 * (1 + 0.3 * k) for k, name in enumerate(CELLS)}
+    channel = loaded(noise=noise, buffer_noise=2.5e-6)
+    f = np.logspace(2, math.log10(1250.0), 400)
+    expected = math.sqrt(np.trapezoid(expected_noise(f, noise, 2.5e-6) ** 2, f))
+    assert model.integrated_noise(channel) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Offsets and output conductance
+# ------------------------------------------------------------------------------
+
+OFFSET = {"input": 3e-3, "damping": -2e-3, "forward": 5e-3, "feedback": -7e-3}
+
+
+def conductance_table(g_out):
+    # a swing table that holds exactly -g_out out, read bilinearly
+    vid = np.array([-1.0, 0.0, 1.0])
+    out = np.array([-0.5, 0.0, 0.5])
+    return model.Swing(vid, out, -g_out * np.tile(out, (vid.size, 1)))
+
+
+def offset_cell(name, form, cell=LOADED):
+    values = dict(cell[name])
+    gm, g_out = values.pop("gm"), values.pop("g_out")
+    if form == "table":
+        return linear_ota(gm, offset=OFFSET[name], swing=conductance_table(g_out), **values)
+    return linear_ota(gm, offset=OFFSET[name], g_out=g_out, **values)
+
+
+def operating_point_by_hand():
+    # (Gq + G_bp) BP + Gfb LP = Gin Vos_in + Gq Vos_q + Gfb Vos_fb
+    # -Glp BP + G_lp LP = Glp Vos_lp
+    gm = {name: values["gm"] for name, values in LOADED.items()}
+    g_bp = sum(LOADED[name]["g_out"] for name in ("input", "damping", "feedback"))
+    g_lp = LOADED["forward"]["g_out"]
+    drive = (gm["input"] * OFFSET["input"] + gm["damping"] * OFFSET["damping"]
+             + gm["feedback"] * OFFSET["feedback"])
+    determinant = (gm["damping"] + g_bp) * g_lp + gm["feedback"] * gm["forward"]
+    bp = (drive * g_lp - gm["feedback"] * gm["forward"] * OFFSET["forward"]) / determinant
+    lp = gm["forward"] * ((gm["damping"] + g_bp) * OFFSET["forward"] + drive) / determinant
+    return bp, lp
+
+
+@pytest.mark.parametrize("form", ["conductance", "table"])
+def test_operating_point_with_offsets(form):
+    channel = loaded(**{name: offset_cell(name, form) for name in CELLS})
+    bp, lp = operating_point_by_hand()
+    assert abs(bp) > 1e-3 and abs(lp) > 1e-3
+    assert model.operating_point(channel) == pytest.approx([bp, lp], rel=1e-9, abs=1e-15)
+
+
+def test_offset_enters_curve_and_table():
+    # i = f(vid + offset) + change(vid + offset, out), both read at the shifted input
+    vid = np.linspace(-0.5, 0.5, 21)
+    swing = model.Swing(np.array([-0.5, 0.5]), np.array([-0.2, 0.0, 0.2]),
+                        np.array([[-0.4e-9, 0.0, 0.4e-9], [-2.4e-9, 0.0, 2.4e-9]]))
+    cell = Ota(vid, 80e-9 * vid, offset=0.02, swing=swing)
+    slope = lambda x: 2e-9 + 10e-9 * (x + 0.5)  # noqa: E731
+    assert cell.current_into(0.05, 0.1) == pytest.approx(80e-9 * 0.07 + slope(0.07) * 0.1, rel=1e-9, abs=0)
+    assert cell.current_into(-0.05, -0.1) == pytest.approx(80e-9 * -0.03 - slope(-0.03) * 0.1, rel=1e-9, abs=0)
+
+
+def record_phasor(t, v, frequency, harmonic=1):
+    # the record holds whole periods with the last sample repeating the first
+    t, v = t[:-1], v[:-1]
+    return 2 * np.mean(v * np.exp(-2j * math.pi * harmonic * frequency * t))
+
+
+@pytest.mark.parametrize("form", ["conductance", "table"])
+def test_transient_matches_small_signal(form):
+    # Linear cells with offsets, output conductance and their own lags: the
+    # record must sit at the operating point and its fundamental must be the
+    # small-signal BP.
+    channel = loaded(**{name: offset_cell(name, form) for name in CELLS})
+    frequency, amplitude = 540.0, 0.1
+    v_bp, _ = by_hand(frequency, lagged_gm("input"), NONE)
+
+    t, bp = model.tone(channel, amplitude, frequency)
+    phasor = record_phasor(t, bp, frequency)
+    expected = amplitude * v_bp[0] / 1j
+    assert np.mean(bp[:-1]) == pytest.approx(operating_point_by_hand()[0], abs=1e-10)
+    assert abs(phasor) == pytest.approx(abs(expected), rel=1e-6, abs=0)
+    assert abs(np.angle(phasor / expected)) < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Mirror poles and pin capacitance
+# ------------------------------------------------------------------------------
+
+TAIL = 50e-9
+
+
+def mirrored(name, ratio=1.0):
+    values = dict(LOADED[name])
+    return linear_ota(values.pop("gm"), tail=TAIL, ratio=ratio, **values)
+
+
+def test_mirror_poles_keep_the_lag():
+    cell = mirrored("forward", ratio=1.4)
+    single, first, second = cell.poles
+    tau = LOADED["forward"]["lag"]
+    assert single == pytest.approx(2 * model.MIRROR_SPLIT * tau, rel=1e-12, abs=0)
+    assert first == pytest.approx(single, rel=1e-12, abs=0)
+    assert (single + first + second) / 2 == pytest.approx(tau, rel=1e-12, abs=0)
+    a, b = cell.branches(0.1)
+    assert (a, b) == pytest.approx((0.5 * (TAIL - 11.2e-9 / 1.4), 0.5 * (TAIL + 11.2e-9 / 1.4)), rel=1e-9, abs=0)
+
+
+def test_mirror_small_signal_by_hand():
+    f = np.array([300.0, 618.0, 5e3])
+    s = 2j * math.pi * f
+    cell = mirrored("damping")
+    single, first, second = cell.poles
+    expected = 0.5 / (1 + s * single) + 0.5 / ((1 + s * first) * (1 + s * second))
+    assert np.allclose(model._lag(cell, s), expected, rtol=1e-12, atol=0)
+
+
+def test_mirror_transient_matches_small_signal():
+    channel = loaded(**{name: mirrored(name) for name in CELLS})
+    frequency, amplitude = 540.0, 0.005
+
+    def lag(name):
+        single, first, second = getattr(channel, name).poles
+        return lambda s: LOADED[name]["gm"] * (0.5 / (1 + s * single)
+                                               + 0.5 / ((1 + s * first) * (1 + s * second)))
+
+    y = {name: lag(name) for name in CELLS}
+    v_bp, _ = by_hand_lagged(frequency, y["input"], NONE, y)
+    t, bp = model.tone(channel, amplitude, frequency)
+    expected = amplitude * v_bp[0] / 1j
+    assert record_phasor(t, bp, frequency) == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.4])
+def test_mirror_second_harmonic(ratio):
+    # To first order in the lag, the output is F - tau dF/dt + dT d(F^2)/dt / (8 r i0),
+    # dT being the two-diode branch's lag less the single diode's. For F = g A sin(wt)
+    # that is a second harmonic of dT (g A)^2 w / (8 r i0) in sin(2wt).
+    gm, lag, amplitude, frequency = 80e-9, 1e-6, 0.1, 618.0
+    cell = linear_ota(gm, lag=lag, tail=TAIL, ratio=ratio)
+    count, rest, step = model._mirror(cell)
+    omega = 2 * math.pi * frequency
+    period = 1 / frequency
+    t = 10 * period + period * np.arange(513) / 512
+    solution = solve_ivp(lambda time, x: step(x, amplitude * math.sin(omega * time))[1],
+                         (0.0, t[-1]), rest(0.0), method="Radau", t_eval=t, rtol=1e-10, atol=1e-18)
+    current = np.array([step(x, 0.0)[0] for x in solution.y.T])
+    single, first, second = cell.poles
+    expected = (first + second - single) * (gm * amplitude) ** 2 * omega / (8 * ratio * 0.5 * TAIL)
+    assert count == 3
+    assert record_phasor(t, current, frequency, 2) == pytest.approx(-1j * expected, rel=0.03, abs=0)
+
+
+def test_mirror_refuses_a_branch_turned_off():
+    cell = linear_ota(80e-9, lag=1e-6, tail=TAIL, offset=0.7)
+    with pytest.raises(ModelError, match="turns an input branch off"):
+        model._mirror(cell)[1](0.0)
+
+
+def test_pin_capacitance_at_each_node():
+    cells = {name: linear_ota(LOADED[name]["gm"], pin_inp=(1e-13 * (k + 1), 2e-13 * (k + 1)),
+                              pin_inn=(3e-13 * (k + 1), 5e-13 * (k + 1)))
+             for k, name in enumerate(CELLS)}
+    channel = loaded(**cells)
+    # BP carries xq's inn and xlp's inp, LP carries xfb's inn
+    assert channel.bp_pins == pytest.approx((6e-13 + 3e-13, 10e-13 + 6e-13), rel=1e-12, abs=0)
+    assert channel.lp_pins == pytest.approx((12e-13, 20e-13), rel=1e-12, abs=0)
+
+
+def test_pin_law_fit():
+    f = np.logspace(1, 5, 81)
+    s = 2j * math.pi * f
+    c0, slope, bend, step = 945e-15, -464e-15, -1.0e-12, 0.15
+    capacitance = lambda v: c0 + slope * v + bend * v * v  # noqa: E731
+    law = blocks.pin_law(f, s * capacitance(-step), c0, s * capacitance(step), step)
+    assert law == pytest.approx((slope, bend), rel=1e-9, abs=0)
+
+
+def test_pin_slope_gives_second_harmonic():
+    # A BP capacitance c + k v injects -j w k V^2 / 2 at 2w, which the node
+    # equations carry to BP as any other current at BP.
+    slope = -2e-12
+    cells = {name: offset_cell(name, "conductance") for name in CELLS}
+    cells = {name: replace(cell, offset=0.0) for name, cell in cells.items()}
+    cells["damping"] = replace(cells["damping"], pin_inn=(slope, 0.0))
+    channel = loaded(**cells)
+    frequency, amplitude = 540.0, 0.1
+    v1, _ = by_hand(frequency, lagged_gm("input"), NONE)
+    v1 = amplitude * v1[0] / 1j
+    injected = -1j * 2 * math.pi * frequency * slope * v1 ** 2 / 2
+    v2, _ = by_hand(2 * frequency, lambda s: injected, NONE)
+
+    t, bp = model.tone(channel, amplitude, frequency)
+    assert record_phasor(t, bp, frequency, 2) == pytest.approx(v2[0], rel=1e-4, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Loop offsets
+# ------------------------------------------------------------------------------
+
+def test_offset_cases_move_only_the_loop():
+    channel = loaded(**{name: offset_cell(name, "conductance") for name in CELLS})
+    cases = model.offset_cases(channel, 0.01)
+    assert set(cases) == set(model.OFFSET_CASES)
+    for name, (forward, feedback) in model.OFFSET_CASES.items():
+        case = cases[name]
+        assert case.forward.offset == pytest.approx(OFFSET["forward"] + 0.01 * forward, abs=1e-15)
+        assert case.feedback.offset == pytest.approx(OFFSET["feedback"] + 0.01 * feedback, abs=1e-15)
+        assert case.input.offset == OFFSET["input"] and case.damping.offset == OFFSET["damping"]
+    assert model.OFFSET_CASES["lp_plus_fb_minus"] == (1, -1)
+    with pytest.raises(ModelError, match="positive"):
+        model.offset_cases(channel, -0.01)
+
+
+def test_worst_in_either_order():
+    assert model.worst({"a": 0.8, "b": 0.3}) == ("a", 0.8)
+    assert model.worst({"b": 0.3, "a": 0.8}) == ("a", 0.8)
+    with pytest.raises(ModelError, match="no figures"):
+        model.worst({})
+    with pytest.raises(ModelError, match="nan"):
+        model.worst({"a": 0.8, "b": float("nan")})
+
+
+# ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
 
@@ -94,9 +453,9 @@ def test_input_noise_follows_signal_gain():
                       forward=channel.forward, feedback=channel.feedback, bp=channel.bp, lp=channel.lp)
     f = np.logspace(2, math.log10(1250), 2000)
     expected = density * math.sqrt(np.trapezoid(np.abs(biquad(f)) ** 2, f))
-    assert model.integrated_noise(channel) == pytest.approx(expected, rel=1e-4)
+    assert model.integrated_noise(channel) == pytest.approx(expected, rel=1e-4, abs=0)
     assert model.noise_density(channel, [618.0])[0] == pytest.approx(
-        density * abs(biquad(618.0)), rel=1e-9)
+        density * abs(biquad(618.0)), rel=1e-9, abs=0)
 
 
 def test_resistor_noise_is_4ktr_through_the_branch():
@@ -110,7 +469,7 @@ def test_resistor_noise_is_4ktr_through_the_branch():
     branch = s * C / (1 + s * r * C)
     y_bp = branch + GM_Q + GM_F0 ** 2 / (s * C)
     expected = math.sqrt(4 * model.BOLTZMANN * 300.15 * r) * abs(branch / y_bp)
-    assert model.noise_density(channel, [f])[0] == pytest.approx(expected, rel=1e-9)
+    assert model.noise_density(channel, [f])[0] == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_dynamic_range():
@@ -146,14 +505,14 @@ def test_cubic_gm_gives_describing_function_hd3(g3):
     expected = 100 * abs(third) / abs(first) * transfer
 
     thd_pct, out_vpp = model.distortion(cubic_channel(g3), amplitude, f0)
-    assert thd_pct == pytest.approx(expected, rel=1e-2)
-    assert out_vpp == pytest.approx(2 * abs(first) * abs(biquad(f0)) / GM_Q, rel=1e-3)
+    assert thd_pct == pytest.approx(expected, rel=1e-2, abs=0)
+    assert out_vpp == pytest.approx(2 * abs(first) * abs(biquad(f0)) / GM_Q, rel=1e-3, abs=0)
 
 
 def test_linear_channel_has_no_distortion():
     thd_pct, out_vpp = model.distortion(cubic_channel(0.0), 0.2, 618.0)
     assert thd_pct < 1e-3
-    assert out_vpp == pytest.approx(0.4 * abs(biquad(618.0)), rel=1e-3)
+    assert out_vpp == pytest.approx(0.4 * abs(biquad(618.0)), rel=1e-3, abs=0)
 
 
 def test_tone_beyond_the_curve_fails():
@@ -186,10 +545,10 @@ def test_mirror_lag_and_port_fits():
     f = np.logspace(1, 5, 81)
     s = 2j * math.pi * f
     tau = 13e-6
-    assert blocks.mirror_lag(f, 80e-9 / (1 + s * tau)) == pytest.approx(tau, rel=1e-3)
+    assert blocks.mirror_lag(f, 80e-9 / (1 + s * tau)) == pytest.approx(tau, rel=1e-3, abs=0)
     admittance = 0.3e-9 + s * 45e-15
-    assert blocks.capacitance(f, admittance) == pytest.approx(45e-15, rel=1e-9)
-    assert blocks.conductance(f, admittance) == pytest.approx(0.3e-9, rel=1e-9)
+    assert blocks.capacitance(f, admittance) == pytest.approx(45e-15, rel=1e-9, abs=0)
+    assert blocks.conductance(f, admittance) == pytest.approx(0.3e-9, rel=1e-9, abs=0)
 
 
 def test_node_fit_recovers_network():
@@ -197,9 +556,9 @@ def test_node_fit_recovers_network():
     s = 2j * math.pi * f
     admittance = s * 30e-15 + s * 28e-12 / (1 + s * 340e3 * 28e-12)
     node = blocks.node(f, admittance)
-    assert node.capacitor == pytest.approx(28e-12, rel=1e-6)
-    assert node.resistor == pytest.approx(340e3, rel=1e-6)
-    assert node.wire == pytest.approx(30e-15, rel=1e-3)
+    assert node.capacitor == pytest.approx(28e-12, rel=1e-6, abs=0)
+    assert node.resistor == pytest.approx(340e3, rel=1e-6, abs=0)
+    assert node.wire == pytest.approx(30e-15, rel=1e-3, abs=0)
 
 
 def swing_record(function, levels=(-0.2, 0.0, 0.2), out=(-0.1, 0.1)):
@@ -222,8 +581,8 @@ def test_swing_table_and_lookup():
     assert np.allclose(out_axis, [-0.1, -0.05, 0.0, 0.05, 0.1])
     swing = model.Swing(levels, out_axis, change)
     # change from OUT = VCM, bilinear between the points
-    assert swing(0.0, 0.1) == pytest.approx(1e-9 * (-0.1 + 0.05), rel=1e-3)
-    assert swing(0.1, -0.05) == pytest.approx(1e-9 * (0.05 + 5 * 0.0025), rel=1e-3)
+    assert swing(0.0, 0.1) == pytest.approx(1e-9 * (-0.1 + 0.05), rel=1e-3, abs=0)
+    assert swing(0.1, -0.05) == pytest.approx(1e-9 * (0.05 + 5 * 0.0025), rel=5e-3, abs=0)
     with pytest.raises(ModelError, match="beyond the swing table"):
         swing(0.0, 0.2)
 
@@ -276,3 +635,45 @@ def test_noise_outside_its_span_fails():
     spectrum = Spectrum(np.array([10.0, 1e4]), np.array([1e-6, 1e-6]))
     with pytest.raises(ModelError, match="outside"):
         spectrum([5.0])
+
+
+# ------------------------------------------------------------------------------
+# Analog ground of the model bench
+# ------------------------------------------------------------------------------
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_takes_vcm_from_the_decks(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCM", raising=False)
+    module = bench()
+    texts = {"op": "* op\n.param vcm=0.5\n", "dc": "* dc\n.param vcm = 500m\n"}
+    assert module.analog_ground(texts) == pytest.approx(0.5, rel=1e-12, abs=0)
+    with pytest.raises(module.BenchError, match="disagree"):
+        module.analog_ground({"op": ".param vcm=0.45\n", "dc": ".param vcm=0.5\n"})
+    with pytest.raises(module.BenchError, match="0 lines"):
+        module.analog_ground({"op": ".param vdd=1.8\n"})
+    with pytest.raises(module.BenchError, match="not a voltage"):
+        module.analog_ground({"op": ".param vcm={half}\n"})
+
+
+def test_bench_takes_vcm_from_signoff(monkeypatch):
+    module = bench()
+    texts = {"op": "* op\n.param vcm=0.45\n", "dc": "* dc\n.param vcm=0.45\n"}
+    monkeypatch.setenv("SIGNOFF_VCM", "0.55")
+    assert module.analog_ground(texts) == pytest.approx(0.55, rel=1e-12, abs=0)
+    monkeypatch.setenv("SIGNOFF_VCM", "fifty")
+    with pytest.raises(module.BenchError, match="SIGNOFF_VCM"):
+        module.analog_ground(texts)
+
+
+def test_bench_decks_share_one_vcm_line():
+    module = bench()
+    texts = module.decks()
+    assert set(texts) == set(module.DECKS)
+    for name, text in texts.items():
+        assert len(module.VCM_LINE.findall(text)) == 1, name

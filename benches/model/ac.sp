@@ -7,6 +7,8 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vcm=0.45
+.param pin_step=0.15
+.csparam pin_step_v={pin_step}
 
 * supply and analog ground
 vdd vdd 0 {vdd}
@@ -73,6 +75,64 @@ vob3 ob3 vcm_src dc 0 ac 1
 rob3 ob3 out_b3 10k
 xb3 inp_b3 inn_b3 out_b3 vdd fixture_ota_f0
 
+* each driven pin again 0.15 V below and above VCM, for the slope and bend of
+* its capacitance against its own voltage
+vaplo saplo vcm_src dc {-pin_step} ac 1
+rpaplo saplo inp_aplo 10k
+rnaplo vcm_src inn_aplo 10k
+voaplo oaplo vcm_src 0
+roaplo oaplo out_aplo 10k
+xaplo inp_aplo inn_aplo out_aplo vdd fixture_ota
+
+vaphi saphi vcm_src dc {pin_step} ac 1
+rpaphi saphi inp_aphi 10k
+rnaphi vcm_src inn_aphi 10k
+voaphi oaphi vcm_src 0
+roaphi oaphi out_aphi 10k
+xaphi inp_aphi inn_aphi out_aphi vdd fixture_ota
+
+rpanlo vcm_src inp_anlo 10k
+vanlo sanlo vcm_src dc {-pin_step} ac 1
+rnanlo sanlo inn_anlo 10k
+voanlo oanlo vcm_src 0
+roanlo oanlo out_anlo 10k
+xanlo inp_anlo inn_anlo out_anlo vdd fixture_ota
+
+rpanhi vcm_src inp_anhi 10k
+vanhi sanhi vcm_src dc {pin_step} ac 1
+rnanhi sanhi inn_anhi 10k
+voanhi oanhi vcm_src 0
+roanhi oanhi out_anhi 10k
+xanhi inp_anhi inn_anhi out_anhi vdd fixture_ota
+
+vbplo sbplo vcm_src dc {-pin_step} ac 1
+rpbplo sbplo inp_bplo 10k
+rnbplo vcm_src inn_bplo 10k
+vobplo obplo vcm_src 0
+robplo obplo out_bplo 10k
+xbplo inp_bplo inn_bplo out_bplo vdd fixture_ota_f0
+
+vbphi sbphi vcm_src dc {pin_step} ac 1
+rpbphi sbphi inp_bphi 10k
+rnbphi vcm_src inn_bphi 10k
+vobphi obphi vcm_src 0
+robphi obphi out_bphi 10k
+xbphi inp_bphi inn_bphi out_bphi vdd fixture_ota_f0
+
+rpbnlo vcm_src inp_bnlo 10k
+vbnlo sbnlo vcm_src dc {-pin_step} ac 1
+rnbnlo sbnlo inn_bnlo 10k
+vobnlo obnlo vcm_src 0
+robnlo obnlo out_bnlo 10k
+xbnlo inp_bnlo inn_bnlo out_bnlo vdd fixture_ota_f0
+
+rpbnhi vcm_src inp_bnhi 10k
+vbnhi sbnhi vcm_src dc {pin_step} ac 1
+rnbnhi sbnhi inn_bnhi 10k
+vobnhi obnhi vcm_src 0
+robnhi obnhi out_bnhi 10k
+xbnhi inp_bnhi inn_bnhi out_bnhi vdd fixture_ota_f0
+
 * buffer driven at its input, 1 pF load
 vbuf buf_src vcm_src dc 0 ac 1
 rbuf buf_src buf_in 10k
@@ -81,6 +141,7 @@ cload buf_out 0 1p
 
 .control
 ac dec 20 10 100k
+echo "pin_step_v = $&pin_step_v"
 
 * transadmittance from each input, pin admittances into each pin
 let gm_p_ota    = i(voa1)/v(inp_a1)
@@ -93,11 +154,21 @@ let gm_n_ota_f0  = i(vob2)/v(inn_b2)
 let y_inp_ota_f0 = -i(vpb1)/v(inp_b1)
 let y_inn_ota_f0 = -i(vnb2)/v(inn_b2)
 let y_out_ota_f0 = -i(vob3)/v(out_b3)
+let y_inp_lo_ota = -i(vaplo)/v(inp_aplo)
+let y_inp_hi_ota = -i(vaphi)/v(inp_aphi)
+let y_inn_lo_ota = -i(vanlo)/v(inn_anlo)
+let y_inn_hi_ota = -i(vanhi)/v(inn_anhi)
+let y_inp_lo_ota_f0 = -i(vbplo)/v(inp_bplo)
+let y_inp_hi_ota_f0 = -i(vbphi)/v(inp_bphi)
+let y_inn_lo_ota_f0 = -i(vbnlo)/v(inn_bnlo)
+let y_inn_hi_ota_f0 = -i(vbnhi)/v(inn_bnhi)
 let gain_buffer = v(buf_out)/v(buf_in)
 let y_in_buffer = -i(vbuf)/v(buf_in)
 
 wrdata model_ac_ota.txt gm_p_ota gm_n_ota y_inp_ota y_inn_ota y_out_ota
 wrdata model_ac_ota_f0.txt gm_p_ota_f0 gm_n_ota_f0 y_inp_ota_f0 y_inn_ota_f0 y_out_ota_f0
 wrdata model_ac_buffer.txt gain_buffer y_in_buffer
+wrdata model_ac_pins_ota.txt y_inp_lo_ota y_inp_hi_ota y_inn_lo_ota y_inn_hi_ota
+wrdata model_ac_pins_ota_f0.txt y_inp_lo_ota_f0 y_inp_hi_ota_f0 y_inn_lo_ota_f0 y_inn_hi_ota_f0
 .endc
 .end
