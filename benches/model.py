@@ -23,7 +23,13 @@ THD_VPP   = 0.4
 LEVELS    = [0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7]
 NOISE_HZ  = np.logspace(2, np.log10(1250.0), 60)
 
+# 3 sigma of the ota_f0 offset, 3 x 3.62 mV, from 30 samples of the extracted
+# cell (signoff sim signoff/ciegm.toml ota_f0_offset --corner tt --samples 30)
+LOOP_OFFSET_V = 10.86e-3
+
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+VCM_LINE   = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+VOLTS      = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(m?)(?:v)?$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -42,10 +48,35 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def simulate(name, settings):
-    """Write one deck with the corner's header and cells, run it, check its log."""
+def volts(text, source):
+    match = VOLTS.match(text.strip())
+    if not match:
+        raise BenchError(f"{source}: {text!r} is not a voltage")
+    return float(match.group(1)) * (1e-3 if match.group(2) else 1.0)
+
+
+def analog_ground(texts):
+    """VCM from SIGNOFF_VCM where signoff sets it, else the one value of every deck."""
+    found = {}
+    for name, text in texts.items():
+        values = VCM_LINE.findall(text)
+        if len(values) != 1:
+            raise BenchError(f"{name}.sp: {len(values)} lines of .param vcm, expected one")
+        found[name] = volts(values[0], f"{name}.sp")
+    if os.environ.get("SIGNOFF_VCM"):
+        return volts(os.environ["SIGNOFF_VCM"], "SIGNOFF_VCM")
+    if len(set(found.values())) != 1:
+        raise BenchError(f"the decks disagree on VCM: {found}")
+    return next(iter(found.values()))
+
+
+def decks():
+    return {name: (ROOT / "benches" / "model" / f"{name}.sp").read_text() for name in DECKS}
+
+
+def simulate(name, text, vcm, settings):
+    """Write one deck with the corner's header, cells and VCM, run it, check its log."""
     directory = Path(settings["SIGNOFF_DIR"])
-    text = (ROOT / "benches" / "model" / f"{name}.sp").read_text()
     deck = Template(text).safe_substitute(
         SIGNOFF_HEADER=settings["SIGNOFF_HEADER"],
         SIGNOFF_NETLIST=settings["SIGNOFF_NETLIST"],
@@ -53,6 +84,7 @@ def simulate(name, settings):
     )
     if re.search(r"\$(SIGNOFF_\w+|ROOT)\b", deck):
         raise BenchError(f"{name}.sp: a path was left unset")
+    deck = VCM_LINE.sub(f".param vcm={vcm:.6g}", deck)
     (directory / f"{name}.sp").write_text(deck)
 
     run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
@@ -76,12 +108,20 @@ def write_columns(path, rows, header):
             stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
+def loop_offsets(channel):
+    """THD at THD_VPP with xlp and xfb moved by LOOP_OFFSET_V in each case."""
+    cases = model.offset_cases(channel, LOOP_OFFSET_V)
+    return {name: model.distortion_at(case, THD_VPP, TONE_HZ, passes=1)[0] for name, case in cases.items()}
+
+
 def main():
     try:
         settings = environment()
         directory = Path(settings["SIGNOFF_DIR"])
-        for name in DECKS:
-            simulate(name, settings)
+        texts = decks()
+        vcm = analog_ground(texts)
+        for name, text in texts.items():
+            simulate(name, text, vcm, settings)
 
         channel = blocks.channel(directory, float(settings["SIGNOFF_TEMP"]))
         figures = model.bandpass(channel)
@@ -93,6 +133,8 @@ def main():
         level = model.thd_limit_level(channel, TONE_HZ)
         noise = model.integrated_noise(channel)
         density = model.noise_density(channel, NOISE_HZ)
+        offsets = loop_offsets(channel)
+        _, thd_offset = model.worst(offsets)
     except (BenchError, model.ModelError, measure.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -124,6 +166,8 @@ def main():
         ("c_bp_pf",              1e12 * channel.c_bp,              "{:.4f}"),
         ("c_lp_pf",              1e12 * channel.c_lp,              "{:.4f}"),
     ]
+    printed += [(f"thd_offset_{name}_pct", value, "{:.4f}") for name, value in offsets.items()]
+    printed += [("thd_model_offset_pct", thd_offset, "{:.4f}"), ("vcm_v", vcm, "{:.4f}")]
     for name, value, form in printed:
         print(f"{name} = {form.format(value)}")
     return 0

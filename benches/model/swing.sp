@@ -30,12 +30,12 @@ xdut inp inn out iref vdd 0 ota_f0
 
 * A slow transient in place of a DC sweep, because signoff's HSPICE-compatible
 * setup makes each DC point restart from source or gmin stepping. The input
-* steps through nine levels, one a second, and the output ramps from -0.45 V
-* to +0.9 V about VCM in the middle 0.9 s of each, then returns.
+* steps through nine levels, one a second, and the output ramps from ground
+* to 0.9 V above VCM in the middle 0.9 s of each, then returns.
 vid vid_src vcm_src pwl(0 -0.8 1 -0.8 1.002 -0.6 2 -0.6 2.002 -0.4 3 -0.4
 + 3.002 -0.2 4 -0.2 4.002 0.0 5 0.0 5.002 0.2 6 0.2
 + 6.002 0.4 7 0.4 7.002 0.6 8 0.6 8.002 0.8 9 0.8)
-vout out_src vcm_src pwl(0 -0.45 0.05 -0.45 0.95 0.9 1 -0.45) r=0
+vout out_src vcm_src pwl(0 {-vcm} 0.05 {-vcm} 0.95 0.9 1 {-vcm}) r=0
 
 rpa vid_src inp_a 10k
 rna vcm_src inn_a 10k
