@@ -75,3 +75,28 @@ signoff: netlists layout
 
 clean:
 	rm -rf build
+
+# Each patch in tests/cases/model_mutations plants one bug in the model on a
+# copy of the tree, and tests/test_model.py must fail on every copy. The table
+# of build/mutations/table.md is the one recorded in doc/notes/model-mutations.md.
+MUTATIONS := $(sort $(wildcard tests/cases/model_mutations/*.patch))
+
+.PHONY: mutations
+mutations:
+	@rm -rf build/mutations && mkdir -p build/mutations
+	@status=0; table=build/mutations/table.md; \
+	printf '| Patch | Change | Failed tests | First failure |\n|-------|--------|--------------|---------------|\n' > $$table; \
+	for patch in $(MUTATIONS); do \
+	  name=$$(basename $$patch .patch); copy=build/mutations/$$name; mkdir -p $$copy; \
+	  git ls-files -z --cached --others --exclude-standard | tar --null -T - -cf - | tar -xf - -C $$copy; \
+	  if ! patch -s -p1 -d $$copy < $$patch; then echo "$$name: does not apply"; status=1; continue; fi; \
+	  if (cd $$copy && $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_model.py) > $$copy.log 2>&1; then \
+	    echo "$$name: survived"; status=1; failed=0; first=none; \
+	  else \
+	    failed=$$(grep -c '^FAILED' $$copy.log); \
+	    first=$$(grep -m1 '^FAILED' $$copy.log | sed 's/^FAILED tests\/test_model.py:://; s/ - .*//'); \
+	    echo "$$name: $$failed failed, first $$first"; \
+	  fi; \
+	  change=$$(sed -n 's/^Change: //p' $$patch | sed 's/\.$$//'); \
+	  echo "| $$name | $$change | $$failed | $$first |" >> $$table; \
+	done; exit $$status
