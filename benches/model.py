@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 from string import Template
 
@@ -17,11 +18,12 @@ sys.path.insert(0, str(ROOT))
 
 from ciegm import blocks, measure, model  # noqa: E402
 
-DECKS     = ["op", "dc", "swing", "ac", "passive", "noise", "channel"]
-TONE_HZ   = 618.0
-THD_VPP   = 0.4
-LEVELS    = [0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7]
-NOISE_HZ  = np.logspace(2, np.log10(1250.0), 60)
+DECKS        = ["op", "dc", "swing", "ac", "passive", "noise", "tone", "channel"]
+TONE_HZ      = 618.0
+TONE_PERIODS = 4
+THD_VPP      = 0.4
+LEVELS       = [0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7]
+NOISE_HZ     = np.logspace(2, np.log10(1250.0), 60)
 
 # 3 sigma of the ota_f0 offset, 3 x 3.62 mV, from 30 samples of the extracted
 # cell (signoff sim signoff/ciegm.toml ota_f0_offset --corner tt --samples 30)
@@ -108,6 +110,28 @@ def write_columns(path, rows, header):
             stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
+def harmonic(t, v, frequency, periods, order):
+    """Phasor of one harmonic over the last whole periods of a record."""
+    length = periods / frequency
+    grid = t[-1] - length + length * np.arange(64 * periods) / (64 * periods)
+    return 2.0 * np.mean(np.interp(grid, t, v) * np.exp(-2j * np.pi * order * frequency * grid))
+
+
+def tone_errors(channel, directory):
+    """Error of each cell's second harmonic under the tone deck, in % of the transistors'."""
+    data = measure.read_columns(directory / "model_tone.txt", 10)
+    t, vid = data[:, 0], data[:, 1]
+    drive = lambda time: float(np.interp(time, t, vid))  # noqa: E731
+    errors = {}
+    for column, name in zip((3, 5, 7, 9), ("input", "damping", "forward", "feedback")):
+        cell = getattr(channel, name)
+        measured = harmonic(t, data[:, column], TONE_HZ, TONE_PERIODS, 2)
+        for label, variant in (("", cell), ("_fixed_lag", replace(cell, tail=0.0))):
+            modelled = harmonic(t, model.cell_tone(variant, drive, t), TONE_HZ, TONE_PERIODS, 2)
+            errors[f"{name}{label}"] = 100.0 * abs(modelled - measured) / abs(measured)
+    return errors
+
+
 def loop_offsets(channel):
     """THD at THD_VPP with xlp and xfb moved by LOOP_OFFSET_V in each case."""
     cases = model.offset_cases(channel, LOOP_OFFSET_V)
@@ -134,6 +158,7 @@ def main():
         noise = model.integrated_noise(channel)
         density = model.noise_density(channel, NOISE_HZ)
         offsets = loop_offsets(channel)
+        tones = tone_errors(channel, directory)
         _, thd_offset = model.worst(offsets)
     except (BenchError, model.ModelError, measure.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -168,6 +193,7 @@ def main():
     ]
     printed += [(f"thd_offset_{name}_pct", value, "{:.4f}") for name, value in offsets.items()]
     printed += [("thd_model_offset_pct", thd_offset, "{:.4f}"), ("vcm_v", vcm, "{:.4f}")]
+    printed += [(f"tone_h2_error_{name}_pct", value, "{:.1f}") for name, value in tones.items()]
     for name, value, form in printed:
         print(f"{name} = {form.format(value)}")
     return 0

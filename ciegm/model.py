@@ -477,6 +477,21 @@ def tone(channel, amplitude, frequency):
     return solution.t, solution.y[0]
 
 
+def cell_tone(cell, drive, t):
+    """Output current of one OTA at times t, driven by vid = drive(time) from zero, OUT at VCM."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or t[0] < 0.0 or not np.all(np.diff(t) > 0):
+        raise ModelError("tone times must ascend from zero or later")
+    _, rest, step = _mirror(cell)
+
+    # The states are currents of some 10 nA, so ATOL is set for them alone.
+    solution = solve_ivp(lambda time, x: step(x, drive(time))[1], (0.0, t[-1]), rest(drive(0.0)),
+                         method="Radau", t_eval=t, rtol=RTOL, atol=1e-16)
+    if not solution.success:
+        raise ModelError(f"transient failed: {solution.message}")
+    return np.array([step(state, 0.0)[0] for state in solution.y.T])
+
+
 def distortion(channel, amplitude, frequency):
     """THD in % and the fundamental in Vpp at OUT."""
     t, v_bp = tone(channel, amplitude, frequency)

@@ -352,23 +352,34 @@ def test_mirror_transient_matches_small_signal():
 
 
 @pytest.mark.parametrize("ratio", [1.0, 1.4])
-def test_mirror_second_harmonic(ratio):
+def test_mirror_second_harmonic(ratio, monkeypatch):
     # To first order in the lag, the output is F - tau dF/dt + dT d(F^2)/dt / (8 r i0),
     # dT being the two-diode branch's lag less the single diode's. For F = g A sin(wt)
-    # that is a second harmonic of dT (g A)^2 w / (8 r i0) in sin(2wt).
+    # that is a second harmonic of dT (g A)^2 w / (8 r i0) in sin(2wt). The lag is
+    # short for the first-order answer, so the harmonic is small and RTOL is tightened.
+    monkeypatch.setattr(model, "RTOL", 1e-10)
     gm, lag, amplitude, frequency = 80e-9, 1e-6, 0.1, 618.0
     cell = linear_ota(gm, lag=lag, tail=TAIL, ratio=ratio)
-    count, rest, step = model._mirror(cell)
     omega = 2 * math.pi * frequency
     period = 1 / frequency
     t = 10 * period + period * np.arange(513) / 512
-    solution = solve_ivp(lambda time, x: step(x, amplitude * math.sin(omega * time))[1],
-                         (0.0, t[-1]), rest(0.0), method="Radau", t_eval=t, rtol=1e-10, atol=1e-18)
-    current = np.array([step(x, 0.0)[0] for x in solution.y.T])
+    current = model.cell_tone(cell, lambda time: amplitude * math.sin(omega * time), t)
     single, first, second = cell.poles
     expected = (first + second - single) * (gm * amplitude) ** 2 * omega / (8 * ratio * 0.5 * TAIL)
-    assert count == 3
     assert record_phasor(t, current, frequency, 2) == pytest.approx(-1j * expected, rel=0.03, abs=0)
+
+
+def test_fixed_lag_tone_is_linear():
+    gm, lag, amplitude, frequency = 80e-9, 13e-6, 0.2, 618.0
+    cell = linear_ota(gm, lag=lag)
+    omega = 2 * math.pi * frequency
+    t = 10 / frequency + np.arange(513) / 512 / frequency
+    current = model.cell_tone(cell, lambda time: amplitude * math.sin(omega * time), t)
+    expected = gm * amplitude / (1 + 1j * omega * lag) / 1j
+    assert record_phasor(t, current, frequency) == pytest.approx(expected, rel=1e-5, abs=0)
+    assert abs(record_phasor(t, current, frequency, 2)) < 1e-6 * abs(expected)
+    with pytest.raises(ModelError, match="ascend"):
+        model.cell_tone(cell, math.sin, t[::-1])
 
 
 def test_mirror_refuses_a_branch_turned_off():
@@ -677,3 +688,11 @@ def test_bench_decks_share_one_vcm_line():
     assert set(texts) == set(module.DECKS)
     for name, text in texts.items():
         assert len(module.VCM_LINE.findall(text)) == 1, name
+
+
+def test_bench_harmonic_phasor():
+    module = bench()
+    t = np.linspace(0.0, 6 / 618.0, 6001)
+    v = 0.3 * np.sin(2 * math.pi * 618.0 * t) + 0.02 * np.cos(2 * math.pi * 1236.0 * t + 0.4)
+    assert module.harmonic(t, v, 618.0, 4, 1) == pytest.approx(-0.3j, rel=1e-4, abs=0)
+    assert module.harmonic(t, v, 618.0, 4, 2) == pytest.approx(0.02 * np.exp(0.4j), rel=1e-3, abs=0)

@@ -1,0 +1,59 @@
+* model tone: output current of ota and ota_f0 under a 618 Hz tone
+* ==============================================================================
+* tone.sp    Large-signal dynamics of the cells for the channel model
+* ==============================================================================
+
+.option num_threads=1
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param vcm=0.45
+
+* supply and analog ground
+vdd vdd 0 {vdd}
+vcm vcm_src 0 {vcm}
+
+* one cell with its own bias bank
+.subckt fixture_ota inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota
+.ends
+
+.subckt fixture_ota_f0 inp inn out vdd
+iref iref 0 100n
+xbias iref vdd 0 bias
+xdut inp inn out iref vdd 0 ota_f0
+.ends
+
+* Each cell is driven as the biquad drives it, from inp or from inn, with
+* the output held at VCM, so that the second harmonic of its current shows
+* how its mirrors follow the signal. 0.2 V peak and 5 periods.
+vsig sig vcm_src dc 0 sin(0 0.2 618)
+vneg neg vcm_src dc 0 sin(0 -0.2 618)
+
+rpa_p sig inp_a_p 10k
+rna_p vcm_src inn_a_p 10k
+xa_p inp_a_p inn_a_p out_a_p vdd fixture_ota
+vhold_a_p out_a_p vcm_src 0
+
+rpa_n vcm_src inp_a_n 10k
+rna_n neg inn_a_n 10k
+xa_n inp_a_n inn_a_n out_a_n vdd fixture_ota
+vhold_a_n out_a_n vcm_src 0
+
+rpb_p sig inp_b_p 10k
+rnb_p vcm_src inn_b_p 10k
+xb_p inp_b_p inn_b_p out_b_p vdd fixture_ota_f0
+vhold_b_p out_b_p vcm_src 0
+
+rpb_n vcm_src inp_b_n 10k
+rnb_n neg inn_b_n 10k
+xb_n inp_b_n inn_b_n out_b_n vdd fixture_ota_f0
+vhold_b_n out_b_n vcm_src 0
+
+.control
+tran 2u 8.09m 0 5u
+let vid = v(sig) - v(vcm_src)
+wrdata model_tone.txt vid i(vhold_a_p) i(vhold_a_n) i(vhold_b_p) i(vhold_b_n)
+.endc
+.end
