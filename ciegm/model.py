@@ -389,6 +389,7 @@ def _mirror(cell):
     floor = 1e-3 * centre
 
     # A diode's pole is proportional to its own current, tau(i) = tau * centre / i.
+    # The floor keeps a branch that the input turns nearly off from freezing.
     def rest(vid):
         a, b = cell.branches(vid)
         if min(a, b) <= 0.0:
