@@ -8,7 +8,7 @@ CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
 PYTHON  := python3
 
-.PHONY: all netlists layout picture sizing benches crossings vcm curves check test signoff clean
+.PHONY: all netlists layout picture sizing benches crossings vcm curves integration check test signoff clean
 
 all: benches
 

@@ -26,7 +26,9 @@ LEVELS       = [0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7]
 NOISE_HZ     = np.logspace(2, np.log10(1250.0), 60)
 
 # 3 sigma of the ota_f0 offset, 3 x 3.62 mV, from 30 samples of the extracted
-# cell (signoff sim signoff/ciegm.toml ota_f0_offset --corner tt --samples 30)
+# cell as first drawn (signoff sim signoff/ciegm.toml ota_f0_offset --corner tt
+# --samples 30, VCM 0.45 V). The redrawn cell gave a smaller sigma in the same
+# run, so the larger is kept.
 LOOP_OFFSET_V = 10.86e-3
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)

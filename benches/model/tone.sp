@@ -6,7 +6,7 @@
 .option num_threads=1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.param vcm=0.45
+.param vcm=0.50
 
 * supply and analog ground
 vdd vdd 0 {vdd}
