@@ -29,7 +29,7 @@ LIMITS   = "signoff/ciegm.limits.toml"
 OUT      = "build/curves"
 FIGURES  = "doc/curves"
 DOCUMENT = "doc/curves.md"
-CORES    = 3
+CORES    = 2
 
 CORNERS        = ("tt", "slow", "fast")
 IREF_NA        = (50, 75, 100, 125, 150, 175, 200)
@@ -613,7 +613,7 @@ def render(runs, results, corners, views):
         "",
         "Figure 2. Gm of the ota against differential input at tt, slow and fast, extracted cells "
         f"(ota_dc, runs {OUT}/tt, {OUT}/slow and {OUT}/fast). Gm is the derivative of the output "
-        "current, with the output held at 0.45 V.",
+        "current, with the output held at VCM (0.50 V).",
         "",
         "The transconductance at zero input is listed below.",
         "",
