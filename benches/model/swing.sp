@@ -30,12 +30,14 @@ xdut inp inn out iref vdd 0 ota_f0
 
 * A slow transient in place of a DC sweep, because signoff's HSPICE-compatible
 * setup makes each DC point restart from source or gmin stepping. The input
-* steps through nine levels, one a second, and the output ramps from ground
-* to 0.9 V above VCM in the middle 0.9 s of each, then returns.
+* steps through nine levels, one a second, and the output ramps from 0.1 V
+* below ground to 0.9 V above VCM in the middle 0.9 s of each, then returns.
+* The margin below ground keeps the table wide enough for the overshoot of
+* the model's 1.2 Vpp bracket of the 2 % THD search.
 vid vid_src vcm_src pwl(0 -0.8 1 -0.8 1.002 -0.6 2 -0.6 2.002 -0.4 3 -0.4
 + 3.002 -0.2 4 -0.2 4.002 0.0 5 0.0 5.002 0.2 6 0.2
 + 6.002 0.4 7 0.4 7.002 0.6 8 0.6 8.002 0.8 9 0.8)
-vout out_src vcm_src pwl(0 {-vcm} 0.05 {-vcm} 0.95 0.9 1 {-vcm}) r=0
+vout out_src vcm_src pwl(0 {-vcm-0.1} 0.05 {-vcm-0.1} 0.95 0.9 1 {-vcm-0.1}) r=0
 
 rpa vid_src inp_a 10k
 rna vcm_src inn_a 10k

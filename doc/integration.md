@@ -24,7 +24,7 @@ signoff sim sweeps/integration.toml channel_op --corner slow,fast --at temp=0,70
 | Corner | BP (mV) | LP (mV) | OUT (mV) | OUT − BP (mV) | LP drift (mV) | OUT − BP, operating point (mV) |
 |--------|---------|---------|----------|---------------|---------------|--------------------------------|
 | tt | 499.1 | 501.5 | 789.6 | 290.5 | -0.01 | 290.5 |
-| slow, 0 C | 499.6 | 499.6 | 933.9 | 434.4 | +0.04 | 434.4 |
+| slow, 0 C | 499.6 | 499.6 | 933.9 | 434.4 | +0.03 | 434.4 |
 | slow, 70 C | 499.6 | 500.0 | 789.0 | 289.4 | -0.04 | 289.4 |
 | fast, 0 C | 498.6 | 502.8 | 758.7 | 260.1 | +0.01 | 260.1 |
 | fast, 70 C | 498.7 | 502.9 | 614.2 | 115.5 | -0.03 | 115.5 |
@@ -56,13 +56,13 @@ signoff sim sweeps/integration.toml channel_pins --corner slow,fast --at temp=0,
 
 | Corner | IN, C (fF) | IN, G (pS) | VCM, C (fF) | VCM, G (nS) |
 |--------|------------|------------|-------------|-------------|
-| tt | 950 | 8.75 | 3229 | -6.12 |
-| slow, 0 C | 956 | 6.79 | 3540 | -5.49 |
-| slow, 70 C | 958 | 9.33 | 3946 | -4.37 |
-| fast, 0 C | 946 | 8.44 | 2467 | -4.96 |
-| fast, 70 C | 947 | 10.13 | 3000 | -6.49 |
+| tt | 954 | 9.12 | 3234 | -6.13 |
+| slow, 0 C | 960 | 7.15 | 3547 | -5.51 |
+| slow, 70 C | 963 | 9.82 | 3957 | -4.39 |
+| fast, 0 C | 951 | 8.79 | 2472 | -4.95 |
+| fast, 70 C | 952 | 10.53 | 3002 | -6.50 |
 
-IN presents 946 fF (fast, 0 C) to 958 fF (slow, 70 C), and VCM 2467 fF (fast, 0 C) to 3946 fF (slow, 70 C). VCM carries the gates of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and a negative conductance means that the pin returns power to its source. The DC current into either pin at the operating point is exactly zero in the simulation (channel_op). Both pins reach MOS gates only, and the kit's models carry no gate current (igcmod = 0, igbmod = 0), so the DC load is the gate leakage of the silicon, which these models cannot give.
+IN presents 951 fF (fast, 0 C) to 963 fF (slow, 70 C), and VCM 2472 fF (fast, 0 C) to 3957 fF (slow, 70 C). VCM carries the gates of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and a negative conductance means that the pin returns power to its source. The DC current into either pin at the operating point is exactly zero in the simulation (channel_op). Both pins reach MOS gates only, and the kit's models carry no gate current (igcmod = 0, igbmod = 0), so the DC load is the gate leakage of the silicon, which these models cannot give.
 
 ## 5 Power-up
 
@@ -75,11 +75,11 @@ signoff sim sweeps/integration.toml channel_powerup --corner slow,fast --at temp
 
 | Corner | Settling time (ms) | Final output (mVpp) |
 |--------|--------------------|---------------------|
-| tt | 3.25 | 97.9 |
-| slow, 0 C | 4.11 | 93.1 |
-| slow, 70 C | 3.83 | 80.0 |
-| fast, 0 C | 3.43 | 88.6 |
-| fast, 70 C | 2.71 | 100.5 |
+| tt | 3.23 | 98.1 |
+| slow, 0 C | 4.11 | 93.2 |
+| slow, 70 C | 3.85 | 80.2 |
+| fast, 0 C | 3.43 | 88.7 |
+| fast, 70 C | 2.71 | 100.7 |
 
 The output is within 1 dB of its final amplitude at most 4.11 ms after the ramp starts (slow, 0 C).
 
@@ -94,13 +94,13 @@ signoff sim sweeps/integration.toml channel_psrr --corner slow,fast --at temp=0,
 
 | Corner | f0 (Hz) | Rejection at 618 Hz (dB) | Rejection at f0 (dB) | VDD to OUT at f0 (dB) |
 |--------|---------|--------------------------|----------------------|-----------------------|
-| tt | 607.0 | 24.0 | 24.1 | -24.3 |
-| slow, 0 C | 566.9 | 23.5 | 24.0 | -24.4 |
-| slow, 70 C | 487.1 | 22.9 | 24.5 | -24.8 |
-| fast, 0 C | 739.1 | 24.5 | 23.3 | -23.3 |
-| fast, 70 C | 634.6 | 23.7 | 23.5 | -23.4 |
+| tt | 607.6 | 25.6 | 25.7 | -25.8 |
+| slow, 0 C | 567.3 | 24.8 | 25.2 | -25.6 |
+| slow, 70 C | 487.5 | 24.4 | 25.9 | -26.2 |
+| fast, 0 C | 739.9 | 26.1 | 24.9 | -24.9 |
+| fast, 70 C | 635.2 | 25.3 | 25.2 | -25.1 |
 
-The rejection at 618 Hz is 22.9 dB (slow, 70 C) to 24.5 dB (fast, 0 C), and at f0 23.3 dB (fast, 0 C) to 24.5 dB (slow, 70 C).
+The rejection at 618 Hz is 24.4 dB (slow, 70 C) to 26.1 dB (fast, 0 C), and at f0 24.9 dB (fast, 0 C) to 25.9 dB (slow, 70 C).
 
 ## 7 Reference current for 618 Hz
 
@@ -115,25 +115,25 @@ The band-pass figures of each run are listed below.
 
 | Corner | IREF (nA) | f0 (Hz) | Centre gain (dB) | Q |
 |--------|-----------|---------|------------------|---|
-| slow, 70 C | 100 | 487.1 | -0.30 | 1.408 |
-| slow, 70 C | 120 | 540.5 | -0.39 | 1.395 |
-| slow, 70 C | 140 | 575.5 | -0.47 | 1.378 |
-| slow, 70 C | 150 | 577.9 | -0.51 | 1.360 |
-| slow, 70 C | 160 | 574.3 | -0.53 | 1.335 |
-| slow, 70 C | 180 | 568.7 | -0.50 | 1.278 |
-| fast, 0 C | 60 | 542.9 | 0.22 | 1.491 |
-| fast, 0 C | 70 | 596.7 | 0.16 | 1.483 |
-| fast, 0 C | 80 | 647.0 | 0.11 | 1.475 |
-| fast, 0 C | 90 | 694.3 | 0.06 | 1.467 |
+| slow, 70 C | 100 | 487.5 | -0.29 | 1.409 |
+| slow, 70 C | 120 | 541.0 | -0.37 | 1.396 |
+| slow, 70 C | 140 | 576.0 | -0.45 | 1.380 |
+| slow, 70 C | 150 | 578.4 | -0.49 | 1.362 |
+| slow, 70 C | 160 | 574.8 | -0.51 | 1.337 |
+| slow, 70 C | 180 | 569.1 | -0.48 | 1.280 |
+| fast, 0 C | 60 | 543.5 | 0.24 | 1.493 |
+| fast, 0 C | 70 | 597.4 | 0.18 | 1.485 |
+| fast, 0 C | 80 | 647.6 | 0.13 | 1.477 |
+| fast, 0 C | 90 | 695.0 | 0.08 | 1.469 |
 
 The IREF for 618 Hz is interpolated between the two points that bracket it, straight in log-log. The exponent of f0 against IREF is taken from the first point of each sweep to its highest f0.
 
 | Corner | IREF for 618 Hz (nA) | Highest f0 (Hz) | At IREF (nA) | Exponent |
 |--------|----------------------|-----------------|--------------|----------|
-| slow, 70 C | out of reach | 577.9 | 150 | 0.421 |
-| fast, 0 C | 74.2 | 694.3 | 90 | 0.606 |
+| slow, 70 C | out of reach | 578.4 | 150 | 0.421 |
+| fast, 0 C | 74.0 | 695.0 | 90 | 0.606 |
 
-At slow, 70 C no reference current brings f0 to 618 Hz. The centre frequency reaches 577.9 Hz at 150 nA and falls above it, and doc/notes/tuning-headroom.md gives the cause. At fast, 0 C 74.2 nA brings f0 to 618 Hz.
+At slow, 70 C no reference current brings f0 to 618 Hz. The centre frequency reaches 578.4 Hz at 150 nA and falls above it, and doc/notes/tuning-headroom.md gives the cause. At fast, 0 C 74.0 nA brings f0 to 618 Hz.
 
 ## 8 Area
 
@@ -141,11 +141,11 @@ The areas of ota, ota_f0 and bias are the bounding boxes of the cells in build/l
 
 | Cell | Count | Size | Area each (um²) | Area (um²) | Source |
 |------|-------|------|-----------------|------------|--------|
-| ota | 2 | 168.8 × 145.0 um | 24 486 | 48 973 | drawn, GDS bounding box |
-| ota_f0 | 2 | 168.8 × 145.0 um | 24 486 | 48 973 | drawn, GDS bounding box |
-| bias | 1 | 155.6 × 35.8 um | 5 570 | 5 570 | drawn, GDS bounding box |
-| buffer | 1 | not drawn | 2 935 | 2 935 | estimate, 3 of the 6 rows of bias and the follower |
+| ota | 2 | 166.4 × 146.6 um | 24 396 | 48 793 | drawn, GDS bounding box |
+| ota_f0 | 2 | 168.8 × 141.6 um | 23 899 | 47 798 | drawn, GDS bounding box |
+| bias | 1 | 155.6 × 32.8 um | 5 103 | 5 103 | drawn, GDS bounding box |
+| buffer | 1 | not drawn | 2 701 | 2 701 | estimate, 3 of the 6 rows of bias and the follower |
 | intcap | 2 | 97.7 × 156.7 um MIM array | 16 017 | 32 035 | estimate, MIM array and resistor segments |
-| total | | | | 138 485 | partly estimated (25 %) |
+| total | | | | 136 430 | partly estimated (25 %) |
 
-The channel takes about 0.138 mm², of which 34 970 um² is estimated.
+The channel takes about 0.136 mm², of which 34 736 um² is estimated.
