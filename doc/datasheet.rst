@@ -5,7 +5,7 @@ ciegm band-pass channel, datasheet
 1 Description
 =============
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.44 uA from a 1.8 V supply, the reference current excluded. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. This keeps Gm within 10 % over at least 652 mVpp of differential input at every corner. The OTAs and the bias bank are drawn and the channel is signed off with their extracted netlists. The output buffer, a PMOS source follower, is not drawn and is simulated as its schematic.
+ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.44 uA from a 1.8 V supply, the reference current excluded, with its analog ground at 0.50 V. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. This keeps Gm within 10 % over at least 629 mVpp of differential input at every corner. The OTAs and the bias bank are drawn and the channel is signed off with their extracted netlists. The output buffer, a PMOS source follower, and the integrating capacitors are not drawn and are simulated as their schematics.
 
 The block diagram below shows the channel subcircuit (circuits/channel.spice).
 
@@ -35,13 +35,13 @@ The channel subcircuit has the following pins.
      - signal about VCM, driven through 10 kOhm in every testbench
    * - VCM
      - input
-     - analog ground of the preceding stage, 0.45 V, driven through 10 kOhm in every testbench
+     - analog ground of the preceding stage, 0.50 V, driven through 10 kOhm in every testbench
    * - IREF
      - bias
      - reference current of 100 nA, sunk from this pin by the host; the pin is also the bias line VBP
    * - OUT
      - output
-     - band-pass output, about 0.29 V above BP, for a load of 1 pF
+     - band-pass output, 0.12 to 0.43 V above BP (section 6), for a load of 1 pF
    * - VDD
      - supply
      - 1.7 to 1.9 V
@@ -80,7 +80,7 @@ The rows of section 3 hold under the conditions below. The corners are tt (1.8 V
      - nA
    * - Analog ground VCM
      - 0.45
-     - 0.45
+     - 0.50
      - 0.55
      - V
    * - Load at OUT
@@ -89,12 +89,12 @@ The rows of section 3 hold under the conditions below. The corners are tt (1.8 V
      -
      - pF
 
-The VCM range is the span over which every row that binds at all corners (centre frequency, centre gain, Gm linear range, THD and its output level) was met at the slow and fast corners at 0 and 70 C. `make vcm` (sweeps/vcm_range.py) stepped VCM to 0.35, 0.40, 0.50 and 0.55 V with the extracted cells, and doc/vcm_range.md records each run. The rows hold at 0.45, 0.50 and 0.55 V. At 0.40 V the THD row fails (4.28 % at fast, 70 C), because the trough of BP then reaches the compliance of the OTA output stages. The nominal 0.45 V therefore sits at the lower edge of the window. At 0.50 V the worst THD falls to 0.59 % and the worst linear range is 629.7 mVpp, so a preceding stage that can set 0.50 V gains margin on both sides.
+VCM_PARAGRAPH
 
 3 Electrical characteristics
 ============================
 
-The table gives the least, typical and greatest value of each figure over the corners. Unless its source column says otherwise, a figure comes from one `signoff run signoff/ciegm.toml` with the extracted netlists of ota, ota_f0 and bias (capacitance only) and the schematic of the buffer, at the corners of section 2. Typical is tt at 27 C, or the two tt values at 0 and 70 C where the row runs at those temperatures only. Model figures come from the model bench of the same run, which takes its parameters from block simulations at each corner.
+The table gives the least, typical and greatest value of each figure over the corners. Unless its source column says otherwise, a figure comes from one `signoff run signoff/ciegm.toml`, made by `.ci/run` on a clean clone, with the extracted netlists of ota, ota_f0 and bias (capacitance only) and the schematics of the buffer and intcap, at the corners of section 2 and VCM 0.50 V. Typical is tt at 27 C, or the two tt values at 0 and 70 C where the row runs at those temperatures only. Model figures come from the model bench of the same run, which takes its parameters from block simulations at each corner, each at its own temperature (tt 27 C, slow 0 C, fast 70 C). For the model the three columns give slow, tt and fast in that order.
 
 .. list-table::
    :header-rows: 1
@@ -107,71 +107,89 @@ The table gives the least, typical and greatest value of each figure over the co
      - Unit
      - Source
    * - Centre frequency f0, IREF 100 nA
-     - 489.7
-     - 611.1
-     - 744.5
+     - 487.5
+     - 607.6
+     - 739.9
      - Hz
      - extracted, slow 70 C and fast 0 C
    * - Lower −3 dB edge
-     - 345.6
-     - 433.4
-     - 531.8
+     - 344.3
+     - 431.3
+     - 528.8
      - Hz
      - extracted
    * - Upper −3 dB edge
-     - 694.0
-     - 861.5
-     - 1042.0
+     - 690.2
+     - 856.0
+     - 1035.0
      - Hz
      - extracted
    * - Quality factor
-     - 1.393
-     - 1.428
-     - 1.471
+     - 1.395
+     - 1.431
+     - 1.475
      -
      - extracted
    * - Centre gain, small signal
-     - −0.39
-     - −0.18
-     - +0.06
+     - −0.36
+     - −0.15
+     - +0.09
      - dB
      - extracted
    * - Gain at 618 Hz, 100 mVpp, after power-up from 0 V
      -
-     - −0.19
+     - −0.16
      -
      - dB
      - extracted, tt only
    * - OTA Gm at zero input (ota)
-     - 72.4
-     - 86.4, 73.9
-     - 87.5
+     - 72.1
+     - 85.8, 73.5
+     - 86.9
      - nS
-     - extracted, ota_dc
+     - extracted, ota_dc, output at VCM
    * - Gm within 10 %, differential input
-     - 652.0
-     - 835.1, 740.6
-     - 835.1
+     - 629.8
+     - 824.7, 828.7
+     - 839.0
      - mVpp
-     - extracted, ota_dc
+     - extracted, ota_dc, output at VCM
    * - THD at 618 Hz, 400 mVpp out
-     - 0.19
-     - 0.30, 1.07
-     - 1.11
+     - 0.11
+     - 0.40, 0.11
+     - 0.59
      - %
      - extracted
+   * - THD at 400 mVpp out, VCM 0.45 and 0.55 V
+     - 0.18
+     - 0.18 to 1.08
+     - 1.12
+     - %
+     - extracted
+   * - THD at 400 mVpp out, 10 mismatch samples
+     - 0.51
+     -
+     - 0.66
+     - %
+     - extracted, fast 0 C
    * - Output noise, 100 to 1250 Hz
-     - 80.9
-     - 84.4, 97.7
-     - 103.0
+     - 81.3
+     - 85.0, 98.3
+     - 103.7
      - uVrms
      - extracted, .noise
-   * - OTA offset, mean ± 3 sigma of 30 samples
-     - −9.3
-     - 0.0
-     - +9.3
+   * - ota offset, mean ± 3 sigma of 30 samples
+     - −8.98
+     -
+     - +10.92
      - mV
      - extracted ota, tt
+   * - ota_f0 offset, mean ± 3 sigma of 30 samples
+     - −7.17
+     -
+     - +10.13
+     - mV
+     - extracted ota_f0, tt
    * - Supply current, IREF excluded
      -
      - 0.445
@@ -180,48 +198,80 @@ The table gives the least, typical and greatest value of each figure over the co
      - extracted, tt only
    * - OTA phase margin as a follower
      - 89.2
-     - 89.6 to 90.0
+     - 89.6 to 89.9
      - 90.4
      - deg
      - extracted, ota_loop
    * - Model f0
-     - 570.1
-     - 611.0
-     - 638.0
+     - 567.3
+     - 607.6
+     - 635.2
      - Hz
      - model, slow, tt, fast
    * - Model f0 error against the transistors
-     - 0.010
-     - 0.020
-     - 0.029
+     - 0.001
+     - 0.001
+     - 0.006
      - %
      - model
    * - Model THD at 400 mVpp out
-     - 0.35
-     - 0.47
-     - 1.16
+     - 0.17
+     - 0.28
+     - 0.19
      - %
-     - model
+     - model, slow, tt, fast
+   * - Model THD at 400 mVpp, loop OTAs at ±3 sigma
+     - 0.22
+     - 0.34
+     - 0.26
+     - %
+     - model, worst case, slow, tt, fast
    * - Model output level at 2 % THD
-     - 431.6
-     - 482.1
-     - 514.4
+     - 547.3
+     - 602.0
+     - 625.5
      - mVpp
      - model
    * - Model output noise, 100 to 1250 Hz
-     - 81.0
-     - 89.9
-     - 103.0
+     - 81.4
+     - 90.5
+     - 103.7
      - uVrms
      - model
    * - Model dynamic range, 2 % THD to noise
-     - 63.4
-     - 65.6
-     - 67.0
+     - 65.4
+     - 67.4
+     - 68.7
      - dB
      - model
 
-The model's slow and fast corners are at their nominal temperatures of 0 and 70 C, where its noise agrees with the transistors' .noise within 0.01 uVrms and its Q within 0.1 %. Its THD at 400 mVpp lies 0.05 to 0.16 points above the transistors' at those corners. The centre frequency moves by −20 % and +22 % over the corners at fixed IREF, with temperature and with the capacitor corner, and section 6 gives the tuning that holds it.
+The Gm linear range is measured by ota_dc with the OTA output held at VCM by the bench, so it is the range of the input stage alone. In the channel each output swings 0.2 V either side of VCM at 400 mVpp, down to about 0.3 V, where the NMOS output stacks set the limit. The THD rows cover that swinging output at VCM 0.45, 0.50 and 0.55 V and over mismatch.
+
+The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above, and the one at tt, 27 C comes from `signoff sim signoff/ciegm.toml channel_thd --corner tt --at temp=27 --samples 0` on the same views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Transistors
+     - Model
+     - Model against transistors
+   * - tt, 27 C
+     - 0.253 %
+     - 0.280 %
+     - +11 %
+   * - slow, 0 C
+     - 0.192 %
+     - 0.174 %
+     - −9 %
+   * - fast, 70 C
+     - 0.229 %
+     - 0.190 %
+     - −17 %
+
+The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 3 sigma of the ota_f0 offset, 10.86 mV from a 30-sample run of the extracted ota_f0, in every combination of signs. The worst case is xlp at −3 sigma with xfb at +3 sigma at tt and slow, and both at +3 sigma at fast, and its THD at 400 mVpp is 0.34 % at tt, 0.22 % at slow and 0.26 % at fast, against 0.28, 0.17 and 0.19 % with the nominal offsets. The model's centre frequency lies within 0.006 % and its Q within 0.02 % of the transistors' at every corner, its noise within 0.05 uVrms of channel_noise at slow and fast, and the centre frequency moves by −20 % and +22 % over the corners at fixed IREF, with temperature and with the capacitor corner. Section 6 gives what a trim of IREF can hold.
+
 
 4 Typical curves
 ================
@@ -256,7 +306,7 @@ Figure 5 gives the centre frequency against IREF at tt (channel_iref). It rises 
 5 Layout
 ========
 
-The two OTAs and the bias bank are drawn by layout/core.py from the same description that types out their netlists (circuits/core_gen.py). Each cell passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in netgen, in its own `signoff run` of signoff/ota.toml, signoff/ota_f0.toml and signoff/bias.toml. The areas are those that signoff reports.
+The two OTAs and the bias bank are drawn by layout/core.py from the same description that types out their netlists (circuits/core_gen.py). Each cell passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in netgen, in its own `signoff run` of signoff/ota.toml, signoff/ota_f0.toml and signoff/bias.toml. The areas are those that the layout script prints and signoff reports.
 
 .. list-table::
    :header-rows: 1
@@ -266,32 +316,81 @@ The two OTAs and the bias bank are drawn by layout/core.py from the same descrip
      - Size
      - Area
    * - ota
-     - 168.8 × 145.0 um
-     - 24 486 um²
+     - 166.4 × 146.6 um
+     - 24 396 um²
    * - ota_f0
-     - 168.8 × 145.0 um
-     - 24 486 um²
+     - 168.8 × 141.6 um
+     - 23 899 um²
    * - bias
-     - 155.6 × 35.8 um
-     - 5 570 um²
+     - 155.6 × 32.8 um
+     - 5 103 um²
 
-The input and diffusor units of each OTA form one common-centroid column in a shared n-well. Tails and bias diodes have dummy rows at both ends, every mirror row has end dummies, and each cell has n-tap and p-tap rings with a tap bar under every row. The two integrating capacitors (15 MIM units of 30.6 × 30.6 um each, about 14 000 um² a capacitor) and the buffer are not drawn. The picture below is made by layout/picture.py (`make picture`).
+The input and diffusor units of each OTA form one common-centroid column in a shared n-well. The NMOS mirror stacks (mda, mdb, mnc, mno) form a common-centroid array in which all four share one centroid, with a dummy row toward the n-well and another along the far edge, and the PMOS diode and output (mpd, mpo) share the centroid of a second array. Every mirror pair has its halves' centroids within 0.01 um, and no NMOS mirror unit lies closer than 6.66 um to the n-well edge. The README gives the table of each pair. Tails and bias diodes have dummy rows at both ends, every row has end dummies, and each cell has n-tap and p-tap rings with a tap bar under every row. The picture below is made by layout/picture.py (`make picture`).
 
 .. image:: layout_ota.png
    :width: 60 %
 
+The whole channel takes about 0.136 mm² (`make integration`, doc/integration.md, section 8): 96 591 um² for the four drawn OTAs, 5 103 um² for the drawn bias bank, and an estimate of 2 701 um² for the buffer and 16 017 um² for each integrating capacitor, which are not drawn. The estimate makes no allowance for wiring between the cells.
+
 6 Use
 =====
 
-The channel needs VCM from a low-impedance source shared with the preceding stage, and a reference current of 100 nA into IREF. The output follower sits about 0.29 V above BP and is meant to drive the gate load of the next stage, up to 1 pF.
+The channel needs VCM from a low-impedance source shared with the preceding stage, and a reference current of 100 nA sunk from IREF. The output follower is meant to drive the gate load of the next stage, up to 1 pF. The figures an integrator needs are listed below. They come from one run of `make integration` (sweeps/integration.py), on the extracted ota, ota_f0 and bias with the schematics of the buffer and intcap, at tt (27 C) and at slow and fast at 0 and 70 C, and doc/integration.md gives every corner and the commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - DC level of OUT above BP
+     - 115
+     - 291
+     - 434
+     - mV
+   * - DC level of BP and LP
+     - 498.6
+     - 499.1, 501.5
+     - 502.9
+     - mV
+   * - IREF pin voltage, 100 nA sunk
+     - 401
+     - 546
+     - 712
+     - mV
+   * - Load of IN at 618 Hz, capacitance
+     - 946
+     - 950
+     - 958
+     - fF
+   * - Load of VCM at 618 Hz, capacitance
+     - 2467
+     - 3229
+     - 3946
+     - fF
+   * - Power-up, supply ramp to within 1 dB of the final gain
+     - 2.71
+     - 3.25
+     - 4.11
+     - ms
+   * - Supply rejection at 618 Hz, signal gain over VDD gain
+     - 22.9
+     - 24.0
+     - 24.5
+     - dB
+
+OUT sits 115 mV above BP at fast, 70 C and 434 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.93 V. The IREF sink must stay in saturation down to 0.40 V. IN and VCM reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −4.4 to −6.5 nS to its source at 618 Hz. The supply rejection is low for an always-on front end, about 24 dB in the pass band, because supply ripple enters the biquad itself and not only the buffer. No row of the specification bounds it.
 
 The lower channels of a filter bank (219 to 437 Hz and 109 to 219 Hz) are planned to reuse the biquad with the same capacitors and to divide the output current of every OTA by 2 and by 4 in its output mirrors, so that the input stage keeps its tail current and its linear range. The mirrors are series stacks of equal segments, and the output current of a stack goes as the inverse of its segment count, so halving the current takes twice as many output segments in series as the diode, not fewer. For the PMOS output mirror that is 14 segments against the diode's 7 in ota, and 10 against 7 in ota_f0, whose 7:5 ratio carries Q. These channels are not built, and no figure has been run for them.
 
-The centre frequency follows the MIM capacitance and the Gm of the OTAs. At fixed IREF the capacitor corners alone move it by about ±12 % (C1 is 31.8 pF at the high corner and 25.1 pF at the low one, from the model bench), and temperature moves it from 652.2 Hz at 0 C to 559.0 Hz at 70 C at tt. IREF tunes it with the law of figure 5: 75 nA lowers f0 by 16 % and 125 nA raises it by 14 %, so a trim of IREF between about 75 and 125 nA holds f0 at 618 Hz against the capacitor spread. Q and the centre gain are ratios of Gm, and over that range Q moves by 1.4 % and the centre gain by 0.13 dB. The tuning loop itself (a replica biquad or a reference tone) is not part of this IP.
+The centre frequency follows the MIM capacitance and the Gm of the OTAs. At fixed IREF the capacitor corners alone move it by about ±12 % (C1 is 31.8 pF at the high corner and 25.1 pF at the low one, from the model bench), and temperature moves it from 648.1 Hz at 0 C to 556.3 Hz at 70 C at tt. A trim of IREF was run at the two extremes of f0 (`make integration`, doc/integration.md, section 7). At fast, 0 C, where f0 is 739 Hz at 100 nA, 74.2 nA brings it to 618 Hz. At slow, 70 C, where f0 is 487 Hz, no reference current reaches 618 Hz. f0 rises to 577.9 Hz at 150 nA and falls beyond it, while Q falls to 1.28 at 180 nA, because the OTAs run out of headroom at 1.7 V (doc/notes/tuning-headroom.md). A trim of IREF therefore covers the upper part of the spread only, and the lower end needs either more headroom in the OTAs or a trim of the capacitors. The tuning loop itself (a replica biquad or a reference tone) is not part of this IP.
 
 7 Limits
 ========
 
-Every row of the specification is met at every corner in the runs of section 3, including both stretch rows (Gm within 10 % over 600 mVpp, worst 652.0 mVpp at slow, 0 C, and the model dynamic range of at least 55 dB, worst 63.4 dB at fast). signoff/pending, which CI prints on every run, holds no unmet row.
+Every row of the specification is met at every corner in the runs of section 3, including both stretch rows (Gm within 10 % over 600 mVpp, worst 629.8 mVpp at slow, 0 C, and the model dynamic range of at least 55 dB, worst 65.4 dB at fast). The project's own rows of THD with VCM 50 mV off its nominal and over 10 mismatch samples are met as well. The stretch row of 600 mVpp holds at the nominal VCM but not at 0.55 V (section 2). signoff/pending, which CI prints on every run, holds no unmet row. It lists the buffer, the integrating capacitors and the channel macro as cells not yet drawn.
 
-The following are outside this IP as built: the layout of the buffer and of the two integrating capacitors, which are simulated as their schematics, the lower channels of section 6 and the tuning loop.
+The following are outside this IP as built: the layout of the buffer, of the two integrating capacitors and of the channel as one macro, the lower channels of section 6, a trim that reaches 618 Hz at slow, 70 C, and the tuning loop.

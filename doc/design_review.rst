@@ -135,24 +135,24 @@ The built channel, with every configuration signed off, was read again as at a d
      - The centroid table that layout/core.py prints (README, section 4): every mirror pair 0.00 um apart, every NMOS mirror unit at least 6.66 um from the n-well. tests/test_layout.py. DRC and LVS in signoff/ota.toml, ota_f0.toml and bias.toml.
    * - Nine one-line mutations of the model passed all its tests, among them the feedback OTA's noise gain doubled, its output tied to LP in the transient, the offset's sign flipped and R2's noise dropped. Every test OTA had zero output conductance, no swing table and zero offset.
      - high
-     - MODEL_TESTS_FIX
-     - MODEL_TESTS_COVER
+     - New known-answer tests in tests/test_model.py, with every test OTA given its own Gm, lag, output conductance, pin capacitances and offset: the white-noise transfer of each source (each OTA, R1, R2, the buffer) solved by hand from the node equations, the operating point in closed form with offsets, and a transient of linear cells whose fundamental matches the small-signal response.
+     - tests/test_model.py in CI. `make mutations` applies each of the nine mutations and three more to a copy of the tree, and every one fails at least one test (doc/notes/model-mutations.md).
    * - ota_f0, whose output stacks are 29 % smaller than those of ota and whose offsets set the DC levels of BP and LP, had no mismatch run.
      - medium
      - Bench ota_f0_offset, the follower of ota_f0 loaded as LP is, 30 samples.
-     - Locked row ota_f0_offset at tt: F0_OFFSET.
+     - Locked row ota_f0_offset at tt: 10.13 mV (mean and 3 sigma), in `signoff run signoff/ciegm.toml` of the CI run.
    * - The model's THD read up to 1.9 times the transistors' (0.348 % against 0.187 % at slow).
      - medium
-     - MODEL_THD_FIX
-     - MODEL_THD_COVER
+     - The swing table was not the cause. The mirror poles of each OTA follow the currents of its two input branches, which lag by different amounts, and the input capacitance of the OTAs falls as the gate rises. The model now carries both (doc/notes/model-thd.md).
+     - The model bench prints thd_model_pct at every corner. After the fix it lies within 1, 6 and 5 % of the transistors at 400 mVpp at tt, slow and fast (each at its own temperature, doc/notes/model-thd.md), and the datasheet, section 3, gives the comparison.
    * - The model took only the nominal follower offsets, and one 3-sigma offset on xlp raised its THD at fast from 1.16 to 1.64 %.
      - medium
      - The model bench also solves the channel with the loop OTAs at plus and minus 3 sigma of the ota_f0 offset run.
-     - MODEL_OFFSET_COVER
+     - The model bench prints the THD of each sign case and the worst, thd_model_offset_pct, at every corner (datasheet, section 3).
    * - The datasheet claimed more than was run: the VCM window for rows run at three benches only, the lower channels' division backwards, a 75 to 125 nA trim said to hold f0, and OUT about 0.29 V above BP. The IREF pin voltage, the load of IN and VCM, the power-up time, the supply rejection and the channel's area were missing.
      - medium
      - The datasheet states only what was run, and the integration figures come from named runs of `make integration` (doc/integration.md).
-     - INTEGRATION_COVER
+     - Datasheet, sections 2, 5 and 6, from `make vcm` (doc/vcm_range.md) and `make integration` (doc/integration.md). The trim run found that no IREF brings f0 to 618 Hz at slow, 70 C (doc/notes/tuning-headroom.md), which the datasheet states.
    * - The linear range is measured with the OTA output held at VCM, while in the channel each output swings to about 0.3 V.
      - low
      - The datasheet states the condition of the linear-range row.
@@ -160,4 +160,4 @@ The built channel, with every configuration signed off, was read again as at a d
    * - Stale text: the review said the ota_dc sweep runs to ±0.8 V (it sweeps ±0.65 V), the tail comment of the netlist description still gave IC 9 and 122 um², and the buffer's follower had its source and drain written swapped.
      - low
      - Each mended.
-     - tests/test_netlists.py reads the netlists; the buffer's terminals are checked by reading.
+     - No test holds the wording. The buffer's terminal order has no test of its own, and the follower is symmetric in the kit's model, so its figures did not move.

@@ -1,6 +1,6 @@
 # ciegm
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and draws under 0.5 uA from a 1.7 to 1.9 V supply on SKY130 1.8 V devices. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The two OTAs and the bias bank are drawn, and the channel is signed off with their extracted netlists. The buffer is not drawn yet and is simulated as its schematic.
+ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and draws under 0.5 uA from a 1.7 to 1.9 V supply on SKY130 1.8 V devices. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The analog ground VCM sits at 0.50 V, in the middle of the window over which every row was run and met. The two OTAs and the bias bank are drawn with their mirrors in common centroid, and the channel is signed off with their extracted netlists. The buffer and the integrating capacitors are not drawn yet and are simulated as their schematics.
 
 ## 1 Block diagram
 
@@ -16,7 +16,7 @@ The channel is a two-integrator OTA-C biquad, a bias bank that divides the bench
  IREF ◄── bias (4 tail units) ── VBP ──► every tail and the buffer source
 ```
 
-With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.34 MOhm of res_high_po, whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 with tails at half the inversion level of the mirrors keeps Gm within 10 % over more than 650 mVpp.
+With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.34 MOhm of res_high_po, whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 with tails at half the inversion level of the mirrors keeps Gm within 10 % over more than 620 mVpp.
 
 ## 2 Ports
 
@@ -25,50 +25,59 @@ The channel subcircuit has the following ports.
 | Port | Direction | Description |
 |------|-----------|-------------|
 | IN   | input  | signal, riding on VCM |
-| VCM  | input  | analog ground of the preceding stage, 0.45 V |
+| VCM  | input  | analog ground of the preceding stage, 0.50 V (0.45 to 0.55 V) |
 | IREF | bias   | reference current sunk by the bench, 100 nA; also the bias line VBP |
-| OUT  | output | band-pass output, for a 1 pF load |
+| OUT  | output | band-pass output, 0.12 to 0.43 V above BP, for a 1 pF load |
 | VDD  | supply | 1.7 to 1.9 V |
 | VSS  | supply | ground |
 
 ## 3 Results
 
-The channel's figures come from one `signoff run signoff/ciegm.toml`, with the extracted netlists of ota, ota_f0 and bias (capacitance only) and the schematic of buffer, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, res and cap high) and fast (ff, 1.9 V, res and cap low), each at 0 and 70 C where the row asks for temperature. signoff labels these rows "on the schematic" because the buffer is still a schematic. The worst value over those runs is given.
+The channel's figures come from one `signoff run signoff/ciegm.toml`, made by `.ci/run` on a clean clone, with the extracted netlists of ota, ota_f0 and bias (capacitance only) and the schematics of buffer and intcap, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, res and cap high) and fast (ff, 1.9 V, res and cap low), each at 0 and 70 C where the row asks for temperature. Every bench runs with VCM at 0.50 V unless the row says otherwise. signoff labels these rows "on the schematic" because the buffer is still a schematic. The worst value over those runs is given.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| Centre frequency, typical | 587.1 to 648.9 Hz | 611.1 Hz | tt | met |
-| Centre frequency, every corner | 432.6 to 803.4 Hz | 489.7 to 744.5 Hz | slow, 70 C and fast, 0 C | met |
-| Lower −3 dB edge | 415.2 to 458.9 Hz | 433.4 Hz | tt | met |
-| Upper −3 dB edge | 831.3 to 918.8 Hz | 861.5 Hz | tt | met |
-| Centre gain, small signal | −1 to 1 dB | −0.39 dB | slow, 0 C | met |
-| Gain at 618 Hz after power-up | −1 to 1 dB | −0.19 dB | tt | met |
-| Gm linear range (10 %) | at least 400 mVpp | 652.0 mVpp | slow, 0 C | met |
-| Gm linear range, stretch | at least 600 mVpp | 652.0 mVpp | slow, 0 C | met |
-| THD at 400 mVpp out | at most 2 % | 1.11 % | slow, 70 C | met |
-| Output noise, 100 to 1250 Hz | at most 400 uVrms | 103.0 uVrms | fast, 70 C | met |
-| OTA offset, 3 sigma of 30 samples | ±15 mV | 9.35 mV | tt | met |
+| Centre frequency, typical | 587.1 to 648.9 Hz | 607.6 Hz | tt | met |
+| Centre frequency, every corner | 432.6 to 803.4 Hz | 487.5 to 739.9 Hz | slow, 70 C and fast, 0 C | met |
+| Lower −3 dB edge | 415.2 to 458.9 Hz | 431.3 Hz | tt | met |
+| Upper −3 dB edge | 831.3 to 918.8 Hz | 856.0 Hz | tt | met |
+| Centre gain, small signal | −1 to 1 dB | −0.36 dB | slow, 0 C | met |
+| Gain at 618 Hz after power-up | −1 to 1 dB | −0.16 dB | tt | met |
+| Gm linear range (10 %) | at least 400 mVpp | 629.8 mVpp | slow, 0 C | met |
+| Gm linear range, stretch | at least 600 mVpp | 629.8 mVpp | slow, 0 C | met |
+| THD at 400 mVpp out | at most 2 % | 0.59 % | fast, 0 C | met |
+| Output noise, 100 to 1250 Hz | at most 400 uVrms | 103.7 uVrms | fast, 70 C | met |
+| ota offset, 3 sigma of 30 samples | ±15 mV | 10.92 mV | tt | met |
+| ota_f0 offset, 3 sigma of 30 samples | ±15 mV | 10.13 mV | tt | met |
 | Supply current, IREF excluded | at most 1.5 uA | 0.445 uA | tt | met |
 | OTA phase margin | at least 60 deg | 89.2 deg | fast, 70 C | met |
-| Model centre frequency error | at most 3 % | 0.029 % | fast | met |
-| Model dynamic range, stretch | at least 55 dB | 63.4 dB | fast | met |
-| Model centre frequency, own row | 587.1 to 648.9 Hz | 611.0 Hz | tt | met |
+| Model centre frequency error | at most 3 % | 0.006 % | slow | met |
+| Model dynamic range, stretch | at least 55 dB | 65.4 dB | fast | met |
 
-This run ends SIGNOFF PASS and catches both planted circuit faults: an OTA output stack one unit short (offset −56.7 mV at 3 sigma) and an integrating capacitor one MIM unit short (model centre frequency 653.0 Hz). Both stretch rows are met.
+The project holds its margins with rows of its own in the same configuration. They are unlocked, and none is eased once met.
 
-The channel model (ciegm/model.py) takes the Gm(vid) curves, output swing, offsets, mirror lags, pin and node admittances and noise densities of the cells from block simulations at each corner, inside the `model` bench, and that bench runs the channel's AC response as well. Its centre frequency lies within 0.03 % of the transistors' at tt, slow and fast, its Q within 0.1 %, and its noise within 0.01 uVrms of channel_noise at slow and fast. It predicts THD against output level by integrating the nonlinear state equations, and gives 2 % THD at 432 to 514 mVpp and a dynamic range of 63.4 to 67.0 dB. doc/datasheet.rst gives the channel's characteristics and curves.
+| Own row | Limit | Worst | Where | Status |
+|---------|-------|-------|-------|--------|
+| Output level of the THD run | 392 to 408 mVpp | 400.45 mVpp | fast, 0 C | met |
+| THD with VCM at 0.45 and 0.55 V, every corner and temperature | at most 2 % | 1.12 % | slow, 70 C, 0.45 V | met |
+| THD in each of 10 mismatch samples | at most 2 % | 0.66 % | fast, 0 C | met |
+| Model centre frequency | 587.1 to 648.9 Hz | 607.6 Hz | tt | met |
 
-The centre frequency at tt is 614.7 Hz with only the bias bank extracted (signoff/bias.toml) and 611.1 Hz with every drawn cell extracted, a difference of 0.6 %.
+The mismatch row runs at fast, 0 C, where THD is worst at the nominal VCM. This run catches both planted circuit faults: an OTA output stack one unit short (offset −57.8 mV at 3 sigma) and an integrating capacitor one MIM unit short (model centre frequency 649.4 Hz against at most 648.9 Hz, a margin that the move of VCM to 0.50 V narrowed).
 
-Each drawn cell is also signed off alone, with the rows below from one `signoff run` of its configuration. The cell named is extracted and the other cells of the bench are schematics.
+The channel model (ciegm/model.py) takes the Gm(vid) curves, output swing, offsets, mirror lags, pin and node admittances and noise densities of the cells from block simulations at each corner, inside the `model` bench, and that bench runs the channel's AC response as well. Each OTA carries its two input branches, whose mirror poles follow their currents, and the input capacitance of each OTA follows its gate voltage (doc/notes/model-thd.md). In the run above its centre frequency lies within 0.006 % of the transistors' at tt, slow and fast and its Q within 0.02 %. It gives 2 % THD at 547 to 626 mVpp and a dynamic range of 65.4 to 68.7 dB. tests/test_model.py holds it to hand-solved answers, and every one of twelve deliberate bugs (`make mutations`, doc/notes/model-mutations.md) fails those tests. doc/datasheet.rst gives the channel's characteristics, the model's THD against the transistors and its THD with the loop OTAs at 3 sigma of offset.
+
+Each drawn cell is also signed off alone, with the rows below from `signoff run` of its configuration in the same CI run. The cell named is extracted and the other cells of the bench are schematics.
 
 | Configuration | Row | Limit | Worst | Status |
 |---------------|-----|-------|-------|--------|
-| signoff/ota.toml | offset of the drawn ota, 3 sigma of 30 samples | ±15 mV | 9.34 mV | met, SIGNOFF PASS |
-| signoff/ota_f0.toml | phase margin of the drawn ota_f0 | at least 60 deg | 89.3 deg (fast, 70 C) | met, SIGNOFF PASS |
-| signoff/bias.toml | centre frequency with the drawn bias bank | 587.1 to 648.9 Hz | 614.7 Hz | met, SIGNOFF PASS |
+| signoff/ota.toml | offset of the drawn ota, 3 sigma of 30 samples | ±15 mV | 10.92 mV | met, SIGNOFF PASS |
+| signoff/ota_f0.toml | phase margin of the drawn ota_f0 | at least 60 deg | 89.2 deg (fast, 70 C) | met, SIGNOFF PASS |
+| signoff/bias.toml | centre frequency with the drawn bias bank | 587.1 to 648.9 Hz | 610.6 Hz | met, SIGNOFF PASS |
 
-The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, and the rows against VCM in doc/vcm_range.md. Every row holds for VCM from 0.45 to 0.55 V, and the THD row fails at 0.40 V, so the nominal 0.45 V sits at the lower edge of that window. signoff/pending, which CI prints, lists every open item and is empty at present.
+The centre frequency at tt is 610.6 Hz with only the bias bank extracted (signoff/bias.toml) and 607.6 Hz with every drawn cell extracted, a difference of 0.5 %.
+
+The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, the rows against VCM in doc/vcm_range.md, and the integration figures (DC levels, IREF pin, pin loads, power-up, supply rejection, IREF trim and area) in doc/integration.md. signoff/pending, which CI prints, lists the buffer, intcap and the channel macro, which are not drawn yet.
 
 ## 4 Drawn cells
 
@@ -107,7 +116,7 @@ make          # every bench at tt, then the results table
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `python3 circuits/core_gen.py` types out circuits/ota.spice, circuits/ota_f0.spice and circuits/bias.spice from the hand-written description in the script, and `python3 layout/core.py` draws the same cells into build/layout/. `make` runs both when their scripts change. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the channel rows against VCM and rewrites doc/vcm_range.md, and `make curves` runs the datasheet's curves and redraws doc/curves/. These three run outside CI.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `python3 circuits/core_gen.py` types out circuits/ota.spice, circuits/ota_f0.spice and circuits/bias.spice from the hand-written description in the script, and `python3 layout/core.py` draws the same cells into build/layout/. `make` runs both when their scripts change. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs every bench at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
 
 ## 6 Sign-off
 
@@ -126,6 +135,6 @@ The repository is laid out as follows.
 | ciegm/measure.py | linear range, THD, gain and band-pass measurements used by the benches |
 | ciegm/model.py, ciegm/blocks.py | the channel model, and its parameters from the block simulations |
 | signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
-| sweeps/ | the crossing corners, the VCM steps and the datasheet curves, with their scripts |
-| tests/ | unit tests, self-written cases and planted faults |
-| doc/ | datasheet with its curves, design review, crossings, VCM range, design notes and the layout picture |
+| sweeps/ | the crossing corners, the VCM steps, the integration figures and the datasheet curves, with their scripts |
+| tests/ | unit tests, self-written cases (among them the model's deliberate bugs) and planted faults |
+| doc/ | datasheet with its curves, design review, crossings, VCM range, integration figures, design notes and the layout picture |
