@@ -160,4 +160,4 @@ The built channel, with every configuration signed off, was read again as at a d
    * - Stale text: the review said the ota_dc sweep runs to ±0.8 V (it sweeps ±0.65 V), the tail comment of the netlist description still gave IC 9 and 122 um², and the buffer's follower had its source and drain written swapped.
      - low
      - Each mended.
-     - No test holds the wording. The buffer's terminal order has no test of its own, and the follower is symmetric in the kit's model, so its figures did not move.
+     - No test holds the wording or the buffer's terminal order.
