@@ -29,7 +29,7 @@ LIMITS   = "signoff/ciegm.limits.toml"
 OUT      = "build/curves"
 FIGURES  = "doc/curves"
 DOCUMENT = "doc/curves.md"
-CORES    = 2
+CORES    = 3
 
 CORNERS        = ("tt", "slow", "fast")
 IREF_NA        = (50, 75, 100, 125, 150, 175, 200)
@@ -58,6 +58,7 @@ SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
 SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 CELL_TITLE  = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
 FIGURE_LINE = re.compile(r"^\s*\w+=\S+\s*$")
+MORE_FIGURES = re.compile(r" and \d+ more( \(see [^)]*\))?\s*$")
 
 
 class CurveError(Exception):
@@ -174,7 +175,8 @@ def check_output(run, returncode, output, log):
         bench = line.split(" ", 1)[0]
         if bench not in run["benches"] or ": " not in line:
             continue
-        figures = line.split(": ", 1)[1].split(", ")
+        # signoff shortens a long line to its first figures and "and N more".
+        figures = MORE_FIGURES.sub("", line.split(": ", 1)[1]).split(", ")
         if not all(FIGURE_LINE.match(figure) for figure in figures):
             raise CurveError(f"{run['name']}: {line.strip()} (see {log})")
     if "not measured" in output:

@@ -170,3 +170,16 @@ def test_failed_post_fails_the_run_even_with_a_missed_row(tmp_path):
               "ota_dc slow temp=0: the post of bench ota_dc exited with 1: measure linearity: no data\n")
     with pytest.raises(curves.CurveError, match="exited with 1"):
         curves.check_output(run, 1, output, "slow.log")
+
+
+def test_shortened_run_line_is_read():
+    run = {"name": "model", "benches": ["model"]}
+    output = "model tt: f0_model_hz=607.62, vcm_v=0.5, tone_pct=13.1 and 7 more (see build/model.log)\n"
+    assert curves.check_output(run, 0, output, "model.log") == []
+
+
+def test_shortened_line_with_a_failed_figure_fails():
+    run = {"name": "model", "benches": ["model"]}
+    output = "model tt: f0_model_hz=607.62, the command of bench model exited with 1 and 7 more\n"
+    with pytest.raises(curves.CurveError, match="exited with 1"):
+        curves.check_output(run, 0, output, "model.log")
