@@ -276,32 +276,32 @@ The model solves the channel once more with the two loop OTAs (xlp and xfb) move
 4 Typical curves
 ================
 
-The curves below come from one run of `make curves` (sweeps/curves.py), with the extracted netlists of ota, ota_f0 and bias and the schematic of the buffer, each corner at its own temperature. doc/curves.md lists the commands of that run and the figures read from each curve.
+The curves below come from one run of `make curves` (sweeps/curves.py), with the extracted netlists of ota, ota_f0 and bias and the schematic of the buffer, at VCM 0.50 V, each corner at its own temperature. doc/curves.md lists the commands of that run and the figures read from each curve.
 
 .. image:: curves/ac_response.png
    :width: 80 %
 
-Figure 1 gives the channel's gain at tt, slow and fast (channel_ac). The centre frequency is 611.1, 570.1 and 638.2 Hz, with a Q of 1.428, 1.393 and 1.471.
+Figure 1 gives the channel's gain at tt, slow and fast (channel_ac). The centre frequency is 607.6, 567.3 and 635.2 Hz, with a Q of 1.431, 1.395 and 1.475.
 
 .. image:: curves/ota_gm.png
    :width: 80 %
 
-Figure 2 gives the Gm of ota against its differential input at the same corners (ota_dc, output held at 0.45 V). Gm at zero input is 80.9, 84.5 and 74.9 nS, and the curve rises by at most 6.3 % before it falls.
+Figure 2 gives the Gm of ota against its differential input at the same corners (ota_dc, output held at VCM). Gm at zero input is 80.4, 84.0 and 74.5 nS, and within ±0.45 V the curve peaks 3.4 to 6.5 % above that value before it falls (numerical derivative of the same records).
 
 .. image:: curves/thd_level.png
    :width: 80 %
 
-Figure 3 gives THD at 618 Hz against the output level at tt, for the transistor channel (channel_thd_level) and for the model. THD reaches 2 % at 493 mVpp on the transistors and at 484 mVpp in the model. In the model the rise above about 450 mVpp comes from the output stages of the OTAs, whose current departs from its saturated value as BP falls below about 0.25 V, which the model takes from its output-swing sweep.
+Figure 3 gives THD at 618 Hz against the output level at tt, for the transistor channel (channel_thd_level) and for the model. THD reaches 2 % at 609 mVpp on the transistors and at 601 mVpp in the model, against 493 and 484 mVpp when VCM sat at 0.45 V. The steep rise above about 500 mVpp comes from the output stages of the OTAs, whose current departs from its saturated value as BP falls below about 0.25 V, which the model takes from its output-swing sweep.
 
 .. image:: curves/noise_density.png
    :width: 80 %
 
-Figure 4 gives the output noise density at tt from .noise and from the model, 3.8 uV/√Hz at 618 Hz on both.
+Figure 4 gives the output noise density at tt from .noise and from the model, 3.8 uV/√Hz at 618 Hz on both (3825 and 3820 nV/√Hz).
 
 .. image:: curves/f0_iref.png
    :width: 80 %
 
-Figure 5 gives the centre frequency against IREF at tt (channel_iref). It rises from 399.9 Hz at 50 nA to 866.1 Hz at 200 nA, close to f0 ∝ IREF^0.6 about the nominal 100 nA, because the input pairs move toward strong inversion.
+Figure 5 gives the centre frequency against IREF at tt (channel_iref). It rises from 397.7 Hz at 50 nA to 862.7 Hz at 200 nA, close to f0 ∝ IREF^0.6 about the nominal 100 nA, because the input pairs move toward strong inversion.
 
 5 Layout
 ========

@@ -35,23 +35,23 @@ The band-pass figures of each corner are listed below, with the reference curren
 
 | Corner | f0 (Hz) | Centre gain (dB) | Lower edge (Hz) | Upper edge (Hz) | Q |
 |--------|---------|------------------|-----------------|-----------------|---|
-| tt | 611.1 | -0.18 | 433.4 | 861.5 | 1.428 |
-| slow | 570.1 | -0.39 | 401.1 | 810.5 | 1.393 |
-| fast | 638.2 | 0.06 | 457.0 | 890.9 | 1.471 |
+| tt | 607.6 | -0.15 | 431.3 | 856.0 | 1.431 |
+| slow | 567.3 | -0.36 | 399.3 | 806.1 | 1.395 |
+| fast | 635.2 | 0.09 | 455.3 | 886.0 | 1.475 |
 
 ## 3 OTA transconductance
 
 ![Gm of the ota against differential input](curves/ota_gm.png)
 
-Figure 2. Gm of the ota against differential input at tt, slow and fast, extracted cells (ota_dc, runs build/curves/tt, build/curves/slow and build/curves/fast). Gm is the derivative of the output current, with the output held at 0.45 V.
+Figure 2. Gm of the ota against differential input at tt, slow and fast, extracted cells (ota_dc, runs build/curves/tt, build/curves/slow and build/curves/fast). Gm is the derivative of the output current, with the output held at VCM (0.50 V).
 
 The transconductance at zero input is listed below.
 
 | Corner | Gm at zero input (nS) |
 |--------|-----------------------|
-| tt | 80.9 |
-| slow | 84.5 |
-| fast | 74.9 |
+| tt | 80.4 |
+| slow | 84.0 |
+| fast | 74.5 |
 
 ## 4 Bias tuning
 
@@ -63,13 +63,13 @@ The band-pass figures at each reference current are listed below. From 50 to 200
 
 | IREF (nA) | f0 (Hz) | f0 relative to 100 nA | Centre gain (dB) | Q |
 |-----------|---------|-----------------------|------------------|---|
-| 50 | 399.9 | 0.654 | 0.11 | 1.470 |
-| 75 | 514.2 | 0.841 | -0.05 | 1.447 |
-| 100 | 611.1 | 1.000 | -0.18 | 1.428 |
-| 125 | 696.8 | 1.140 | -0.30 | 1.410 |
-| 150 | 773.8 | 1.266 | -0.41 | 1.394 |
-| 175 | 839.6 | 1.374 | -0.51 | 1.379 |
-| 200 | 866.1 | 1.417 | -0.63 | 1.356 |
+| 50 | 397.7 | 0.655 | 0.13 | 1.472 |
+| 75 | 511.3 | 0.841 | -0.02 | 1.450 |
+| 100 | 607.6 | 1.000 | -0.15 | 1.431 |
+| 125 | 692.8 | 1.140 | -0.27 | 1.414 |
+| 150 | 769.5 | 1.266 | -0.37 | 1.399 |
+| 175 | 835.4 | 1.375 | -0.45 | 1.385 |
+| 200 | 862.7 | 1.420 | -0.55 | 1.365 |
 
 ## 5 Distortion
 
@@ -81,14 +81,14 @@ The tone of each transistor run is set for a target level and corrected once for
 
 | Target (mVpp) | Level (mVpp) | THD, extracted cells (%) | THD, model (%) |
 |---------------|--------------|--------------------------|----------------|
-| 200 | 200.0 | 0.133 | 0.172 |
-| 300 | 300.1 | 0.160 | 0.200 |
-| 400 | 400.1 | 0.433 | 0.470 |
-| 500 | 495.4 | 2.076 | 2.285 |
-| 600 | 580.4 | 4.869 | 5.281 |
-| 700 | 656.1 | 8.113 | outside the model curve |
+| 200 | 200.0 | 0.155 | 0.180 |
+| 300 | 300.0 | 0.223 | 0.258 |
+| 400 | 400.2 | 0.253 | 0.280 |
+| 500 | 500.4 | 0.358 | 0.373 |
+| 600 | 596.1 | 1.742 | 1.900 |
+| 700 | 681.3 | 4.178 | outside the model curve |
 
-The output amplitude at 2 % THD is 493 mVpp on the extracted cells and 484 mVpp on the model.
+The output amplitude at 2 % THD is 609 mVpp on the extracted cells and 601 mVpp on the model.
 
 ## 6 Output noise
 
@@ -100,5 +100,5 @@ The density at the centre frequency is listed below.
 
 | Netlist | Density at 618 Hz (nV/√Hz) |
 |---------|----------------------------|
-| extracted cells | 3799 |
-| model | 3794 |
+| extracted cells | 3825 |
+| model | 3820 |
