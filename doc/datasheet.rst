@@ -89,7 +89,7 @@ The rows of section 3 hold under the conditions below. The corners are tt (1.8 V
      -
      - pF
 
-VCM_PARAGRAPH
+The VCM range is the span over which every bench was run and every binding row met. `make vcm` (sweeps/vcm_range.py, doc/vcm_range.md) ran every bench at 0.45 and 0.55 V, at tt with both 30-sample offset runs and at slow and fast at 0 and 70 C, on the extracted cells, and `signoff run` judges the nominal 0.50 V. Every binding row holds at both ends. The worst THD is 1.12 % at 0.45 V (slow, 70 C) and 0.65 % at 0.55 V (fast, 0 C). The stretch row of Gm within 10 % over 600 mVpp holds at 0.45 and 0.50 V but not at 0.55 V (583.1 mVpp at slow, 0 C), because the tails of the input stage lose headroom at 1.7 V. Beyond the range the THD row fails at 0.40 V (4.28 % at fast, 70 C), where the troughs of BP and LP reach the compliance of the OTA output stages, and the Gm linear range fails at 0.65 V (396.6 mVpp at slow, 0 C). The nominal 0.50 V therefore leaves about 65 mV to the THD edge and 30 mV to the edge of the stretch row (doc/notes/vcm-window.md).
 
 3 Electrical characteristics
 ============================

@@ -160,12 +160,13 @@ def main():
         "",
     ]
     lines += section("Ends of the window, every bench", ends, every, results)
-    lines += [f"Every binding row is met at VCM = {', '.join(window) if window else 'none of these levels'} V. "
-              "Stretch rows are printed and do not close the window.", ""]
+    lines += [(f"Every binding row is met at VCM = {', '.join(window)} V." if window
+               else "A binding row is missed at each end.") + " Stretch rows are printed and do not close the window.", ""]
     lines += section("Steps beyond the window, slow and fast at 0 and 70 C", steps,
                      rows_of(limits, SHORT_BENCH, every_corner=True), results)
-    lines += [f"Every row of these benches that binds at every corner is met at VCM = "
-              f"{', '.join(stepped) if stepped else 'none of these levels'} V.", "",
+    lines += [f"Every row of these benches that binds at every corner is met at VCM = {', '.join(stepped)} V."
+              if stepped else "At each of these levels a row of these benches that binds at every corner is missed.",
+              "",
               "Commands:", ""] + [f"    {command}" for command in commands] + [""]
     (ROOT / DOCUMENT).write_text("\n".join(lines))
     print("\n".join(lines))
