@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# core_gen.py    Types out ota.spice, ota_f0.spice and bias.spice
+# core_gen.py    Types out the netlists of the drawn transistor cells
 # ==============================================================================
-"""The drawn core (ota, ota_f0 and the bias bank) shares one hand-written
+"""The drawn core (ota, ota_f0, the bias bank and the buffer) shares one hand-written
 description, below. This script expands its series stacks into SPICE lines,
 and layout/core.py draws the same legs, so edit the description and run
 `python3 circuits/core_gen.py` rather than the generated files."""
@@ -96,6 +96,15 @@ def bias_bank():
     return diode + dummies
 
 
+def follower():
+    return [
+        Leg("ms", drain="out", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
+            reason="current source, one tail unit, 25 nA from VBP"),
+        Leg("mf", PLVT, "vss", "in", "out", "out", 4.0, 1.0, 1, 1,
+            "follower, own n-well tied to OUT, so no body effect on the gain"),
+    ]
+
+
 class Cell(NamedTuple):
     title: str
     ports: str
@@ -111,6 +120,8 @@ CELLS = {
                    input_stage() + output_stage(5)),
     "bias":   Cell("Reference diode dividing IREF into tail units", "iref vdd vss",
                    bias_bank()),
+    "buffer": Cell("PMOS source follower for the next stage", "in out vbp vdd vss",
+                   follower()),
 }
 
 

@@ -32,6 +32,9 @@ LAYERS = {
     "licon": (66, 44), "npc":   (95, 20), "nsdm":  (93, 44), "psdm":  (94, 20),
     "lvtn":  (125, 44), "li1":  (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
     "via":   (68, 44), "met2":  (69, 20), "label": (68, 5),
+    "via2":  (69, 44), "met3":  (70, 20), "via3":  (70, 44), "met4":  (71, 20),
+    "capm":  (89, 44), "rpm":   (86, 20), "polyres": (66, 13),
+    "label2": (69, 5), "label3": (70, 5), "label4": (71, 5),
 }
 
 # ------------------------------------------------------------------------------
@@ -66,6 +69,7 @@ RING        = 0.41
 RING_CLEAR  = 1.00
 WELL_MARGIN = 0.30
 WELL_CLEAR  = 1.50
+WELL_SPACE  = 1.40      # between n-wells on different nets
 ROW_PITCH   = 5.00      # typical mirror row, weighs row against column error
 
 
@@ -90,8 +94,8 @@ class Canvas:
         x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def text(self, name, x, y):
-        self.cell.shapes(self.index["label"]).insert(db.DText(name, snap(x), snap(y)))
+    def text(self, name, x, y, layer="label"):
+        self.cell.shapes(self.index[layer]).insert(db.DText(name, snap(x), snap(y)))
 
     def mcon(self, x, y):
         self.square("mcon", x, y, CUT)
@@ -429,7 +433,14 @@ def bias_plan(legs, supply, ground):
     return [column(diodes, ends=(legs["md1"].drain, legs["md2"].drain))], [], {}
 
 
-PLANS = {"ota": ota_plan, "ota_f0": ota_plan, "bias": bias_plan}
+# The follower takes the place of the NMOS rows, in an n-well island of its
+# own whose ring and tap bar are on its body, OUT.
+def buffer_plan(legs, supply, ground):
+    source = column(units(legs["ms"]), ends=(supply, supply))
+    return [source], [[row(units(legs["mf"]))]], {}
+
+
+PLANS = {"ota": ota_plan, "ota_f0": ota_plan, "bias": bias_plan, "buffer": buffer_plan}
 
 
 # ------------------------------------------------------------------------------
@@ -506,11 +517,14 @@ def draw_cell(name, cell):
     pmos = sum(groups[len(nmos_groups):], [])
     parts = nmos + pmos
     width = max(part.width for part in parts)
+    island = legs[nmos[0].strips[0].leg].body if nmos and nmos[0].strips[0].pmos else None
 
-    # nets of each row
+    # Nets of each row. Pins of an island row on its body are kept, because
+    # they carry the body out to the rest of the net.
     shifts = [snap((width - part.width) / 2) for part in parts]
-    taps = [ground] * len(nmos) + [supply] * len(pmos)
-    pins = [pins_of(part, shift, tap) for part, shift, tap in zip(parts, shifts, taps)]
+    taps = [island or ground] * len(nmos) + [supply] * len(pmos)
+    pins = [pins_of(part, shift, None if island and k < len(nmos) else tap)
+            for k, (part, shift, tap) in enumerate(zip(parts, shifts, taps))]
     rows_of = {}
     for k, row_pins in enumerate(pins):
         for net, _, _ in row_pins:
@@ -548,7 +562,14 @@ def draw_cell(name, cell):
 
     # rows and guard rings
     nmos_bases, nmos_top = stack_rows(nmos, heights, 0.0)
-    pmos_bottom = snap(nmos_top + WELL_CLEAR + WELL_MARGIN + RING + RING_CLEAR) if nmos else 0.0
+    iring = (-RING_CLEAR - RING, -RING_CLEAR - RING, width + RING_CLEAR + RING,
+             nmos_top + RING_CLEAR + RING)
+    iwell = (iring[0] - WELL_MARGIN, iring[1] - WELL_MARGIN,
+             iring[2] + WELL_MARGIN, iring[3] + WELL_MARGIN)
+    if island:
+        pmos_bottom = snap(iwell[3] + WELL_SPACE + WELL_MARGIN + RING + RING_CLEAR)
+    else:
+        pmos_bottom = snap(nmos_top + WELL_CLEAR + WELL_MARGIN + RING + RING_CLEAR) if nmos else 0.0
     pmos_bases, pmos_top = stack_rows(pmos, heights, pmos_bottom)
     bases = nmos_bases + pmos_bases
 
@@ -556,15 +577,22 @@ def draw_cell(name, cell):
              width + RING_CLEAR + RING, pmos_top + RING_CLEAR + RING)
     well = (nring[0] - WELL_MARGIN, nring[1] - WELL_MARGIN,
             nring[2] + WELL_MARGIN, nring[3] + WELL_MARGIN)
-    pring = (well[0] - RING_CLEAR - RING,
-             (-RING_CLEAR if nmos else well[1] - RING_CLEAR) - RING,
+    bottom = iwell[1] - RING_CLEAR if island else -RING_CLEAR if nmos else well[1] - RING_CLEAR
+    pring = (well[0] - RING_CLEAR - RING, bottom - RING,
              well[2] + RING_CLEAR + RING, well[3] + RING_CLEAR + RING)
     canvas.box("nwell", *well)
     ring(canvas, *nring, "nsdm")
     ring(canvas, *pring, "psdm")
+    if island:
+        canvas.box("nwell", *iwell)
+        ring(canvas, *iring, "nsdm")
     for base in nmos_bases:
-        tap_bar(canvas, pring[0] + RING, base - TAP_CLEAR - RING, pring[2] - RING,
-                base - TAP_CLEAR, "psdm")
+        if island:
+            tap_bar(canvas, iring[0] + RING, base - TAP_CLEAR - RING, iring[2] - RING,
+                    base - TAP_CLEAR, "nsdm")
+        else:
+            tap_bar(canvas, pring[0] + RING, base - TAP_CLEAR - RING, pring[2] - RING,
+                    base - TAP_CLEAR, "psdm")
     for base in pmos_bases:
         tap_bar(canvas, nring[0] + RING, base - TAP_CLEAR - RING, nring[2] - RING,
                 base - TAP_CLEAR, "nsdm")
@@ -621,10 +649,186 @@ def draw_cell(name, cell):
         canvas.box("met1", x - TRACK / 2, low, x + TRACK / 2, high)
         canvas.text(net, x, (low + high) / 2)
 
+    # Every port leaves on met2 at the cell's side: the top track of its
+    # column runs on out, and the rails are tapped at the top of their ring,
+    # where no track crosses.
+    edge = top.dbbox()
+    access = {supply: (supply_x, snap(nring[3] - RING / 2), -1),
+              ground: (ground_x, snap(pring[3] - RING / 2), 1)}
+    for net in spine_x:
+        access[net] = (spine_x[net], max(track_ys[net]), side[net])
+    pins = {}
+    for net in ports:
+        x, y, direction = access[net]
+        if net in (supply, ground):
+            canvas.via(x, y)
+        end = edge.left if direction < 0 else edge.right
+        canvas.box("met2", x - direction * VIA_PAD, y - TRACK / 2, end, y + TRACK / 2)
+        pins[net] = Pin(snap(end), y, direction)
+
     OUT.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT / f"{name}.gds"))
     box = top.dbbox()
-    return box.width(), box.height(), matching(placed, MATCHED[name], well)
+    return Drawn(box.width(), box.height(), matching(placed, MATCHED[name], well), pins)
+
+
+class Pin(NamedTuple):
+    x:    float     # on the cell's side
+    y:    float     # centre of its met2
+    side: int       # -1 left, 1 right
+
+
+class Drawn(NamedTuple):
+    width:  float
+    height: float
+    table:  list
+    pins:   dict
+
+
+# ------------------------------------------------------------------------------
+# Integrating capacitor
+# ------------------------------------------------------------------------------
+# intcap is 15 MIM units in three rows of five on one met3 bottom plate, with
+# their top plates strapped in met4, and three res_high_po segments in a
+# serpentine below them. The first segment's free head is TOP, and the last
+# one's rises in a via stack to the top plates, 3 um clear of the bottom
+# plate. A p-tap bar under the segments is their body and VSS, and a met3 tab
+# of the bottom plate drops onto it.
+
+MIM_UNITS     = 15
+MIM_COLUMNS   = 5
+MIM_SIDE      = 30.58
+MIM_SPACE     = 0.84    # capm.2a
+MIM_BOTTOM    = 0.20    # met3 past capm
+MIM_TOP       = 0.195   # met4 inside capm
+MIM_VIA       = 0.20
+MIM_VIA_PITCH = 0.40
+MIM_VIA_EDGE  = 0.39    # capm edge to the first via3
+MIM_STRAP     = 4.00    # met4 between top plates
+
+RES_SEGMENTS  = 3
+RES_WIDTH     = 0.35
+RES_LENGTH    = 113.0
+RES_HEAD      = 2.08    # poly past the body
+RES_SLOT      = (0.19, 2.00)
+RES_SLOT_FROM = 0.02    # body end to the slot
+RES_PITCH     = 2.20    # keeps rpm 0.93 apart
+RES_RPM_SIDE  = 0.46
+RES_RPM_END   = 0.20
+RES_PSDM      = 0.11
+RES_NPC       = 0.095
+RES_START     = 10.0    # left head, clear of the bottom plate tab
+PLATE_CLEAR   = 3.00    # other met3 to the bottom plate
+TAP_GAP       = 1.50
+TAB           = 1.20
+
+
+def stack(canvas, x, y, top):
+    """Contacts from li1 up to metal level top (1 to 4), centred on (x, y)."""
+    canvas.mcon(x, y)
+    canvas.square("met1", x, y, 0.40)
+    cuts = [("via", 0.15, "met2", 0.50), ("via2", 0.20, "met3", 0.50),
+            ("via3", 0.20, "met4", 0.60)]
+    for via, size, metal, pad in cuts[:top - 1]:
+        canvas.square(via, x, y, size)
+        canvas.square(metal, x, y, pad)
+
+
+def draw_intcap(name="intcap"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    canvas = Canvas(layout, top)
+
+    # resistor segments from the bottom up, r1 first
+    span = RES_HEAD + RES_LENGTH + RES_HEAD
+    tap_top = 0.0
+    first = tap_top + TAP_GAP + RES_RPM_SIDE + RES_WIDTH / 2
+    centres = [snap(first + k * RES_PITCH) for k in range(RES_SEGMENTS)]
+    heads = []
+    for y in centres:
+        x0, x1 = RES_START, RES_START + span
+        canvas.box("poly", x0, y - RES_WIDTH / 2, x1, y + RES_WIDTH / 2)
+        canvas.box("polyres", x0 + RES_HEAD, y - RES_WIDTH / 2, x1 - RES_HEAD, y + RES_WIDTH / 2)
+        canvas.box("psdm", x0 - RES_PSDM, y - RES_WIDTH / 2 - RES_PSDM,
+                   x1 + RES_PSDM, y + RES_WIDTH / 2 + RES_PSDM)
+        canvas.box("npc", x0 - RES_NPC, y - RES_WIDTH / 2 - RES_NPC,
+                   x1 + RES_NPC, y + RES_WIDTH / 2 + RES_NPC)
+        canvas.box("rpm", x0 - RES_RPM_END, y - RES_WIDTH / 2 - RES_RPM_SIDE,
+                   x1 + RES_RPM_END, y + RES_WIDTH / 2 + RES_RPM_SIDE)
+        ends = []
+        for inner, outward in ((x0 + RES_HEAD, -1), (x1 - RES_HEAD, 1)):
+            near = inner + outward * RES_SLOT_FROM
+            far = near + outward * RES_SLOT[1]
+            canvas.box("licon", near, y - RES_SLOT[0] / 2, far, y + RES_SLOT[0] / 2)
+            canvas.box("li1", near - outward * LI_OVER, y - RES_WIDTH / 2,
+                       far + outward * LI_OVER, y + RES_WIDTH / 2)
+            ends.append(snap((near + far) / 2))
+        heads.append(ends)
+
+    # Serpentine: r1 runs right to left, so TOP is its right head and the
+    # plate end is the left head of r3.
+    for k in range(RES_SEGMENTS - 1):
+        x = heads[k][0] if k % 2 == 0 else heads[k][1]
+        canvas.box("li1", x - RES_WIDTH / 2, centres[k], x + RES_WIDTH / 2, centres[k + 1])
+    top_x, top_y = heads[0][1], centres[0]
+    plate_x, plate_y = heads[-1][0 if RES_SEGMENTS % 2 else 1], centres[-1]
+    stack(canvas, top_x, top_y, 2)
+
+    # MIM array on one bottom plate
+    base = snap(centres[-1] + RES_WIDTH / 2 + RES_RPM_SIDE + PLATE_CLEAR + MIM_BOTTOM)
+    rows = -(-MIM_UNITS // MIM_COLUMNS)
+    pitch = MIM_SIDE + MIM_SPACE
+    width = MIM_COLUMNS * pitch - MIM_SPACE
+    height = rows * pitch - MIM_SPACE
+    canvas.box("met3", -MIM_BOTTOM, base - MIM_BOTTOM, width + MIM_BOTTOM, base + height + MIM_BOTTOM)
+    count = int((MIM_SIDE - 2 * MIM_VIA_EDGE - MIM_VIA) / MIM_VIA_PITCH + 1e-9) + 1
+    offsets = [MIM_VIA_EDGE + MIM_VIA / 2 + k * MIM_VIA_PITCH for k in range(count)]
+    for unit in range(MIM_UNITS):
+        x0 = (unit % MIM_COLUMNS) * pitch
+        y0 = base + (unit // MIM_COLUMNS) * pitch
+        canvas.box("capm", x0, y0, x0 + MIM_SIDE, y0 + MIM_SIDE)
+        canvas.box("met4", x0 + MIM_TOP, y0 + MIM_TOP, x0 + MIM_SIDE - MIM_TOP,
+                   y0 + MIM_SIDE - MIM_TOP)
+        for dx in offsets:
+            for dy in offsets:
+                canvas.square("via3", x0 + dx, y0 + dy, MIM_VIA)
+
+    # top plates strapped to their neighbours
+    for unit in range(MIM_UNITS):
+        column, level = unit % MIM_COLUMNS, unit // MIM_COLUMNS
+        x0, y0 = column * pitch, base + level * pitch
+        middle_x, middle_y = x0 + MIM_SIDE / 2, y0 + MIM_SIDE / 2
+        if column + 1 < MIM_COLUMNS and unit + 1 < MIM_UNITS:
+            canvas.box("met4", x0 + MIM_SIDE - MIM_TOP, middle_y - MIM_STRAP / 2,
+                       x0 + pitch + MIM_TOP, middle_y + MIM_STRAP / 2)
+        if unit + MIM_COLUMNS < MIM_UNITS:
+            canvas.box("met4", middle_x - MIM_STRAP / 2, y0 + MIM_SIDE - MIM_TOP,
+                       middle_x + MIM_STRAP / 2, y0 + pitch + MIM_TOP)
+
+    # plate end of the resistor up to the first top plate
+    stack(canvas, plate_x, plate_y, 4)
+    canvas.box("met4", plate_x - 0.5, plate_y - 0.3, plate_x + 0.5, base + MIM_TOP + 1.0)
+
+    # body tap, and the bottom plate's tab down onto it
+    tap_bar(canvas, -MIM_BOTTOM, tap_top - RING, width + MIM_BOTTOM, tap_top, "psdm")
+    tab_x = snap(-MIM_BOTTOM + TAB / 2)
+    tab_y = snap(tap_top - RING / 2)
+    canvas.box("met3", tab_x - TAB / 2, tab_y - 0.25, tab_x + TAB / 2, base)
+    stack(canvas, tab_x, tab_y, 3)
+
+    # ports on met2 at the sides
+    edge = top.dbbox()
+    canvas.box("met2", top_x - VIA_PAD, top_y - TRACK / 2, edge.right, top_y + TRACK / 2)
+    canvas.box("met2", edge.left, tab_y - TRACK / 2, tab_x + VIA_PAD, tab_y + TRACK / 2)
+    canvas.text("top", top_x, top_y, "label2")
+    canvas.text("vss", tab_x, tab_y, "label2")
+    pins = {"top": Pin(snap(edge.right), top_y, 1), "vss": Pin(snap(edge.left), tab_y, -1)}
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUT / f"{name}.gds"))
+    box = top.dbbox()
+    return Drawn(box.width(), box.height(), [], pins)
 
 
 # ------------------------------------------------------------------------------
@@ -675,6 +879,7 @@ MATCHED = {
     "ota":    OTA_PAIRS,
     "ota_f0": OTA_PAIRS,
     "bias":   [(("mr1", "mr4"), ("mr2", "mr3"))],
+    "buffer": [],
 }
 
 
@@ -721,10 +926,12 @@ def matching(placed, pairs, well):
 # ------------------------------------------------------------------------------
 
 def main():
-    for name, cell in CELLS.items():
-        width, height, table = draw_cell(name, cell)
+    drawn = {name: draw_cell(name, cell) for name, cell in CELLS.items()}
+    drawn["intcap"] = draw_intcap()
+    for name, (width, height, table, _) in drawn.items():
         print(f"{name:8s} {width:7.2f} x {height:7.2f} um  {width * height:8.0f} um2")
-        print(f"  {'pair':16s} {'centroids apart':>16s} {'to n-well':>10s}")
+        if table:
+            print(f"  {'pair':16s} {'centroids apart':>16s} {'to n-well':>10s}")
         for label, distance, nearest in table:
             print(f"  {label:16s} {distance:13.2f} um {nearest:7.2f} um")
 
