@@ -16,8 +16,4 @@ xfb vcm lp  bp vbp vdd vss ota_f0
 xc1 bp vss intcap
 xc2 lp vss intcap
 
-* wire loads, estimated
-cw_bp bp vss 30f
-cw_lp lp vss 20f
-
 .ends biquad
