@@ -3,7 +3,8 @@
 # ==============================================================================
 
 CONFIG  := signoff/ciegm.toml
-CONFIGS := signoff/ciegm.toml signoff/ota.toml signoff/ota_f0.toml signoff/bias.toml
+CONFIGS := signoff/ciegm.toml signoff/ota.toml signoff/ota_f0.toml signoff/bias.toml \
+           signoff/buffer.toml signoff/intcap.toml signoff/channel.toml
 CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
 PYTHON  := python3
@@ -16,8 +17,10 @@ all: benches
 # Design
 # ------------------------------------------------------------------------------
 
-NETLISTS := circuits/ota.spice circuits/ota_f0.spice circuits/bias.spice
-LAYOUTS  := build/layout/ota.gds build/layout/ota_f0.gds build/layout/bias.gds
+NETLISTS := circuits/ota.spice circuits/ota_f0.spice circuits/bias.spice circuits/buffer.spice
+CELLS    := build/layout/ota.gds build/layout/ota_f0.gds build/layout/bias.gds \
+            build/layout/buffer.gds build/layout/intcap.gds
+LAYOUTS  := $(CELLS) build/layout/channel.gds
 
 netlists: $(NETLISTS)
 
@@ -26,8 +29,11 @@ $(NETLISTS): circuits/core_gen.py
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS): layout/core.py circuits/core_gen.py
+$(CELLS): layout/core.py circuits/core_gen.py
 	$(PYTHON) layout/core.py
+
+build/layout/channel.gds: layout/channel.py $(CELLS)
+	$(PYTHON) layout/channel.py
 
 picture: layout
 	$(PYTHON) layout/picture.py

@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import pytest
@@ -111,9 +112,57 @@ def test_spread_refuses_too_many_units():
 @pytest.mark.parametrize("name", ["ota", "ota_f0"])
 def test_drawn_mirrors_share_centroids_away_from_the_well(name, tmp_path, monkeypatch):
     monkeypatch.setattr(core, "OUT", tmp_path)
-    _, _, table = core.draw_cell(name, core.CELLS[name])
+    table = core.draw_cell(name, core.CELLS[name]).table
     figures = {label: (distance, nearest) for label, distance, nearest in table}
     for pair in ("mda/mdb", "mda/mno", "mdb/mnc", "mpd/mpo", "m1a/m1b", "m2a/m2b"):
         assert figures[pair][0] < 0.01, pair
     for pair in ("mda/mdb", "mda/mno", "mdb/mnc", "mpd/mpo"):
         assert figures[pair][1] > 5.0, pair
+
+
+# ------------------------------------------------------------------------------
+# Buffer, intcap and the channel macro
+# ------------------------------------------------------------------------------
+
+def test_intcap_drawing_counts_its_netlist():
+    text = (ROOT / "circuits/intcap.spice").read_text()
+    units = [line for line in text.splitlines() if "cap_mim_m3_1" in line]
+    segments = [line for line in text.splitlines() if "res_high_po" in line]
+    assert len(units) == core.MIM_UNITS
+    assert all(f"w={core.MIM_SIDE:g} l={core.MIM_SIDE:g}" in line for line in units)
+    assert len(segments) == core.RES_SEGMENTS
+    assert all(f"w={core.RES_WIDTH:g} l={core.RES_LENGTH:g}" in line for line in segments)
+
+
+def test_intcap_ports_leave_on_opposite_sides(tmp_path, monkeypatch):
+    monkeypatch.setattr(core, "OUT", tmp_path)
+    drawn = core.draw_intcap()
+    assert drawn.pins["top"].side == 1 and drawn.pins["vss"].side == -1
+    assert (tmp_path / "intcap.gds").is_file()
+
+
+def test_follower_sits_in_a_well_of_its_own(tmp_path, monkeypatch):
+    import klayout.db as db
+    monkeypatch.setattr(core, "OUT", tmp_path)
+    core.draw_cell("buffer", core.CELLS["buffer"])
+    layout = db.Layout()
+    layout.read(str(tmp_path / "buffer.gds"))
+    wells = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(64, 20))).merged()
+    assert wells.count() == 2
+    lvt = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(125, 44)))
+    lower = min(wells.each(), key=lambda polygon: polygon.bbox().bottom)
+    assert lvt.inside(db.Region(lower)).count() == lvt.count() == 1
+
+
+def test_channel_nets_have_their_trunks():
+    sys.path.insert(0, str(ROOT / "layout"))
+    spec = importlib.util.spec_from_file_location("channel", ROOT / "layout/channel.py")
+    channel = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(channel)
+    nets = {net for pins in channel.NETS.values() for net in pins.values()}
+    trunks = {net for column in channel.CHANNELS for net in column}
+    assert nets == trunks
+    for bars in channel.BARS.values():
+        for net in bars:
+            assert sum(net in column for column in channel.CHANNELS) > 1, net
+    assert set(channel.PORTS) | set(channel.PROBES) == nets

@@ -7,7 +7,6 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vcm=0.50
-.include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
 

@@ -7,7 +7,6 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vcm=0.50
-.include $ROOT/circuits/intcap.spice
 
 * supply and analog ground
 vdd vdd 0 {vdd}
