@@ -117,14 +117,12 @@ def draw():
         if index < len(columns):
             column_x.append(x)
             x += columns[index]
-    width = x
 
     # rows up the macro, with the bar gaps between them
-    pins, row_y, bar_y = [], [], {}
+    pins, bar_y = [], {}
     y = FOOT
     for level, row in enumerate(ROWS):
         height = max(boxes[cell].height() for _, cell, _, _ in row)
-        row_y.append(y)
         for instance, cell, column, mirror in row:
             box = boxes[cell]
             left = snap(column_x[column] + (columns[column] - box.width()) / 2)
@@ -143,7 +141,6 @@ def draw():
         for k, net in enumerate(BARS.get(level, [])):
             bar_y[net] = snap(y + MARGIN + k * BAR_PITCH)
         y += gap
-    height = y - gap + FOOT
 
     # pins on met2 to the trunk of their net in the channel that they face
     stops = {key: [] for key in trunk_x}
@@ -183,7 +180,8 @@ def draw():
             canvas.text(net, x, (min(ys) + max(ys)) / 2, "label3")
 
     layout.write(str(OUT / "channel.gds"))
-    return width, height, drawn
+    box = top.dbbox()
+    return box.width(), box.height(), drawn
 
 
 def main():

@@ -561,8 +561,13 @@ def draw_cell(name, cell):
         first = last
 
     # rows and guard rings
+    # An island's ring keeps to its own rows, so its well adds little
+    # junction capacitance to its net.
     nmos_bases, nmos_top = stack_rows(nmos, heights, 0.0)
-    iring = (-RING_CLEAR - RING, -RING_CLEAR - RING, width + RING_CLEAR + RING,
+    lower = list(zip(shifts[:len(nmos)], nmos))
+    left = min((shift for shift, _ in lower), default=0.0)
+    right = max((shift + part.width for shift, part in lower), default=width)
+    iring = (left - RING_CLEAR - RING, -RING_CLEAR - RING, right + RING_CLEAR + RING,
              nmos_top + RING_CLEAR + RING)
     iwell = (iring[0] - WELL_MARGIN, iring[1] - WELL_MARGIN,
              iring[2] + WELL_MARGIN, iring[3] + WELL_MARGIN)

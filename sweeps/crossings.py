@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+CORNERS  = "sweeps/crossing_corners.toml"
 CONFIG   = "sweeps/crossings.toml"
 CHANNEL  = "signoff/ciegm.toml"
 LIMITS   = "signoff/ciegm.limits.toml"
@@ -20,6 +21,13 @@ BENCHES  = ("ota_dc", "ota_loop", "channel_ac")
 OUT      = "build/crossings"
 DOCUMENT = "doc/crossings.md"
 CORES    = 2
+
+# The drawn macro runs channel_ac alone, on its own extraction.
+MACRO_CONFIG  = "sweeps/crossings_macro.toml"
+MACRO_CHANNEL = "signoff/channel.toml"
+MACRO_LIMITS  = "signoff/channel.limits.toml"
+MACRO_BENCHES = ("channel_ac",)
+MACRO         = "macro"
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -37,6 +45,11 @@ FIGURES = [
     ("ota_dc.linear_edge_pos_mv",   "Linear edge, positive",    "mV"),
     ("ota_dc.gm0_ns",               "Gm at zero input",         "nS"),
     ("ota_loop.pm_deg",             "Phase margin, worst OTA",  "deg"),
+]
+
+MACRO_FIGURES = [
+    ("channel_ac.f0_hz",            "Centre frequency, macro",  "Hz"),
+    ("channel_ac.peak_gain_db",     "Centre gain, macro",       "dB"),
 ]
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -63,7 +76,7 @@ def load_toml(path):
 def crossing_corners(config):
     corners = config.get("corner", [])
     if not corners:
-        raise CrossingError(f"{CONFIG}: no [[corner]] to run")
+        raise CrossingError(f"{CORNERS}: no [[corner]] to run")
     return corners
 
 
@@ -215,9 +228,9 @@ def limit_text(row):
     return f"at most {row['max']:g}"
 
 
-def figure_results(corner, table, printed, limits):
+def figure_results(corner, table, printed, limits, figures=FIGURES):
     results = {}
-    for figure, _, _ in FIGURES:
+    for figure, _, _ in figures:
         row = binding_row(limits, figure)
 
         if row is None:
@@ -253,9 +266,9 @@ def check_run(corner, returncode, output, table):
 # Document
 # ------------------------------------------------------------------------------
 
-def command_line(corner):
-    return (f"signoff sim {CONFIG} {' '.join(BENCHES)} --corner {corner['name']} "
-            f"--at temp={corner['temp']:g} --out {OUT}/{corner['name']} -j {CORES}")
+def command_line(corner, config=CONFIG, benches=BENCHES, suffix=""):
+    return (f"signoff sim {config} {' '.join(benches)} --corner {corner['name']} "
+            f"--at temp={corner['temp']:g} --out {OUT}/{corner['name']}{suffix} -j {CORES}")
 
 
 def cell_text(value, status):
@@ -263,7 +276,7 @@ def cell_text(value, status):
     return text if status is None else f"{text} {status}"
 
 
-def render(corners, results, limits, channel):
+def render(corners, results, limits, channel, macro_limits=None):
     names = [corner["name"] for corner in corners]
     lines = [
         "# Crossing corners of the ciegm channel",
@@ -280,6 +293,11 @@ def render(corners, results, limits, channel):
         "",
         "```",
         f"signoff sim {CONFIG} {' '.join(BENCHES)} --corner CORNER --at temp=TEMP --out {OUT}/CORNER -j {CORES}",
+    ]
+    if macro_limits is not None:
+        lines.append(f"signoff sim {MACRO_CONFIG} {' '.join(MACRO_BENCHES)} --corner CORNER "
+                     f"--at temp=TEMP --out {OUT}/CORNER_{MACRO} -j {CORES}")
+    lines += [
         "```",
         "",
         view_sentence(channel) + " No other bench and no mismatch sample was run at the crossings.",
@@ -307,17 +325,23 @@ def render(corners, results, limits, channel):
         "|--------|------|-----|-------|" + "|".join("-" * (len(name) + 2) for name in names) + "|",
     ]
     missed = []
-    for figure, description, unit in FIGURES:
-        row = binding_row(limits, figure)
-        cells = []
-        for name in names:
-            value, status = results[name][figure]
-            cells.append(cell_text(value, status))
-            if status == "missed":
-                missed.append(f"{description.lower()} at {name}")
-        lines.append(f"| {description} | {unit} | {row['name'] if row else ''} | {limit_text(row)} | "
-                     + " | ".join(cells) + " |")
-
+    tables = [(FIGURES, limits, "")]
+    if macro_limits is not None:
+        tables.append((MACRO_FIGURES, macro_limits, f"{MACRO}:"))
+    for figures, row_limits, prefix in tables:
+        for figure, description, unit in figures:
+            row = binding_row(row_limits, figure)
+            cells = []
+            for name in names:
+                value, status = results[name][prefix + figure]
+                cells.append(cell_text(value, status))
+                if status == "missed":
+                    missed.append(f"{description.lower()} at {name}")
+            lines.append(f"| {description} | {unit} | {row['name'] if row else ''} | "
+                         f"{limit_text(row)} | " + " | ".join(cells) + " |")
+    if macro_limits is not None:
+        lines += ["", "The macro's rows are those of the drawn channel, extracted whole with the "
+                  "wiring between its blocks."]
     lines.append("")
     if missed:
         lines.append("The following figures miss their rows: " + ", ".join(missed) + ".")
@@ -330,16 +354,17 @@ def render(corners, results, limits, channel):
 # Crossing run
 # ------------------------------------------------------------------------------
 
-def run_corner(corner, limits, drawn):
+def run_corner(corner, limits, drawn, config=CONFIG, benches=BENCHES, figures=FIGURES,
+               printed_bench="ota_dc", suffix=""):
     name = corner["name"]
-    out = ROOT / OUT / name
-    log = ROOT / OUT / f"{name}.log"
+    out = ROOT / OUT / f"{name}{suffix}"
+    log = ROOT / OUT / f"{name}{suffix}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
 
-    print(command_line(corner), flush=True)
+    line = command_line(corner, config, benches, suffix)
+    print(line, flush=True)
     try:
-        run = subprocess.run(command_line(corner).split(), cwd=ROOT,
-                             capture_output=True, text=True, timeout=3600)
+        run = subprocess.run(line.split(), cwd=ROOT, capture_output=True, text=True, timeout=3600)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise CrossingError(f"{name}: signoff sim did not complete ({error})") from None
     output = run.stdout + run.stderr
@@ -349,31 +374,39 @@ def run_corner(corner, limits, drawn):
     table = read_table(out / "spec" / "table.md", limits)
     check_run(name, run.returncode, output, table)
 
-    post_logs = sorted((out / "spec" / "ota_dc").glob("*/post.log"))
+    post_logs = sorted((out / "spec" / printed_bench).glob("*/post.log"))
     if len(post_logs) != 1:
-        raise CrossingError(f"{name}: {len(post_logs)} ota_dc post logs, expected one")
+        raise CrossingError(f"{name}: {len(post_logs)} {printed_bench} post logs, expected one")
     printed = read_printed(post_logs[0])
 
     check_netlists(name, values, drawn)
-    return figure_results(name, table, printed, limits)
+    return figure_results(name, table, printed, limits, figures)
 
 
 def main():
     try:
-        config = load_toml(ROOT / CONFIG)
+        corners = crossing_corners(load_toml(ROOT / CORNERS))
         limits = load_toml(ROOT / LIMITS)
+        macro_limits = load_toml(ROOT / MACRO_LIMITS)
         channel = load_toml(ROOT / CHANNEL)
-        channel_text = (ROOT / CHANNEL).read_text()
-        corners = crossing_corners(config)
+        configs = {path: (ROOT / path).read_text() for path in (CHANNEL, MACRO_CHANNEL)}
 
         drawn = drawn_cells(channel)
-        results = {corner["name"]: run_corner(corner, limits, drawn) for corner in corners}
+        macro_drawn = drawn_cells(load_toml(ROOT / MACRO_CHANNEL))
+        results = {}
+        for corner in corners:
+            results[corner["name"]] = run_corner(corner, limits, drawn)
+            macro = run_corner(corner, macro_limits, macro_drawn, MACRO_CONFIG, MACRO_BENCHES,
+                               MACRO_FIGURES, "channel_ac", f"_{MACRO}")
+            results[corner["name"]].update({f"{MACRO}:{figure}": value
+                                            for figure, value in macro.items()})
 
-        # The view is named from the configuration, so it must not change under the runs.
-        if (ROOT / CHANNEL).read_text() != channel_text:
-            raise CrossingError(f"{CHANNEL} changed during the run, so the crossings used mixed netlists")
+        # The view is named from the configurations, so they must not change under the runs.
+        for path, text in configs.items():
+            if (ROOT / path).read_text() != text:
+                raise CrossingError(f"{path} changed during the run, so the crossings used mixed netlists")
 
-        document = render(corners, results, limits, channel)
+        document = render(corners, results, limits, channel, macro_limits)
     except (CrossingError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -214,6 +214,24 @@ def test_document_marks_missed_figure(tmp_path):
     assert "as its schematic" in text
 
 
+def test_document_gives_the_macro_rows(tmp_path):
+    corners = [{"name": CORNER, "process": "ss", "vdd": 1.7, "temp": 0}]
+    macro_limits = crossings.load_toml(ROOT / crossings.MACRO_LIMITS)
+    about = macro_limits["spec"][0]["about"]
+    macro_table = crossings.read_table(write_table(tmp_path / "macro.md", [
+        f"| {about} | limit | 472.1 | Hz | {CORNER} temp=0.0 | 472.1 | 472.1 | met |\n"]),
+        macro_limits)
+    macro = crossings.figure_results(CORNER, macro_table, {"peak_gain_db": [-0.2468]},
+                                     macro_limits, crossings.MACRO_FIGURES)
+    results = {CORNER: results_of(tmp_path, met_lines())}
+    results[CORNER].update({f"macro:{figure}": value for figure, value in macro.items()})
+    text = crossings.render(corners, results, LIMITS, {"library": {"cells": ["ota"]}}, macro_limits)
+    assert "| Centre frequency, macro | Hz | f0_corners_channel | 432.6 to 803.4 | 472.1 met |" in text
+    assert "| Centre gain, macro | dB |  | no row | -0.2468 |" in text
+    assert "| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 645.4 met |" in text
+    assert "crossings_macro.toml channel_ac" in text
+
+
 # ------------------------------------------------------------------------------
 # Netlist view
 # ------------------------------------------------------------------------------

@@ -32,9 +32,18 @@ def test_junctions_in_scaled_units(cell):
         for key in ("ad", "as", "pd", "ps"):
             assert re.fullmatch(r"[0-9.]+", device[key]), f"{cell}: {key}={device[key]}"
         width = float(device["w"])
-        if cell != "buffer":
-            assert float(device["ad"]) == pytest.approx(width * DIFFUSION_UM, rel=1e-3)
-            assert float(device["pd"]) == pytest.approx(2 * (width + DIFFUSION_UM), rel=1e-3)
+        assert float(device["ad"]) == pytest.approx(width * DIFFUSION_UM, rel=1e-3)
+        assert float(device["pd"]) == pytest.approx(2 * (width + DIFFUSION_UM), rel=1e-3)
+
+
+def test_committed_netlists_match_their_description():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("core_gen", ROOT / "circuits/core_gen.py")
+    core_gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(core_gen)
+    for name, cell in core_gen.CELLS.items():
+        committed = (ROOT / "circuits" / f"{name}.spice").read_text()
+        assert committed == core_gen.netlist(name, cell), f"{name}.spice: run circuits/core_gen.py"
 
 
 def test_suffixed_junction_is_refused(tmp_path):
