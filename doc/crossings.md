@@ -8,9 +8,10 @@ Each crossing was run once at its own temperature, with the following command.
 
 ```
 signoff sim sweeps/crossings.toml ota_dc ota_loop channel_ac --corner CORNER --at temp=TEMP --out build/crossings/CORNER -j 2
+signoff sim sweeps/crossings_macro.toml channel_ac --corner CORNER --at temp=TEMP --out build/crossings/CORNER_macro -j 2
 ```
 
-The extracted netlists of ota, ota_f0 and bias were simulated, as their layout keys in the sign-off configuration of the channel ask, together with the schematic of buffer. No other bench and no mismatch sample was run at the crossings.
+The extracted netlists of ota, ota_f0, bias, buffer and intcap were simulated, as their layout keys in the sign-off configuration of the channel ask. No other bench and no mismatch sample was run at the crossings.
 
 ## 2 Crossing corners
 
@@ -29,12 +30,16 @@ The figures at each crossing are compared below with the limits of the rows that
 
 | Figure | Unit | Row | Limit | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |--------|------|-----|-------|---------|-------------------|------------------|-----------------|
-| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 635.1 met | 618.1 met | 503.5 met | 715.8 met |
-| Centre gain | dB | peak_gain | -1 to 1 | -0.1245 met | 0.0744 met | -0.4116 met | 0.1528 met |
+| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 609.5 met | 590.2 met | 485.2 met | 683.5 met |
+| Centre gain | dB | peak_gain | -1 to 1 | -0.1722 met | 0.017 met | -0.4482 met | 0.0915 met |
 | Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 629.8 met | 721.7 met | 776.3 met | 629.8 met |
 | Linear edge, negative | mV |  | no row | 457 | 360.8 | 388.1 | 457 |
 | Linear edge, positive | mV |  | no row | 314.9 | 458.2 | 492.5 | 314.9 |
 | Gm at zero input | nS |  | no row | 84.05 | 72.56 | 74.49 | 84.05 |
-| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.6 met | 89.22 met | 90.08 met | 89.11 met |
+| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.69 met | 89.33 met | 90.15 met | 89.22 met |
+| Centre frequency, macro | Hz | f0_corners_channel | 432.6 to 803.4 | 607.8 met | 588.5 met | 484.1 met | 681.5 met |
+| Centre gain, macro | dB |  | no row | -0.1705 | 0.018 | -0.4459 | 0.0925 |
+
+The macro's rows are those of the drawn channel, extracted whole with the wiring between its blocks.
 
 Every figure with a row meets it at every crossing.
