@@ -5,7 +5,7 @@ ciegm band-pass channel, datasheet
 1 Description
 =============
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.44 uA from a 1.8 V supply, the reference current excluded, with its analog ground at 0.50 V. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. This keeps Gm within 10 % over at least 629 mVpp of differential input at every corner. The OTAs and the bias bank are drawn and the channel is signed off with their extracted netlists. The output buffer, a PMOS source follower, and the integrating capacitors are not drawn and are simulated as their schematics.
+ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.44 uA from a 1.8 V supply, the reference current excluded, with its analog ground at 0.50 V. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. This keeps Gm within 10 % over at least 629 mVpp of differential input at every corner. Every block is drawn, and the channel is one macro of 362.0 × 446.5 um (0.162 mm²) that is signed off on its extracted netlist.
 
 The block diagram below shows the channel subcircuit (circuits/channel.spice).
 
@@ -306,7 +306,7 @@ Figure 5 gives the centre frequency against IREF at tt (channel_iref). It rises 
 5 Layout
 ========
 
-The two OTAs and the bias bank are drawn by layout/core.py from the same description that types out their netlists (circuits/core_gen.py). Each cell passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in netgen, in its own `signoff run` of signoff/ota.toml, signoff/ota_f0.toml and signoff/bias.toml. The areas are those that the layout script prints and signoff reports.
+Every block of the channel is drawn by one of two klayout.db scripts. layout/core.py draws the two OTAs, the bias bank and the buffer from the same description that types out their netlists (circuits/core_gen.py), and the integrating capacitor to the sizes of its netlist. layout/channel.py places the eight cells and wires them into the channel macro. Each leaf passes the kit's KLayout DRC deck and Magic's full rules and matches its schematic in netgen in its own `signoff run` (signoff/ota.toml, ota_f0.toml, bias.toml, buffer.toml and intcap.toml), and so does the macro in signoff/channel.toml, whose extraction covers every block and the wiring between them. The sizes and areas below are those that the layout scripts print and signoff reports.
 
 .. list-table::
    :header-rows: 1
@@ -324,13 +324,27 @@ The two OTAs and the bias bank are drawn by layout/core.py from the same descrip
    * - bias
      - 155.6 × 32.8 um
      - 5 103 um²
+   * - buffer
+     - 156.8 × 31.6 um
+     - 4 960 um²
+   * - intcap
+     - 156.9 × 104.5 um
+     - 16 401 um²
+   * - channel (the macro)
+     - 362.0 × 446.5 um
+     - 161 631 um²
 
-The input and diffusor units of each OTA form one common-centroid column in a shared n-well. The NMOS mirror stacks (mda, mdb, mnc, mno) form a common-centroid array in which all four share one centroid, with a dummy row toward the n-well and another along the far edge, and the PMOS diode and output (mpd, mpo) share the centroid of a second array. Every mirror pair has its halves' centroids within 0.01 um, and no NMOS mirror unit lies closer than 6.66 um to the n-well edge. The README gives the table of each pair. Tails and bias diodes have dummy rows at both ends, every row has end dummies, and each cell has n-tap and p-tap rings with a tap bar under every row. The picture below is made by layout/picture.py (`make picture`).
+The input and diffusor units of each OTA form one common-centroid column in a shared n-well. The NMOS mirror stacks (mda, mdb, mnc, mno) form a common-centroid array in which all four share one centroid, with a dummy row toward the n-well and another along the far edge, and the PMOS diode and output (mpd, mpo) share the centroid of a second array. Every mirror pair has its halves' centroids within 0.01 um, and no NMOS mirror unit lies closer than 6.66 um to the n-well edge. The README gives the table of each pair. Tails and bias diodes have dummy rows at both ends, every row has end dummies, and each cell has n-tap and p-tap rings with a tap bar under every row.
+
+The buffer's current source is one tail unit between dummy rows in the n-well at VDD. The lvt follower sits below it in an n-well island of its own, ringed by an n-tap on OUT and no wider than the follower needs (doc/notes/follower-well.md). The integrating capacitor is 15 MIM units of 30.58 um in three rows of five on one met3 bottom plate, with their met4 top plates strapped together, and its three res_high_po segments run in a serpentine below them over a p-tap bar for their body. The last segment rises in a via stack to the top plates, 3 um clear of the bottom plate.
+
+In the macro the four OTAs sit in two columns, with a channel of met3 trunks on either side and one between them. The left column is mirrored, so every OTA output faces the middle channel, which carries BP and LP. C2 and C1 sit above the columns as mirror images about the middle channel, and the bias bank and the buffer below them. Trunks of one net in different channels are joined by met4 bars in the gaps between the rows. IN and OUT take the outer trunks of the outer channels, every port leaves at the bottom edge on met3, and BP and LP are labelled on their trunks for probing. The wiring adds 102.6 fF at BP and 64.7 fF at LP, about 0.3 % of the node capacitance (doc/notes/wire-loads.md). The pictures below are made by layout/picture.py (`make picture`), the macro first and then one ota.
+
+.. image:: layout_channel.png
+   :width: 60 %
 
 .. image:: layout_ota.png
    :width: 60 %
-
-The whole channel takes about 0.136 mm² (`make integration`, doc/integration.md, section 8): 96 591 um² for the four drawn OTAs, 5 103 um² for the drawn bias bank, and an estimate of 2 701 um² for the buffer and 16 017 um² for each integrating capacitor, which are not drawn. The estimate makes no allowance for wiring between the cells.
 
 6 Use
 =====
