@@ -94,7 +94,9 @@ The VCM range is the span over which every bench was run and every binding row m
 3 Electrical characteristics
 ============================
 
-The table gives the least, typical and greatest value of each figure over the corners. Unless its source column says otherwise, a figure comes from one `signoff run signoff/ciegm.toml`, made by `.ci/run` on a clean clone, with the extracted netlists of ota, ota_f0 and bias (capacitance only) and the schematics of the buffer and intcap, at the corners of section 2 and VCM 0.50 V. Typical is tt at 27 C, or the two tt values at 0 and 70 C where the row runs at those temperatures only. Model figures come from the model bench of the same run, which takes its parameters from block simulations at each corner, each at its own temperature (tt 27 C, slow 0 C, fast 70 C). For the model the three columns give slow, tt and fast in that order.
+The table gives the least, typical and greatest value of each figure over the corners. Unless its source column says otherwise, a figure comes from one `signoff run signoff/ciegm.toml`, made by `.ci/run` on a clean clone, with the extracted netlists (capacitance only) of all five leaf cells, ota, ota_f0, bias, buffer and intcap, without the wiring of the macro, at the corners of section 2 and VCM 0.50 V. Typical is tt at 27 C, or the two tt values at 0 and 70 C where the row runs at those temperatures only. Model figures come from the model bench of the same run, which takes its parameters from block simulations at each corner, each at its own temperature (tt 27 C, slow 0 C, fast 70 C). For the model the three columns give slow, tt and fast in that order.
+
+The extraction of the drawn intcap counts the met4 over met3 area capacitance under the MIM top plates although the capm layer shields it, 1.15 pF at each capacitor, so in every figure below that depends on C the capacitors read about 4 % high and f0 about 4 % low (doc/notes/mim-double-count.md). The row "MIM top plates counted once" comes from the same deck with that term taken out of intcap (channel_ac_shielded). On the extracted macro (signoff/channel.toml), whose wiring adds about 0.3 % to the capacitance at BP and LP, f0 runs from 468.7 Hz (slow, 70 C) to 704.4 Hz (fast, 0 C), with 620.2 Hz at tt, 0 C.
 
 .. list-table::
    :header-rows: 1
@@ -107,38 +109,44 @@ The table gives the least, typical and greatest value of each figure over the co
      - Unit
      - Source
    * - Centre frequency f0, IREF 100 nA
-     - 487.5
-     - 607.6
-     - 739.9
+     - 469.8
+     - 583.1
+     - 706.5
      - Hz
      - extracted, slow 70 C and fast 0 C
    * - Lower −3 dB edge
-     - 344.3
-     - 431.3
-     - 528.8
+     - 331.4
+     - 413.1
+     - 503.8
      - Hz
      - extracted
    * - Upper −3 dB edge
-     - 690.2
-     - 856.0
-     - 1035.0
+     - 666.2
+     - 823.0
+     - 990.5
      - Hz
      - extracted
+   * - f0, lower and upper edge, MIM top plates counted once
+     -
+     - 605.9, 430.0, 853.7
+     -
+     - Hz
+     - extracted, tt only, channel_ac_shielded
    * - Quality factor
-     - 1.395
-     - 1.431
-     - 1.475
+     - 1.389
+     - 1.423
+     - 1.464
      -
      - extracted
    * - Centre gain, small signal
-     - −0.36
-     - −0.15
-     - +0.09
+     - −0.40
+     - −0.20
+     - +0.03
      - dB
      - extracted
    * - Gain at 618 Hz, 100 mVpp, after power-up from 0 V
-     -
-     - −0.16
+     - 
+     - −0.32
      -
      - dB
      - extracted, tt only
@@ -155,27 +163,27 @@ The table gives the least, typical and greatest value of each figure over the co
      - mVpp
      - extracted, ota_dc, output at VCM
    * - THD at 618 Hz, 400 mVpp out
-     - 0.11
-     - 0.40, 0.11
-     - 0.59
+     - 0.09
+     - 0.35, 0.09
+     - 0.53
      - %
      - extracted
    * - THD at 400 mVpp out, VCM 0.45 and 0.55 V
-     - 0.18
-     - 0.18 to 1.08
-     - 1.12
+     - 0.16
+     - 0.16 to 1.03
+     - 1.09
      - %
      - extracted
    * - THD at 400 mVpp out, 10 mismatch samples
-     - 0.51
-     -
-     - 0.66
+     - 0.45
+     - 
+     - 0.59
      - %
      - extracted, fast 0 C
    * - Output noise, 100 to 1250 Hz
-     - 81.3
-     - 85.0, 98.3
-     - 103.7
+     - 80.1
+     - 83.6, 96.6
+     - 101.7
      - uVrms
      - extracted, .noise
    * - ota offset, mean ± 3 sigma of 30 samples
@@ -197,51 +205,51 @@ The table gives the least, typical and greatest value of each figure over the co
      - uA
      - extracted, tt only
    * - OTA phase margin as a follower
-     - 89.2
-     - 89.6 to 89.9
+     - 89.3
+     - 89.7 to 90.0
      - 90.4
      - deg
      - extracted, ota_loop
    * - Model f0
-     - 567.3
-     - 607.6
-     - 635.2
+     - 546.7
+     - 583.1
+     - 606.6
      - Hz
      - model, slow, tt, fast
    * - Model f0 error against the transistors
-     - 0.001
-     - 0.001
      - 0.006
+     - 0.001
+     - 0.002
      - %
      - model
    * - Model THD at 400 mVpp out
      - 0.17
-     - 0.28
-     - 0.19
+     - 0.25
+     - 0.16
      - %
      - model, slow, tt, fast
    * - Model THD at 400 mVpp, loop OTAs at ±3 sigma
+     - 0.23
+     - 0.30
      - 0.22
-     - 0.34
-     - 0.26
      - %
      - model, worst case, slow, tt, fast
    * - Model output level at 2 % THD
-     - 547.3
-     - 602.0
-     - 625.5
+     - 633.0
+     - 608.3
+     - 554.6
      - mVpp
      - model
    * - Model output noise, 100 to 1250 Hz
-     - 81.4
-     - 90.5
-     - 103.7
+     - 80.1
+     - 88.9
+     - 101.7
      - uVrms
      - model
    * - Model dynamic range, 2 % THD to noise
-     - 65.4
-     - 67.4
-     - 68.7
+     - 68.9
+     - 67.7
+     - 65.7
      - dB
      - model
 
@@ -258,19 +266,19 @@ The model's THD at 400 mVpp is compared below with the transistors' at each corn
      - Model
      - Model against transistors
    * - tt, 27 C
-     - 0.253 %
-     - 0.280 %
-     - +11 %
+     - 0.209 %
+     - 0.245 %
+     - +17 %
    * - slow, 0 C
-     - 0.192 %
-     - 0.174 %
+     - 0.186 %
+     - 0.170 %
      - −9 %
    * - fast, 70 C
-     - 0.229 %
-     - 0.190 %
-     - −17 %
+     - 0.184 %
+     - 0.158 %
+     - −14 %
 
-The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 3 sigma of the ota_f0 offset, 10.86 mV from a 30-sample run of the extracted ota_f0, in every combination of signs. The worst case is xlp at −3 sigma with xfb at +3 sigma at tt and slow, and both at +3 sigma at fast, and its THD at 400 mVpp is 0.34 % at tt, 0.22 % at slow and 0.26 % at fast, against 0.28, 0.17 and 0.19 % with the nominal offsets. The model's centre frequency lies within 0.006 % and its Q within 0.02 % of the transistors' at every corner, its noise within 0.05 uVrms of channel_noise at slow and fast, and the centre frequency moves by −20 % and +22 % over the corners at fixed IREF, with temperature and with the capacitor corner. Section 6 gives what a trim of IREF can hold.
+The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 3 sigma of the ota_f0 offset, 10.86 mV from a 30-sample run of the extracted ota_f0, in every combination of signs. The worst case is xlp at −3 sigma with xfb at +3 sigma at tt and slow, and both at +3 sigma at fast, and its THD at 400 mVpp is 0.30 % at tt, 0.23 % at slow and 0.22 % at fast, against 0.25, 0.17 and 0.16 % with the nominal offsets. The model's centre frequency lies within 0.006 % and its Q within 0.01 % of the transistors' at every corner, its noise within 0.05 uVrms of channel_noise at slow and fast, and the transistors' centre frequency moves by −19 % and +21 % over the corners at fixed IREF, with temperature and with the capacitor corner. Section 6 gives what a trim of IREF can hold.
 
 
 4 Typical curves
@@ -398,13 +406,13 @@ The channel needs VCM from a low-impedance source shared with the preceding stag
 
 OUT sits 115 mV above BP at fast, 70 C and 434 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.93 V. The IREF sink must stay in saturation down to 0.40 V. IN and VCM reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −4.4 to −6.5 nS to its source at 618 Hz. The supply rejection is low for an always-on front end, about 24 dB in the pass band, because supply ripple enters the biquad itself and not only the buffer. No row of the specification bounds it.
 
-The lower channels of a filter bank (219 to 437 Hz and 109 to 219 Hz) are planned to reuse the biquad with the same capacitors and to divide the output current of every OTA by 2 and by 4 in its output mirrors, so that the input stage keeps its tail current and its linear range. The mirrors are series stacks of equal segments, and the output current of a stack goes as the inverse of its segment count, so halving the current takes twice as many output segments in series as the diode, not fewer. For the PMOS output mirror that is 14 segments against the diode's 7 in ota, and 10 against 7 in ota_f0, whose 7:5 ratio carries Q. These channels are not built, and no figure has been run for them.
+The lower channels of a filter bank (218.5 to 437.5 Hz and 109.3 to 218.8 Hz) are planned to reuse the biquad with the same capacitors and to take a half and a quarter of the tail current from a shared bias bank, with twice and four times the series segments in the tails, input pair and diffusors, so that their inversion coefficient and linear range stay, and with the mirrors at their present sizes (ciegm architecture, section 11.3). Dividing only the output mirrors was weighed and rejected, because it keeps every tail current and draws 3 × 0.445 uA for three channels. These channels are not built, and no figure has been run for them.
 
 The centre frequency follows the MIM capacitance and the Gm of the OTAs. At fixed IREF the capacitor corners alone move it by about ±12 % (C1 is 31.8 pF at the high corner and 25.1 pF at the low one, from the model bench), and temperature moves it from 648.1 Hz at 0 C to 556.3 Hz at 70 C at tt. A trim of IREF was run at the two extremes of f0 (`make integration`, doc/integration.md, section 7). At fast, 0 C, where f0 is 739 Hz at 100 nA, 74.2 nA brings it to 618 Hz. At slow, 70 C, where f0 is 487 Hz, no reference current reaches 618 Hz. f0 rises to 577.9 Hz at 150 nA and falls beyond it, while Q falls to 1.28 at 180 nA, because the OTAs run out of headroom at 1.7 V (doc/notes/tuning-headroom.md). A trim of IREF therefore covers the upper part of the spread only, and the lower end needs either more headroom in the OTAs or a trim of the capacitors. The tuning loop itself (a replica biquad or a reference tone) is not part of this IP.
 
 7 Limits
 ========
 
-Every row of the specification is met at every corner in the runs of section 3, including both stretch rows (Gm within 10 % over 600 mVpp, worst 629.8 mVpp at slow, 0 C, and the model dynamic range of at least 55 dB, worst 65.4 dB at fast). The project's own rows of THD with VCM 50 mV off its nominal and over 10 mismatch samples are met as well. The stretch row of 600 mVpp holds at the nominal VCM but not at 0.55 V (section 2). signoff/pending, which CI prints on every run, holds no unmet row. It lists the buffer, the integrating capacitors and the channel macro as cells not yet drawn.
+Every row of the specification is met at every corner in the runs of section 3, including both stretch rows (Gm within 10 % over 600 mVpp, worst 629.8 mVpp at slow, 0 C, and the model dynamic range of at least 55 dB, worst 65.7 dB at fast), except three rows at tt that the extraction of the drawn intcap moves: the centre frequency (583.1 Hz against at least 587.1 Hz) and the lower and upper band edges (413.1 and 823.0 Hz against at least 415.2 and 831.3 Hz). Magic counts the met4 over met3 capacitance under the MIM top plates, which the capm layer shields, so the capacitors read 4 % high. With that term taken out the three rows give 605.9, 430.0 and 853.7 Hz and are met; these own rows stand in. The project's own row of the model's centre frequency fails the same way (583.1 Hz), and the planted fault of one MIM unit short is not caught, because its row fails without it and because f0 sits 2 % below 618 Hz, so one unit short stays inside the 5 % window. These five items stand in signoff/pending, which CI prints on every run, with reasons that start with 'tool:'. The project's own rows of THD with VCM 50 mV off its nominal and over 10 mismatch samples are met. The stretch row of 600 mVpp holds at the nominal VCM but not at 0.55 V (section 2).
 
-The following are outside this IP as built: the layout of the buffer, of the two integrating capacitors and of the channel as one macro, the lower channels of section 6, a trim that reaches 618 Hz at slow, 70 C, and the tuning loop.
+The following are outside this IP as built: the lower channels of section 6, a trim that reaches 618 Hz at slow, 70 C, and the tuning loop.
