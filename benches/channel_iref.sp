@@ -5,6 +5,7 @@
 
 .option num_threads=1
 .param vcm=0.50
+.param code=17
 .param iref=100n
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/ota_f0.spice
@@ -13,6 +14,7 @@
 .include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/code.sp
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -25,7 +27,7 @@ rsi in_src in 10k
 rsc vcm_src vcm 10k
 
 * channel and its load
-xdut in vcm iref out vdd 0 channel
+xdut in vcm iref trim0 trim1 trim2 trim3 trim4 out vdd 0 channel
 cload out 0 1p
 
 .control

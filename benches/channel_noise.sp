@@ -5,6 +5,7 @@
 
 .option num_threads=1
 .param vcm=0.50
+.param code=17
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/ota_f0.spice
 .include $ROOT/circuits/bias.spice
@@ -12,6 +13,7 @@
 .include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/code.sp
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -24,7 +26,7 @@ rsi in_src in 10k
 rsc vcm_src vcm 10k
 
 * channel and its load
-xdut in vcm iref out vdd 0 channel
+xdut in vcm iref trim0 trim1 trim2 trim3 trim4 out vdd 0 channel
 cload out 0 1p
 
 .control

@@ -5,6 +5,7 @@
 
 .option num_threads=1
 .param vcm=0.50
+.param code=17
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/ota_f0.spice
 .include $ROOT/circuits/bias.spice
@@ -12,6 +13,7 @@
 .include $ROOT/circuits/intcap.spice
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/code.sp
 
 * supply and reference
 vdd vdd 0 dc {vdd} ac 0
@@ -24,18 +26,22 @@ rsi in_src in 10k
 rsc vcm_src vcm 10k
 
 * channel and its load
-xdut in vcm iref out vdd 0 channel
+xdut in vcm iref trim0 trim1 trim2 trim3 trim4 out vdd 0 channel
 cload out 0 1p
 
 .control
 * The signal run is kept in plot ac1 while the supply is driven.
 ac dec 200 50 20k
 let signal = vm(out)
+meas ac signal_618 find vm(out) at=618
 
 alter @vsig[acmag] = 0
 alter @vdd[acmag] = 1
 ac dec 200 50 20k
 let supply = vm(out)
+meas ac supply_618 find vm(out) at=618
+let rejection_618_db = 20*log10(ac1.signal_618/supply_618)
+echo "rejection_618_db = $&rejection_618_db"
 wrdata channel_psrr.txt ac1.signal supply
 .endc
 .end

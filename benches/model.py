@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ciegm import blocks, measure, model  # noqa: E402
+from ciegm import blocks, measure, mim, model  # noqa: E402
 
 DECKS        = ["op", "dc", "swing", "ac", "passive", "noise", "tone", "channel"]
 TONE_HZ      = 618.0
@@ -33,6 +33,7 @@ LOOP_OFFSET_V = 10.86e-3
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 VCM_LINE   = re.compile(r"^\.param\s+vcm\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+CODE_LINE  = re.compile(r"^\.param\s+code\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 VOLTS      = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(m?)(?:v)?$", re.IGNORECASE)
 
 
@@ -89,6 +90,12 @@ def simulate(name, text, vcm, settings):
     if re.search(r"\$(SIGNOFF_\w+|ROOT)\b", deck):
         raise BenchError(f"{name}.sp: a path was left unset")
     deck = VCM_LINE.sub(f".param vcm={vcm:.6g}", deck)
+    # A trim code that signoff sets reaches every deck with a bias bank.
+    if os.environ.get("SIGNOFF_CODE"):
+        code = os.environ["SIGNOFF_CODE"]
+        if not re.fullmatch(r"\d+", code):
+            raise BenchError(f"SIGNOFF_CODE {code!r} is not a code")
+        deck = CODE_LINE.sub(f".param code={code}", deck)
     (directory / f"{name}.sp").write_text(deck)
 
     run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
@@ -140,10 +147,29 @@ def loop_offsets(channel):
     return {name: model.distortion_at(case, THD_VPP, TONE_HZ, passes=1)[0] for name, case in cases.items()}
 
 
+def counted_once(settings):
+    """The cells of the corner with the met4-over-met3 term under the MIM top
+    plates, which the extraction counts twice, taken out of an extracted
+    intcap (ciegm/mim.py); a schematic intcap carries none and is kept."""
+    directory = Path(settings["SIGNOFF_DIR"])
+    netlist = Path(settings["SIGNOFF_NETLIST"]).read_text()
+    try:
+        if mim.plate_capacitors(netlist)[1]:
+            netlist, removed = mim.shielded(netlist,
+                                            mim.shielded_area(ROOT / "build/layout/intcap.gds"))
+        else:
+            removed = 0.0
+    except mim.MimError as error:
+        raise BenchError(f"intcap: {error}") from None
+    (directory / "cells_counted_once.spice").write_text(netlist)
+    return {**settings, "SIGNOFF_NETLIST": str(directory / "cells_counted_once.spice")}, removed
+
+
 def main():
     try:
         settings = environment()
         directory = Path(settings["SIGNOFF_DIR"])
+        settings, removed = counted_once(settings)
         texts = decks()
         vcm = analog_ground(texts)
         for name, text in texts.items():
@@ -194,7 +220,8 @@ def main():
         ("c_lp_pf",              1e12 * channel.c_lp,              "{:.4f}"),
     ]
     printed += [(f"thd_offset_{name}_pct", value, "{:.4f}") for name, value in offsets.items()]
-    printed += [("thd_model_offset_pct", thd_offset, "{:.4f}"), ("vcm_v", vcm, "{:.4f}")]
+    printed += [("thd_model_offset_pct", thd_offset, "{:.4f}"), ("vcm_v", vcm, "{:.4f}"),
+                ("mim_removed_ff", removed * 1e15, "{:.2f}")]
     printed += [(f"tone_h2_error_{name}_pct", value, "{:.1f}") for name, value in tones.items()]
     for name, value, form in printed:
         print(f"{name} = {form.format(value)}")

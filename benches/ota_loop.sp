@@ -5,15 +5,17 @@
 
 .option num_threads=1
 .param vcm=0.50
+.param code=17
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/ota_f0.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/intcap.spice
+.include $ROOT/benches/code.sp
 
 * supply and bias
 vdd vdd 0 {vdd}
 iref iref 0 100n
-xbias iref vdd 0 bias
+xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 
 * analog ground through the source resistance
 vcm vcm_src 0 {vcm}

@@ -359,6 +359,16 @@ def supply_rejection(f, signal, supply, frequency):
     return {"f0_hz": result["f0_hz"], **rejection}
 
 
+def rise(f_low, mag_low, f_high, mag_high):
+    """Rise of the centre frequency from the sweep at the lower current to
+    the one at the higher, in %, with the band-pass figures of the higher."""
+    low = bandpass(f_low, mag_low)
+    high = bandpass(f_high, mag_high)
+    return {"f0_low_hz": low["f0_hz"], "f0_high_hz": high["f0_hz"],
+            "rise_pct": 100.0 * (high["f0_hz"] / low["f0_hz"] - 1.0),
+            "peak_gain_high_db": high["peak_gain_db"], "q_high": high["q"]}
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -395,6 +405,35 @@ def _bandpass(args):
     print(f"q = {result['q']:.4f}")
 
 
+def _settling(args):
+    data = read_columns(args.file, ncols=2)
+    result = settling_time(data[:, 0], data[:, 1], args.frequency, args.tolerance)
+    print(f"settle_ms = {1e3 * result['settle_s']:.3f}")
+    print(f"final_mvpp = {1e3 * result['final_vpp']:.2f}")
+
+
+def _rejection(args):
+    data = read_columns(args.file, ncols=4)
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise MeasurementError(f"{args.file}: the two responses have different frequency axes")
+    result = supply_rejection(data[:, 0], data[:, 1], data[:, 3], args.frequency)
+    print(f"f0_hz = {result['f0_hz']:.3f}")
+    print(f"psrr_f0_db = {result['psrr_f0_db']:.3f}")
+    print(f"supply_f0_db = {result['supply_f0_db']:.3f}")
+    print(f"psrr_tone_db = {result['psrr_tone_db']:.3f}")
+
+
+def _rise(args):
+    low = read_columns(args.low, ncols=2)
+    high = read_columns(args.high, ncols=2)
+    result = rise(low[:, 0], low[:, 1], high[:, 0], high[:, 1])
+    print(f"f0_low_hz = {result['f0_low_hz']:.3f}")
+    print(f"f0_high_hz = {result['f0_high_hz']:.3f}")
+    print(f"rise_pct = {result['rise_pct']:.3f}")
+    print(f"peak_gain_high_db = {result['peak_gain_high_db']:.4f}")
+    print(f"q_high = {result['q_high']:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ciegm.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -419,51 +458,28 @@ def main(argv=None):
     response.add_argument("file")
     response.set_defaults(run=_bandpass)
 
+    settling = commands.add_parser("settling", help="time for a tone to settle after power-up")
+    settling.add_argument("file")
+    settling.add_argument("frequency", type=float, metavar="FREQ_HZ")
+    settling.add_argument("tolerance", type=float, nargs="?", default=1.0, metavar="TOLERANCE_DB")
+    settling.set_defaults(run=_settling)
+
+    rejection = commands.add_parser("rejection", help="signal gain over supply gain")
+    rejection.add_argument("file")
+    rejection.add_argument("frequency", type=float, metavar="FREQ_HZ")
+    rejection.set_defaults(run=_rejection)
+
+    rising = commands.add_parser("rise", help="rise of f0 from one AC sweep to another")
+    rising.add_argument("low", help="AC sweep at the lower current")
+    rising.add_argument("high", help="AC sweep at the higher current")
+    rising.set_defaults(run=_rise)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except MeasurementError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)
         return 1
-    return 0
-
-
-# Entry points of the integration benches' post lines, which run them as
-# python3 -c "import sys, ciegm.measure as m; sys.exit(m.settling_command())" ARGS.
-def settling_command(argv=None):
-    parser = argparse.ArgumentParser(prog="settling")
-    parser.add_argument("file")
-    parser.add_argument("frequency", type=float, metavar="FREQ_HZ")
-    parser.add_argument("tolerance", type=float, nargs="?", default=1.0, metavar="TOLERANCE_DB")
-    args = parser.parse_args(argv)
-    try:
-        data = read_columns(args.file, ncols=2)
-        result = settling_time(data[:, 0], data[:, 1], args.frequency, args.tolerance)
-    except MeasurementError as error:
-        print(f"measure settling: {error}", file=sys.stderr)
-        return 1
-    print(f"settle_ms = {1e3 * result['settle_s']:.3f}")
-    print(f"final_mvpp = {1e3 * result['final_vpp']:.2f}")
-    return 0
-
-
-def rejection_command(argv=None):
-    parser = argparse.ArgumentParser(prog="rejection")
-    parser.add_argument("file")
-    parser.add_argument("frequency", type=float, metavar="FREQ_HZ")
-    args = parser.parse_args(argv)
-    try:
-        data = read_columns(args.file, ncols=4)
-        if not np.array_equal(data[:, 0], data[:, 2]):
-            raise MeasurementError(f"{args.file}: the two responses have different frequency axes")
-        result = supply_rejection(data[:, 0], data[:, 1], data[:, 3], args.frequency)
-    except MeasurementError as error:
-        print(f"measure rejection: {error}", file=sys.stderr)
-        return 1
-    print(f"f0_hz = {result['f0_hz']:.3f}")
-    print(f"psrr_f0_db = {result['psrr_f0_db']:.3f}")
-    print(f"supply_f0_db = {result['supply_f0_db']:.3f}")
-    print(f"psrr_tone_db = {result['psrr_tone_db']:.3f}")
     return 0
 
 

@@ -55,9 +55,10 @@ def farads(text):
     return float(match.group(1)) * SUFFIX[match.group(2).lower()]
 
 
-def shielded(netlist, area, cell="intcap", plate="plate", ground="vss"):
-    """The netlist with area * METAL4_OVER_METAL3 taken from the one
-    capacitor between plate and ground inside the subcircuit cell."""
+def plate_capacitors(netlist, cell="intcap", plate="plate", ground="vss"):
+    """Lines of the netlist and the indices of its capacitors between plate
+    and ground inside the one subcircuit cell: none in a schematic intcap,
+    one in an extracted one."""
     lines = netlist.splitlines()
     start = [k for k, line in enumerate(lines)
              if re.match(rf"\.subckt\s+{cell}\b", line, re.IGNORECASE)]
@@ -74,6 +75,13 @@ def shielded(netlist, area, cell="intcap", plate="plate", ground="vss"):
         if fields and fields[0][0] in "cC" and len(fields) >= 4 \
                 and {fields[1], fields[2]} == {plate, ground}:
             found.append(k)
+    return lines, found
+
+
+def shielded(netlist, area, cell="intcap", plate="plate", ground="vss"):
+    """The netlist with area * METAL4_OVER_METAL3 taken from the one
+    capacitor between plate and ground inside the subcircuit cell."""
+    lines, found = plate_capacitors(netlist, cell, plate, ground)
     if len(found) != 1:
         raise MimError(f"{len(found)} capacitors between {plate} and {ground} in {cell}, "
                        f"expected one")

@@ -60,6 +60,15 @@ MIRROR_OUTPUT_UNITS = 7          # 5 gives the 7:5 mirror
 # their mismatch no longer fits the offset budget.
 MIRROR_POLE_MIN = 20e3           # Hz
 
+# The NMOS mirrors hold BP and LP above ground and carry 1.8 times their
+# current at the top of the trim, at 1.7 V. They run at a quarter of the
+# unit IC, which lowers their saturation voltage, on three times the gate
+# area of the pole floor, which holds their offset share. Their pole falls
+# to about 11 kHz, and the series resistor of intcap cancels the lag.
+NMOS_MIRROR_IC   = IC_UNIT / 4
+NMOS_MIRROR_AREA = 3.0           # gate area over that of the pole floor
+NMOS_POLE_MIN    = 10e3          # Hz
+
 VID_STEP     = 1e-3              # V
 VID_POINTS   = 1200              # each side of zero
 GM_STEP      = 1e-5              # V
@@ -408,11 +417,12 @@ def mirror_pole(diode, output, temp=TEMP_NOMINAL):
     return diode.gm(temp) / (2.0 * math.pi * cgg)
 
 
-def mirror_unit(name, device, current, temp=TEMP_NOMINAL):
-    # Largest unit whose mirror keeps its pole at the floor
-    aspect = current / (IC_UNIT * device.is_square)
+def mirror_unit(name, device, current, temp=TEMP_NOMINAL, ic=IC_UNIT, area=1.0):
+    # The unit at IC ic whose gate area is area times that of the largest
+    # mirror at IC_UNIT that keeps its pole at the floor
+    aspect = current / (ic * device.is_square)
     gm = current * gm_over_id(IC_UNIT, device.n, temp)
-    gate_area = gm / (2.0 * math.pi * MIRROR_POLE_MIN * CGG_FRACTION * COX)
+    gate_area = area * gm / (2.0 * math.pi * MIRROR_POLE_MIN * CGG_FRACTION * COX)
     diode_area = gate_area * MIRROR_DIODE_UNITS / (MIRROR_DIODE_UNITS + MIRROR_OUTPUT_UNITS)
     width = max(WIDTH_MIN, _down(math.sqrt(diode_area * aspect)))
     return stack_for(name, device, current, aspect, width, MIRROR_DIODE_UNITS, _down)
@@ -469,7 +479,8 @@ def design(temp=TEMP_NOMINAL):
 
     # Mirrors
     output_current = I0 * MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS
-    nmos_unit = mirror_unit("NMOS mirror unit", KIT["nmos_mirror"], I0, temp)
+    nmos_unit = mirror_unit("NMOS mirror unit", KIT["nmos_mirror"], I0, temp,
+                            NMOS_MIRROR_IC, NMOS_MIRROR_AREA)
     pmos_unit = mirror_unit("PMOS mirror unit", KIT["pmos_mirror"], output_current, temp)
 
     stacks = {

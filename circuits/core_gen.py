@@ -14,6 +14,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 PFET = "sky130_fd_pr__pfet_01v8"
 PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 DIFFUSION_UM = 0.29
@@ -43,7 +44,7 @@ class Leg(NamedTuple):
 
 TAIL    = dict(model=PFET, width=1.68, length=18.15, segments=8)
 INPUT   = dict(model=PLVT, width=1.50, length=20.00)
-NMIRROR = dict(model=NLVT, width=0.76, length=14.16)
+NMIRROR = dict(model=NLVT, width=2.63, length=12.25)   # W/L 4 times that of IC 9
 PMIRROR = dict(model=PFET, width=0.76, length=19.09)
 
 DIFFUSOR_WIDTH    = 0.75
@@ -66,14 +67,16 @@ def input_stage():
         Leg("m2b", PLVT, "s2", "inn", "s1", "vdd", DIFFUSOR_WIDTH, INPUT["length"],
             DIFFUSOR_SEGMENTS, 2,
             "diffusor, idle at balance, so its VT mismatch adds no offset"),
-        Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14, units=7, **NMIRROR,
-            reason="diode a, 7 units of 2 segments, IC 9, 151 um2"),
-        Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14, units=7, **NMIRROR,
+        Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14, units=14, **NMIRROR,
+            reason="diode a, 14 units of 1 segment, IC 2.3, 451 um2: low IC leaves mnc in "
+                   "saturation at 1.8 times the current at 1.7 V, the area holds the offset"),
+        Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14, units=14, **NMIRROR,
             reason="diode b, same units as diode a"),
-        Leg("mnc", drain="c", gate="db", source="vss", body="vss", segments=14, units=7, **NMIRROR,
+        Leg("mnc", drain="c", gate="db", source="vss", body="vss", segments=14, units=14, **NMIRROR,
             reason="mirror of diode b, 1:1 into the PMOS diode"),
         Leg("mpd", drain="c", gate="c", source="vdd", body="vdd", segments=7, units=7, **PMIRROR,
-            reason="PMOS diode, 7 units, IC 9, 102 um2"),
+            reason="PMOS diode, 7 units, IC 9, 102 um2, standard VT: an lvt diode gave mnc "
+                   "more room but raised the offset"),
     ]
 
 
@@ -83,17 +86,62 @@ def output_stage(units):
         Leg("mpo", drain="out", gate="c", source="vdd", body="vdd", segments=units, units=units,
             **PMIRROR, reason=f"PMOS output, {units} units, ratio {ratio}"),
         Leg("mno", drain="out", gate="da", source="vss", body="vss", segments=2 * units,
-            units=units, **NMIRROR, reason=f"NMOS output from diode a, {units} units, ratio {ratio}"),
+            units=2 * units, **NMIRROR,
+            reason=f"NMOS output from diode a, {2 * units} units of 1 segment, ratio {ratio}"),
     ]
 
 
+# The trim sits on the diode side. The diode is a base of 21 LSB that is
+# always on and five binary units of 1 to 16 LSB, each on while its bit is
+# low. A tail unit is 9 LSB, so I_tail = IREF * 9 / (52 - code): 0.673 to
+# 1.667 times the nominal 9/35 at code 17, in steps of 1/(52 - code), which
+# are largest (4.8 %) at the top, where f0 rises slowest with the current.
+# One strip is a tail unit with 9 segments in place of 8, so 8 LSB, with
+# the tail's width: strips half as wide carried a third more current per
+# W/L, which moved the nominal current by a quarter.
+STRIP = dict(model=PFET, width=TAIL["width"], length=TAIL["length"], segments=9)
+SWITCH_P = dict(model=PFET, width=2.00, length=1.00, segments=1, units=1)
+SWITCH_N = dict(model=NFET, width=0.42, length=1.00, segments=1, units=1)
+TRIM_BITS = 5
+NOMINAL_CODE = 17
+STRIP_LSB = 8
+
+
+def diode(name, source, strips, reason):
+    """A diode leg of one strip, or of strips in series."""
+    return Leg(name, STRIP["model"], "iref", "iref", source, "vdd", STRIP["width"],
+               STRIP["length"], STRIP["segments"] * strips, strips, reason)
+
+
+def diode_legs(prefix, source, weight, what):
+    """Legs of weight LSB: a stack of strips below a strip's weight, else strips in parallel."""
+    if weight < STRIP_LSB:
+        count = STRIP_LSB // weight
+        return [diode(prefix, source, count, f"{what}: {weight} LSB, {count} strips in series")]
+    count = weight // STRIP_LSB
+    if count == 1:
+        return [diode(prefix, source, 1, f"{what}: {weight} LSB, one strip")]
+    return [diode(f"{prefix}{chr(97 + k)}", source, 1,
+                  f"{what}: {weight} LSB as {count} strips in parallel") for k in range(count)]
+
+
 def bias_bank():
-    diode = [Leg(f"mr{k}", drain="iref", gate="iref", source="vdd", body="vdd", units=1, **TAIL,
-                 reason="reference diode unit, 4 tail units, so I0 = IREF/4 exactly")
-             for k in range(1, 5)]
-    dummies = [Leg(f"md{k}", drain="vdd", gate="vdd", source="vdd", body="vdd", units=1, **TAIL,
-                   reason="end dummy, off, every node on vdd") for k in (1, 2)]
-    return diode + dummies
+    legs = (diode_legs("mrb", "vdd", 16, "base, IC 4.6 at the nominal code like the tails")
+            + diode_legs("mrc", "vdd", 4, "base")
+            + diode_legs("mrl", "vdd", 1, "base, 21 LSB in all"))
+    for bit in range(TRIM_BITS):
+        node = f"s{bit}"
+        legs += diode_legs(f"mb{bit}", node, 2 ** bit, f"bit {bit}")
+        legs.append(Leg(f"mp{bit}", drain=node, gate=f"trim{bit}", source="vdd", body="vdd",
+                        reason=f"bit {bit} on while trim{bit} is low, wide so its drop is negligible",
+                        **SWITCH_P))
+        legs.append(Leg(f"mn{bit}", drain=node, gate=f"trim{bit}", source="vss", body="vss",
+                        reason=f"holds s{bit} at VSS while trim{bit} is high, so the unit is off "
+                               "and no node floats", **SWITCH_N))
+    legs += [Leg(f"md{k}", STRIP["model"], "vdd", "vdd", "vdd", "vdd", STRIP["width"],
+                 STRIP["length"], STRIP["segments"], 1, "end dummy, off, every node on vdd")
+             for k in (1, 2)]
+    return legs
 
 
 def follower():
@@ -118,8 +166,8 @@ CELLS = {
                    input_stage() + output_stage(7)),
     "ota_f0": Cell("Linearized OTA, output ratio 7:5", "inp inn out vbp vdd vss",
                    input_stage() + output_stage(5)),
-    "bias":   Cell("Reference diode dividing IREF into tail units", "iref vdd vss",
-                   bias_bank()),
+    "bias":   Cell("Reference diode dividing IREF into tail units, with a five-bit trim",
+                   "iref trim0 trim1 trim2 trim3 trim4 vdd vss", bias_bank()),
     "buffer": Cell("PMOS source follower for the next stage", "in out vbp vdd vss",
                    follower()),
 }

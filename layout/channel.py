@@ -44,7 +44,8 @@ ROWS = [
 ]
 
 NETS = {
-    "xbias":   {"iref": "iref", "vdd": "vdd", "vss": "vss"},
+    "xbias":   {"iref": "iref", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2",
+                "trim3": "trim3", "trim4": "trim4", "vdd": "vdd", "vss": "vss"},
     "xbuffer": {"in": "bp", "out": "out", "vbp": "iref", "vdd": "vdd", "vss": "vss"},
     "xlp":     {"inp": "bp", "inn": "vcm", "out": "lp", "vbp": "iref", "vdd": "vdd", "vss": "vss"},
     "xfb":     {"inp": "vcm", "inn": "lp", "out": "bp", "vbp": "iref", "vdd": "vdd", "vss": "vss"},
@@ -58,7 +59,7 @@ NETS = {
 # and BP and LP the middle channel, so the high-impedance nodes run short
 # and away from the ports.
 CHANNELS = [
-    ["in", "vss", "vcm", "iref", "bp"],
+    ["in", "trim4", "trim3", "trim2", "trim1", "trim0", "vss", "vcm", "iref", "bp"],
     ["lp", "bp", "iref", "vdd", "vss"],
     ["bp", "lp", "vcm", "iref", "vss", "vdd", "out"],
 ]
@@ -69,7 +70,7 @@ BARS = {
     1: ["bp", "lp", "vcm", "iref"],
 }
 
-PORTS = ["in", "vcm", "iref", "out", "vdd", "vss"]
+PORTS = ["in", "vcm", "iref", "trim0", "trim1", "trim2", "trim3", "trim4", "out", "vdd", "vss"]
 PROBES = ["bp", "lp"]
 
 

@@ -420,17 +420,34 @@ def ota_plan(legs, supply, ground):
     m1a, m1b, m2a, m2b = (units(legs[name]) for name in ("m1a", "m1b", "m2a", "m2b"))
     tails = column(units(legs["mt1"]) + units(legs["mt2"]), ends=(supply, supply))
     array = column([m1a[0], m1b[0], m1b[1], m1a[1], m2b[0], m2a[0], m2a[1], m2b[1]])
-    sides = {}
-    nmirror = common_centroid([units(legs[name]) for name in ("mda", "mdb", "mnc", "mno")], 3,
+    # OUT leaves on the left, which the channel macro turns to its middle.
+    sides = {"out": -1}
+    nmirror = common_centroid([units(legs[name]) for name in ("mda", "mdb", "mnc", "mno")], 7,
                               ground, sides)
     pmirror = common_centroid([units(legs["mpd"]), units(legs["mpo"])], 5, supply, sides,
                               guard=(False, True))
     return [tails, array, pmirror], [nmirror], sides
 
 
+# Rows of the diode, top down: the base (mr*) and the trim units (mb*) lie
+# symmetric about the middle row, so the two share one centroid, and every
+# row is one strip between dummy rows. Strips of a stack take the rows in
+# their order along it.
+BIAS_ROWS = ["mrl", "mb0", "mrl", "mb0", "mrl", "mb0", "mrl", "mb0", "mb1", "mrc", "mb1", "mb2",
+             "mrba", "mb4a", "mb3", "mb4b", "mrbb", "mb2", "mb1", "mrc", "mb1", "mb0", "mrl",
+             "mb0", "mrl", "mb0", "mrl", "mb0", "mrl"]
+
+
 def bias_plan(legs, supply, ground):
-    diodes = sum((units(legs[f"mr{k}"]) for k in range(1, 5)), [])
-    return [column(diodes, ends=(legs["md1"].drain, legs["md2"].drain))], [], {}
+    queues = {name: units(legs[name]) for name in set(BIAS_ROWS)}
+    diodes = [queues[name].pop(0) for name in BIAS_ROWS]
+    if any(queues.values()):
+        raise ValueError("bias: strips left out of BIAS_ROWS")
+    switches = sum((units(legs[f"mp{bit}"]) for bit in range(5)), [])
+    pulls = sum((units(legs[f"mn{bit}"]) for bit in range(5)), [])
+    sides = {f"trim{bit}": 1 for bit in range(5)}
+    return ([column(diodes, ends=(legs["md1"].drain, legs["md2"].drain)), [row(switches)]],
+            [[row(pulls)]], sides)
 
 
 # The follower takes the place of the NMOS rows, in an n-well island of its
@@ -711,9 +728,9 @@ MIM_VIA_PITCH = 0.40
 MIM_VIA_EDGE  = 0.39    # capm edge to the first via3
 MIM_STRAP     = 4.00    # met4 between top plates
 
-RES_SEGMENTS  = 3
+RES_SEGMENTS  = 9
 RES_WIDTH     = 0.35
-RES_LENGTH    = 113.0
+RES_LENGTH    = 49.0
 RES_HEAD      = 2.08    # poly past the body
 RES_SLOT      = (0.19, 2.00)
 RES_SLOT_FROM = 0.02    # body end to the slot
@@ -883,7 +900,7 @@ OTA_PAIRS = [(("m1a",), ("m1b",)), (("m2a",), ("m2b",)), (("mt1",), ("mt2",)),
 MATCHED = {
     "ota":    OTA_PAIRS,
     "ota_f0": OTA_PAIRS,
-    "bias":   [(("mr1", "mr4"), ("mr2", "mr3"))],
+    "bias":   [(("mrba", "mrbb", "mrc", "mrl"), ("mb0", "mb1", "mb2", "mb3", "mb4a", "mb4b"))],
     "buffer": [],
 }
 

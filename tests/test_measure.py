@@ -19,8 +19,7 @@ from ciegm.measure import (
     linear_range_from_file,
     main,
     read_columns,
-    rejection_command,
-    settling_command,
+    rise,
     settling_time,
     supply_rejection,
     thd,
@@ -527,7 +526,7 @@ def test_settling_command(tmp_path, capsys):
     tau = 3e-3
     t, v = powerup_record(lambda t: 0.05 * (1 - np.exp(-t / tau)))
     path = write_wrdata(tmp_path / "channel_powerup.txt", t, v)
-    assert settling_command([str(path), "618"]) == 0
+    assert main(["settling", str(path), "618"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["settle_ms"]) == pytest.approx(1e3 * tau * math.log(1 / (1 - 10 ** (-1 / 20))), rel=0.03)
     assert float(lines["final_mvpp"]) == pytest.approx(100.0, rel=1e-3)
@@ -536,9 +535,9 @@ def test_settling_command(tmp_path, capsys):
 def test_settling_command_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / "channel_powerup.txt"
     path.write_text(" 0.0e+00 1.0e-01\n 2.0e-05 nan-ish\n")
-    assert settling_command([str(path), "618"]) != 0
+    assert main(["settling", str(path), "618"]) != 0
     assert "not a number" in capsys.readouterr().err
-    assert settling_command([str(tmp_path / "missing.txt"), "618"]) != 0
+    assert main(["settling", str(tmp_path / "missing.txt"), "618"]) != 0
 
 
 # ------------------------------------------------------------------------------
@@ -579,7 +578,7 @@ def test_rejection_command(tmp_path, capsys):
     f = ac_sweep()
     signal = response(f)
     path = write_wrdata(tmp_path / "channel_psrr.txt", f, signal, f, 0.1 * signal)
-    assert rejection_command([str(path), "618"]) == 0
+    assert main(["rejection", str(path), "618"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(lines) == ["f0_hz", "psrr_f0_db", "supply_f0_db", "psrr_tone_db"]
     assert float(lines["psrr_f0_db"]) == pytest.approx(20.0, abs=1e-3)
@@ -589,11 +588,52 @@ def test_rejection_command_bad_input_fails(tmp_path, capsys):
     f = ac_sweep()
     signal = response(f)
     path = write_wrdata(tmp_path / "channel_psrr.txt", f, signal)
-    assert rejection_command([str(path), "618"]) != 0
+    assert main(["rejection", str(path), "618"]) != 0
     assert "columns" in capsys.readouterr().err
     path = write_wrdata(tmp_path / "shifted.txt", f, signal, 1.01 * f, signal)
-    assert rejection_command([str(path), "618"]) != 0
+    assert main(["rejection", str(path), "618"]) != 0
     assert "frequency axes" in capsys.readouterr().err
     path = write_wrdata(tmp_path / "dead.txt", f, signal, f, 0.0 * signal)
-    assert rejection_command([str(path), "618"]) != 0
+    assert main(["rejection", str(path), "618"]) != 0
     assert "positive" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Rise of f0 with the current
+# ------------------------------------------------------------------------------
+
+def scaled_response(f, factor, gain=GAIN):
+    """response() with its centre moved to factor * F0 and its peak to gain."""
+    return response(f / factor) * gain / GAIN
+
+
+def test_rise_of_a_shifted_response():
+    f = ac_sweep(per_decade=200)
+    result = rise(f, response(f), f, scaled_response(f, 1.06, gain=0.9))
+    assert result["f0_low_hz"] == pytest.approx(F0, rel=0.002)
+    assert result["rise_pct"] == pytest.approx(6.0, abs=0.1)
+    assert result["peak_gain_high_db"] == pytest.approx(20 * math.log10(0.9), abs=0.01)
+    assert result["q_high"] == pytest.approx(Q, rel=0.01)
+    # the other order falls by as much
+    back = rise(f, scaled_response(f, 1.06), f, response(f))
+    assert back["rise_pct"] == pytest.approx(100 * (1 / 1.06 - 1), abs=0.1)
+
+
+def test_rise_command(tmp_path, capsys):
+    f = ac_sweep(per_decade=200)
+    low = write_wrdata(tmp_path / "low.txt", f, response(f))
+    high = write_wrdata(tmp_path / "high.txt", f, scaled_response(f, 1.1))
+    assert main(["rise", str(low), str(high)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["rise_pct"]) == pytest.approx(10.0, abs=0.1)
+    assert float(lines["f0_high_hz"]) == pytest.approx(1.1 * F0, rel=0.002)
+
+
+def test_rise_command_bad_input_fails(tmp_path, capsys):
+    f = ac_sweep()
+    low = write_wrdata(tmp_path / "low.txt", f, response(f))
+    assert main(["rise", str(low), str(tmp_path / "missing.txt")]) != 0
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 5.0e+01 1.0e-01\n 6.0e+01 nan-ish\n")
+    assert main(["rise", str(garbled), str(low)]) != 0
+    assert "not a number" in capsys.readouterr().err

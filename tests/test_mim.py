@@ -47,6 +47,13 @@ def test_either_node_order_and_suffixed_values():
     assert mim.farads("1.25pF") == pytest.approx(1.25e-12)
 
 
+def test_schematic_intcap_has_no_plate_capacitor():
+    schematic = NETLIST.replace("Cw5 plate vss 1.25e-12\n", "")
+    assert mim.plate_capacitors(schematic)[1] == []
+    lines, found = mim.plate_capacitors(NETLIST)
+    assert [lines[k].split()[0] for k in found] == ["Cw5"]
+
+
 def test_drawn_area_is_the_top_plates_over_capm(tmp_path, monkeypatch):
     import importlib.util
     spec = importlib.util.spec_from_file_location("core", ROOT / "layout/core.py")

@@ -520,6 +520,18 @@ def test_cubic_gm_gives_describing_function_hd3(g3):
     assert out_vpp == pytest.approx(2 * abs(first) * abs(biquad(f0)) / GM_Q, rel=1e-3, abs=0)
 
 
+@pytest.mark.parametrize("g3", [-0.8 * GM_Q, 0.8 * GM_Q])
+def test_distortion_at_holds_the_output_level(g3):
+    # A cubic Gm moves the output 2.4 % off the small-signal estimate at
+    # 0.4 Vpp out, either way, so only the level correction brings it back.
+    f0 = GM_F0 / (2 * math.pi * C)
+    channel = cubic_channel(g3)
+    _, level = model.distortion_at(channel, 0.4, f0)
+    assert level == pytest.approx(0.4, rel=2e-3)
+    _, uncorrected = model.distortion_at(channel, 0.4, f0, passes=0)
+    assert abs(uncorrected / 0.4 - 1) > 0.02
+
+
 def test_linear_channel_has_no_distortion():
     thd_pct, out_vpp = model.distortion(cubic_channel(0.0), 0.2, 618.0)
     assert thd_pct < 1e-3

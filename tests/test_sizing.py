@@ -213,8 +213,8 @@ def test_sizes_follow_rules(plan):
     assert 3.0 <= s["M1"].ic <= 4.0
     assert s["M1"].aspect / s["M2"].aspect == pytest.approx(plan.r, rel=1e-9)
     assert s["M1"].segments % 2 == 0 and s["M2"].segments % 2 == 0
-    for key in ("nmos_diode", "pmos_diode"):
-        assert 8.0 <= s[key].ic <= 10.0
+    assert 8.0 <= s["pmos_diode"].ic <= 10.0
+    assert 2.0 <= s["nmos_diode"].ic <= 2.5
     assert 8.0 <= s["tail"].ic * sizing.TAIL_WIDENING <= 10.0
 
 
@@ -225,8 +225,8 @@ def test_offset_within_signoff(plan):
 
 def test_mirror_poles_above_floor(plan):
     s = plan.stacks
-    for diode, output in (("nmos_diode", "nmos_output"), ("pmos_diode", "pmos_output")):
-        assert sizing.mirror_pole(s[diode], s[output]) >= sizing.MIRROR_POLE_MIN
+    assert sizing.mirror_pole(s["pmos_diode"], s["pmos_output"]) >= sizing.MIRROR_POLE_MIN
+    assert sizing.mirror_pole(s["nmos_diode"], s["nmos_output"]) >= sizing.NMOS_POLE_MIN
 
 
 # ------------------------------------------------------------------------------

@@ -7,8 +7,10 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vcm=0.50
+.param code=17
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/code.sp
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -21,7 +23,7 @@ rsi in_src in 10k
 rsc vcm_src vcm 10k
 
 * channel and its load
-xdut in vcm iref out vdd 0 channel
+xdut in vcm iref trim0 trim1 trim2 trim3 trim4 out vdd 0 channel
 cload out 0 1p
 
 .control

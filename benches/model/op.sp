@@ -7,6 +7,10 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vcm=0.50
+.param code=17
+* the code lines are global, so every fixture's bias bank takes them
+.global trim0 trim1 trim2 trim3 trim4
+.include $ROOT/benches/code.sp
 
 * supply and analog ground
 vdd vdd 0 {vdd}
@@ -15,19 +19,19 @@ vcm vcm_src 0 {vcm}
 * one cell with its own bias bank
 .subckt fixture_ota inp inn out vdd
 iref iref 0 100n
-xbias iref vdd 0 bias
+xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 xdut inp inn out iref vdd 0 ota
 .ends
 
 .subckt fixture_ota_f0 inp inn out vdd
 iref iref 0 100n
-xbias iref vdd 0 bias
+xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 xdut inp inn out iref vdd 0 ota_f0
 .ends
 
 .subckt fixture_buffer in out vdd
 iref iref 0 100n
-xbias iref vdd 0 bias
+xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 xdut in out iref vdd 0 buffer
 .ends
 

@@ -1,0 +1,80 @@
+# ==============================================================================
+# runs.py    Channel AC runs of the command benches
+# ==============================================================================
+"""The command benches rerun benches/channel_ac.sp on the cells that signoff
+gives for the corner, with the MIM top plates of an extracted intcap counted
+once (ciegm/mim.py), and at a trim code of their choice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ciegm import measure, mim
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ["ota", "ota_f0", "bias", "buffer", "intcap"]
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+CODE_LINE = re.compile(r"^\.param\s+code\s*=\s*\S+\s*$", re.MULTILINE)
+
+
+class RunError(Exception):
+    pass
+
+
+def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def counted_once(netlist, gds=ROOT / "build/layout/intcap.gds"):
+    """The netlist with the twice-counted term taken out of an extracted
+    intcap, and the capacitance removed; a schematic intcap is kept."""
+    try:
+        if not mim.plate_capacitors(netlist)[1]:
+            return netlist, 0.0
+        return mim.shielded(netlist, mim.shielded_area(gds))
+    except mim.MimError as error:
+        raise RunError(f"intcap: {error}") from None
+
+
+def channel_deck(header, cells, code=None):
+    """benches/channel_ac.sp with the leaves taken from the file cells and,
+    if given, the trim code set."""
+    deck = (ROOT / "benches/channel_ac.sp").read_text()
+    for leaf in LEAVES:
+        line = f".include $ROOT/circuits/{leaf}.spice\n"
+        if line not in deck:
+            raise RunError(f"channel_ac.sp no longer includes {leaf}")
+        deck = deck.replace(line, "")
+    if code is not None:
+        if len(CODE_LINE.findall(deck)) != 1:
+            raise RunError("channel_ac.sp must hold one line of .param code")
+        deck = CODE_LINE.sub(f".param code={int(code)}", deck)
+    deck = deck.replace(".option num_threads=1\n",
+                        f".option num_threads=1\n.include {header}\n.include {cells}\n", 1)
+    return deck.replace("$ROOT", str(ROOT))
+
+
+def ngspice(directory, name, deck):
+    """Write name.sp into directory, run it and raise on a failed run."""
+    directory = Path(directory)
+    (directory / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=directory,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    log = directory / f"{name}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    errors = [line for line in text.splitlines() + run.stderr.splitlines() if ERROR_LINE.match(line)]
+    if run.returncode != 0 or errors:
+        raise RunError(f"{name}: ngspice failed: {errors[0] if errors else run.returncode}")
+
+
+def bandpass(path):
+    """Figures of a channel_ac record."""
+    try:
+        data = measure.read_columns(path, ncols=2)
+        return measure.bandpass(data[:, 0], data[:, 1])
+    except measure.MeasurementError as error:
+        raise RunError(f"{path}: {error}") from None
