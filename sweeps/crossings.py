@@ -8,10 +8,15 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# The script is run by its path, so ciegm is found from the project's root.
+sys.path.insert(0, str(ROOT))
+
+from ciegm import sweep  # noqa: E402
+from ciegm.sweep import SweepError, listing, load_toml  # noqa: E402
 
 CORNERS  = "sweeps/crossing_corners.toml"
 CONFIG   = "sweeps/crossings.toml"
@@ -55,23 +60,13 @@ MACRO_FIGURES = [
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-class CrossingError(Exception):
-    pass
+# Every sweep raises the one error of the shared module.
+CrossingError = SweepError
 
 
 # ------------------------------------------------------------------------------
 # Configuration and limits
 # ------------------------------------------------------------------------------
-
-def load_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"{path}: no such file")
-    try:
-        return tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingError(f"{path}: cannot be read ({error})") from None
-
 
 def crossing_corners(config):
     corners = config.get("corner", [])
@@ -92,18 +87,8 @@ def binding_row(limits, figure):
     return rows[0] if rows else None
 
 
-# A [[cell]] layout key overrides the library's, and an empty one keeps the schematic.
 def drawn_cells(channel):
-    cells = channel.get("library", {}).get("cells", [])
-    layouts = {cell: channel.get("library", {}).get("layout", "") for cell in cells}
-    for cell in channel.get("cell", []):
-        if "layout" in cell:
-            layouts[cell["name"]] = cell["layout"]
-    return [cell for cell in cells if layouts.get(cell)]
-
-
-def listing(names):
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return sweep.drawn_cells([(CHANNEL, channel)])
 
 
 def view_sentence(channel):

@@ -8,7 +8,6 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -23,6 +22,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ciegm.measure import MeasurementError, bandpass, gm_at_zero, gm_curve, read_columns, thd
+from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, listing, load_toml, \
+    load_with_includes, spice_number
 
 CONFIG   = "sweeps/curves.toml"
 LIMITS   = "signoff/ciegm.limits.toml"
@@ -53,82 +54,25 @@ MAX_FIGURE_BYTES = 80_000
 EXTRACTED = "extracted cells"
 MODEL     = "model"
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-               "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
-CELL_TITLE  = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
 FIGURE_LINE = re.compile(r"^\s*\w+=\S+\s*$")
 MORE_FIGURES = re.compile(r" and \d+ more( \(see [^)]*\))?\s*$")
 
 
-class CurveError(Exception):
-    pass
+# Every sweep raises the one error of the shared module.
+CurveError = SweepError
 
 
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
 
-def load_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CurveError(f"{path}: no such file")
-    try:
-        return tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CurveError(f"{path}: cannot be read ({error})") from None
-
-
-def load_with_includes(path):
-    """Every file of a configuration, the named one first, as signoff reads them."""
-    files, pending = [], [Path(path)]
-    while pending:
-        current = pending.pop(0)
-        data = load_toml(ROOT / current)
-        files.append((current, data))
-        included = data.get("include", [])
-        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
-    return files
-
-
 def bench_names(files):
     return {bench["name"] for _, data in files for bench in data.get("bench", [])}
-
-
-# A [[cell]] layout key overrides the library's, and an empty one keeps the schematic.
-def cell_views(files):
-    cells, layout, own = [], "", {}
-    for _, data in files:
-        library = data.get("library", {})
-        cells += library.get("cells", [])
-        layout = library.get("layout", layout)
-        for cell in data.get("cell", []):
-            if "layout" in cell:
-                own[cell["name"]] = cell["layout"]
-    if not cells:
-        raise CurveError(f"{CONFIG}: no [library] cells")
-    return {cell: ("extracted" if own.get(cell, layout) else "schematic") for cell in cells}
-
-
-def corner_settings(limits):
-    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
-    missing = [name for name in CORNERS if name not in corners]
-    if missing:
-        raise CurveError(f"{LIMITS}: no corner {', '.join(missing)}")
-    return {name: corners[name] for name in CORNERS}
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def spice_number(text):
-    found = SPICE_VALUE.match(text.strip())
-    if not found:
-        raise CurveError(f"{text!r} is not a SPICE number")
-    scale = SPICE_SCALE[found.group(2).lower()] if found.group(2) else 1.0
-    return float(found.group(1)) * scale
-
 
 def sweep_text(values, unit=""):
     return ",".join(f"{value:g}{unit}" for value in values)
@@ -247,24 +191,6 @@ def sweep_folders(out, bench, corner, parameter, values):
         raise CurveError(f"{Path(out) / 'spec' / bench}: runs at {parameter} = "
                          f"{', '.join(f'{key:g}' for key in found)} were not asked for")
     return folders
-
-
-def check_cells(folder, views):
-    """The netlist of every cell in a run must be the view that the configuration names."""
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise CurveError(f"{path}: no such file")
-    seen = {}
-    for line in path.read_text().splitlines():
-        found = CELL_TITLE.match(line)
-        if found and found.group(1) in views:
-            seen[found.group(1)] = "extracted" if found.group(2) else "schematic"
-    if not seen:
-        raise CurveError(f"{path}: no cell of {', '.join(views)}")
-    for cell, view in seen.items():
-        if view != views[cell]:
-            raise CurveError(f"{path}: {cell} is the {view}, "
-                             f"but the configuration asks for the {views[cell]}")
 
 
 def columns(path, count=2):
@@ -536,10 +462,6 @@ def plot_iref(results):
 # Document
 # ------------------------------------------------------------------------------
 
-def listing(names):
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-
-
 def view_sentence(views):
     drawn = [cell for cell, view in views.items() if view == "extracted"]
     rest = [cell for cell, view in views.items() if view != "extracted"]
@@ -706,8 +628,8 @@ def main():
         if MODEL_BENCH not in bench_names(files):
             raise CurveError(f"{CONFIG}: no {MODEL_BENCH} bench in it or its includes, "
                              "so the model curves cannot be made")
-        views = cell_views(files)
-        corners = corner_settings(load_toml(ROOT / LIMITS))
+        views = cell_views(files, CONFIG)
+        corners = corner_settings(load_toml(ROOT / LIMITS), CORNERS, LIMITS)
         runs = plan_runs(corners)
 
         for run in runs:

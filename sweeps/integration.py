@@ -7,10 +7,16 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# The script is run by its path, so ciegm is found from the project's root.
+sys.path.insert(0, str(ROOT))
+
+from ciegm import sweep  # noqa: E402
+from ciegm.sweep import SweepError, cell_views, corner_settings, listing, load_toml, load_with_includes, \
+    spice_number  # noqa: E402
 
 CONFIG   = "sweeps/integration.toml"
 LIMITS   = "signoff/ciegm.limits.toml"
@@ -71,76 +77,16 @@ RES_END_UM       = 0.2
 RES_PITCH_UM     = 2.0
 INTCAP_COUNT     = 2
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-               "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 FIGURE      = re.compile(r"^(\w+)=(\S+)$")
-CELL_TITLE  = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
 
 
-class IntegrationError(Exception):
-    pass
+# Every sweep raises the one error of the shared module.
+IntegrationError = SweepError
 
 
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
-
-def load_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise IntegrationError(f"{path}: no such file")
-    try:
-        return tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise IntegrationError(f"{path}: cannot be read ({error})") from None
-
-
-def load_with_includes(path):
-    files, pending = [], [Path(path)]
-    while pending:
-        current = pending.pop(0)
-        data = load_toml(ROOT / current)
-        files.append(data)
-        included = data.get("include", [])
-        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
-    return files
-
-
-# A [[cell]] layout key overrides the library's, and an empty one keeps the schematic.
-def cell_views(files):
-    cells, layout, own = [], "", {}
-    for data in files:
-        library = data.get("library", {})
-        cells += library.get("cells", [])
-        layout = library.get("layout", layout)
-        for cell in data.get("cell", []):
-            if "layout" in cell:
-                own[cell["name"]] = cell["layout"]
-    if not cells:
-        raise IntegrationError(f"{CONFIG}: no [library] cells")
-    return {cell: ("extracted" if own.get(cell, layout) else "schematic") for cell in cells}
-
-
-def corner_settings(limits):
-    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
-    missing = [name for name in CORNERS if name not in corners]
-    if missing:
-        raise IntegrationError(f"{LIMITS}: no corner {', '.join(missing)}")
-    return {name: corners[name] for name in CORNERS}
-
-
-# ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
-
-def spice_number(text):
-    found = SPICE_VALUE.match(text.strip())
-    if not found:
-        raise IntegrationError(f"{text!r} is not a SPICE number")
-    scale = SPICE_SCALE[found.group(2).lower()] if found.group(2) else 1.0
-    return float(found.group(1)) * scale
-
 
 def plan_runs():
     """Two runs a bench, tt at its own temperature and slow and fast at 0 and
@@ -231,21 +177,9 @@ def pick_figures(results, run):
     return picked
 
 
+# Every run takes every cell of the channel.
 def check_cells(folder, views):
-    """The netlist of every cell in a run must be the view that the configuration names."""
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise IntegrationError(f"{path}: no such file")
-    seen = {}
-    for line in path.read_text().splitlines():
-        found = CELL_TITLE.match(line)
-        if found and found.group(1) in views:
-            seen[found.group(1)] = "extracted" if found.group(2) else "schematic"
-    if set(seen) != set(views):
-        raise IntegrationError(f"{path}: cells {', '.join(sorted(seen))}, expected {', '.join(sorted(views))}")
-    for cell, view in seen.items():
-        if view != views[cell]:
-            raise IntegrationError(f"{path}: {cell} is the {view}, but the configuration asks for the {views[cell]}")
+    sweep.check_cells(folder, views, every=True)
 
 
 def simulate(run, views):
@@ -411,10 +345,6 @@ def table_head(header):
 
 def grouped(value):
     return f"{value:,.0f}".replace(",", " ")
-
-
-def listing(names):
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def commands_block(runs, bench):
@@ -637,12 +567,12 @@ def render(runs, rows, tuning, area, corners, views):
 def main():
     try:
         files = load_with_includes(CONFIG)
-        named = {bench["name"] for data in files for bench in data.get("bench", [])}
+        named = {bench["name"] for _, data in files for bench in data.get("bench", [])}
         missing = [bench for bench in FIGURES if bench not in named]
         if missing:
             raise IntegrationError(f"{CONFIG}: no bench {', '.join(missing)}")
-        views = cell_views(files)
-        corners = corner_settings(load_toml(ROOT / LIMITS))
+        views = cell_views(files, CONFIG)
+        corners = corner_settings(load_toml(ROOT / LIMITS), CORNERS, LIMITS)
         area = areas(ROOT / LAYOUTS)
         runs = plan_runs()
 

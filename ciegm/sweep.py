@@ -1,0 +1,118 @@
+# ==============================================================================
+# sweep.py    Configuration, cell views, corners and SPICE numbers of the sweeps
+# ==============================================================================
+"""What every sweep under sweeps/ reads in the same way: a TOML file with
+the files that it includes, the view that signoff gives each cell and the
+view that a run took, the settings of the corners of a limits file and a
+SPICE number."""
+
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+               "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+CELL_TITLE  = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
+
+
+class SweepError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+def load_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: cannot be read ({error})") from None
+
+
+def load_with_includes(path, root=ROOT):
+    """Every file of a configuration as (path, data), the named one first, as
+    signoff reads them."""
+    files, pending = [], [Path(path)]
+    while pending:
+        current = pending.pop(0)
+        data = load_toml(root / current)
+        files.append((current, data))
+        included = data.get("include", [])
+        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+    return files
+
+
+# A [[cell]] layout key overrides the library's, and an empty one keeps the schematic.
+def layouts(files):
+    """The layout of each cell of the [library], an empty string for none."""
+    cells, layout, own = [], "", {}
+    for _, data in files:
+        library = data.get("library", {})
+        cells += library.get("cells", [])
+        layout = library.get("layout", layout)
+        for cell in data.get("cell", []):
+            if "layout" in cell:
+                own[cell["name"]] = cell["layout"]
+    return {cell: own.get(cell, layout) for cell in cells}
+
+
+def cell_views(files, config):
+    views = layouts(files)
+    if not views:
+        raise SweepError(f"{config}: no [library] cells")
+    return {cell: ("extracted" if layout else "schematic") for cell, layout in views.items()}
+
+
+def drawn_cells(files):
+    return [cell for cell, layout in layouts(files).items() if layout]
+
+
+def check_cells(folder, views, every=False):
+    """The netlist of every cell in a run must be the view that the
+    configuration names; with every, each cell of views must be in it."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise SweepError(f"{path}: no such file")
+    seen = {}
+    for line in path.read_text().splitlines():
+        found = CELL_TITLE.match(line)
+        if found and found.group(1) in views:
+            seen[found.group(1)] = "extracted" if found.group(2) else "schematic"
+    if not seen:
+        raise SweepError(f"{path}: no cell of {', '.join(views)}")
+    if every and set(seen) != set(views):
+        raise SweepError(f"{path}: cells {', '.join(sorted(seen))}, expected {', '.join(sorted(views))}")
+    for cell, view in seen.items():
+        if view != views[cell]:
+            raise SweepError(f"{path}: {cell} is the {view}, but the configuration asks for the {views[cell]}")
+
+
+def corner_settings(limits, names, source):
+    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
+    missing = [name for name in names if name not in corners]
+    if missing:
+        raise SweepError(f"{source}: no corner {', '.join(missing)}")
+    return {name: corners[name] for name in names}
+
+
+# ------------------------------------------------------------------------------
+# Values
+# ------------------------------------------------------------------------------
+
+def spice_number(text):
+    found = SPICE_VALUE.match(text.strip())
+    if not found:
+        raise SweepError(f"{text!r} is not a SPICE number")
+    scale = SPICE_SCALE[found.group(2).lower()] if found.group(2) else 1.0
+    return float(found.group(1)) * scale
+
+
+def listing(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]

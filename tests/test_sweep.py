@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_sweep.py    Configuration and views shared by the sweeps
+# ==============================================================================
+
+import pytest
+
+from ciegm import sweep
+from ciegm.sweep import SweepError
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_includes_are_read_after_the_named_file(tmp_path):
+    write(tmp_path / "top.toml", 'include = ["lib.toml"]\n[library]\ncells = ["ota"]\n')
+    write(tmp_path / "lib.toml", '[library]\nlayout = "build/{cell}.gds"\n')
+    files = sweep.load_with_includes("top.toml", root=tmp_path)
+    assert [str(path) for path, _ in files] == ["top.toml", "lib.toml"]
+    assert sweep.cell_views(files, "top.toml") == {"ota": "extracted"}
+
+
+def test_an_empty_cell_layout_keeps_the_schematic():
+    files = [("a.toml", {"library": {"cells": ["ota", "buffer"], "layout": "build/{cell}.gds"},
+                         "cell": [{"name": "buffer", "layout": ""}]})]
+    assert sweep.cell_views(files, "a.toml") == {"ota": "extracted", "buffer": "schematic"}
+    assert sweep.drawn_cells(files) == ["ota"]
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(SweepError, match="no such file"):
+        sweep.load_toml(tmp_path / "none.toml")
+    with pytest.raises(SweepError, match="cannot be read"):
+        sweep.load_toml(write(tmp_path / "bad.toml", "[library\n"))
+    with pytest.raises(SweepError, match="no such file"):
+        sweep.load_with_includes("top.toml", root=write(tmp_path / "x" / "top.toml",
+                                                        'include = "gone.toml"\n').parent)
+    with pytest.raises(SweepError, match="no \\[library\\] cells"):
+        sweep.cell_views([("a.toml", {})], "a.toml")
+
+
+def test_corners_in_the_order_asked():
+    limits = {"corner": [{"name": "fast", "vdd": 1.9}, {"name": "tt", "vdd": 1.8}]}
+    assert list(sweep.corner_settings(limits, ("tt", "fast"), "l.toml")) == ["tt", "fast"]
+    with pytest.raises(SweepError, match="no corner slow"):
+        sweep.corner_settings(limits, ("tt", "slow"), "l.toml")
+
+
+def test_spice_numbers():
+    assert sweep.spice_number("100n") == pytest.approx(1e-7)
+    assert sweep.spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert sweep.spice_number("-3m") == pytest.approx(-3e-3)
+    with pytest.raises(SweepError):
+        sweep.spice_number("100 nA")
+
+
+def test_every_cell_of_a_run_in_its_view(tmp_path):
+    views = {"ota": "extracted", "intcap": "schematic"}
+    write(tmp_path / "cells.spice", "* ota, extracted by Magic\n* intcap\n")
+    sweep.check_cells(tmp_path, views, every=True)
+    write(tmp_path / "cells.spice", "* ota\n* intcap\n")
+    with pytest.raises(SweepError, match="ota is the schematic"):
+        sweep.check_cells(tmp_path, views)
+    write(tmp_path / "cells.spice", "* ota, extracted by Magic\n")
+    sweep.check_cells(tmp_path, views)
+    with pytest.raises(SweepError, match="expected intcap, ota"):
+        sweep.check_cells(tmp_path, views, every=True)
+    write(tmp_path / "cells.spice", "* buffer\n")
+    with pytest.raises(SweepError, match="no cell of"):
+        sweep.check_cells(tmp_path, views)
