@@ -3,8 +3,8 @@
 # ==============================================================================
 """What every sweep under sweeps/ reads in the same way: a TOML file with
 the files that it includes, the view that signoff gives each cell and the
-view that a run took, the settings of the corners of a limits file and a
-SPICE number."""
+view that a run took, the rows that a run missed, the settings of the
+corners of a limits file and a SPICE number."""
 
 import re
 import tomllib
@@ -16,6 +16,8 @@ SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
                "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 CELL_TITLE  = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
+FIGURE_LINE = re.compile(r"^\s*\w+=\S+\s*$")
+MORE_FIGURES = re.compile(r" and \d+ more( \(see [^)]*\))?\s*$")
 
 
 class SweepError(Exception):
@@ -72,6 +74,43 @@ def cell_views(files, config):
 
 def drawn_cells(files):
     return [cell for cell, layout in layouts(files).items() if layout]
+
+
+def missed_rows(path):
+    """Rows that signoff judged missed, from its table.md."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    missed = []
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells and cells[-1].startswith("missed"):
+            missed.append(cells[0])
+    return missed
+
+
+# Each run line of signoff sim reads "BENCH WHERE: name=value, ...". Any
+# other text after the colon is a failed deck or post, even where a missed
+# row has already made the exit status 1.
+def check_output(name, benches, returncode, output, log, table):
+    """The rows missed in a signoff sim run whose every bench gave its
+    figures; a failed bench or any other failure raises."""
+    for line in output.splitlines():
+        bench = line.split(" ", 1)[0]
+        if bench not in benches or ": " not in line:
+            continue
+        # signoff shortens a long line to its first figures and "and N more".
+        figures = MORE_FIGURES.sub("", line.split(": ", 1)[1]).split(", ")
+        if not all(FIGURE_LINE.match(figure) for figure in figures):
+            raise SweepError(f"{name}: {line.strip()} (see {log})")
+    if "not measured" in output:
+        raise SweepError(f"{name}: a bench gave no value (see {log})")
+    if returncode == 0:
+        return []
+    missed = missed_rows(table)
+    if returncode != 1 or not missed:
+        raise SweepError(f"{name}: signoff sim failed with exit {returncode} (see {log})")
+    return missed
 
 
 def check_cells(folder, views, every=False):

@@ -340,7 +340,7 @@ def render(corners, results, limits, channel, macro_limits=None):
 # ------------------------------------------------------------------------------
 
 def run_corner(corner, limits, drawn, config=CONFIG, benches=BENCHES, figures=FIGURES,
-               printed_bench="ota_dc", suffix=""):
+               printed_bench="ota_dc", suffix="", own=()):
     name = corner["name"]
     out = ROOT / OUT / f"{name}{suffix}"
     log = ROOT / OUT / f"{name}{suffix}.log"
@@ -356,7 +356,8 @@ def run_corner(corner, limits, drawn, config=CONFIG, benches=BENCHES, figures=FI
     log.write_text(output)
 
     values = read_values(out / "spec" / "values.csv")
-    table = read_table(out / "spec" / "table.md", limits)
+    # The table holds the configuration's own rows too.
+    table = read_table(out / "spec" / "table.md", {"spec": limits.get("spec", []) + list(own)})
     check_run(name, run.returncode, output, table)
 
     post_logs = sorted((out / "spec" / printed_bench).glob("*/post.log"))
@@ -380,7 +381,7 @@ def main():
         macro_drawn = drawn_cells(load_toml(ROOT / MACRO_CHANNEL))
         results = {}
         for corner in corners:
-            results[corner["name"]] = run_corner(corner, limits, drawn)
+            results[corner["name"]] = run_corner(corner, limits, drawn, own=channel.get("spec", []))
             macro = run_corner(corner, macro_limits, macro_drawn, MACRO_CONFIG, MACRO_BENCHES,
                                MACRO_FIGURES, "channel_ac", f"_{MACRO}")
             results[corner["name"]].update({f"{MACRO}:{figure}": value

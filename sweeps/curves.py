@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 from ciegm.measure import MeasurementError, bandpass, gm_at_zero, gm_curve, read_columns, thd
 from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, listing, load_toml, \
     load_with_includes, spice_number
+from ciegm.sweep import check_output as sweep_check
 
 CONFIG   = "sweeps/curves.toml"
 LIMITS   = "signoff/ciegm.limits.toml"
@@ -54,8 +55,6 @@ MAX_FIGURE_BYTES = 80_000
 EXTRACTED = "extracted cells"
 MODEL     = "model"
 
-FIGURE_LINE = re.compile(r"^\s*\w+=\S+\s*$")
-MORE_FIGURES = re.compile(r" and \d+ more( \(see [^)]*\))?\s*$")
 
 
 # Every sweep raises the one error of the shared module.
@@ -98,39 +97,9 @@ def command_line(run):
     return command + ["--out", f"{OUT}/{run['name']}", "-j", str(CORES)]
 
 
-def missed_rows(path):
-    """Rows that signoff judged missed, from its table.md."""
-    path = Path(path)
-    if not path.is_file():
-        return []
-    missed = []
-    for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if cells and cells[-1].startswith("missed"):
-            missed.append(cells[0])
-    return missed
-
-
-# Each run line of signoff sim reads "BENCH WHERE: name=value, ...". Any
-# other text after the colon is a failed deck or post, even where a missed
-# row has already made the exit status 1.
 def check_output(run, returncode, output, log):
-    for line in output.splitlines():
-        bench = line.split(" ", 1)[0]
-        if bench not in run["benches"] or ": " not in line:
-            continue
-        # signoff shortens a long line to its first figures and "and N more".
-        figures = MORE_FIGURES.sub("", line.split(": ", 1)[1]).split(", ")
-        if not all(FIGURE_LINE.match(figure) for figure in figures):
-            raise CurveError(f"{run['name']}: {line.strip()} (see {log})")
-    if "not measured" in output:
-        raise CurveError(f"{run['name']}: a bench gave no value (see {log})")
-    if returncode == 0:
-        return []
-    missed = missed_rows(ROOT / OUT / run["name"] / "spec" / "table.md")
-    if returncode != 1 or not missed:
-        raise CurveError(f"{run['name']}: signoff sim failed with exit {returncode} (see {log})")
-    return missed
+    table = ROOT / OUT / run["name"] / "spec" / "table.md"
+    return sweep_check(run["name"], run["benches"], returncode, output, log, table)
 
 
 def simulate(run):

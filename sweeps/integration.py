@@ -48,34 +48,13 @@ TUNING = {
 }
 
 # ------------------------------------------------------------------------------
-# Area estimate of the cells not yet drawn
+# Area
 # ------------------------------------------------------------------------------
 
-DRAWN_CELLS = {"ota": 2, "ota_f0": 2, "bias": 1}
-
-# The buffer's current source is one stack of the bias diode's unit, and it
-# takes the two end dummy rows that the bias bank has, so it is estimated as
-# 3 of the 6 rows of the drawn bias cell. The follower sits in its own n-well
-# with its own tap and is allowed a 15 x 10 um block.
-BIAS_ROWS        = 6
-BUFFER_ROWS      = 3
-FOLLOWER_UM      = (15.0, 10.0)
-
-# The 15 MIM units are placed 3 by 5 on one bottom plate, 0.84 um apart
-# (capm spacing) along a row and 2.8 um apart across it, where a 0.48 um met4
-# strip 1.355 um from each top plate reaches the bottom plate. The three
-# resistor segments lie side by side at a 2 um pitch next to the array, each
-# with 2.08 um heads and the resistor implant 0.2 um past its ends.
-MIM_UNIT_UM      = 30.58
-MIM_GRID         = (3, 5)
-MIM_SPACE_UM     = (2.8, 0.84)
-MIM_EDGE_UM      = 0.2
-RES_SEGMENTS     = 3
-RES_LENGTH_UM    = 113.0
-RES_HEAD_UM      = 2.08
-RES_END_UM       = 0.2
-RES_PITCH_UM     = 2.0
-INTCAP_COUNT     = 2
+# Every cell is drawn: the leaves, each with its count in the channel, and
+# the macro that places and wires them.
+DRAWN_CELLS = {"ota": 2, "ota_f0": 2, "bias": 1, "buffer": 1, "intcap": 2}
+MACRO       = "channel"
 
 FIGURE      = re.compile(r"^(\w+)=(\S+)$")
 
@@ -193,9 +172,9 @@ def simulate(run, views):
         raise IntegrationError(f"{run['name']}: signoff sim did not complete ({error})") from None
     output = result.stdout + result.stderr
     log.write_text(output)
-    if result.returncode != 0 or "not measured" in output:
-        raise IntegrationError(f"{run['name']}: signoff sim failed with exit {result.returncode} "
-                               f"(see {log.relative_to(ROOT)})")
+    # A missed row is still a figure here, as supply rejection is.
+    table = ROOT / OUT / run["name"] / "spec" / "table.md"
+    sweep.check_output(run["name"], run["benches"], result.returncode, output, log.relative_to(ROOT), table)
     picked = pick_figures(parse_output(output, run["benches"]), run)
 
     for bench in run["benches"]:
@@ -277,32 +256,15 @@ def gds_size(path):
     return box.width(), box.height()
 
 
-def intcap_size():
-    columns, rows = MIM_GRID
-    width = columns * MIM_UNIT_UM + (columns - 1) * MIM_SPACE_UM[0] + 2 * MIM_EDGE_UM
-    height = rows * MIM_UNIT_UM + (rows - 1) * MIM_SPACE_UM[1] + 2 * MIM_EDGE_UM
-    resistor = (RES_LENGTH_UM + 2 * RES_HEAD_UM + 2 * RES_END_UM) * RES_SEGMENTS * RES_PITCH_UM
-    return width, height, width * height + resistor
-
-
 def areas(layouts):
     cells = []
     for name, count in DRAWN_CELLS.items():
         width, height = gds_size(Path(layouts) / f"{name}.gds")
         cells.append({"cell": name, "count": count, "size": f"{width:.1f} × {height:.1f} um",
-                      "area": width * height, "source": "drawn, GDS bounding box"})
-
-    bias = next(cell for cell in cells if cell["cell"] == "bias")
-    buffer = bias["area"] * BUFFER_ROWS / BIAS_ROWS + FOLLOWER_UM[0] * FOLLOWER_UM[1]
-    cells.append({"cell": "buffer", "count": 1, "size": "not drawn", "area": buffer,
-                  "source": f"estimate, {BUFFER_ROWS} of the {BIAS_ROWS} rows of bias and the follower"})
-
-    width, height, intcap = intcap_size()
-    cells.append({"cell": "intcap", "count": INTCAP_COUNT, "size": f"{width:.1f} × {height:.1f} um MIM array",
-                  "area": intcap, "source": "estimate, MIM array and resistor segments"})
-    total = sum(cell["count"] * cell["area"] for cell in cells)
-    estimated = sum(cell["count"] * cell["area"] for cell in cells if cell["source"].startswith("estimate"))
-    return cells, total, estimated
+                      "area": width * height})
+    width, height = gds_size(Path(layouts) / f"{MACRO}.gds")
+    macro = {"cell": MACRO, "count": 1, "size": f"{width:.1f} × {height:.1f} um", "area": width * height}
+    return cells, macro
 
 
 # ------------------------------------------------------------------------------
@@ -360,7 +322,9 @@ def span(entries, key, digits, unit):
 def render(runs, rows, tuning, area, corners, views):
     drawn = [cell for cell, view in views.items() if view == "extracted"]
     schematic = [cell for cell, view in views.items() if view != "extracted"]
-    view = f"extracted {listing(drawn)} with the {listing(schematic)} schematic"
+    view = (f"extracted {listing(drawn)} with the {listing(schematic)} schematic" if schematic
+            else f"extracted {listing(drawn)}")
+    others = f" and the schematics of {listing(schematic)}" if schematic else ""
     op, pins, psrr, powerup = (rows[bench] for bench in BENCHES)
 
     lines = [
@@ -374,8 +338,8 @@ def render(runs, rows, tuning, area, corners, views):
         "## 1 Conditions",
         "",
         "The benches are in sweeps/integration.toml, which includes signoff/ciegm.toml. Every bench "
-        f"simulates the extracted netlists of {listing(drawn)} (capacitance only) and the schematics of "
-        f"{listing(schematic)} and of the integrating capacitors (intcap). It sinks 100 nA from IREF, "
+        f"simulates the extracted netlists of {listing(drawn)}{others}, at the nominal trim code 17. "
+        "It sinks 100 nA from IREF, "
         "drives IN and VCM through 10 kOhm with VCM at 0.50 V and loads OUT with 1 pF. The corners are "
         "listed below. The tt corner runs at 27 C, and slow and fast run at 0 and 70 C.",
         "",
@@ -533,30 +497,26 @@ def render(runs, rows, tuning, area, corners, views):
             sentences.append(f"At {where} {result['iref_na']:.1f} nA brings f0 to 618 Hz.")
     lines += ["", " ".join(sentences)]
 
-    cells, total, estimated = area
+    cells, macro = area
+    total = sum(cell["count"] * cell["area"] for cell in cells)
     lines += [
         "",
         "## 8 Area",
         "",
-        "The areas of ota, ota_f0 and bias are the bounding boxes of the cells in build/layout/*.gds, read "
-        "with the klayout module when this document is made. The buffer and the integrating capacitors "
-        "are not drawn, so their areas are estimates. The buffer's current source is one unit of the "
-        f"bias diode stack with an end dummy row on each side, taken as {BUFFER_ROWS} of the {BIAS_ROWS} "
-        f"rows of the drawn bias cell, and the follower in its own n-well is allowed {FOLLOWER_UM[0]:g} × "
-        f"{FOLLOWER_UM[1]:g} um. Each intcap places its 15 MIM units of {MIM_UNIT_UM} um {MIM_GRID[0]} by "
-        f"{MIM_GRID[1]} on one bottom plate, {MIM_SPACE_UM[1]} um apart along a row and {MIM_SPACE_UM[0]} "
-        "um apart across it for the met4 strip that reaches the bottom plate, and adds its three "
-        f"res_high_po segments of {RES_LENGTH_UM:g} um with their heads at a {RES_PITCH_UM:g} um pitch "
-        "beside the array. No allowance is made for the wiring between cells. The areas are listed below.",
+        "Every cell is drawn. The areas are the bounding boxes of the cells in build/layout/*.gds, read "
+        "with the klayout module when this document is made: each leaf with its count in the channel, "
+        "their sum, and the channel macro, which places and wires them (layout/channel.py).",
         "",
-        *table_head("| Cell | Count | Size | Area each (um²) | Area (um²) | Source |"),
+        *table_head("| Cell | Count | Size | Area each (um²) | Area (um²) |"),
     ]
     for cell in cells:
         lines.append(f"| {cell['cell']} | {cell['count']} | {cell['size']} | {grouped(cell['area'])} "
-                     f"| {grouped(cell['count'] * cell['area'])} | {cell['source']} |")
-    lines.append(f"| total | | | | {grouped(total)} | partly estimated ({100 * estimated / total:.0f} %) |")
-    lines += ["", f"The channel takes about {total / 1e6:.3f} mm², of which {grouped(estimated)} um² is "
-                  "estimated."]
+                     f"| {grouped(cell['count'] * cell['area'])} |")
+    lines.append(f"| leaves, sum | | | | {grouped(total)} |")
+    lines.append(f"| {macro['cell']}, the macro | 1 | {macro['size']} | {grouped(macro['area'])} "
+                 f"| {grouped(macro['area'])} |")
+    lines += ["", f"The macro takes {macro['area'] / 1e6:.3f} mm², {100 * (macro['area'] / total - 1):.0f} % "
+                  "more than its leaves for the trunks between the columns and the rows."]
     return "\n".join(lines) + "\n"
 
 

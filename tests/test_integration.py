@@ -163,11 +163,21 @@ def test_iref_bad_sweep_fails(irefs, f0s, message):
         integration.iref_for(618.0, irefs, f0s)
 
 
-def test_intcap_estimate_covers_its_units():
-    width, height, area = integration.intcap_size()
-    assert width == pytest.approx(3 * 30.58 + 2 * 2.8 + 0.4)
-    assert height == pytest.approx(5 * 30.58 + 4 * 0.84 + 0.4)
-    assert area > 15 * 30.58**2
+def test_areas_of_every_drawn_cell_and_the_macro(tmp_path):
+    for name, size in {"ota": (10, 20), "ota_f0": (10, 18), "bias": (12, 4), "buffer": (12, 3),
+                       "intcap": (15, 11), "channel": (40, 80)}.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, *size))
+        layout.write(str(tmp_path / f"{name}.gds"))
+    cells, macro = integration.areas(tmp_path)
+    each = {cell["cell"]: cell["count"] * cell["area"] for cell in cells}
+    assert each == pytest.approx({"ota": 400, "ota_f0": 360, "bias": 48, "buffer": 36, "intcap": 330})
+    assert macro["area"] == pytest.approx(3200)
+    (tmp_path / "channel.gds").unlink()
+    with pytest.raises(IntegrationError, match="no such file"):
+        integration.areas(tmp_path)
 
 
 def test_gds_size_of_a_drawn_box(tmp_path):

@@ -70,3 +70,18 @@ def test_every_cell_of_a_run_in_its_view(tmp_path):
     write(tmp_path / "cells.spice", "* buffer\n")
     with pytest.raises(SweepError, match="no cell of"):
         sweep.check_cells(tmp_path, views)
+
+
+def test_a_missed_row_is_returned_and_a_failed_bench_raises(tmp_path):
+    table = write(tmp_path / "table.md", "| Row | Status |\n|---|---|\n| supply rejection | missed |\n"
+                                         "| f0 | met |\n")
+    good = "channel_psrr tt temp=0: signal_618=0.98, rejection_618_db=25.6\n"
+    assert sweep.check_output("tt", ["channel_psrr"], 0, good, "log", table) == []
+    assert sweep.check_output("tt", ["channel_psrr"], 1, good, "log", table) == ["supply rejection"]
+    with pytest.raises(SweepError, match="exit 2"):
+        sweep.check_output("tt", ["channel_psrr"], 2, good, "log", table)
+    with pytest.raises(SweepError, match="exit 1"):
+        sweep.check_output("tt", ["channel_psrr"], 1, good, "log", tmp_path / "none.md")
+    bad = "channel_psrr tt temp=0: the post of bench channel_psrr exited with 1\n"
+    with pytest.raises(SweepError, match="exited with 1"):
+        sweep.check_output("tt", ["channel_psrr"], 1, bad, "log", table)
