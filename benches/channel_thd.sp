@@ -1,6 +1,6 @@
 * channel_thd: distortion at 618 Hz and 400 mVpp output
 * ==============================================================================
-* channel_thd.sp    Tone set for 400 mVpp at OUT, then 16 periods
+* channel_thd.sp    Tone set for 400 mVpp at OUT, then 13 periods
 * ==============================================================================
 
 .option num_threads=1
@@ -39,21 +39,25 @@ let amplitude = 0.2/gain
 set tone = $&amplitude
 alter @vsig[sin] = [ 0 $tone 618 ]
 
-* One large-signal pass corrects the tone for Gm compression. Both passes
-* start from the operating point, and the band-pass settles with
-* tau = 2Q/w0 = 0.72 ms, so 8 periods (18 tau) before the swing is read and
-* 6 periods (13 tau) before the 10 that measure.thd reads leave the figure
-* as it was with 15 and 25 periods: 0.5266 % both at fast, 0 C, VCM 0.50 V
-* (signoff sim of both decks at that corner, --at vcm=0.5 --samples 0),
-* at 60 % of the run time.
-tran 2u 12.94m 0 5u
+* One large-signal pass corrects the tone for Gm compression. The run
+* starts from the operating point, and the band-pass settles with
+* tau = 2Q/w0 = 0.72 ms, so the swing is read over periods 7 and 8 (18 tau
+* in). The run then stops, takes the corrected tone and resumes, in place of
+* a second run from the operating point. The correction moves the output by
+* a few per cent, which has decayed to 1e-3 of itself after the 3 periods
+* (6.8 tau) before the 10 periods that measure.thd reads. Against the two
+* runs of 8 and 16 periods the figure is unchanged, 0.6112 % and 400.32 mVpp
+* at fast, 0 C, VCM 0.50 V on the extracted cells (the same cells run
+* through both decks), at 85 % of the CPU time.
+stop when time = 12.94m
+tran 2u 34.0m 0 5u
 meas tran swing pp v(out) from=9.71m to=12.94m
 let amplitude = $tone*0.4/swing
 let tone_mvpp = 2e3*amplitude
 echo "tone_mvpp = $&tone_mvpp"
 set tone = $&amplitude
 alter @vsig[sin] = [ 0 $tone 618 ]
-tran 2u 25.89m 0 5u
+resume
 wrdata channel_thd.txt v(out)
 .endc
 .end

@@ -79,6 +79,16 @@ def decks():
     return {name: (ROOT / "benches" / "model" / f"{name}.sp").read_text() for name in DECKS}
 
 
+def trim_code():
+    """The code that signoff sets, else the nominal one."""
+    code = os.environ.get("SIGNOFF_CODE", "")
+    if not code:
+        return blocks.NOMINAL_CODE
+    if not re.fullmatch(r"\d+(\.0*)?", code) or not 0 <= float(code) <= 31:
+        raise BenchError(f"SIGNOFF_CODE {code!r} is not a code of 0 to 31")
+    return int(float(code))
+
+
 def simulate(name, text, vcm, settings):
     """Write one deck with the corner's header, cells and VCM, run it, check its log."""
     directory = Path(settings["SIGNOFF_DIR"])
@@ -91,11 +101,7 @@ def simulate(name, text, vcm, settings):
         raise BenchError(f"{name}.sp: a path was left unset")
     deck = VCM_LINE.sub(f".param vcm={vcm:.6g}", deck)
     # A trim code that signoff sets reaches every deck with a bias bank.
-    if os.environ.get("SIGNOFF_CODE"):
-        code = os.environ["SIGNOFF_CODE"]
-        if not re.fullmatch(r"\d+", code):
-            raise BenchError(f"SIGNOFF_CODE {code!r} is not a code")
-        deck = CODE_LINE.sub(f".param code={code}", deck)
+    deck = CODE_LINE.sub(f".param code={trim_code()}", deck)
     (directory / f"{name}.sp").write_text(deck)
 
     run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
@@ -175,7 +181,7 @@ def main():
         for name, text in texts.items():
             simulate(name, text, vcm, settings)
 
-        channel = blocks.channel(directory, float(settings["SIGNOFF_TEMP"]))
+        channel = blocks.channel(directory, float(settings["SIGNOFF_TEMP"]), trim_code())
         figures = model.bandpass(channel)
         data = measure.read_columns(directory / "model_channel.txt", 2)
         transistors = measure.bandpass(data[:, 0], data[:, 1])

@@ -3,7 +3,13 @@
 * ota_dc.sp    Transfer sweep of one ota for its linear range
 * ==============================================================================
 
-.option num_threads=1
+* With the default limit of 50 iterations a step, every step of the sweep
+* fell back to gmin stepping (1237 s at ss, 1.7 V, 0 C). At 200 Newton
+* converges from the step before, in 25 s, and the linear range moves from
+* 668.2 to 668.5 mVpp and gm0 from 85.70 to 85.70 nS there, within the
+* solver's tolerance (the crossing run at ss, 0 C, whose fixture has no
+* passives, so it is the slow corner at 0 C).
+.option num_threads=1 itl2=200
 .param vcm=0.50
 .param code=17
 .include $ROOT/circuits/ota.spice

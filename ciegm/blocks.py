@@ -23,10 +23,12 @@ SWING_SLOT_S = 1.0
 SWING_RAMP_S = (0.05, 0.95)
 SWING_STEP_V = 0.05
 
-# Each fixture feeds 100 nA to its own bias bank, which gives every tail unit a
-# quarter of it, so the two input branches of an OTA carry 50 nA together. The
-# output mirrors of ota_f0 are 7:5.
-TAIL_SUM_A   = 50e-9
+# The fixtures feed 100 nA to the bias bank, whose diode is 52 - code LSB
+# against a tail unit's 9, so the two input branches of an OTA carry
+# 2 * 9/35 of it together at the nominal code. The output mirrors of ota_f0
+# are 7:5.
+IREF_A       = 100e-9
+NOMINAL_CODE = 17
 MIRROR_RATIO = {"ota": 1.0, "ota_f0": 1.4}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -199,7 +201,14 @@ def pin_law(f, low, centre, high, step):
     return (above - below) / (2.0 * step), (above + below - 2.0 * centre) / (2.0 * step * step)
 
 
-def ota(curve, swing, ac, driven, offset, noise, ratio, pins=None):
+def tail_sum(code=NOMINAL_CODE):
+    """Current of both input branches of an OTA at a trim code."""
+    if not (isinstance(code, int) and 0 <= code <= 31):
+        raise ModelError(f"trim code {code!r} is not 0 to 31")
+    return 2.0 * IREF_A * 9 / (52 - code)
+
+
+def ota(curve, swing, ac, driven, offset, noise, ratio, pins=None, tail=None):
     """One OTA as one of the biquad's four uses it, driven at inp or inn.
 
     curve:  input voltage and output current of the fine sweep at OUT = VCM
@@ -233,14 +242,15 @@ def ota(curve, swing, ac, driven, offset, noise, ratio, pins=None):
         **laws,
         noise=noise,
         swing=Swing(swing[0] + shift, swing[1], swing[2]),
-        tail=TAIL_SUM_A,
+        tail=tail_sum() if tail is None else tail,
         ratio=ratio,
     )
 
 
-def channel(directory, temperature):
+def channel(directory, temperature, code=NOMINAL_CODE):
     """The channel from the files that the model's decks write in one folder."""
     directory = Path(directory)
+    tail = tail_sum(code)
     op = read_figures(directory / "op.log", ["vos_ota_mv", "vos_ota_f0_mv", "shift_buffer_mv"])
 
     dc = _columns(directory / "model_dc.txt", 10)
@@ -264,10 +274,10 @@ def channel(directory, temperature):
     small = (swing_ota, ac_ota)
     large = (swing_ota_f0, ac_ota_f0)
     ratio_ota, ratio_ota_f0 = MIRROR_RATIO["ota"], MIRROR_RATIO["ota_f0"]
-    input_cell = ota((vid, currents[:, 0]), *small, "inp", offset_ota, noise_ota, ratio_ota, pins_ota)
-    damping = ota((vid, currents[:, 1]), *small, "inn", offset_ota, noise_ota, ratio_ota, pins_ota)
-    forward = ota((vid, currents[:, 2]), *large, "inp", offset_ota_f0, noise_ota_f0, ratio_ota_f0, pins_ota_f0)
-    feedback = ota((vid, currents[:, 3]), *large, "inn", offset_ota_f0, noise_ota_f0, ratio_ota_f0, pins_ota_f0)
+    input_cell = ota((vid, currents[:, 0]), *small, "inp", offset_ota, noise_ota, ratio_ota, pins_ota, tail)
+    damping = ota((vid, currents[:, 1]), *small, "inn", offset_ota, noise_ota, ratio_ota, pins_ota, tail)
+    forward = ota((vid, currents[:, 2]), *large, "inp", offset_ota_f0, noise_ota_f0, ratio_ota_f0, pins_ota_f0, tail)
+    feedback = ota((vid, currents[:, 3]), *large, "inn", offset_ota_f0, noise_ota_f0, ratio_ota_f0, pins_ota_f0, tail)
 
     f, (gain, y_in) = read_complex(directory / "model_ac_buffer.txt", 2)
     buffer = Buffer(gain=float(np.mean(gain[_band(f)].real)), shift=1e-3 * op["shift_buffer_mv"],

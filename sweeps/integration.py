@@ -73,8 +73,9 @@ def plan_runs():
     corners = [(corner, {"temp": temp}) for corner in ("slow", "fast") for temp in TEMPERATURES]
     runs = []
     for bench in BENCHES:
-        runs.append({"name": f"{bench}_tt", "benches": (bench,), "corner": "tt", "at": [],
-                     "points": [("tt", {})]})
+        # tt is named at 27 C, because a row of its bench may ask for other temperatures
+        runs.append({"name": f"{bench}_tt", "benches": (bench,), "corner": "tt", "at": ["temp=27"],
+                     "points": [("tt", {"temp": 27.0})]})
         runs.append({"name": f"{bench}_corners", "benches": (bench,), "corner": "slow,fast",
                      "at": ["temp=" + ",".join(f"{temp:g}" for temp in TEMPERATURES)], "points": corners})
     for corner, tuning in TUNING.items():

@@ -82,7 +82,8 @@ def test_every_figure_must_be_present():
 
 def test_plan_covers_corners_and_tuning_points():
     runs = {run["name"]: run for run in integration.plan_runs()}
-    assert runs["channel_op_tt"]["points"] == [("tt", {})]
+    assert runs["channel_op_tt"]["points"] == [("tt", {"temp": 27.0})]
+    assert runs["channel_psrr_tt"]["at"] == ["temp=27"]
     assert runs["channel_op_corners"]["points"] == [("slow", {"temp": 0}), ("slow", {"temp": 70}),
                                                     ("fast", {"temp": 0}), ("fast", {"temp": 70})]
     assert runs["channel_iref_slow"]["at"] == ["temp=70", "iref=100n,120n,140n,150n,160n,180n"]

@@ -708,3 +708,24 @@ def test_bench_harmonic_phasor():
     v = 0.3 * np.sin(2 * math.pi * 618.0 * t) + 0.02 * np.cos(2 * math.pi * 1236.0 * t + 0.4)
     assert module.harmonic(t, v, 618.0, 4, 1) == pytest.approx(-0.3j, rel=1e-4, abs=0)
     assert module.harmonic(t, v, 618.0, 4, 2) == pytest.approx(0.02 * np.exp(0.4j), rel=1e-3, abs=0)
+
+
+def test_bench_takes_the_trim_code_from_signoff(monkeypatch):
+    module = bench()
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert module.trim_code() == 17
+    monkeypatch.setenv("SIGNOFF_CODE", "31.0")
+    assert module.trim_code() == 31
+    for garbled in ("32", "-1", "17.5", "top"):
+        monkeypatch.setenv("SIGNOFF_CODE", garbled)
+        with pytest.raises(module.BenchError, match="SIGNOFF_CODE"):
+            module.trim_code()
+
+
+def test_tail_current_follows_the_trim_code():
+    assert blocks.tail_sum() == pytest.approx(2 * 100e-9 * 9 / 35, rel=1e-12)
+    assert blocks.tail_sum(31) == pytest.approx(2 * 100e-9 * 9 / 21, rel=1e-12)
+    assert blocks.tail_sum(0) < blocks.tail_sum(17) < blocks.tail_sum(31)
+    for garbled in (32, -1, 17.0, "17"):
+        with pytest.raises(ModelError, match="trim code"):
+            blocks.tail_sum(garbled)

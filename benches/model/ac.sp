@@ -8,8 +8,8 @@
 .include $SIGNOFF_NETLIST
 .param vcm=0.50
 .param code=17
-* the code lines are global, so every fixture's bias bank takes them
-.global trim0 trim1 trim2 trim3 trim4
+* the code lines and VBP (iref) reach every copy
+.global trim0 trim1 trim2 trim3 trim4 iref
 .include $ROOT/benches/code.sp
 .param pin_step=0.15
 .csparam pin_step_v={pin_step}
@@ -18,22 +18,19 @@
 vdd vdd 0 {vdd}
 vcm vcm_src 0 {vcm}
 
-* one cell with its own bias bank, so no copy reaches another through VBP
-.subckt fixture_ota inp inn out vdd
+* one bias bank for every copy, as in the channel
 iref iref 0 100n
 xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
+
+.subckt fixture_ota inp inn out vdd
 xdut inp inn out iref vdd 0 ota
 .ends
 
 .subckt fixture_ota_f0 inp inn out vdd
-iref iref 0 100n
-xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 xdut inp inn out iref vdd 0 ota_f0
 .ends
 
 .subckt fixture_buffer in out vdd
-iref iref 0 100n
-xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 xdut in out iref vdd 0 buffer
 .ends
 
