@@ -18,7 +18,9 @@
 vdd vdd 0 {vdd}
 vcm vcm_src 0 {vcm}
 
-* one bias bank for every copy, as in the channel
+* one bias bank for every copy, as in the channel; against a bank for each
+* copy, the model at tt moved from 617.54 to 617.57 Hz and Q from 1.4446 to
+* 1.4444 (model bench on the extracted cells), at a quarter of the run time
 iref iref 0 100n
 xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 

@@ -16,7 +16,8 @@
 vdd vdd 0 {vdd}
 vcm vcm_src 0 {vcm}
 
-* one bias bank for every copy, as in the channel
+* one bias bank for every copy, as in the channel; the gates draw no
+* current, so VBP is the same as with a bank for each copy
 iref iref 0 100n
 xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 

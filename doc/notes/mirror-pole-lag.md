@@ -13,3 +13,5 @@ The tails and mirrors are long devices at IC 8 to 10, sized for the offset budge
 A res_high_po resistor is placed in series with each integrating capacitor. Its zero gives a phase advance of ωRC at f0 that cancels the lag. With the mirrors of the sizing script (poles near 20 kHz), 0.42 MOhm (4 × 105 kOhm) against 27.5 pF restores Q = 1.40 and a centre gain of −0.29 dB at tt (signoff sim of channel_ac). The lag and the advance both follow Gm/C to first order, so the cancellation holds over the corners: the centre gain stays within −0.47 to +0.05 dB in `signoff run`.
 
 With the input stage rewired (doc/notes/linear-range.md), 0.42 MOhm over-compensated and gave Q = 1.36 at tt. Three segments (0.34 MOhm) against the 28 pF of the present capacitor restore Q = 1.40 and a centre gain of −0.33 dB at tt on the schematic (`signoff sim signoff/ciegm.toml channel_ac --corner tt --schematic`).
+
+The NMOS mirrors were later moved to IC 2.3 on three times their gate area for headroom at 1.7 V (doc/notes/tuning-headroom.md), which lowers their pole to about 11 kHz. Nine segments of 49 um (0.45 MOhm, ωRC = 0.049 rad at 618 Hz) restore Q = 1.421 and a centre gain of −0.18 dB at tt on the schematic (`signoff sim signoff/ciegm.toml channel_ac --corner tt --schematic`). The advance grows with f0 while the lag does not, so at the top code Q falls to 1.37 (tt, 70 C) and at the bottom code it rises to 1.46 (tt, 0 C).

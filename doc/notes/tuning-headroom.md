@@ -2,28 +2,42 @@
 
 ## Failure
 
-At slow, 70 C (ss, 1.7 V, passives high) the centre frequency cannot be brought to 618 Hz by raising IREF. In `make integration` (doc/integration.md, section 7, extracted ota, ota_f0 and bias with the buffer schematic, VCM 0.50 V) f0 rises from 487.1 Hz at 100 nA to 577.9 Hz at 150 nA, then falls to 568.7 Hz at 180 nA, while Q falls from 1.408 to 1.278. At fast, 0 C the same bench reaches 618 Hz at 74.2 nA, so the spread of f0 at 100 nA can be trimmed from above but not from below.
+At slow, 70 C (ss, 1.7 V, passives high) the centre frequency could not be brought to 618 Hz by raising the tail current. In `make integration` on the first drawn cells (extracted ota, ota_f0 and bias with the buffer schematic, VCM 0.50 V) f0 rose from 487.1 Hz at 100 nA of IREF to 577.9 Hz at 150 nA, then fell to 568.7 Hz at 180 nA, while Q fell from 1.408 to 1.278. With 0.1 V more supply f0 kept rising, so the limit was headroom at 1.7 V.
 
 ## Cause
 
-The OTAs run out of headroom at 1.7 V once their bias current rises by half. The runs below, on the same views, change one condition at a time at slow, 70 C.
+An operating-point deck of the channel at slow, 70 C and 1.7 V, on the schematics at the nominal code, gave the margin vds − vdsat of the drain-side segment of each stack at 100, 150 and 180 nA of IREF, the worst of the four OTAs. The first device to leave saturation was mnc, the NMOS mirror of diode b, whose drain sits at node c, one PMOS diode drop below VDD. Its margin did not depend on VCM. The tails followed.
 
-| Condition | f0 at 140 nA (Hz) | f0 at 180 nA (Hz) | Q at 180 nA |
-|-----------|-------------------|-------------------|-------------|
-| VDD 1.7 V, VCM 0.50 V | 575.5 | 568.7 | 1.278 |
-| VDD 1.7 V, VCM 0.45 V | 575.2 | 558.8 | 1.196 |
-| VDD 1.7 V, VCM 0.55 V | 585.3 | 592.5 | 1.311 |
-| VDD 1.8 V, VCM 0.50 V | 599.6 | 668.8 | 1.353 |
+| Device, first cells | 100 nA (mV) | 150 nA (mV) | 180 nA (mV) |
+|---------------------|-------------|-------------|-------------|
+| mnc, VCM 0.45 or 0.50 V | 113 | −25 | −80 |
+| mt1, VCM 0.45 V | 152 | 55 | 6 |
+| mt1, VCM 0.50 V | 111 | 14 | −33 |
 
-They were made with the following commands.
-
-```
-signoff sim sweeps/integration.toml channel_iref --corner slow --at temp=70 --at vcm=0.45,0.55 --at iref=140n,180n -j 2 --out build/headroom/vcm
-signoff sim sweeps/integration.toml channel_iref --corner slow --at temp=70 --at vdd=1.8 --at iref=140n,180n -j 2 --out build/headroom/vdd
-```
-
-With 0.1 V more supply f0 keeps rising with IREF, so the limit is headroom at 1.7 V. VCM moves it as well. At 0.55 V f0 and Q are higher and at 0.45 V lower, with the centre gain at −1.40 dB at 180 nA, although a higher VCM leaves less room for the tails. This points at the output side, where the NMOS output mirrors hold BP and LP at VCM above ground and their overdrive grows with the current. Which device leaves saturation first has not been isolated.
+The NMOS mirrors ran at IC 9 on 151 um² legs. At 1.8 times the current and 70 C the PMOS diode stack (standard VT, body on VDD) takes 1.45 V, which leaves node c at 0.25 V, and mnc at IC 16 needs more than that. The NMOS output stacks, which were the first suspect, kept 230 mV or more.
 
 ## Fix
 
-None in the circuit yet. The channel can be trimmed to 618 Hz at every corner only if the OTAs gain headroom at 1.7 V and raised current (lower overdrive in the output mirrors), or if f0 at slow, 70 C rises by about 7 % at the current that they can carry now. Until then, IREF trims f0 down to 618 Hz at fast, 0 C, and at slow, 70 C the best that it gives is 578 Hz, 6.5 % below 618 Hz.
+The NMOS mirrors now run at IC 2.3: four times the W/L, on three times the gate area (451 um² a leg), which lowers their saturation voltage and holds their offset share. The same deck gives, with the resized mirrors:
+
+| Device, resized mirrors | 100 nA (mV) | 150 nA (mV) | 180 nA (mV) |
+|-------------------------|-------------|-------------|-------------|
+| mnc, VCM 0.45 V | 209 | 93 | 34 |
+| mno, VCM 0.45 V | 264 | 245 | 236 |
+| mt1, VCM 0.45 V | 146 | 48 | −3 |
+| mt1, VCM 0.50 V | 105 | 7 | −41 |
+
+The tails reach the edge of saturation at 1.8 times their current at VCM 0.45 V, but the channel still tunes. The headroom row (channel_headroom) gives a rise of f0 of 5.46 % from 1.65 to 1.8 times the nominal tail current and a centre gain of −0.85 dB at 1.8 times, at slow, 70 C, VCM 0.45 V on the schematic (`signoff sim signoff/ciegm.toml channel_headroom --schematic --corner slow --at temp=70 --at vcm=0.45`).
+
+Three other mirror sizes were tried on the way, each on the schematic at tt:
+
+| NMOS mirror legs | PMOS diode | ota, ota_f0 offset, 3σ (mV) | Outcome |
+|------------------|------------|-----------------------------|---------|
+| IC 9, 151 um² | lvt | 18.8, 20.8 | mnc keeps 248 mV at 180 nA, offset over 15 mV |
+| IC 2.3, 603 um² | standard | 8.3, 8.9 | centre gain −1.02 dB at 1.8 times the current |
+| IC 2.3, 301 um² | standard | 10.1, 14.4 | ota_f0 offset 0.6 mV inside its bound |
+| IC 2.3, 451 um² | standard | 9.1, 13.1 | kept |
+
+The larger mirrors lower the mirror pole to about 11 kHz, so intcap's series resistor grew to 9 segments of 49 um (0.45 MOhm) to hold Q at 1.42 at tt (doc/notes/mirror-pole-lag.md). Because the resistor's phase advance grows with f0 while the mirror lag does not, Q falls as the code rises, and the largest mirrors cost the centre gain at 1.8 times the current.
+
+With the fix, the five-bit trim of the bias bank reaches 618 Hz at slow, 70 C (trim bench, code 27, 613.1 Hz on the schematic).
