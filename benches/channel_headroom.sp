@@ -5,7 +5,8 @@
 * At the top code the tails take IREF * 9/21 against 9/35 at the nominal
 * code, so 99 nA gives 1.65 and 108 nA 1.8 times the nominal tail current.
 
-.option num_threads=1
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
 .param vcm=0.50
 .param code=31
 .include $ROOT/circuits/ota.spice

@@ -6,7 +6,8 @@
 * current over its last 2 ms, so a false operating point would show as a
 * drift between the two halves, which is printed.
 
-.option num_threads=1
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
 .param vcm=0.50
 .param code=17
 .include $ROOT/circuits/ota.spice

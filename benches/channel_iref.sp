@@ -3,7 +3,8 @@
 * channel_iref.sp    Centre frequency against the reference current
 * ==============================================================================
 
-.option num_threads=1
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
 .param vcm=0.50
 .param code=17
 .param iref=100n

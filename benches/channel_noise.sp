@@ -3,6 +3,7 @@
 * channel_noise.sp    Integrated output noise from .noise
 * ==============================================================================
 
+* no KLU here, as ngspice runs no noise analysis with it
 .option num_threads=1
 .param vcm=0.50
 .param code=17

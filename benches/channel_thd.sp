@@ -3,7 +3,8 @@
 * channel_thd.sp    Tone set for 400 mVpp at OUT, then 13 periods
 * ==============================================================================
 
-.option num_threads=1
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
 .param vcm=0.50
 .param code=17
 .include $ROOT/circuits/ota.spice

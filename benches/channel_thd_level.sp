@@ -3,7 +3,8 @@
 * channel_thd_level.sp    Tone set for out_mvpp at OUT, then 25 periods
 * ==============================================================================
 
-.option num_threads=1
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
 .param vcm=0.50
 .param code=17
 .param out_mvpp=400

@@ -9,7 +9,8 @@
 * 668.2 to 668.5 mVpp and gm0 from 85.70 to 85.70 nS there, within the
 * solver's tolerance (the crossing run at ss, 0 C, whose fixture has no
 * passives, so it is the slow corner at 0 C).
-.option num_threads=1 itl2=200
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu itl2=200
 .param vcm=0.50
 .param code=17
 .include $ROOT/circuits/ota.spice

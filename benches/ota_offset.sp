@@ -3,7 +3,8 @@
 * ota_offset.sp    Follower offset at VCM, one mismatch sample
 * ==============================================================================
 
-.option num_threads=1
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
 .param vcm=0.50
 .param code=17
 .include $ROOT/circuits/ota.spice

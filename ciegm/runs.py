@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["ota", "ota_f0", "bias", "buffer", "intcap"]
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 CODE_LINE = re.compile(r"^\.param\s+code\s*=\s*\S+\s*$", re.MULTILINE)
+OPTION_LINE = re.compile(r"^\.option num_threads=1\b.*$", re.MULTILINE)
 
 
 class RunError(Exception):
@@ -53,8 +54,10 @@ def channel_deck(header, cells, code=None):
         if len(CODE_LINE.findall(deck)) != 1:
             raise RunError("channel_ac.sp must hold one line of .param code")
         deck = CODE_LINE.sub(f".param code={int(code)}", deck)
-    deck = deck.replace(".option num_threads=1\n",
-                        f".option num_threads=1\n.include {header}\n.include {cells}\n", 1)
+    option = OPTION_LINE.search(deck)
+    if option is None:
+        raise RunError("channel_ac.sp has no .option line for the cells to follow")
+    deck = deck[:option.end()] + f"\n.include {header}\n.include {cells}" + deck[option.end():]
     return deck.replace("$ROOT", str(ROOT))
 
 

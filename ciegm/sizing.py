@@ -62,11 +62,11 @@ MIRROR_POLE_MIN = 20e3           # Hz
 
 # The NMOS mirrors hold BP and LP above ground and carry 1.8 times their
 # current at the top of the trim, at 1.7 V. They run at a quarter of the
-# unit IC, which lowers their saturation voltage, on three times the gate
-# area of the pole floor, which holds their offset share. Their pole falls
-# to about 11 kHz, and the series resistor of intcap cancels the lag.
+# unit IC, which lowers their saturation voltage, on 2.5 times the gate area
+# of the pole floor, which holds their offset share. Their pole falls to
+# about 14 kHz, and the series resistor of intcap cancels the lag.
 NMOS_MIRROR_IC   = IC_UNIT / 4
-NMOS_MIRROR_AREA = 3.0           # gate area over that of the pole floor
+NMOS_MIRROR_AREA = 2.5           # gate area over that of the pole floor
 NMOS_POLE_MIN    = 10e3          # Hz
 
 VID_STEP     = 1e-3              # V

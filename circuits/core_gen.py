@@ -44,7 +44,7 @@ class Leg(NamedTuple):
 
 TAIL    = dict(model=PFET, width=1.68, length=18.15, segments=8)
 INPUT   = dict(model=PLVT, width=1.50, length=20.00)
-NMIRROR = dict(model=NLVT, width=2.63, length=12.25)   # W/L 4 times that of IC 9
+NMIRROR = dict(model=NLVT, width=2.40, length=11.18)   # W/L 4 times that of IC 9
 PMIRROR = dict(model=PFET, width=0.76, length=19.09)
 
 DIFFUSOR_WIDTH    = 0.75
@@ -68,7 +68,7 @@ def input_stage():
             DIFFUSOR_SEGMENTS, 2,
             "diffusor, idle at balance, so its VT mismatch adds no offset"),
         Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14, units=14, **NMIRROR,
-            reason="diode a, 14 units of 1 segment, IC 2.3, 451 um2: low IC leaves mnc in "
+            reason="diode a, 14 units of 1 segment, IC 2.3, 376 um2: low IC leaves mnc in "
                    "saturation at 1.8 times the current at 1.7 V, the area holds the offset"),
         Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14, units=14, **NMIRROR,
             reason="diode b, same units as diode a"),

@@ -4,18 +4,18 @@
 
 .subckt intcap top vss
 
-* series resistor: 9 segments of 50 kOhm, 0.45 MOhm, whose phase advance of wRC = 0.049 rad
+* series resistor: 9 segments of 48 kOhm, 0.43 MOhm, whose phase advance of wRC = 0.047 rad
 * at f0 cancels the mirror-pole lag of the integrating OTA, so Q and the centre gain hold;
-* l set for Q 1.42 at tt on the schematic
-xr_1 top r_1 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_2 r_1 r_2 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_3 r_2 r_3 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_4 r_3 r_4 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_5 r_4 r_5 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_6 r_5 r_6 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_7 r_6 r_7 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_8 r_7 r_8 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xr_9 r_8 plate vss sky130_fd_pr__res_high_po w=0.35 l=49
+* l set to centre Q between the top code at slow, 70 C and the bottom code at fast, 0 C
+xr_1 top r_1 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_2 r_1 r_2 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_3 r_2 r_3 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_4 r_3 r_4 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_5 r_4 r_5 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_6 r_5 r_6 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_7 r_6 r_7 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_8 r_7 r_8 vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_9 r_8 plate vss sky130_fd_pr__res_high_po w=0.35 l=47
 
 * 15 MIM units of 30.6 x 30.6 um, 28 pF, top plate toward the resistor
 xc_1 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58

@@ -730,7 +730,7 @@ MIM_STRAP     = 4.00    # met4 between top plates
 
 RES_SEGMENTS  = 9
 RES_WIDTH     = 0.35
-RES_LENGTH    = 49.0
+RES_LENGTH    = 47.0
 RES_HEAD      = 2.08    # poly past the body
 RES_SLOT      = (0.19, 2.00)
 RES_SLOT_FROM = 0.02    # body end to the slot

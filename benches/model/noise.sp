@@ -3,6 +3,7 @@
 * noise.sp    Noise densities for the channel model
 * ==============================================================================
 
+* no KLU here, as ngspice runs no noise analysis with it
 .option num_threads=1
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST

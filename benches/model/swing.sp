@@ -3,7 +3,8 @@
 * swing.sp    Output compliance for the channel model
 * ==============================================================================
 
-.option num_threads=1
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param vcm=0.50

@@ -14,4 +14,4 @@ A res_high_po resistor is placed in series with each integrating capacitor. Its 
 
 With the input stage rewired (doc/notes/linear-range.md), 0.42 MOhm over-compensated and gave Q = 1.36 at tt. Three segments (0.34 MOhm) against the 28 pF of the present capacitor restore Q = 1.40 and a centre gain of −0.33 dB at tt on the schematic (`signoff sim signoff/ciegm.toml channel_ac --corner tt --schematic`).
 
-The NMOS mirrors were later moved to IC 2.3 on three times their gate area for headroom at 1.7 V (doc/notes/tuning-headroom.md), which lowers their pole to about 11 kHz. Nine segments of 49 um (0.45 MOhm, ωRC = 0.049 rad at 618 Hz) restore Q = 1.421 and a centre gain of −0.18 dB at tt on the schematic (`signoff sim signoff/ciegm.toml channel_ac --corner tt --schematic`). The advance grows with f0 while the lag does not, so at the top code Q falls to 1.37 (tt, 70 C) and at the bottom code it rises to 1.46 (tt, 0 C).
+The NMOS mirrors were later moved to IC 2.3 on 2.5 times their gate area for headroom at 1.7 V (doc/notes/tuning-headroom.md), which lowers their pole to about 14 kHz. The resistor grew to nine segments of 47 um (0.43 MOhm, ωRC = 0.047 rad at 618 Hz). The advance grows with f0 while the lag does not, so Q now follows the trim code, and the length was set to centre Q between its two ends on the extracted cells: 1.327 at the top code at slow, 70 C and 1.494 at the bottom code at fast, 0 C, against 1.31 to 1.51, with 1.419 at tt and the nominal code (`signoff sim signoff/ciegm.toml channel_ac` at those points, and channel_ac_shielded at tt).

@@ -18,7 +18,7 @@ The NMOS mirrors ran at IC 9 on 151 um² legs. At 1.8 times the current and 70 C
 
 ## Fix
 
-The NMOS mirrors now run at IC 2.3: four times the W/L, on three times the gate area (451 um² a leg), which lowers their saturation voltage and holds their offset share. The same deck gives, with the resized mirrors:
+The NMOS mirrors now run at IC 2.3: four times the W/L, on 2.5 times the gate area (376 um² a leg), which lowers their saturation voltage and holds their offset share. The same deck gives, with the resized mirrors:
 
 | Device, resized mirrors | 100 nA (mV) | 150 nA (mV) | 180 nA (mV) |
 |-------------------------|-------------|-------------|-------------|
@@ -27,7 +27,7 @@ The NMOS mirrors now run at IC 2.3: four times the W/L, on three times the gate 
 | mt1, VCM 0.45 V | 146 | 48 | −3 |
 | mt1, VCM 0.50 V | 105 | 7 | −41 |
 
-The tails reach the edge of saturation at 1.8 times their current at VCM 0.45 V, but the channel still tunes. The headroom row (channel_headroom) gives a rise of f0 of 5.46 % from 1.65 to 1.8 times the nominal tail current and a centre gain of −0.85 dB at 1.8 times, at slow, 70 C, VCM 0.45 V on the schematic (`signoff sim signoff/ciegm.toml channel_headroom --schematic --corner slow --at temp=70 --at vcm=0.45`).
+The tails reach the edge of saturation at 1.8 times their current at VCM 0.45 V, but the channel still tunes. The headroom row (channel_headroom) gives a rise of f0 of 5.45 % from 1.65 to 1.8 times the nominal tail current and a centre gain of −0.89 dB at 1.8 times, at slow, 70 C, VCM 0.45 V on the extracted cells (`signoff sim signoff/ciegm.toml channel_headroom --corner slow --at temp=70 --at vcm=0.45`), and −0.95 dB on the schematics.
 
 Three other mirror sizes were tried on the way, each on the schematic at tt:
 
@@ -36,8 +36,9 @@ Three other mirror sizes were tried on the way, each on the schematic at tt:
 | IC 9, 151 um² | lvt | 18.8, 20.8 | mnc keeps 248 mV at 180 nA, offset over 15 mV |
 | IC 2.3, 603 um² | standard | 8.3, 8.9 | centre gain −1.02 dB at 1.8 times the current |
 | IC 2.3, 301 um² | standard | 10.1, 14.4 | ota_f0 offset 0.6 mV inside its bound |
-| IC 2.3, 451 um² | standard | 9.1, 13.1 | kept |
+| IC 2.3, 451 um² | standard | 9.1, 13.1 | Q 1.515 at the bottom code at fast, 0 C |
+| IC 2.3, 376 um² | standard | 9.5, 13.6 | kept |
 
-The larger mirrors lower the mirror pole to about 11 kHz, so intcap's series resistor grew to 9 segments of 49 um (0.45 MOhm) to hold Q at 1.42 at tt (doc/notes/mirror-pole-lag.md). Because the resistor's phase advance grows with f0 while the mirror lag does not, Q falls as the code rises, and the largest mirrors cost the centre gain at 1.8 times the current.
+The larger mirrors lower the mirror pole to about 14 kHz, so intcap's series resistor grew to 9 segments of 47 um (0.43 MOhm) (doc/notes/mirror-pole-lag.md). Because the resistor's phase advance grows with f0 while the mirror lag does not, Q falls as the code rises. The larger the mirrors, the larger the resistor and the wider this spread of Q, which must stay within 1.31 to 1.51 from the top code at slow, 70 C to the bottom code at fast, 0 C, and the largest mirrors also cost the centre gain at 1.8 times the current. The mirrors at 376 um² are the largest that keep that spread inside the window.
 
 With the fix, the five-bit trim of the bias bank reaches 618 Hz at slow, 70 C (trim bench, code 27, 613.1 Hz on the schematic).
