@@ -3,14 +3,15 @@
 * ota_dc.sp    Transfer sweep of one ota for its linear range
 * ==============================================================================
 
-* With the default limit of 50 iterations a step, every step of the sweep
-* fell back to gmin stepping (1237 s at ss, 1.7 V, 0 C). At 200 Newton
-* converges from the step before, in 25 s, and the linear range moves from
-* 668.2 to 668.5 mVpp and gm0 from 85.70 to 85.70 nS there, within the
-* solver's tolerance (the crossing run at ss, 0 C, whose fixture has no
-* passives, so it is the slow corner at 0 C).
+* The sweep is a slow transient ramp, as in the model's transfer deck. Under
+* signoff's HSPICE-compatible setup every point of a DC sweep failed its
+* Newton solution and fell back to gmin stepping, at any iteration limit
+* (27 min at ss, 1.7 V, 0 C, in the crossing run). The ramp takes 4 s there,
+* and gives gm0 85.70 nS, the range 668.4 against 668.2 mVpp and the edges
+* 474.2 and 334.2 against 474.0 and 334.1 mV; at a tenth of the rate the
+* range is 668.4 mVpp again, so the ramp is quasi-static.
 * KLU solves the same matrices as the default solver, about a quarter faster
-.option num_threads=1 klu itl2=200
+.option num_threads=1 klu interp
 .param vcm=0.50
 .param code=17
 .include $ROOT/circuits/ota.spice
@@ -24,7 +25,8 @@ xbias iref trim0 trim1 trim2 trim3 trim4 vdd 0 bias
 
 * inputs through the source resistance
 vcm vcm_src 0 {vcm}
-vid inp_src vcm_src 0
+* 1 V/s from -0.65 to +0.65 V, vid = 0 at 0.65 s
+vid inp_src vcm_src pwl(0 -0.65 1.3 0.65)
 rsp inp_src inp 10k
 rsn vcm_src inn 10k
 
@@ -33,12 +35,14 @@ xdut inp inn out iref vdd 0 ota
 vhold out vcm_src 0
 
 .control
-dc vid -0.65 0.65 0.005
+tran 5m 1.3 0 5m
 let iout = i(vhold)
-wrdata ota_dc.txt iout
 let gm0 = deriv(iout)
-meas dc gm0_s find gm0 at=0
+meas tran gm0_s find gm0 at=0.65
 let gm0_ns = gm0_s*1e9
 echo "gm0_sim_ns = $&gm0_ns"
+let vid = v(inp_src) - v(vcm_src)
+setscale vid
+wrdata ota_dc.txt iout
 .endc
 .end

@@ -30,15 +30,15 @@ The figures at each crossing are compared below with the limits of the rows that
 
 | Figure | Unit | Row | Limit | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |--------|------|-----|-------|---------|-------------------|------------------|-----------------|
-| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 609.5 met | 590.2 met | 485.2 met | 683.5 met |
-| Centre gain | dB | peak_gain | -1 to 1 | -0.1722 met | 0.017 met | -0.4482 met | 0.0915 met |
-| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 629.8 met | 721.7 met | 776.3 met | 629.8 met |
-| Linear edge, negative | mV |  | no row | 457 | 360.8 | 388.1 | 457 |
-| Linear edge, positive | mV |  | no row | 314.9 | 458.2 | 492.5 | 314.9 |
-| Gm at zero input | nS |  | no row | 84.05 | 72.56 | 74.49 | 84.05 |
-| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.69 met | 89.33 met | 90.15 met | 89.22 met |
-| Centre frequency, macro | Hz | f0_corners_channel | 432.6 to 803.4 | 607.8 met | 588.5 met | 484.1 met | 681.5 met |
-| Centre gain, macro | dB |  | no row | -0.1705 | 0.018 | -0.4459 | 0.0925 |
+| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 620.9 met | 601.2 met | 493.5 met | 696.8 met |
+| Centre gain | dB | peak_gain | -1 to 1 | -0.2651 met | 0.0296 met | -0.5556 met | 0.0623 met |
+| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 668.4 met | 971.2 met | 996.4 met | 668.4 met |
+| Linear edge, negative | mV |  | no row | 474.2 | 513.8 | 513.2 | 474.2 |
+| Linear edge, positive | mV |  | no row | 334.2 | 485.6 | 498.2 | 334.2 |
+| Gm at zero input | nS |  | no row | 85.7 | 73.88 | 75.84 | 85.7 |
+| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.71 met | 89.16 met | 90.22 met | 89.12 met |
+| Centre frequency, macro | Hz | f0_corners_channel | 432.6 to 803.4 | 619 met | 599.1 met | 492.2 met | 694.4 met |
+| Centre gain, macro | dB |  | no row | -0.2624 | 0.0312 | -0.5523 | 0.0639 |
 
 The macro's rows are those of the drawn channel, extracted whole with the wiring between its blocks.
 

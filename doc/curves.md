@@ -8,14 +8,14 @@ The figures and tables were made by one run of the following commands, in this o
 
 ```
 signoff sim sweeps/curves.toml model --corner tt --out build/curves/model -j 3
-signoff sim sweeps/curves.toml channel_ac ota_dc channel_noise --corner tt --at temp=27 --out build/curves/tt -j 3
-signoff sim sweeps/curves.toml channel_ac ota_dc --corner slow --at temp=0 --out build/curves/slow -j 3
-signoff sim sweeps/curves.toml channel_ac ota_dc --corner fast --at temp=70 --out build/curves/fast -j 3
+signoff sim sweeps/curves.toml channel_ac ota_dc channel_noise --corner tt --at temp=27 --at code=17 --out build/curves/tt -j 3
+signoff sim sweeps/curves.toml channel_ac ota_dc --corner slow --at temp=0 --at code=17 --out build/curves/slow -j 3
+signoff sim sweeps/curves.toml channel_ac ota_dc --corner fast --at temp=70 --at code=17 --out build/curves/fast -j 3
 signoff sim sweeps/curves.toml channel_iref --corner tt --at iref=50n,75n,100n,125n,150n,175n,200n --out build/curves/iref -j 3
 signoff sim sweeps/curves.toml channel_thd_level --corner tt --at out_mvpp=200,300,400,500,600,700 --out build/curves/level -j 3
 ```
 
-Every transistor curve was simulated on the extracted netlists of ota, ota_f0 and bias, together with the schematic of buffer. These curves are labelled "extracted cells" in the figures. The model curves come from the model bench, the Python model of the channel with its parameters taken from block runs of the same cells at tt, and are labelled "model".
+Every transistor curve was simulated on the extracted netlists of ota, ota_f0, bias, buffer and intcap. These curves are labelled "extracted cells" in the figures. The model curves come from the model bench, the Python model of the channel with its parameters taken from block runs of the same cells at tt, and are labelled "model".
 
 The corners are defined as follows. Each corner was run at its own temperature.
 
@@ -35,9 +35,9 @@ The band-pass figures of each corner are listed below, with the reference curren
 
 | Corner | f0 (Hz) | Centre gain (dB) | Lower edge (Hz) | Upper edge (Hz) | Q |
 |--------|---------|------------------|-----------------|-----------------|---|
-| tt | 607.6 | -0.15 | 431.3 | 856.0 | 1.431 |
-| slow | 567.3 | -0.36 | 399.3 | 806.1 | 1.395 |
-| fast | 635.2 | 0.09 | 455.3 | 886.0 | 1.475 |
+| tt | 593.3 | -0.27 | 419.1 | 839.8 | 1.410 |
+| slow | 556.6 | -0.55 | 389.1 | 796.6 | 1.366 |
+| fast | 617.8 | 0.05 | 441.9 | 863.4 | 1.466 |
 
 ## 3 OTA transconductance
 
@@ -49,9 +49,9 @@ The transconductance at zero input is listed below.
 
 | Corner | Gm at zero input (nS) |
 |--------|-----------------------|
-| tt | 80.4 |
-| slow | 84.0 |
-| fast | 74.5 |
+| tt | 81.8 |
+| slow | 85.7 |
+| fast | 75.8 |
 
 ## 4 Bias tuning
 
@@ -59,17 +59,17 @@ The transconductance at zero input is listed below.
 
 Figure 3. Centre frequency against the reference current at tt, extracted cells (channel_iref, run build/curves/iref). The dotted line is proportional to IREF from the 100 nA point.
 
-The band-pass figures at each reference current are listed below. From 50 to 200 nA the centre frequency rises by a factor of 2.17, against 4 for a law proportional to IREF.
+The band-pass figures at each reference current are listed below. From 50 to 200 nA the centre frequency rises by a factor of 2.29, against 4 for a law proportional to IREF.
 
 | IREF (nA) | f0 (Hz) | f0 relative to 100 nA | Centre gain (dB) | Q |
 |-----------|---------|-----------------------|------------------|---|
-| 50 | 397.7 | 0.655 | 0.13 | 1.472 |
-| 75 | 511.3 | 0.841 | -0.02 | 1.450 |
-| 100 | 607.6 | 1.000 | -0.15 | 1.431 |
-| 125 | 692.8 | 1.140 | -0.27 | 1.414 |
-| 150 | 769.5 | 1.266 | -0.37 | 1.399 |
-| 175 | 835.4 | 1.375 | -0.45 | 1.385 |
-| 200 | 862.7 | 1.420 | -0.55 | 1.365 |
+| 50 | 387.9 | 0.654 | 0.20 | 1.481 |
+| 75 | 499.1 | 0.841 | -0.06 | 1.441 |
+| 100 | 593.3 | 1.000 | -0.27 | 1.410 |
+| 125 | 676.7 | 1.141 | -0.45 | 1.385 |
+| 150 | 752.6 | 1.268 | -0.60 | 1.364 |
+| 175 | 822.9 | 1.387 | -0.73 | 1.345 |
+| 200 | 889.3 | 1.499 | -0.84 | 1.328 |
 
 ## 5 Distortion
 
@@ -81,14 +81,14 @@ The tone of each transistor run is set for a target level and corrected once for
 
 | Target (mVpp) | Level (mVpp) | THD, extracted cells (%) | THD, model (%) |
 |---------------|--------------|--------------------------|----------------|
-| 200 | 200.0 | 0.155 | 0.180 |
-| 300 | 300.0 | 0.223 | 0.258 |
-| 400 | 400.2 | 0.253 | 0.280 |
-| 500 | 500.4 | 0.358 | 0.373 |
-| 600 | 596.1 | 1.742 | 1.900 |
-| 700 | 681.3 | 4.178 | outside the model curve |
+| 200 | 200.0 | 0.151 | outside the model curve |
+| 300 | 300.0 | 0.228 | 0.296 |
+| 400 | 400.0 | 0.306 | 0.395 |
+| 500 | 500.0 | 0.376 | 0.486 |
+| 600 | 600.6 | 0.400 | 0.516 |
+| 700 | 702.1 | 0.512 | outside the model curve |
 
-The output amplitude at 2 % THD is 609 mVpp on the extracted cells and 601 mVpp on the model.
+The output amplitude at 2 % THD is outside the sweep on the extracted cells and outside the model curve on the model.
 
 ## 6 Output noise
 
@@ -100,5 +100,5 @@ The density at the centre frequency is listed below.
 
 | Netlist | Density at 618 Hz (nV/√Hz) |
 |---------|----------------------------|
-| extracted cells | 3825 |
-| model | 3820 |
+| extracted cells | 4178 |
+| model | 4275 |

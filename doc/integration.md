@@ -4,7 +4,7 @@ The ciegm channel is a Gm-C band-pass filter of Krummenacher linearized OTAs on 
 
 ## 1 Conditions
 
-The benches are in sweeps/integration.toml, which includes signoff/ciegm.toml. Every bench simulates the extracted netlists of ota, ota_f0 and bias (capacitance only) and the schematics of buffer and of the integrating capacitors (intcap). It sinks 100 nA from IREF, drives IN and VCM through 10 kOhm with VCM at 0.50 V and loads OUT with 1 pF. The corners are listed below. The tt corner runs at 27 C, and slow and fast run at 0 and 70 C.
+The benches are in sweeps/integration.toml, which includes signoff/ciegm.toml. Every bench simulates the extracted netlists of ota, ota_f0, bias, buffer and intcap, at the nominal trim code 17. It sinks 100 nA from IREF, drives IN and VCM through 10 kOhm with VCM at 0.50 V and loads OUT with 1 pF. The corners are listed below. The tt corner runs at 27 C, and slow and fast run at 0 and 70 C.
 
 | Corner | Process | Supply (V) | Resistors | Capacitors |
 |--------|---------|------------|-----------|------------|
@@ -14,97 +14,97 @@ The benches are in sweeps/integration.toml, which includes signoff/ciegm.toml. E
 
 ## 2 DC levels
 
-The DC levels of BP, LP and OUT are averaged from 8 to 10 ms after a power-up from 0 V, on the extracted ota, ota_f0 and bias with the buffer schematic (channel_op). The drift of LP is the change between the 6 to 8 ms and the 8 to 10 ms averages, and the operating point of the same deck is given for comparison. The table comes from the commands below.
+The DC levels of BP, LP and OUT are averaged from 8 to 10 ms after a power-up from 0 V, on the extracted ota, ota_f0, bias, buffer and intcap (channel_op). The drift of LP is the change between the 6 to 8 ms and the 8 to 10 ms averages, and the operating point of the same deck is given for comparison. The table comes from the commands below.
 
 ```
-signoff sim sweeps/integration.toml channel_op --corner tt -j 2 --out build/integration/channel_op_tt
+signoff sim sweeps/integration.toml channel_op --corner tt --at temp=27 -j 2 --out build/integration/channel_op_tt
 signoff sim sweeps/integration.toml channel_op --corner slow,fast --at temp=0,70 -j 2 --out build/integration/channel_op_corners
 ```
 
 | Corner | BP (mV) | LP (mV) | OUT (mV) | OUT − BP (mV) | LP drift (mV) | OUT − BP, operating point (mV) |
 |--------|---------|---------|----------|---------------|---------------|--------------------------------|
-| tt | 499.1 | 501.5 | 789.6 | 290.5 | -0.01 | 290.5 |
-| slow, 0 C | 499.6 | 499.6 | 933.9 | 434.4 | +0.03 | 434.4 |
-| slow, 70 C | 499.6 | 500.0 | 789.0 | 289.4 | -0.04 | 289.4 |
-| fast, 0 C | 498.6 | 502.8 | 758.7 | 260.1 | +0.01 | 260.1 |
-| fast, 70 C | 498.7 | 502.9 | 614.2 | 115.5 | -0.03 | 115.5 |
+| tt, 27 C | 498.4 | 502.6 | 790.3 | 291.9 | +0.03 | 291.9 |
+| slow, 0 C | 499.0 | 500.4 | 934.7 | 435.7 | +0.05 | 435.7 |
+| slow, 70 C | 498.9 | 501.2 | 789.7 | 290.8 | -0.16 | 290.8 |
+| fast, 0 C | 497.8 | 504.2 | 759.3 | 261.5 | +0.01 | 261.5 |
+| fast, 70 C | 497.8 | 504.8 | 614.7 | 116.9 | -0.01 | 116.9 |
 
-OUT sits 115 mV (fast, 70 C) to 434 mV (slow, 0 C) above BP. BP lies at 498.6 mV (fast, 0 C) to 499.6 mV (slow, 70 C) and LP at 499.6 mV (slow, 0 C) to 502.9 mV (fast, 70 C). The operating point agrees with the transient to within 0.1 mV on OUT − BP.
+OUT sits 117 mV (fast, 70 C) to 436 mV (slow, 0 C) above BP. BP lies at 497.8 mV (fast, 70 C) to 499.0 mV (slow, 0 C) and LP at 500.4 mV (slow, 0 C) to 504.8 mV (fast, 70 C). The operating point agrees with the transient to within 0.1 mV on OUT − BP.
 
 ## 3 IREF pin
 
-The voltage of the IREF pin with 100 nA sunk is the compliance that the host's current sink must meet. It is averaged from 8 to 10 ms on the extracted ota, ota_f0 and bias with the buffer schematic, in the runs of section 2 (channel_op), and the drop from VDD is the gate-source voltage of the bias diode.
+The voltage of the IREF pin with 100 nA sunk is the compliance that the host's current sink must meet. It is averaged from 8 to 10 ms on the extracted ota, ota_f0, bias, buffer and intcap, in the runs of section 2 (channel_op), and the drop from VDD is the gate-source voltage of the bias diode.
 
 | Corner | IREF pin (mV) | VDD − IREF pin (mV) |
 |--------|---------------|---------------------|
-| tt | 546.1 | 1253.8 |
-| slow, 0 C | 400.6 | 1299.4 |
-| slow, 70 C | 484.5 | 1215.5 |
-| fast, 0 C | 627.4 | 1272.6 |
-| fast, 70 C | 712.4 | 1187.6 |
+| tt, 27 C | 542.1 | 1257.9 |
+| slow, 0 C | 396.7 | 1303.3 |
+| slow, 70 C | 480.1 | 1219.8 |
+| fast, 0 C | 623.6 | 1276.4 |
+| fast, 70 C | 708.2 | 1191.8 |
 
-The pin lies at 400.6 mV (slow, 0 C) to 712.4 mV (fast, 70 C).
+The pin lies at 396.7 mV (slow, 0 C) to 708.2 mV (fast, 70 C).
 
 ## 4 Load of IN and VCM
 
-Each pin is driven in turn with a small signal at 618 Hz through its 10 kOhm while the other pin sits quiet on its own 10 kOhm, and the pin current is the drop across the source resistor. The admittance is given as a capacitance and a parallel conductance, on the extracted ota, ota_f0 and bias with the buffer schematic (channel_pins), from the commands below.
+Each pin is driven in turn with a small signal at 618 Hz through its 10 kOhm while the other pin sits quiet on its own 10 kOhm, and the pin current is the drop across the source resistor. The admittance is given as a capacitance and a parallel conductance, on the extracted ota, ota_f0, bias, buffer and intcap (channel_pins), from the commands below.
 
 ```
-signoff sim sweeps/integration.toml channel_pins --corner tt -j 2 --out build/integration/channel_pins_tt
+signoff sim sweeps/integration.toml channel_pins --corner tt --at temp=27 -j 2 --out build/integration/channel_pins_tt
 signoff sim sweeps/integration.toml channel_pins --corner slow,fast --at temp=0,70 -j 2 --out build/integration/channel_pins_corners
 ```
 
 | Corner | IN, C (fF) | IN, G (pS) | VCM, C (fF) | VCM, G (nS) |
 |--------|------------|------------|-------------|-------------|
-| tt | 954 | 9.12 | 3234 | -6.13 |
-| slow, 0 C | 960 | 7.15 | 3547 | -5.51 |
-| slow, 70 C | 963 | 9.82 | 3957 | -4.39 |
-| fast, 0 C | 951 | 8.79 | 2472 | -4.95 |
-| fast, 70 C | 952 | 10.53 | 3002 | -6.50 |
+| tt, 27 C | 957 | 9.09 | 3356 | -6.04 |
+| slow, 0 C | 964 | 7.09 | 3607 | -5.33 |
+| slow, 70 C | 965 | 9.76 | 3979 | -4.19 |
+| fast, 0 C | 954 | 8.75 | 2566 | -5.29 |
+| fast, 70 C | 954 | 10.45 | 3161 | -6.56 |
 
-IN presents 951 fF (fast, 0 C) to 963 fF (slow, 70 C), and VCM 2472 fF (fast, 0 C) to 3957 fF (slow, 70 C). VCM carries the gates of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and a negative conductance means that the pin returns power to its source. The DC current into either pin at the operating point is exactly zero in the simulation (channel_op). Both pins reach MOS gates only, and the kit's models carry no gate current (igcmod = 0, igbmod = 0), so the DC load is the gate leakage of the silicon, which these models cannot give.
+IN presents 954 fF (fast, 70 C) to 965 fF (slow, 70 C), and VCM 2566 fF (fast, 0 C) to 3979 fF (slow, 70 C). VCM carries the gates of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and a negative conductance means that the pin returns power to its source. The DC current into either pin at the operating point is exactly zero in the simulation (channel_op). Both pins reach MOS gates only, and the kit's models carry no gate current (igcmod = 0, igbmod = 0), so the DC load is the gate leakage of the silicon, which these models cannot give.
 
 ## 5 Power-up
 
-VDD, IREF and VCM rise together from 0 V over 100 us with a 100 mVpp tone at 618 Hz present from the start. The settling time runs from the start of the ramp to the instant after which the amplitude at 618 Hz, fitted over one period about each instant, stays within 1 dB of its amplitude over the last 10 periods of the 38.8 ms run (ciegm.measure.settling_time). The table is on the extracted ota, ota_f0 and bias with the buffer schematic (channel_powerup), from the commands below.
+VDD, IREF and VCM rise together from 0 V over 100 us with a 100 mVpp tone at 618 Hz present from the start. The settling time runs from the start of the ramp to the instant after which the amplitude at 618 Hz, fitted over one period about each instant, stays within 1 dB of its amplitude over the last 10 periods of the 38.8 ms run (ciegm.measure.settling_time). The table is on the extracted ota, ota_f0, bias, buffer and intcap (channel_powerup), from the commands below.
 
 ```
-signoff sim sweeps/integration.toml channel_powerup --corner tt -j 2 --out build/integration/channel_powerup_tt
+signoff sim sweeps/integration.toml channel_powerup --corner tt --at temp=27 -j 2 --out build/integration/channel_powerup_tt
 signoff sim sweeps/integration.toml channel_powerup --corner slow,fast --at temp=0,70 -j 2 --out build/integration/channel_powerup_corners
 ```
 
 | Corner | Settling time (ms) | Final output (mVpp) |
 |--------|--------------------|---------------------|
-| tt | 3.23 | 98.1 |
-| slow, 0 C | 4.11 | 93.2 |
-| slow, 70 C | 3.85 | 80.2 |
-| fast, 0 C | 3.43 | 88.7 |
-| fast, 70 C | 2.71 | 100.7 |
+| tt, 27 C | 4.24 | 96.3 |
+| slow, 0 C | 4.18 | 90.3 |
+| slow, 70 C | 4.78 | 77.1 |
+| fast, 0 C | 2.79 | 91.1 |
+| fast, 70 C | 4.12 | 100.6 |
 
-The output is within 1 dB of its final amplitude at most 4.11 ms after the ramp starts (slow, 0 C).
+The output is within 1 dB of its final amplitude at most 4.78 ms after the ramp starts (slow, 70 C).
 
 ## 6 Supply rejection
 
-The supply rejection is the ratio of the gain from IN to OUT to the gain from VDD to OUT, with IN quiet for the latter, at 618 Hz and at the centre frequency of the same deck's signal response (ciegm.measure.supply_rejection). The table is on the extracted ota, ota_f0 and bias with the buffer schematic (channel_psrr), from the commands below.
+The supply rejection is the ratio of the gain from IN to OUT to the gain from VDD to OUT, with IN quiet for the latter, at 618 Hz and at the centre frequency of the same deck's signal response (ciegm.measure.supply_rejection). The table is on the extracted ota, ota_f0, bias, buffer and intcap (channel_psrr), from the commands below.
 
 ```
-signoff sim sweeps/integration.toml channel_psrr --corner tt -j 2 --out build/integration/channel_psrr_tt
+signoff sim sweeps/integration.toml channel_psrr --corner tt --at temp=27 -j 2 --out build/integration/channel_psrr_tt
 signoff sim sweeps/integration.toml channel_psrr --corner slow,fast --at temp=0,70 -j 2 --out build/integration/channel_psrr_corners
 ```
 
 | Corner | f0 (Hz) | Rejection at 618 Hz (dB) | Rejection at f0 (dB) | VDD to OUT at f0 (dB) |
 |--------|---------|--------------------------|----------------------|-----------------------|
-| tt | 607.6 | 25.6 | 25.7 | -25.8 |
-| slow, 0 C | 567.3 | 24.8 | 25.2 | -25.6 |
-| slow, 70 C | 487.5 | 24.4 | 25.9 | -26.2 |
-| fast, 0 C | 739.9 | 26.1 | 24.9 | -24.9 |
-| fast, 70 C | 635.2 | 25.3 | 25.2 | -25.1 |
+| tt, 27 C | 593.3 | 25.3 | 25.6 | -25.9 |
+| slow, 0 C | 556.6 | 25.2 | 25.8 | -26.4 |
+| slow, 70 C | 477.9 | 24.5 | 26.2 | -26.6 |
+| fast, 0 C | 719.6 | 25.9 | 24.9 | -24.9 |
+| fast, 70 C | 617.8 | 25.1 | 25.1 | -25.1 |
 
-The rejection at 618 Hz is 24.4 dB (slow, 70 C) to 26.1 dB (fast, 0 C), and at f0 24.9 dB (fast, 0 C) to 25.9 dB (slow, 70 C).
+The rejection at 618 Hz is 24.5 dB (slow, 70 C) to 25.9 dB (fast, 0 C), and at f0 24.9 dB (fast, 0 C) to 26.2 dB (slow, 70 C).
 
 ## 7 Reference current for 618 Hz
 
-The centre frequency was measured against IREF at the two extremes of f0, slow at 70 C and fast at 0 C, on the extracted ota, ota_f0 and bias with the buffer schematic (channel_iref with ciegm.measure bandpass), with the commands below.
+The centre frequency was measured against IREF at the two extremes of f0, slow at 70 C and fast at 0 C, on the extracted ota, ota_f0, bias, buffer and intcap (channel_iref with ciegm.measure bandpass), with the commands below.
 
 ```
 signoff sim sweeps/integration.toml channel_iref --corner slow --at temp=70 --at iref=100n,120n,140n,150n,160n,180n -j 2 --out build/integration/channel_iref_slow
@@ -115,37 +115,38 @@ The band-pass figures of each run are listed below.
 
 | Corner | IREF (nA) | f0 (Hz) | Centre gain (dB) | Q |
 |--------|-----------|---------|------------------|---|
-| slow, 70 C | 100 | 487.5 | -0.29 | 1.409 |
-| slow, 70 C | 120 | 541.0 | -0.37 | 1.396 |
-| slow, 70 C | 140 | 576.0 | -0.45 | 1.380 |
-| slow, 70 C | 150 | 578.4 | -0.49 | 1.362 |
-| slow, 70 C | 160 | 574.8 | -0.51 | 1.337 |
-| slow, 70 C | 180 | 569.1 | -0.48 | 1.280 |
-| fast, 0 C | 60 | 543.5 | 0.24 | 1.493 |
-| fast, 0 C | 70 | 597.4 | 0.18 | 1.485 |
-| fast, 0 C | 80 | 647.6 | 0.13 | 1.477 |
-| fast, 0 C | 90 | 695.0 | 0.08 | 1.469 |
+| slow, 70 C | 100 | 477.9 | -0.45 | 1.384 |
+| slow, 70 C | 120 | 532.9 | -0.58 | 1.364 |
+| slow, 70 C | 140 | 586.6 | -0.70 | 1.347 |
+| slow, 70 C | 150 | 614.6 | -0.76 | 1.339 |
+| slow, 70 C | 160 | 644.0 | -0.80 | 1.331 |
+| slow, 70 C | 180 | 702.4 | -0.87 | 1.319 |
+| fast, 0 C | 60 | 528.3 | 0.34 | 1.506 |
+| fast, 0 C | 70 | 580.8 | 0.23 | 1.490 |
+| fast, 0 C | 80 | 629.8 | 0.14 | 1.476 |
+| fast, 0 C | 90 | 675.9 | 0.05 | 1.463 |
 
 The IREF for 618 Hz is interpolated between the two points that bracket it, straight in log-log. The exponent of f0 against IREF is taken from the first point of each sweep to its highest f0.
 
 | Corner | IREF for 618 Hz (nA) | Highest f0 (Hz) | At IREF (nA) | Exponent |
 |--------|----------------------|-----------------|--------------|----------|
-| slow, 70 C | out of reach | 578.4 | 150 | 0.421 |
-| fast, 0 C | 74.0 | 695.0 | 90 | 0.606 |
+| slow, 70 C | 151.1 | 702.4 | 180 | 0.655 |
+| fast, 0 C | 77.6 | 675.9 | 90 | 0.608 |
 
-At slow, 70 C no reference current brings f0 to 618 Hz. The centre frequency reaches 578.4 Hz at 150 nA and falls above it, and doc/notes/tuning-headroom.md gives the cause. At fast, 0 C 74.0 nA brings f0 to 618 Hz.
+At slow, 70 C 151.1 nA brings f0 to 618 Hz. At fast, 0 C 77.6 nA brings f0 to 618 Hz.
 
 ## 8 Area
 
-The areas of ota, ota_f0 and bias are the bounding boxes of the cells in build/layout/*.gds, read with the klayout module when this document is made. The buffer and the integrating capacitors are not drawn, so their areas are estimates. The buffer's current source is one unit of the bias diode stack with an end dummy row on each side, taken as 3 of the 6 rows of the drawn bias cell, and the follower in its own n-well is allowed 15 × 10 um. Each intcap places its 15 MIM units of 30.58 um 3 by 5 on one bottom plate, 0.84 um apart along a row and 2.8 um apart across it for the met4 strip that reaches the bottom plate, and adds its three res_high_po segments of 113 um with their heads at a 2 um pitch beside the array. No allowance is made for the wiring between cells. The areas are listed below.
+Every cell is drawn. The areas are the bounding boxes of the cells in build/layout/*.gds, read with the klayout module when this document is made: each leaf with its count in the channel, their sum, and the channel macro, which places and wires them (layout/channel.py).
 
-| Cell | Count | Size | Area each (um²) | Area (um²) | Source |
-|------|-------|------|-----------------|------------|--------|
-| ota | 2 | 166.4 × 146.6 um | 24 396 | 48 793 | drawn, GDS bounding box |
-| ota_f0 | 2 | 168.8 × 141.6 um | 23 899 | 47 798 | drawn, GDS bounding box |
-| bias | 1 | 155.6 × 32.8 um | 5 103 | 5 103 | drawn, GDS bounding box |
-| buffer | 1 | not drawn | 2 701 | 2 701 | estimate, 3 of the 6 rows of bias and the follower |
-| intcap | 2 | 97.7 × 156.7 um MIM array | 16 017 | 32 035 | estimate, MIM array and resistor segments |
-| total | | | | 136 430 | partly estimated (25 %) |
+| Cell | Count | Size | Area each (um²) | Area (um²) |
+|------|-------|------|-----------------|------------|
+| ota | 2 | 163.4 × 158.0 um | 25 815 | 51 631 |
+| ota_f0 | 2 | 168.2 × 163.0 um | 27 415 | 54 830 |
+| bias | 1 | 183.7 × 193.1 um | 35 467 | 35 467 |
+| buffer | 1 | 156.8 × 31.6 um | 4 960 | 4 960 |
+| intcap | 2 | 156.9 × 117.7 um | 18 472 | 36 944 |
+| leaves, sum | | | | 183 832 |
+| channel, the macro | 1 | 381.3 × 652.8 um | 248 893 | 248 893 |
 
-The channel takes about 0.136 mm², of which 34 736 um² is estimated.
+The macro takes 0.249 mm², 35 % more than its leaves for the trunks between the columns and the rows.
