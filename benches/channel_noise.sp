@@ -35,8 +35,14 @@ cload out 0 1p
 noise v(out) vsig lin 1151 100 1250
 setplot noise1
 wrdata channel_noise.txt onoise_spectrum
-setplot noise2
-let vn_uvrms = onoise_total*1e6
+* The band is integrated here from the written spectrum, 1 Hz apart, by the
+* trapezoidal rule. ngspice's own onoise_total gave NaN at slow, 70 C, where
+* its power-law integral of one bias segment's drain-resistor noise fails;
+* the spectrum itself is finite. At the five other corners and temperatures
+* of the same run both give the same figure to 0.001 uVrms (97.513 against
+* 97.513 at fast, 0 C), and 102.746 uVrms at slow, 70 C.
+let vn_band = integ(onoise_spectrum*onoise_spectrum)
+let vn_uvrms = sqrt(vn_band[length(vn_band)-1])*1e6
 echo "vn_uvrms = $&vn_uvrms"
 .endc
 .end

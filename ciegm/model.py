@@ -33,6 +33,11 @@ MIRROR_SPLIT = 0.39
 RTOL = 1e-6
 ATOL = 1e-12
 
+# Largest current left at BP or LP that the operating point accepts, 1e-11 of
+# a tail current. The step tolerance of the solver cannot always be met in
+# floating point once the currents balance exactly, so the currents judge.
+OP_RESIDUAL_A = 1e-18
+
 
 class ModelError(ValueError):
     pass
@@ -269,8 +274,9 @@ def operating_point(channel):
         ]
 
     solution, _, status, message = fsolve(balance, [0.0, 0.0], full_output=True, xtol=1e-13)
-    if status != 1:
-        raise ModelError(f"no operating point: {message}")
+    residual = max(abs(current) for current in balance(solution))
+    if not residual <= OP_RESIDUAL_A:
+        raise ModelError(f"no operating point: {message.strip()} (residual {residual:.3g} A)")
     return solution
 
 

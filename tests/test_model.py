@@ -269,6 +269,20 @@ def test_operating_point_with_offsets(form):
     assert model.operating_point(channel) == pytest.approx([bp, lp], rel=1e-9, abs=1e-15)
 
 
+def test_operating_point_judged_by_its_currents(monkeypatch):
+    # A solver that stops short of its step tolerance at an exact balance is
+    # accepted; one that returns a point where current is left is refused.
+    channel = loaded(**{name: offset_cell(name, "conductance") for name in CELLS})
+    exact = operating_point_by_hand()
+    stalled = "The iteration is not making good progress"
+    monkeypatch.setattr(model, "fsolve", lambda *args, **kwargs: (np.array(exact), {}, 5, stalled))
+    assert model.operating_point(channel) == pytest.approx(exact, rel=1e-9)
+    off = np.array(exact) + 1e-3
+    monkeypatch.setattr(model, "fsolve", lambda *args, **kwargs: (off, {}, 1, "converged"))
+    with pytest.raises(model.ModelError, match="residual"):
+        model.operating_point(channel)
+
+
 def test_offset_enters_curve_and_table():
     # i = f(vid + offset) + change(vid + offset, out), both read at the shifted input
     vid = np.linspace(-0.5, 0.5, 21)

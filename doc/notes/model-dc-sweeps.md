@@ -14,6 +14,6 @@ Both sweeps are slow transient ramps. The transfer deck ramps the input across �
 
 ## The OTA's own sweep
 
-ota_dc, the bench of the linear-range rows, kept its DC sweep, and under signoff every one of its 261 points fell back to gmin stepping at any Newton limit (50, 200 or 1000 iterations a point): 27 min at ss, 1.7 V, 0 C in the crossing run on the resized mirrors, 16 to 23 min at the other corners. By hand without the HSPICE-compatible setting the same deck converges from point to point. Taking the lvt pair and diffusors out of the deck in turn showed that the failures follow the lvt diffusors, W 0.75, L 20, but no single device or fragment reproduced them.
+ota_dc, the bench of the linear-range rows, kept its DC sweep, and under signoff every one of its 261 points fell back to gmin stepping at any Newton limit (50, 200 or 1000 iterations a point): 27 min at ss, 1.7 V, 0 C in the crossing run on the resized mirrors, 16 to 23 min at the other corners. By hand without the HSPICE-compatible setting the same deck converges from point to point. With VBP held by a source, giving the diffusors (lvt, W 0.75, L 20) the standard-VT model took the failures from 21 to 1 of 21 points and giving it to the input pair did not, so the failures follow the lvt diffusors; the pair, diffusors and tails alone failed at 4 of 21 points and one diffusor alone at none, so the cause inside the model was not found.
 
-The sweep is now a ramp of 1 V/s from −0.65 to +0.65 V, written at the 5 mV points of the old sweep, and takes 7 s under `signoff sim` at slow, 0 C. On the extracted ota there it gives gm0 85.70 nS, a range of 668.4 mVpp and edges of 474.2 and 334.2 mV, against 85.70 nS, 668.2 mVpp, 474.0 and 334.1 mV from the DC sweep; at 0.1 V/s the range is 668.4 mVpp again and at 10 V/s 668.0 mVpp, so at 1 V/s the ramp is quasi-static.
+The sweep is now a ramp of 1 V/s from −0.65 to +0.65 V, written at the 5 mV points of the old sweep, and takes 7 s under `signoff sim` at slow, 0 C. On the extracted ota there it gives gm0 85.70 nS, a range of 668.4 mVpp and edges of 474.2 and 334.2 mV, against 85.70 nS, 668.2 mVpp, 474.0 and 334.1 mV from the DC sweep of the same deck and cells by hand with signoff's init file, whose output current it meets within 7.2 pA of 50.4 nA at every point; at 0.1 V/s the range is 668.4 mVpp again and at 10 V/s 668.0 mVpp, so at 1 V/s the ramp is quasi-static.
