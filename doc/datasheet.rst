@@ -5,7 +5,7 @@ ciegm band-pass channel, datasheet
 1 Description
 =============
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.44 uA from a 1.8 V supply, the reference current excluded, with its analog ground at 0.50 V. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. This keeps Gm within 10 % over at least 629 mVpp of differential input at every corner. Every block is drawn, and the channel is one macro of 362.0 × 446.5 um (0.162 mm²) that is signed off on its extracted netlist.
+ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.46 uA from a 1.8 V supply, the reference current excluded, with its analog ground at 0.50 V. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. This keeps Gm within 10 % over at least 668 mVpp of differential input at every corner. A static five-bit code scales every tail current from 0.67 to 1.67 times its nominal value, and the trim search places f0 within 0.9 % of 618 Hz at every corner and temperature. Every block is drawn, and the channel is one macro of 381.3 × 652.8 um (0.249 mm²) that is signed off on its extracted netlist.
 
 The block diagram below shows the channel subcircuit (circuits/channel.spice).
 
@@ -17,9 +17,11 @@ The block diagram below shows the channel subcircuit (circuits/channel.spice).
           [ota_f0 xfb  + VCM − LP ]──┘      │                                 │
                     ▲                        └──►[buffer]──► OUT (1 pF)        │
                     └──────────────────────────────────────────────────────────┘
-    IREF ◄── bias (4 tail units) ── VBP ──► every tail and the buffer source
+    IREF ◄── bias (21 LSB base + 5-bit trim) ── VBP ──► every tail (9 LSB) and the buffer source
+               ▲
+    trim0..trim4
 
-With C1 = C2 = C, the centre frequency is f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. Each intcap is 15 cap_mim_m3_1 units (28.3 pF) in series with 340 kOhm of res_high_po, whose phase advance cancels the lag of the OTA output mirrors (13 us).
+With C1 = C2 = C, the centre frequency is f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. Each intcap is 15 cap_mim_m3_1 units (28.4 pF at tt) in series with 430 kOhm of res_high_po, whose phase advance cancels the lag of the OTA output mirrors (16 us at tt). The bias diode is a base of 21 LSB and five binary units of 1 to 16 LSB, each on while its bit is low, and a tail unit is 9 LSB, so the tail current is IREF · 9/(52 − code). The nominal code 17 gives 9/35 of IREF, 25.7 nA at 100 nA.
 
 The channel subcircuit has the following pins.
 
@@ -39,9 +41,12 @@ The channel subcircuit has the following pins.
    * - IREF
      - bias
      - reference current of 100 nA, sunk from this pin by the host; the pin is also the bias line VBP
+   * - trim0 to trim4
+     - input
+     - static trim code, trim0 the least significant bit, 1.8 V CMOS levels held by the host, nominal code 17; a high bit switches its diode unit off by pulling its source to VSS
    * - OUT
      - output
-     - band-pass output, 0.12 to 0.43 V above BP (section 6), for a load of 1 pF
+     - band-pass output, 0.12 to 0.44 V above BP (section 6), for a load of 1 pF
    * - VDD
      - supply
      - 1.7 to 1.9 V
@@ -78,6 +83,11 @@ The rows of section 3 hold under the conditions below. The corners are tt (1.8 V
      - 100
      -
      - nA
+   * - Trim code
+     - 0
+     - 17
+     - 31
+     -
    * - Analog ground VCM
      - 0.45
      - 0.50
@@ -89,14 +99,14 @@ The rows of section 3 hold under the conditions below. The corners are tt (1.8 V
      -
      - pF
 
-The VCM range is the span over which every bench was run and every binding row met. `make vcm` (sweeps/vcm_range.py, doc/vcm_range.md) ran every bench at 0.45 and 0.55 V, at tt with both 30-sample offset runs and at slow and fast at 0 and 70 C, on the extracted cells, and `signoff run` judges the nominal 0.50 V. Every binding row holds at both ends. The worst THD is 1.12 % at 0.45 V (slow, 70 C) and 0.65 % at 0.55 V (fast, 0 C). The stretch row of Gm within 10 % over 600 mVpp holds at 0.45 and 0.50 V but not at 0.55 V (583.1 mVpp at slow, 0 C), because the tails of the input stage lose headroom at 1.7 V. Beyond the range the THD row fails at 0.40 V (4.28 % at fast, 70 C), where the troughs of BP and LP reach the compliance of the OTA output stages, and the Gm linear range fails at 0.65 V (396.6 mVpp at slow, 0 C). The nominal 0.50 V therefore leaves about 65 mV to the THD edge and 30 mV to the edge of the stretch row (doc/notes/vcm-window.md).
+The VCM range is the span over which the distortion rows are held. In every CI run the own rows thd_vcm_margin (every corner at 0 and 70 C), thd_top_code (code 31 at slow, 70 C) and thd_bottom_code (code 0 at fast, 0 C) run the THD bench at VCM 0.45 and 0.55 V, and the worst figure is 1.74 % at the top code and 0.55 V (section 3). `make vcm` (sweeps/vcm_range.py, doc/vcm_range.md) runs the benches of the locked rows at both ends of the window and the short benches beyond it. It was run on the cells of section 3, at tt with both 30-sample offset runs and at slow and fast at 0 and 70 C, on the extracted cells at the nominal code. Every binding row of those benches holds at both ends. The worst THD is 0.58 % at 0.45 V (fast, 0 C) and 0.65 % at 0.55 V (slow, 0 C). The stretch row of Gm within 10 % over 600 mVpp holds at 0.45 V but not at 0.55 V (597.9 mVpp at slow, 0 C), because the tails of the input stage lose headroom at 1.7 V. Beyond the window every binding row of the short benches (ota_dc, channel_ac, channel_thd) holds at 0.40 V, with THD at 0.49 % (fast, 0 C), and the Gm linear range fails at 0.65 V (389.9 mVpp at slow, 0 C). With the NMOS mirrors at IC 2.3 the output stacks no longer set the lower edge near 0.435 V, as they did on the earlier cells (doc/notes/vcm-window.md), so the nominal 0.50 V now lies at least 100 mV above the THD edge and about 50 mV below the edge of the stretch row. The trim, headroom, supply-current and supply-rejection benches were not run at the ends.
 
 3 Electrical characteristics
 ============================
 
-The table gives the least, typical and greatest value of each figure over the corners. Unless its source column says otherwise, a figure comes from one `signoff run signoff/ciegm.toml`, made by `.ci/run` on a clean clone, with the extracted netlists (capacitance only) of all five leaf cells, ota, ota_f0, bias, buffer and intcap, without the wiring of the macro, at the corners of section 2 and VCM 0.50 V. Typical is tt at 27 C, or the two tt values at 0 and 70 C where the row runs at those temperatures only. Model figures come from the model bench of the same run, which takes its parameters from block simulations at each corner, each at its own temperature (tt 27 C, slow 0 C, fast 70 C). For the model the three columns give slow, tt and fast in that order.
+The table gives the least, typical and greatest value of each figure over the corners. Unless its source column says otherwise, a figure comes from one `signoff run signoff/ciegm.toml`, made by `.ci/run` on a clean clone, with the extracted netlists (capacitance only) of all five leaf cells, ota, ota_f0, bias, buffer and intcap, without the wiring of the macro, at the corners of section 2, VCM 0.50 V and the nominal code 17. Typical is tt at 27 C, or the two tt values at 0 and 70 C where the row runs at those temperatures only. Model figures come from the model bench of the same run, which takes its parameters from block simulations at each corner, each at its own temperature (tt 27 C, slow 0 C, fast 70 C). For the model the three columns give slow, tt and fast in that order.
 
-The extraction of the drawn intcap counts the met4 over met3 area capacitance under the MIM top plates although the capm layer shields it, 1.15 pF at each capacitor, so in every figure below that depends on C the capacitors read about 4 % high and f0 about 4 % low (doc/notes/mim-double-count.md). The row "MIM top plates counted once" comes from the same deck with that term taken out of intcap (channel_ac_shielded). On the extracted macro (signoff/channel.toml), whose wiring adds about 0.3 % to the capacitance at BP and LP, f0 runs from 468.7 Hz (slow, 70 C) to 704.4 Hz (fast, 0 C), with 620.2 Hz at tt, 0 C.
+The extraction of the drawn intcap counts the met4 over met3 area capacitance under the MIM top plates although the capm layer shields it, 1.15 pF at each capacitor, so in every transistor figure below that depends on C the capacitors read about 4 % high and f0 about 4 % low (doc/notes/mim-double-count.md). The row "MIM top plates counted once" comes from the same deck with that term taken out of intcap (channel_ac_shielded), and the trim search and the model bench take the same netlist. The nominal code centres f0 at tt with the plates counted once (616.6 Hz). On the extracted macro (signoff/channel.toml), whose wiring adds about 0.3 % to the capacitance at BP and LP, f0 runs from 476.6 Hz (slow, 70 C) to 717.1 Hz (fast, 0 C).
 
 .. list-table::
    :header-rows: 1
@@ -108,154 +118,191 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
      - Max
      - Unit
      - Source
-   * - Centre frequency f0, IREF 100 nA
-     - 469.8
-     - 583.1
-     - 706.5
+   * - Centre frequency f0, nominal code
+     - 477.9
+     - 593.3
+     - 719.6
      - Hz
      - extracted, slow 70 C and fast 0 C
    * - Lower −3 dB edge
-     - 331.4
-     - 413.1
-     - 503.8
+     - 335.5
+     - 419.1
+     - 513.1
      - Hz
      - extracted
    * - Upper −3 dB edge
-     - 666.2
-     - 823.0
-     - 990.5
+     - 680.9
+     - 839.8
+     - 1009.1
      - Hz
      - extracted
    * - f0, lower and upper edge, MIM top plates counted once
      -
-     - 605.9, 430.0, 853.7
+     - 616.6, 436.4, 870.9
      -
      - Hz
      - extracted, tt only, channel_ac_shielded
    * - Quality factor
-     - 1.389
-     - 1.423
-     - 1.464
+     - 1.366
+     - 1.410
+     - 1.466
      -
      - extracted
    * - Centre gain, small signal
-     - −0.40
-     - −0.20
-     - +0.03
+     - −0.55
+     - −0.27
+     - +0.05
      - dB
      - extracted
    * - Gain at 618 Hz, 100 mVpp, after power-up from 0 V
-     - 
-     - −0.32
+     -
+     - −0.33
      -
      - dB
      - extracted, tt only
    * - OTA Gm at zero input (ota)
-     - 72.1
-     - 85.8, 73.5
-     - 86.9
+     - 73.4
+     - 87.4, 74.8
+     - 88.5
      - nS
      - extracted, ota_dc, output at VCM
    * - Gm within 10 %, differential input
-     - 629.8
-     - 824.7, 828.7
-     - 839.0
+     - 668.4
+     - 835.8, 984.4
+     - 996.4
      - mVpp
      - extracted, ota_dc, output at VCM
    * - THD at 618 Hz, 400 mVpp out
-     - 0.09
-     - 0.35, 0.09
-     - 0.53
+     - 0.17
+     - 0.41, 0.19
+     - 0.60
      - %
      - extracted
    * - THD at 400 mVpp out, VCM 0.45 and 0.55 V
-     - 0.16
-     - 0.16 to 1.03
-     - 1.09
+     - 0.11
+     - 0.15 to 0.41
+     - 0.65
      - %
      - extracted
    * - THD at 400 mVpp out, 10 mismatch samples
-     - 0.45
-     - 
-     - 0.59
+     - 0.54
+     -
+     - 0.68
+     - %
+     - extracted, fast 0 C
+   * - THD at 400 mVpp out, top code 31, VCM 0.45, 0.50, 0.55 V
+     -
+     - 1.15, 1.49, 1.74
+     -
+     - %
+     - extracted, slow 70 C
+   * - THD at 400 mVpp out, bottom code 0, VCM 0.45, 0.50, 0.55 V
+     -
+     - 0.29, 0.29, 0.30
+     -
      - %
      - extracted, fast 0 C
    * - Output noise, 100 to 1250 Hz
-     - 80.1
-     - 83.6, 96.6
-     - 101.7
+     - 88.4
+     - 92.7, 108.1
+     - 114.3
      - uVrms
      - extracted, .noise
    * - ota offset, mean ± 3 sigma of 30 samples
-     - −8.98
+     - −10.05
      -
-     - +10.92
+     - +9.50
      - mV
      - extracted ota, tt
    * - ota_f0 offset, mean ± 3 sigma of 30 samples
-     - −7.17
+     - −7.79
      -
-     - +10.13
+     - +12.69
      - mV
      - extracted ota_f0, tt
-   * - Supply current, IREF excluded
+   * - Supply current, IREF excluded, nominal code
      -
-     - 0.445
+     - 0.458
+     -
+     - uA
+     - extracted, tt only
+   * - Supply current, IREF excluded, top code 31
+     -
+     - 0.763
      -
      - uA
      - extracted, tt only
    * - OTA phase margin as a follower
-     - 89.3
-     - 89.7 to 90.0
-     - 90.4
+     - 89.1
+     - 89.6 to 90.2
+     - 90.8
      - deg
      - extracted, ota_loop
+   * - Supply rejection at 618 Hz, IN gain over VDD gain
+     - 24.5
+     - 25.7, 24.9
+     - 25.9
+     - dB
+     - extracted, channel_psrr
+   * - Tuned f0 against 618 Hz, code of the trim search
+     - −0.56
+     - −0.17, +0.01
+     - +0.89
+     - %
+     - extracted, MIM counted once, trim
+   * - Rise of f0 from 1.65 to 1.8 times the tail current
+     -
+     - 5.45
+     -
+     - %
+     - extracted, slow 70 C, VCM 0.45 V
    * - Model f0
-     - 546.7
-     - 583.1
-     - 606.6
+     - 576.3
+     - 616.6
+     - 644.9
      - Hz
      - model, slow, tt, fast
    * - Model f0 error against the transistors
-     - 0.006
-     - 0.001
+     - 0.024
      - 0.002
+     - 0.010
      - %
      - model
    * - Model THD at 400 mVpp out
-     - 0.17
-     - 0.25
-     - 0.16
+     - 0.30
+     - 0.40
+     - 0.38
      - %
      - model, slow, tt, fast
    * - Model THD at 400 mVpp, loop OTAs at ±3 sigma
-     - 0.23
-     - 0.30
-     - 0.22
+     - 0.34
+     - 0.44
+     - 0.43
      - %
      - model, worst case, slow, tt, fast
    * - Model output level at 2 % THD
-     - 633.0
-     - 608.3
-     - 554.6
+     - 793.7
+     - 760.3
+     - 725.3
      - mVpp
      - model
    * - Model output noise, 100 to 1250 Hz
-     - 80.1
-     - 88.9
-     - 101.7
+     - 89.8
+     - 100.8
+     - 116.6
      - uVrms
      - model
    * - Model dynamic range, 2 % THD to noise
-     - 68.9
-     - 67.7
-     - 65.7
+     - 69.9
+     - 68.5
+     - 66.9
      - dB
      - model
 
-The Gm linear range is measured by ota_dc with the OTA output held at VCM by the bench, so it is the range of the input stage alone. In the channel each output swings 0.2 V either side of VCM at 400 mVpp, down to about 0.3 V, where the NMOS output stacks set the limit. The THD rows cover that swinging output at VCM 0.45, 0.50 and 0.55 V and over mismatch.
 
-The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above, and the one at tt, 27 C comes from `signoff sim signoff/ciegm.toml channel_thd --corner tt --at temp=27 --samples 0` on the same views.
+The Gm linear range is measured by ota_dc with the OTA output held at VCM by the bench, so it is the range of the input stage alone. In the channel each output swings 0.2 V either side of VCM at 400 mVpp, down to about 0.3 V, where the NMOS output stacks set the limit. The THD rows cover that swinging output at VCM 0.45, 0.50 and 0.55 V, over mismatch and at both ends of the code. THD is highest at the top code at slow, 70 C, where the tails sit near the edge of saturation at 1.7 V (doc/notes/tuning-headroom.md).
+
+The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above, and the one at tt, 27 C comes from `signoff sim signoff/ciegm.toml channel_thd --corner tt --at temp=27 --samples 0` on the same views. The transistor runs read the extracted intcap as it is, and the model reads it with the top plates counted once, so the 618 Hz tone lies about 4 % further above f0 in the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -266,50 +313,50 @@ The model's THD at 400 mVpp is compared below with the transistors' at each corn
      - Model
      - Model against transistors
    * - tt, 27 C
-     - 0.209 %
-     - 0.245 %
-     - +17 %
+     - 0.306 %
+     - 0.395 %
+     - +29 %
    * - slow, 0 C
-     - 0.186 %
-     - 0.170 %
-     - −9 %
+     - 0.277 %
+     - 0.300 %
+     - +9 %
    * - fast, 70 C
-     - 0.184 %
-     - 0.158 %
-     - −14 %
+     - 0.289 %
+     - 0.379 %
+     - +31 %
 
-The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 3 sigma of the ota_f0 offset, 10.86 mV from a 30-sample run of the extracted ota_f0, in every combination of signs. The worst case is xlp at −3 sigma with xfb at +3 sigma at tt and slow, and both at +3 sigma at fast, and its THD at 400 mVpp is 0.30 % at tt, 0.23 % at slow and 0.22 % at fast, against 0.25, 0.17 and 0.16 % with the nominal offsets. The model's centre frequency lies within 0.006 % and its Q within 0.01 % of the transistors' at every corner, its noise within 0.05 uVrms of channel_noise at slow and fast, and the transistors' centre frequency moves by −19 % and +21 % over the corners at fixed IREF, with temperature and with the capacitor corner. Section 6 gives what a trim of IREF can hold.
+The model's THD was within 1 to 6 % of the transistors' on the cells before the NMOS mirrors were resized, with the split of the mirror lag between the two diodes of an OTA (MIRROR_SPLIT in ciegm/model.py) fitted to tone runs of those cells (doc/notes/model-thd.md). The split was not refitted to the resized mirrors, and the model now reads up to 31 % high. No row bounds the model's THD. The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 10.86 mV, 3 sigma of the ota_f0 offset of the earlier cells (the resized ota_f0 gives 10.24 mV), in every combination of signs, and its worst THD at 400 mVpp is 0.44 % at tt, 0.34 % at slow and 0.43 % at fast. The model's centre frequency lies within 0.024 % and its Q within 0.1 % of the transistors' at every corner, and its noise within 2 % of channel_noise at slow, 0 C and fast, 70 C. At the nominal code the transistors' centre frequency moves by −19 % and +21 % over the corners, with temperature and with the capacitor corner. Section 6 gives what the trim holds.
 
 
 4 Typical curves
 ================
 
-The curves below come from one run of `make curves` (sweeps/curves.py), with the extracted netlists of ota, ota_f0 and bias and the schematic of the buffer, at VCM 0.50 V, each corner at its own temperature. doc/curves.md lists the commands of that run and the figures read from each curve.
+The curves below come from one run of `make curves` (sweeps/curves.py), with the extracted netlists of ota, ota_f0, bias, buffer and intcap, at VCM 0.50 V and the nominal code, each corner at its own temperature. The extracted intcap is read as it is, so f0 sits about 4 % below its value with the MIM top plates counted once. doc/curves.md lists the commands of that run and the figures read from each curve.
 
 .. image:: curves/ac_response.png
    :width: 80 %
 
-Figure 1 gives the channel's gain at tt, slow and fast (channel_ac). The centre frequency is 607.6, 567.3 and 635.2 Hz, with a Q of 1.431, 1.395 and 1.475.
+Figure 1 gives the channel's gain at tt, slow and fast (channel_ac). The centre frequency is 593.3, 556.6 and 617.8 Hz, with a Q of 1.410, 1.366 and 1.466.
 
 .. image:: curves/ota_gm.png
    :width: 80 %
 
-Figure 2 gives the Gm of ota against its differential input at the same corners (ota_dc, output held at VCM). Gm at zero input is 80.4, 84.0 and 74.5 nS, and within ±0.45 V the curve peaks 3.4 to 6.5 % above that value before it falls (numerical derivative of the same records).
+Figure 2 gives the Gm of ota against its differential input at the same corners (ota_dc, output held at VCM). Gm at zero input is 81.8, 85.7 and 75.8 nS, and within ±0.45 V the curve peaks 6.2 to 6.7 % above that value before it falls (numerical derivative of the same records).
 
 .. image:: curves/thd_level.png
    :width: 80 %
 
-Figure 3 gives THD at 618 Hz against the output level at tt, for the transistor channel (channel_thd_level) and for the model. THD reaches 2 % at 609 mVpp on the transistors and at 601 mVpp in the model, against 493 and 484 mVpp when VCM sat at 0.45 V. The steep rise above about 500 mVpp comes from the output stages of the OTAs, whose current departs from its saturated value as BP falls below about 0.25 V, which the model takes from its output-swing sweep.
+Figure 3 gives THD at 618 Hz against the output level at tt, for the transistor channel (channel_thd_level) and for the model. THD stays below 0.52 % up to 702 mVpp on the transistors, and the model reaches 2 % at 760 mVpp (section 3). The model reads about 30 % above the transistors over the sweep (section 3 gives why).
 
 .. image:: curves/noise_density.png
    :width: 80 %
 
-Figure 4 gives the output noise density at tt from .noise and from the model, 3.8 uV/√Hz at 618 Hz on both (3825 and 3820 nV/√Hz).
+Figure 4 gives the output noise density at tt from .noise and from the model, 4178 and 4275 nV/√Hz at 618 Hz.
 
 .. image:: curves/f0_iref.png
    :width: 80 %
 
-Figure 5 gives the centre frequency against IREF at tt (channel_iref). It rises from 397.7 Hz at 50 nA to 862.7 Hz at 200 nA, close to f0 ∝ IREF^0.6 about the nominal 100 nA, because the input pairs move toward strong inversion.
+Figure 5 gives the centre frequency against IREF at tt and the nominal code (channel_iref). It rises from 387.9 Hz at 50 nA to 889.3 Hz at 200 nA, a factor of 2.29 for a factor of 4 in current, because the input pairs move toward strong inversion.
 
 5 Layout
 ========
@@ -324,29 +371,31 @@ Every block of the channel is drawn by one of two klayout.db scripts. layout/cor
      - Size
      - Area
    * - ota
-     - 166.4 × 146.6 um
-     - 24 396 um²
+     - 163.4 × 158.0 um
+     - 25 815 um²
    * - ota_f0
-     - 168.8 × 141.6 um
-     - 23 899 um²
+     - 168.2 × 163.0 um
+     - 27 415 um²
    * - bias
-     - 155.6 × 32.8 um
-     - 5 103 um²
+     - 183.7 × 193.1 um
+     - 35 467 um²
    * - buffer
      - 156.8 × 31.6 um
      - 4 960 um²
    * - intcap
-     - 156.9 × 104.5 um
-     - 16 401 um²
+     - 156.9 × 117.7 um
+     - 18 472 um²
    * - channel (the macro)
-     - 362.0 × 446.5 um
-     - 161 631 um²
+     - 381.3 × 652.8 um
+     - 248 893 um²
 
-The input and diffusor units of each OTA form one common-centroid column in a shared n-well. The NMOS mirror stacks (mda, mdb, mnc, mno) form a common-centroid array in which all four share one centroid, with a dummy row toward the n-well and another along the far edge, and the PMOS diode and output (mpd, mpo) share the centroid of a second array. Every mirror pair has its halves' centroids within 0.01 um, and no NMOS mirror unit lies closer than 6.66 um to the n-well edge. The README gives the table of each pair. Tails and bias diodes have dummy rows at both ends, every row has end dummies, and each cell has n-tap and p-tap rings with a tap bar under every row.
+The input and diffusor units of each OTA form one common-centroid column in a shared n-well. The NMOS mirror stacks (mda, mdb, mnc, mno) form a common-centroid array in which all four share one centroid, with a dummy row toward the n-well and another along the far edge, and the PMOS diode and output (mpd, mpo) share the centroid of a second array. Every mirror pair has its halves' centroids within 0.01 um, and no NMOS mirror unit lies closer than 8.80 um to the n-well edge. The README gives the table of each pair. Tails have dummy rows at both ends, every row has end dummies, and each cell has n-tap and p-tap rings with a tap bar under every row.
 
-The buffer's current source is one tail unit between dummy rows in the n-well at VDD. The lvt follower sits below it in an n-well island of its own, ringed by an n-tap on OUT and no wider than the follower needs (doc/notes/follower-well.md). The integrating capacitor is 15 MIM units of 30.58 um in three rows of five on one met3 bottom plate, with their met4 top plates strapped together, and its three res_high_po segments run in a serpentine below them over a p-tap bar for their body. The last segment rises in a via stack to the top plates, 3 um clear of the bottom plate.
+The buffer's current source is one tail unit between dummy rows in the n-well at VDD. The lvt follower sits below it in an n-well island of its own, ringed by an n-tap on OUT and no wider than the follower needs (doc/notes/follower-well.md). The integrating capacitor is 15 MIM units of 30.58 um in three rows of five on one met3 bottom plate, with their met4 top plates strapped together, and its nine res_high_po segments (w = 0.35, l = 47 um) run in a serpentine below them over a p-tap bar for their body. The last segment rises in a via stack to the top plates, 3 um clear of the bottom plate.
 
-In the macro the four OTAs sit in two columns, with a channel of met3 trunks on either side and one between them. The left column is mirrored, so every OTA output faces the middle channel, which carries BP and LP. C2 and C1 sit above the columns as mirror images about the middle channel, and the bias bank and the buffer below them. Trunks of one net in different channels are joined by met4 bars in the gaps between the rows. IN and OUT take the outer trunks of the outer channels, every port leaves at the bottom edge on met3, and BP and LP are labelled on their trunks for probing. The wiring adds 102.6 fF at BP and 64.7 fF at LP, about 0.3 % of the node capacitance (doc/notes/wire-loads.md). The pictures below are made by layout/picture.py (`make picture`), the macro first and then one ota.
+The bias bank draws its diode as one column of strips between dummy rows, each strip a tail unit's width and segment with 9 segments in series. The base units and the trim units lie symmetric about the middle row and share one centroid, 1.71 um from the n-well edge, and the switches and pull-downs of the five bits form one row each. Narrower strips were tried first and carried a third more current per W/L than the tail unit, which moved the tail current by a quarter (doc/notes/trim-strip-width.md).
+
+In the macro the four OTAs sit in two columns, with a channel of met3 trunks on either side and one between them. The left column is mirrored, so every OTA output faces the middle channel, which carries BP and LP. C2 and C1 sit above the columns as mirror images about the middle channel, and the bias bank and the buffer below them. Trunks of one net in different channels are joined by met4 bars in the gaps between the rows. IN and OUT take the outer trunks of the outer channels, every port leaves at the bottom edge on met3, and BP and LP are labelled on their trunks for probing. On the first drawn macro the wiring added 102.6 fF at BP and 64.7 fF at LP, about 0.3 % of the node capacitance, and on the present one f0 at tt, 0 C is 0.31 % lower on the extracted macro than on the extracted leaves (doc/notes/wire-loads.md). The macro takes 35 % more area than its leaves, most of it in the trunks, and the bias bank, which grew with the trim, leaves a bare area beside the buffer. The pictures below are made by layout/picture.py (`make picture`), the macro first and then one ota.
 
 .. image:: layout_channel.png
    :width: 60 %
@@ -357,7 +406,7 @@ In the macro the four OTAs sit in two columns, with a channel of met3 trunks on 
 6 Use
 =====
 
-The channel needs VCM from a low-impedance source shared with the preceding stage, and a reference current of 100 nA sunk from IREF. The output follower is meant to drive the gate load of the next stage, up to 1 pF. The figures an integrator needs are listed below. They come from one run of `make integration` (sweeps/integration.py), on the extracted ota, ota_f0 and bias with the schematics of the buffer and intcap, at tt (27 C) and at slow and fast at 0 and 70 C, and doc/integration.md gives every corner and the commands.
+The channel needs VCM from a low-impedance source shared with the preceding stage, a reference current of 100 nA sunk from IREF and a static trim code on trim0 to trim4. The output follower is meant to drive the gate load of the next stage, up to 1 pF. The figures an integrator needs are listed below. They come from one run of `make integration` (sweeps/integration.py), on the extracted ota, ota_f0, bias, buffer and intcap at the nominal code, at tt (27 C) and at slow and fast at 0 and 70 C, and doc/integration.md gives every corner and the commands.
 
 .. list-table::
    :header-rows: 1
@@ -369,50 +418,108 @@ The channel needs VCM from a low-impedance source shared with the preceding stag
      - Max
      - Unit
    * - DC level of OUT above BP
-     - 115
-     - 291
-     - 434
+     - 117
+     - 292
+     - 436
      - mV
    * - DC level of BP and LP
-     - 498.6
-     - 499.1, 501.5
-     - 502.9
+     - 497.8
+     - 498.4, 502.6
+     - 504.8
      - mV
    * - IREF pin voltage, 100 nA sunk
-     - 401
-     - 546
-     - 712
+     - 397
+     - 542
+     - 708
      - mV
    * - Load of IN at 618 Hz, capacitance
-     - 946
-     - 950
-     - 958
+     - 954
+     - 957
+     - 965
      - fF
    * - Load of VCM at 618 Hz, capacitance
-     - 2467
-     - 3229
-     - 3946
+     - 2566
+     - 3356
+     - 3979
      - fF
    * - Power-up, supply ramp to within 1 dB of the final gain
-     - 2.71
-     - 3.25
-     - 4.11
+     - 2.79
+     - 4.24
+     - 4.78
      - ms
    * - Supply rejection at 618 Hz, signal gain over VDD gain
-     - 22.9
-     - 24.0
      - 24.5
+     - 25.3
+     - 25.9
      - dB
 
-OUT sits 115 mV above BP at fast, 70 C and 434 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.93 V. The IREF sink must stay in saturation down to 0.40 V. IN and VCM reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −4.4 to −6.5 nS to its source at 618 Hz. The supply rejection is low for an always-on front end, about 24 dB in the pass band, because supply ripple enters the biquad itself and not only the buffer. No row of the specification bounds it.
+OUT sits 117 mV above BP at fast, 70 C and 436 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.94 V. The IREF sink must stay in saturation down to 0.40 V. IN, VCM and the code lines reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −4.2 to −6.6 nS to its source at 618 Hz.
 
-The lower channels of a filter bank (218.5 to 437.5 Hz and 109.3 to 218.8 Hz) are planned to reuse the biquad with the same capacitors and to take a half and a quarter of the tail current from a shared bias bank, with twice and four times the series segments in the tails, input pair and diffusors, so that their inversion coefficient and linear range stay, and with the mirrors at their present sizes (ciegm architecture, section 11.3). Dividing only the output mirrors was weighed and rejected, because it keeps every tail current and draws 3 × 0.445 uA for three channels. These channels are not built, and no figure has been run for them.
+The supply rejection is about 25 dB in the pass band, short of the project's own row of 40 dB, because supply ripple enters the biquad itself and not only the buffer. The tone reaches BP and LP through the gate-to-well capacitance of the input pairs, whose n-well sits on VDD, and through the output conductance of the PMOS output mirror and of mnc. Three attempts at the output conductance alone gained less than 0.5 dB on the schematic. A fix needs the wells of the input pairs on their sources and a cascode of mnc, which costs the headroom that the top code needs at slow, 70 C (doc/notes/supply-rejection.md). The row stands in signoff/pending with its best figure. Until then the supply of an always-on channel beside a radio needs its own filtering.
 
-The centre frequency follows the MIM capacitance and the Gm of the OTAs. At fixed IREF the capacitor corners alone move it by about ±12 % (C1 is 31.8 pF at the high corner and 25.1 pF at the low one, from the model bench), and temperature moves it from 648.1 Hz at 0 C to 556.3 Hz at 70 C at tt. A trim of IREF was run at the two extremes of f0 (`make integration`, doc/integration.md, section 7). At fast, 0 C, where f0 is 739 Hz at 100 nA, 74.2 nA brings it to 618 Hz. At slow, 70 C, where f0 is 487 Hz, no reference current reaches 618 Hz. f0 rises to 577.9 Hz at 150 nA and falls beyond it, while Q falls to 1.28 at 180 nA, because the OTAs run out of headroom at 1.7 V (doc/notes/tuning-headroom.md). A trim of IREF therefore covers the upper part of the spread only, and the lower end needs either more headroom in the OTAs or a trim of the capacitors. The tuning loop itself (a replica biquad or a reference tone) is not part of this IP.
+The centre frequency follows the MIM capacitance and the Gm of the OTAs. At the nominal code the capacitor corners alone move it by about ±12 % (C1 is 31.9 pF at the high corner and 25.2 pF at the low one, from the model bench), and temperature moves it from 632.8 Hz at 0 C to 543.2 Hz at 70 C at tt. The host holds a five-bit code that scales every tail current by 9/(52 − code) against IREF. The trim bench (benches/trim.py) finds the code nearest 618 Hz at a corner by bisection on the channel's AC response, with the MIM top plates counted once, and the table gives its result at every corner and temperature in the CI run of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 12 10 16 20
+
+   * - Corner
+     - Code
+     - Tuned f0 (Hz)
+     - Error
+     - Q
+     - Centre gain (dB)
+     - Step down, up
+   * - tt, 0 C
+     - 13
+     - 616.94
+     - −0.17 %
+     - 1.424
+     - −0.18
+     - 1.53 %, 1.57 %
+   * - tt, 70 C
+     - 22
+     - 618.07
+     - +0.01 %
+     - 1.412
+     - −0.28
+     - 1.94 %, 2.00 %
+   * - slow, 0 C
+     - 21
+     - 620.66
+     - +0.43 %
+     - 1.358
+     - −0.61
+     - 1.99 %, 2.08 %
+   * - slow, 70 C
+     - 28
+     - 623.52
+     - +0.89 %
+     - 1.348
+     - −0.70
+     - 2.75 %, 2.99 %
+   * - fast, 0 C
+     - 3
+     - 614.56
+     - −0.56 %
+     - 1.500
+     - +0.29
+     - 1.24 %, 1.25 %
+   * - fast, 70 C
+     - 14
+     - 614.71
+     - −0.53 %
+     - 1.486
+     - +0.17
+     - 1.57 %, 1.60 %
+
+The codes span 3 to 28, which leaves three codes beyond each extreme for the spread of a channel. The steps grow with the code, and the largest seen is 2.99 % at slow, 70 C between codes 28 and 29. The code moves Q and the centre gain, because the phase advance of intcap's resistor grows with f0 while the mirror lag does not: at the top code at slow, 70 C Q is 1.327 and the centre gain −0.83 dB, and at the bottom code at fast, 0 C they are 1.494 and +0.26 dB, each inside 1.31 to 1.51 and ±1 dB. THD at 400 mVpp stays at or below 1.74 % at the top code and 0.30 % at the bottom code with VCM at 0.45 to 0.55 V. At slow, 70 C, 1.7 V and VCM 0.45 V f0 still rises by 5.45 % from 1.65 to 1.8 times the nominal tail current, with a centre gain of −0.89 dB at 1.8 times (channel_headroom), because the NMOS mirrors run at IC 2.3 (doc/notes/tuning-headroom.md). At fixed code 17, `make integration` finds that 151.1 nA of IREF brings f0 to 618 Hz at slow, 70 C and 77.6 nA at fast, 0 C (doc/integration.md, section 7). The tuning loop itself, a replica biquad or a reference tone that sets the code, is not part of this IP.
+
+The lower channels of a filter bank (218.5 to 437.5 Hz and 109.3 to 218.8 Hz) are planned to reuse the biquad with the same capacitors and to take a half and a quarter of the tail current from a shared bias bank, with twice and four times the series segments in the tails, input pair and diffusors, so that their inversion coefficient and linear range stay, and with the mirrors at their present sizes. These channels are not built, and no figure has been run for them.
 
 7 Limits
 ========
 
-Every row of the specification is met at every corner in the runs of section 3, including both stretch rows (Gm within 10 % over 600 mVpp, worst 629.8 mVpp at slow, 0 C, and the model dynamic range of at least 55 dB, worst 65.7 dB at fast), except three rows at tt that the extraction of the drawn intcap moves: the centre frequency (583.1 Hz against at least 587.1 Hz) and the lower and upper band edges (413.1 and 823.0 Hz against at least 415.2 and 831.3 Hz). Magic counts the met4 over met3 capacitance under the MIM top plates, which the capm layer shields, so the capacitors read 4 % high. With that term taken out the three rows give 605.9, 430.0 and 853.7 Hz and are met; these own rows stand in. The project's own row of the model's centre frequency fails the same way (583.1 Hz), and the planted fault of one MIM unit short is not caught, because its row fails without it and because f0 sits 2 % below 618 Hz, so one unit short stays inside the 5 % window. These five items stand in signoff/pending, which CI prints on every run, with reasons that start with 'tool:'. The project's own rows of THD with VCM 50 mV off its nominal and over 10 mismatch samples are met. The stretch row of 600 mVpp holds at the nominal VCM but not at 0.55 V (section 2).
+Every locked row of the specification is met at every corner in the runs of section 3, including both stretch rows (Gm within 10 % over 600 mVpp, worst 668.4 mVpp at slow, 0 C, and the model dynamic range of at least 55 dB, worst 66.9 dB at fast). The three rows at tt that depend on C read the extracted capacitors with the MIM top plates counted twice and are met 1 % inside their lower limits (593.3 Hz against 587.1 Hz), and with the plates counted once they give 616.6, 436.4 and 870.9 Hz. The project's own rows of THD with VCM 50 mV off its nominal, over 10 mismatch samples and at both ends of the code, the trim rows, the headroom rows and the supply current at the top code are met. The own row of supply rejection (at least 40 dB) is missed, at 24.5 dB, and stands in signoff/pending, which CI prints on every run.
 
-The following are outside this IP as built: the lower channels of section 6, a trim that reaches 618 Hz at slow, 70 C, and the tuning loop.
+The following are outside this IP as built: the lower channels of section 6, the tuning loop, and a supply rejection of 40 dB.

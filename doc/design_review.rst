@@ -161,3 +161,39 @@ The built channel, with every configuration signed off, was read again as at a d
      - low
      - Each mended.
      - No test holds the wording or the buffer's terminal order.
+
+6 Review of the plan for tuning
+===============================
+
+The plan for the trim and the lower channels was read against the specification and the built channel's figures before the trim was built, and its tuning cases are listed below with the serious ones first. The case of the lower channels' scaling waits for the bank and is not listed. Each case names the row or run that now covers it, and the figures come from `signoff run signoff/ciegm.toml` of the CI run that the README gives, on the extracted cells, unless the last column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The planned range of 0.72 to 1.6 times the tail current fell short of a channel 5 % off its typical centre at either end. At fast, 0 C 618 Hz needed 0.683 times, and at slow, 70 C the measured f0 lay 3.4 to 7.0 % under the I^0.6 law at 1.4 to 1.5 times, and no reference current reached 618 Hz there, because the OTAs ran out of headroom at 1.7 V.
+     - high
+     - A range of 0.673 to 1.667 times, IREF · 9/(52 − code), and NMOS mirrors at IC 2.3 that leave mnc in saturation at 1.8 times the current (doc/notes/tuning-headroom.md).
+     - Own row trim_tuned_error at every corner, 0 and 70 C: −0.56 to +0.89 %, codes 3 to 28 of 0 to 31. Own rows headroom_rise and headroom_gain at slow, 70 C, VCM 0.45 V: 5.45 % and −0.89 dB.
+   * - Four bits could not give both the step and a centred nominal code. Equal current steps over the range were 5.6 % in f0 at the bottom, and tt needed 1.03 times the nominal current, code 5 of 15, so a middle code missed 618 Hz by 6 to 9 %.
+     - medium
+     - Five bits on the diode side, whose steps are one LSB of the diode, and a nominal code (17) set to centre tt with the MIM top plates counted once, not the middle code.
+     - The trim bench prints the step to both neighbours of its code: at most 2.99 %, at slow, 70 C from code 28 to 29. The locked row f0_typical at code 17: 593.3 Hz as extracted, and own row f0_typical_shielded 616.6 Hz (−0.23 %). The intcap fault is caught again, at 659.0 Hz against 648.9 Hz.
+   * - The plan said that the code leaves Q and the centre gain alone, but the phase advance of intcap's resistor grows with Gm while the mirror lag does not, so Q falls as the code rises, and the band-edge rows ran at tt only.
+     - medium
+     - The claim is dropped. The mirror area and intcap's resistor (9 segments of 47 um) were chosen together to keep Q inside 1.31 to 1.51 at both ends of the code (doc/notes/tuning-headroom.md).
+     - Own rows q_top_code and gain_top_code at slow, 70 C, code 31: 1.327 and −0.83 dB; q_bottom_code and gain_bottom_code at fast, 0 C, code 0: 1.494 and +0.26 dB. The trim table gives Q and gain at every tuned code (1.348 to 1.500, −0.70 to +0.29 dB).
+   * - The headroom row was planned at the nominal VCM, while the NMOS output stacks that lose headroom at the top code also set the lower edge of the VCM window, and THD at VCM 0.45 V was already worst at slow, 70 C.
+     - medium
+     - The headroom rows run at VCM 0.45 V, and THD at VCM 0.45, 0.50 and 0.55 V runs at both code extremes.
+     - Own rows headroom_rise and headroom_gain at VCM 0.45 V. Own rows thd_top_code (1.15, 1.49 and 1.74 % at 0.45, 0.50 and 0.55 V, slow, 70 C) and thd_bottom_code (0.29 to 0.30 %, fast, 0 C).
+   * - The supply current at the top code was not bounded.
+     - low
+     - Held by a row, although the review found it sound.
+     - Own row supply_current_top_code at tt: 0.763 uA against 1.5 uA.
+
+The supply rejection, which the tuning work measured for the first time as a row, stands in signoff/pending at 24.5 dB against 40 dB (doc/notes/supply-rejection.md).

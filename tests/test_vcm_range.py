@@ -18,6 +18,7 @@ LIMITS = {"spec": [
     {"name": "thd_mismatch",   "figure": "channel_thd.thd_pct", "samples": 10, "corners": ["fast"]},
     {"name": "offset",         "figure": "ota_offset.vos_mv", "samples": 30, "corners": ["tt"]},
     {"name": "noise",          "figure": "channel_noise.vn_uvrms"},
+    {"name": "q_top_code",     "figure": "channel_ac.q", "corners": ["slow"], "at": {"code": [31]}},
     {"name": "other",          "figure": "elsewhere.value"},
 ]}
 
@@ -36,10 +37,32 @@ def test_ends_take_every_row_of_their_benches():
     assert names(rows) == ["f0_corners", "f0_typical", "range_600", "thd", "noise"]
 
 
+def test_rows_held_to_another_corner_stay_out_of_a_tt_run():
+    assert "q_top_code" not in names(vcm_range.rows_of(LIMITS, ["channel_ac"], every_corner=False))
+    assert "q_top_code" in names(vcm_range.rows_of(LIMITS, ["channel_ac"], every_corner=False,
+                                                   corner="slow"))
+    assert "f0_typical" not in names(vcm_range.rows_of(LIMITS, ["channel_ac"], every_corner=False,
+                                                       corner="slow"))
+
+
+def test_view_sentence_names_the_drawn_cells():
+    channel = {"library": {"cells": ["ota", "buffer"], "layout": "build/{cell}.gds"},
+               "cell": [{"name": "buffer", "layout": ""}]}
+    assert vcm_range.view_sentence(channel).startswith(
+        "The extracted netlists of ota were simulated, with the schematic of buffer")
+
+
+def test_benches_left_out_are_named():
+    channel = {"bench": [{"name": "ota_dc"}, {"name": "trim"}, {"name": "channel_psrr"}]}
+    assert vcm_range.skipped_sentence(channel) == (
+        "The benches trim and channel_psrr were not run here, and their rows are not judged.")
+    assert vcm_range.skipped_sentence({"bench": [{"name": "ota_dc"}]}).startswith("Every bench")
+
+
 def test_sampled_rows_run_apart():
     rows = vcm_range.rows_of(LIMITS, vcm_range.OFFSET_BENCH, every_corner=False, sampled=True)
     assert names(rows) == ["offset"]
-    rows = vcm_range.rows_of(LIMITS, ["channel_thd"], every_corner=False, sampled=True)
+    rows = vcm_range.rows_of(LIMITS, ["channel_thd"], every_corner=False, sampled=True, corner="fast")
     assert names(rows) == ["thd_mismatch"]
 
 

@@ -72,3 +72,7 @@ Each part of the fix moves the THD at 400 mVpp as listed below, from the same ru
 The error of each cell's second harmonic under the tone run falls from 20 to 73 % with a fixed lag to 4 to 20 % at slow, and from 19 to 38 % to 5 to 11 % at tt and fast. The centre frequency of the model now lies within 0.01 % of the transistors' at every corner (0.0038 % at tt, 0.010 % at slow and 0.0012 % at fast) and its Q within 0.02 %.
 
 The model keeps a linear buffer. In the in-situ run at slow, HD2 was 0.058 % at BP and 0.103 % at OUT, so part of the remaining difference at slow lies in the PMOS follower.
+
+## After the NMOS mirrors were resized
+
+The split of the mirror lag was fitted to tone runs of the cells whose NMOS mirrors ran at IC 9. With the mirrors at IC 2.3 on 2.5 times the area (doc/notes/tuning-headroom.md), the model's THD at 400 mVpp reads 0.395 % against 0.306 % at tt, 27 C, 0.300 against 0.277 % at slow, 0 C and 0.379 against 0.289 % at fast, 70 C (model bench of the CI run that the README gives, and the thd row and one `signoff sim` at tt, 27 C on the same cells). The error of each cell's second harmonic under the tone run is now 4 to 20 % at tt and fast and 13 to 46 % at slow, against 4 to 20 % at slow before. Its centre frequency still lies within 0.024 % of the transistors'. The split was not refitted, and no row bounds the model's THD, so the figure stands as a known error of the model.

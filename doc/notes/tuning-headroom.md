@@ -41,4 +41,4 @@ Three other mirror sizes were tried on the way, each on the schematic at tt:
 
 The larger mirrors lower the mirror pole to about 14 kHz, so intcap's series resistor grew to 9 segments of 47 um (0.43 MOhm) (doc/notes/mirror-pole-lag.md). Because the resistor's phase advance grows with f0 while the mirror lag does not, Q falls as the code rises. The larger the mirrors, the larger the resistor and the wider this spread of Q, which must stay within 1.31 to 1.51 from the top code at slow, 70 C to the bottom code at fast, 0 C, and the largest mirrors also cost the centre gain at 1.8 times the current. The mirrors at 376 um² are the largest that keep that spread inside the window.
 
-With the fix, the five-bit trim of the bias bank reaches 618 Hz at slow, 70 C (trim bench, code 27, 613.1 Hz on the schematic).
+With the fix, the five-bit trim of the bias bank reaches 618 Hz at slow, 70 C: in the CI run that the README gives, the trim bench picks code 28 there, 623.5 Hz (+0.89 %) on the extracted cells with the MIM top plates counted once.

@@ -13,3 +13,7 @@ At 400 mVpp the troughs of BP and LP lie 0.2 V below VCM. Once they fall under a
 The nominal VCM of every deck is now 0.50 V. The locked rows hold from about 0.435 to 0.645 V, whose centre is 0.54 V. The stretch row of 600 mVpp, already met, ends near 0.53 V, so 0.54 V would lose it. At 0.50 V the THD edge lies about 65 mV below and the stretch edge 30 mV above, and both own rows of THD at 0.45 and 0.55 V fall inside the window. Output stacks of lower inversion would lower the THD edge, since VDSAT falls by about 75 mV from IC 9 to IC 2.3. That costs four times the mirror area and a new layout, so it was not taken.
 
 The own rows thd_vcm_margin (0.45 and 0.55 V, every corner and temperature) and thd_mismatch (10 mismatch samples at fast, 0 C, where THD is worst at 0.50 V) now hold this margin in `signoff run signoff/ciegm.toml`.
+
+## On the resized mirrors
+
+With the NMOS mirrors at IC 2.3 for the trim's headroom (doc/notes/tuning-headroom.md), `make vcm` gives THD of 0.49 % at VCM 0.40 V (fast, 0 C), so the output stacks no longer set the lower edge of the window near 0.435 V. The upper edge is unchanged in kind: the Gm linear range falls to 389.9 mVpp at 0.65 V and the stretch row to 597.9 mVpp at 0.55 V (slow, 0 C). The nominal 0.50 V was kept, at least 100 mV above the THD edge and about 50 mV below the stretch edge.
