@@ -1,6 +1,6 @@
 # ciegm
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and draws 0.46 uA from a 1.7 to 1.9 V supply on SKY130 1.8 V devices, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 0.9 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
+ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and runs from a 1.7 to 1.9 V supply on SKY130 1.8 V devices and draws 0.46 uA at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 0.9 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
 
 Every block is drawn. The channel is one macro of 381.3 × 652.8 um (0.249 mm²), printed by `python3 layout/channel.py`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 476.6 Hz (slow, 70 C) to 717.1 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 593.3 Hz, a band of 419.1 to 839.8 Hz and 0.458 uA. With the MIM top plates counted once (section 3 gives why Magic's extraction counts them twice) f0 is 616.6 Hz and the band 436.4 to 870.9 Hz. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
 
