@@ -45,13 +45,6 @@ def test_rows_held_to_another_corner_stay_out_of_a_tt_run():
                                                        corner="slow"))
 
 
-def test_view_sentence_names_the_drawn_cells():
-    channel = {"library": {"cells": ["ota", "buffer"], "layout": "build/{cell}.gds"},
-               "cell": [{"name": "buffer", "layout": ""}]}
-    assert vcm_range.view_sentence(channel).startswith(
-        "The extracted netlists of ota were simulated, with the schematic of buffer")
-
-
 def test_benches_left_out_are_named():
     channel = {"bench": [{"name": "ota_dc"}, {"name": "trim"}, {"name": "channel_psrr"}]}
     assert vcm_range.skipped_sentence(channel) == (

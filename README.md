@@ -22,9 +22,9 @@ The channel is a two-integrator OTA-C biquad, a bias bank that divides the refer
  trim0..trim4
 ```
 
-With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.43 MOhm of res_high_po (nine segments of 47 um), whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 keeps Gm within 10 % over more than 660 mVpp.
+With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.43 MOhm of res_high_po (nine segments of 47 um), whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 keeps Gm within 10 % over at least 668 mVpp (extracted ota, section 3).
 
-The bias diode is a base of 21 LSB that is always on and five binary units of 1 to 16 LSB, each on while its bit is low, and every tail unit is 9 LSB. The tail current is therefore IREF · 9/(52 − code), 0.673 to 1.667 times its value at the nominal code 17 (25.7 nA at 100 nA of IREF). Each step is one LSB of the diode, 1/(52 − code) of the current, so f0 moves by at most about 3 % a code.
+The bias diode is a base of 21 LSB that is always on and five binary units of 1 to 16 LSB, each on while its bit is low, and every tail unit is 9 LSB. The tail current is therefore IREF · 9/(52 − code), 0.673 to 1.667 times its value at the nominal code 17 (25.7 nA at 100 nA of IREF). Each step is one LSB of the diode, 1/(52 − code) of the current, and the largest f0 step that the trim searches saw is 2.99 % (section 3).
 
 ## 2 Ports
 
@@ -141,7 +141,7 @@ Two klayout.db scripts draw the channel. layout/core.py draws ota, ota_f0, bias 
 
 The macro takes 35 % more than its leaves. Most of it is the trunks between the columns and rows, and the bias bank, which grew with the trim, leaves a bare area beside the buffer in the bottom row.
 
-The buffer's current source is one tail unit between dummy rows in the n-well at VDD, and its lvt follower sits below in an n-well island of its own, ringed by an n-tap on OUT and no wider than the follower needs, which holds the well's load on OUT to 17.8 fF (doc/notes/follower-well.md). intcap is 15 cap_mim_m3_1 units of 30.58 um in three rows of five on one met3 bottom plate, their met4 top plates strapped together, with its nine res_high_po segments (w = 0.35, l = 47 um) in a serpentine below over a p-tap bar. The last segment rises in a via stack to the top plates, 3 um clear of the bottom plate.
+The buffer's current source is one tail unit between dummy rows in the n-well at VDD, and its lvt follower sits below in an n-well island of its own, ringed by an n-tap on OUT and no wider than the follower needs, which holds the well's load on OUT to 17.8 fF in its extraction (doc/notes/follower-well.md). intcap is 15 cap_mim_m3_1 units of 30.58 um in three rows of five on one met3 bottom plate, their met4 top plates strapped together, with its nine res_high_po segments (w = 0.35, l = 47 um) in a serpentine below over a p-tap bar. The last segment rises in a via stack to the top plates, 3 um clear of the bottom plate.
 
 The bias bank draws its diode as one column of strips, each a tail unit's width and 18.15 um segment with 9 segments in series, between dummy rows. The base units and the trim units lie symmetric about the middle row, so the two groups share one centroid, and the p-channel switches and the n-channel pull-downs of the five bits form one row each. Strips at the tail's width keep the mirror ratio, because narrower strips carried a third more current per W/L (doc/notes/trim-strip-width.md).
 

@@ -16,7 +16,7 @@ The bench sweeps linearly, `lin 1151 100 1250`, which ends exactly at 1250 Hz. I
 
 ## Failure
 
-On the cells with the trim, `signoff run signoff/ciegm.toml` found no value for output_noise at slow, 70 C: onoise_total was NaN, while the spectrum that the bench writes was finite at every point.
+On the extracted cells with the trim, `signoff run signoff/ciegm.toml` (the first CI run with the trim) found no value for output_noise at slow, 70 C: onoise_total was NaN, while the spectrum that the bench writes was finite at every point.
 
 ## Cause
 

@@ -16,4 +16,4 @@ The own rows thd_vcm_margin (0.45 and 0.55 V, every corner and temperature) and 
 
 ## On the resized mirrors
 
-With the NMOS mirrors at IC 2.3 for the trim's headroom (doc/notes/tuning-headroom.md), `make vcm` gives THD of 0.49 % at VCM 0.40 V (fast, 0 C), so the output stacks no longer set the lower edge of the window near 0.435 V. The upper edge is unchanged in kind: the Gm linear range falls to 389.9 mVpp at 0.65 V and the stretch row to 597.9 mVpp at 0.55 V (slow, 0 C). The nominal 0.50 V was kept, at least 100 mV above the THD edge and about 50 mV below the stretch edge.
+With the NMOS mirrors at IC 2.3 for the trim's headroom (doc/notes/tuning-headroom.md), `make vcm` on the extracted cells gives THD of 0.49 % at VCM 0.40 V (fast, 0 C), so the output stacks no longer set the lower edge of the window near 0.435 V. The upper edge is unchanged in kind: the Gm linear range falls to 389.9 mVpp at 0.65 V and the stretch row to 597.9 mVpp at 0.55 V (slow, 0 C). The nominal 0.50 V was kept, at least 100 mV above the THD edge and about 50 mV below the stretch edge.
