@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CONFIG  := signoff/ciegm.toml
-CONFIGS := signoff/ciegm.toml signoff/ota.toml signoff/ota_f0.toml signoff/bias.toml \
+CONFIGS := signoff/ciegm.toml signoff/bank.toml signoff/ota.toml signoff/ota_f0.toml signoff/bias.toml \
            signoff/buffer.toml signoff/intcap.toml signoff/channel.toml
 CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
@@ -17,19 +17,21 @@ all: benches
 # Design
 # ------------------------------------------------------------------------------
 
-NETLISTS := circuits/ota.spice circuits/ota_f0.spice circuits/bias.spice circuits/buffer.spice
+NETLISTS := circuits/ota.spice circuits/ota_f0.spice circuits/bias.spice circuits/buffer.spice \
+            circuits/ota_ch1.spice circuits/ota_f0_ch1.spice circuits/ota_ch2.spice \
+            circuits/ota_f0_ch2.spice
 CELLS    := build/layout/ota.gds build/layout/ota_f0.gds build/layout/bias.gds \
             build/layout/buffer.gds build/layout/intcap.gds
 LAYOUTS  := $(CELLS) build/layout/channel.gds
 
 netlists: $(NETLISTS)
 
-$(NETLISTS): circuits/core_gen.py
-	$(PYTHON) circuits/core_gen.py
+$(NETLISTS): ciegm/cells.py ciegm/netlists.py
+	$(PYTHON) -m ciegm.netlists
 
 layout: $(LAYOUTS)
 
-$(CELLS): layout/core.py circuits/core_gen.py
+$(CELLS): layout/core.py ciegm/cells.py
 	$(PYTHON) layout/core.py
 
 build/layout/channel.gds: layout/channel.py $(CELLS)

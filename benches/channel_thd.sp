@@ -50,8 +50,14 @@ alter @vsig[sin] = [ 0 $tone 618 ]
 * runs of 8 and 16 periods the figure is unchanged, 0.6112 % and 400.32 mVpp
 * at fast, 0 C, VCM 0.50 V on the extracted cells (the same cells run
 * through both decks), at 85 % of the CPU time.
+* The step is held to 10 us, 162 points a period. Against 5 us the figure
+* moved from 0.5981 to 0.6040 % at fast, 0 C and from 1.1459 to 1.1467 % at
+* the top code at slow, 70 C and VCM 0.45 V, within the 2 % by which it
+* scatters with the step (ch2 of the bank at tt gave 0.3752, 0.3701, 0.3775
+* and 0.3682 % at the equivalents of 2.5, 5, 10 and 20 us), and the run takes
+* half the steps.
 stop when time = 12.94m
-tran 2u 34.0m 0 5u
+tran 4u 34.0m 0 10u
 meas tran swing pp v(out) from=9.71m to=12.94m
 let amplitude = $tone*0.4/swing
 let tone_mvpp = 2e3*amplitude

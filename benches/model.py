@@ -19,6 +19,8 @@ sys.path.insert(0, str(ROOT))
 from ciegm import blocks, measure, mim, model  # noqa: E402
 
 DECKS        = ["op", "dc", "swing", "ac", "passive", "noise", "tone", "channel"]
+SMALL_SIGNAL = ["op", "dc", "swing", "ac", "passive", "channel"]
+SCALE        = {"ch0": 1, "ch1": 2, "ch2": 4}
 TONE_HZ      = 618.0
 TONE_PERIODS = 4
 THD_VPP      = 0.4
@@ -75,8 +77,26 @@ def analog_ground(texts):
     return next(iter(found.values()))
 
 
-def decks():
-    return {name: (ROOT / "benches" / "model" / f"{name}.sp").read_text() for name in DECKS}
+def decks(names=DECKS, channel="ch0"):
+    return {name: for_channel((ROOT / "benches" / "model" / f"{name}.sp").read_text(), channel)
+            for name in names}
+
+
+CELL_AT_END = re.compile(r"^(x\S+ .*\s)(ota|ota_f0|intcap|channel)\s*$", re.MULTILINE)
+SPAN_LINE   = re.compile(r"^\.param\s+span\s*=\s*\S+\s*$", re.MULTILINE)
+LOWER_SPAN_V = 0.7
+CIRCUIT     = re.compile(r"(\$ROOT/circuits/)(biquad|channel)(\.spice)")
+
+
+def for_channel(text, channel):
+    """A deck of ch0's cells rewritten for a lower channel of the bank."""
+    if channel == "ch0":
+        return text
+    if channel not in SCALE:
+        raise BenchError(f"{channel!r} is not a channel of the bank")
+    text = CELL_AT_END.sub(lambda match: f"{match.group(1)}{match.group(2)}_{channel}", text)
+    text = SPAN_LINE.sub(f".param span={LOWER_SPAN_V:g}", text)
+    return CIRCUIT.sub(lambda match: f"{match.group(1)}{match.group(2)}_{channel}{match.group(3)}", text)
 
 
 def trim_code():
@@ -171,7 +191,58 @@ def counted_once(settings):
     return {**settings, "SIGNOFF_NETLIST": str(directory / "cells_counted_once.spice")}, removed
 
 
-def main():
+def small_signal(channels):
+    """Centre frequency of each lower channel's model against its transistors,
+    each from its own block runs in a folder of its own."""
+    settings = environment()
+    top = Path(settings["SIGNOFF_DIR"])
+    printed = []
+    for name in channels:
+        directory = top / name
+        directory.mkdir(exist_ok=True)
+        local = {**settings, "SIGNOFF_DIR": str(directory)}
+        texts = decks(SMALL_SIGNAL, name)
+        vcm = analog_ground(texts)
+        for deck, text in texts.items():
+            simulate(deck, text, vcm, local)
+        channel = blocks.channel(directory, float(settings["SIGNOFF_TEMP"]), trim_code(),
+                                 scale=SCALE[name], noise=False)
+        figures = model.bandpass(channel)
+        data = measure.read_columns(directory / "model_channel.txt", 2)
+        transistors = measure.bandpass(data[:, 0], data[:, 1])
+        error = 100.0 * abs(figures["f0_hz"] - transistors["f0_hz"]) / transistors["f0_hz"]
+        printed += [
+            (f"f0_model_{name}_hz",        figures["f0_hz"],               "{:.3f}"),
+            (f"f0_channel_{name}_hz",      transistors["f0_hz"],           "{:.3f}"),
+            (f"f0_error_{name}_pct",       error,                          "{:.4f}"),
+            (f"q_model_{name}",            figures["q"],                   "{:.4f}"),
+            (f"q_channel_{name}",          transistors["q"],               "{:.4f}"),
+            (f"peak_gain_model_{name}_db", figures["peak_gain_db"],        "{:.4f}"),
+            (f"gm_ota_{name}_ns",          1e9 * channel.gm["input"],      "{:.3f}"),
+            (f"gm_ota_f0_{name}_ns",       1e9 * channel.gm["forward"],    "{:.3f}"),
+            (f"lag_ota_{name}_us",         1e6 * channel.input.lag,        "{:.3f}"),
+            (f"c_bp_{name}_pf",            1e12 * channel.c_bp,            "{:.4f}"),
+        ]
+    return printed
+
+
+def main(argv):
+    # python3 benches/model.py --small-signal ch1 ch2: the lower channels' centre frequencies
+    if argv[:1] == ["--small-signal"]:
+        try:
+            if not argv[1:]:
+                raise BenchError("--small-signal names no channel")
+            printed = small_signal(argv[1:])
+        except (BenchError, model.ModelError, measure.MeasurementError, OSError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        for name, value, form in printed:
+            print(f"{name} = {form.format(value)}")
+        return 0
+    if argv:
+        print(f"model: unknown arguments {' '.join(argv)}", file=sys.stderr)
+        return 1
+
     try:
         settings = environment()
         directory = Path(settings["SIGNOFF_DIR"])
@@ -235,4 +306,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

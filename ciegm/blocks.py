@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ciegm import measure
-from ciegm.model import Buffer, Channel, ModelError, Node, Ota, Spectrum, Swing
+from ciegm.model import SILENT, Buffer, Channel, ModelError, Node, Ota, Spectrum, Swing
 
 # Mirror lag and pin admittances are averaged over this band about f0, well
 # below the second pole of the mirrors.
@@ -247,10 +247,17 @@ def ota(curve, swing, ac, driven, offset, noise, ratio, pins=None, tail=None):
     )
 
 
-def channel(directory, temperature, code=NOMINAL_CODE):
-    """The channel from the files that the model's decks write in one folder."""
+def channel(directory, temperature, code=NOMINAL_CODE, scale=1, noise=True):
+    """The channel from the files that the model's decks write in one folder.
+
+    scale is the segment factor of a lower channel of the bank, whose tails
+    carry 1/scale of ch0's current. Without noise the noise decks need not
+    have run, and the cells are silent: a model for the small-signal response.
+    """
     directory = Path(directory)
-    tail = tail_sum(code)
+    if scale not in (1, 2, 4):
+        raise ModelError(f"segment factor {scale!r} is none of the bank's")
+    tail = tail_sum(code) / scale
     op = read_figures(directory / "op.log", ["vos_ota_mv", "vos_ota_f0_mv", "shift_buffer_mv"])
 
     dc = _columns(directory / "model_dc.txt", 10)
@@ -266,8 +273,12 @@ def channel(directory, temperature, code=NOMINAL_CODE):
         raise ModelError(f"{directory / 'ac.log'}: pin step must be positive")
     pins_ota = (*read_complex(directory / "model_ac_pins_ota.txt", 4), step)
     pins_ota_f0 = (*read_complex(directory / "model_ac_pins_ota_f0.txt", 4), step)
-    noise_ota = read_spectrum(directory / "model_noise_ota.txt")
-    noise_ota_f0 = read_spectrum(directory / "model_noise_ota_f0.txt")
+    if noise:
+        noise_ota = read_spectrum(directory / "model_noise_ota.txt")
+        noise_ota_f0 = read_spectrum(directory / "model_noise_ota_f0.txt")
+        noise_buffer = read_spectrum(directory / "model_noise_buffer.txt")
+    else:
+        noise_ota = noise_ota_f0 = noise_buffer = SILENT
     offset_ota = 1e-3 * op["vos_ota_mv"]
     offset_ota_f0 = 1e-3 * op["vos_ota_f0_mv"]
 
@@ -281,7 +292,7 @@ def channel(directory, temperature, code=NOMINAL_CODE):
 
     f, (gain, y_in) = read_complex(directory / "model_ac_buffer.txt", 2)
     buffer = Buffer(gain=float(np.mean(gain[_band(f)].real)), shift=1e-3 * op["shift_buffer_mv"],
-                    c_in=capacitance(f, y_in), noise=read_spectrum(directory / "model_noise_buffer.txt"))
+                    c_in=capacitance(f, y_in), noise=noise_buffer)
 
     f, (y_bp, y_lp) = read_complex(directory / "model_passive.txt", 2)
     return Channel(input=input_cell, damping=damping, forward=forward, feedback=feedback,

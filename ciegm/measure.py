@@ -405,6 +405,34 @@ def _bandpass(args):
     print(f"q = {result['q']:.4f}")
 
 
+def bank(f, outputs):
+    """Band-pass figures of each channel of the bank, and the ratios of
+    neighbouring centres, from one AC sweep of its outputs, ch0 first."""
+    if len(outputs) < 2:
+        raise MeasurementError("a bank has at least two outputs")
+    figures = [bandpass(f, mag) for mag in outputs]
+    ratios = [high["f0_hz"] / low["f0_hz"] for high, low in zip(figures, figures[1:])]
+    return figures, ratios
+
+
+def _bank(args):
+    data = read_columns(args.file)
+    if data.shape[1] < 4 or data.shape[1] % 2:
+        raise MeasurementError(f"{args.file}: {data.shape[1]} columns, expected frequency and "
+                               "magnitude pairs for two or more outputs")
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, 0], data[:, column]):
+            raise MeasurementError(f"{args.file}: the outputs have different frequency axes")
+    # The ratios are left to the trim bench, which counts ch0's MIM top plates once.
+    figures, _ = bank(data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)])
+    for channel, result in enumerate(figures):
+        print(f"f0_ch{channel}_hz = {result['f0_hz']:.3f}")
+        print(f"peak_gain_ch{channel}_db = {result['peak_gain_db']:.4f}")
+        print(f"f_low_ch{channel}_hz = {result['f_low_hz']:.3f}")
+        print(f"f_high_ch{channel}_hz = {result['f_high_hz']:.3f}")
+        print(f"q_ch{channel} = {result['q']:.4f}")
+
+
 def _settling(args):
     data = read_columns(args.file, ncols=2)
     result = settling_time(data[:, 0], data[:, 1], args.frequency, args.tolerance)
@@ -457,6 +485,10 @@ def main(argv=None):
     response = commands.add_parser("bandpass", help="centre, edges and Q of an AC sweep")
     response.add_argument("file")
     response.set_defaults(run=_bandpass)
+
+    channels = commands.add_parser("bank", help="band-pass figures of every output of the bank")
+    channels.add_argument("file")
+    channels.set_defaults(run=_bank)
 
     settling = commands.add_parser("settling", help="time for a tone to settle after power-up")
     settling.add_argument("file")

@@ -1,19 +1,24 @@
 # ==============================================================================
 # runs.py    Channel AC runs of the command benches
 # ==============================================================================
-"""The command benches rerun benches/channel_ac.sp on the cells that signoff
-gives for the corner, with the MIM top plates of an extracted intcap counted
-once (ciegm/mim.py), and at a trim code of their choice."""
+"""The command benches rerun benches/channel_ac.sp or benches/bank_ac.sp on
+the cells that signoff gives for the corner, with the MIM top plates of an
+extracted intcap counted once (ciegm/mim.py), and at a trim code of their
+choice."""
 
 import os
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from ciegm import measure, mim
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["ota", "ota_f0", "bias", "buffer", "intcap"]
+BANK_LEAVES = LEAVES + ["ota_ch1", "ota_f0_ch1", "ota_ch2", "ota_f0_ch2", "intcap_ch1",
+                        "intcap_ch2"]
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 CODE_LINE = re.compile(r"^\.param\s+code\s*=\s*\S+\s*$", re.MULTILINE)
 OPTION_LINE = re.compile(r"^\.option num_threads=1\b.*$", re.MULTILINE)
@@ -44,19 +49,28 @@ def counted_once(netlist, gds=ROOT / "build/layout/intcap.gds"):
 def channel_deck(header, cells, code=None):
     """benches/channel_ac.sp with the leaves taken from the file cells and,
     if given, the trim code set."""
-    deck = (ROOT / "benches/channel_ac.sp").read_text()
-    for leaf in LEAVES:
+    return ac_deck("channel_ac", LEAVES, header, cells, code)
+
+
+def bank_deck(header, cells, code=None):
+    """benches/bank_ac.sp in the same way."""
+    return ac_deck("bank_ac", BANK_LEAVES, header, cells, code)
+
+
+def ac_deck(name, leaves, header, cells, code=None):
+    deck = (ROOT / f"benches/{name}.sp").read_text()
+    for leaf in leaves:
         line = f".include $ROOT/circuits/{leaf}.spice\n"
         if line not in deck:
-            raise RunError(f"channel_ac.sp no longer includes {leaf}")
+            raise RunError(f"{name}.sp no longer includes {leaf}")
         deck = deck.replace(line, "")
     if code is not None:
         if len(CODE_LINE.findall(deck)) != 1:
-            raise RunError("channel_ac.sp must hold one line of .param code")
+            raise RunError(f"{name}.sp must hold one line of .param code")
         deck = CODE_LINE.sub(f".param code={int(code)}", deck)
     option = OPTION_LINE.search(deck)
     if option is None:
-        raise RunError("channel_ac.sp has no .option line for the cells to follow")
+        raise RunError(f"{name}.sp has no .option line for the cells to follow")
     deck = deck[:option.end()] + f"\n.include {header}\n.include {cells}" + deck[option.end():]
     return deck.replace("$ROOT", str(ROOT))
 
@@ -79,5 +93,17 @@ def bandpass(path):
     try:
         data = measure.read_columns(path, ncols=2)
         return measure.bandpass(data[:, 0], data[:, 1])
+    except measure.MeasurementError as error:
+        raise RunError(f"{path}: {error}") from None
+
+
+def bank(path):
+    """Figures of every channel of a bank_ac record, ch0 first."""
+    try:
+        data = measure.read_columns(path, ncols=6)
+        if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
+            raise measure.MeasurementError("the outputs have different frequency axes")
+        figures, _ = measure.bank(data[:, 0], [data[:, 1], data[:, 3], data[:, 5]])
+        return figures
     except measure.MeasurementError as error:
         raise RunError(f"{path}: {error}") from None

@@ -16,7 +16,7 @@ from typing import NamedTuple
 import klayout.db as db
 
 import core
-from core import CELLS, OUT, Canvas, snap
+from core import OUT, Canvas, cells, snap
 
 # ------------------------------------------------------------------------------
 # Dimensions (um)
@@ -95,7 +95,7 @@ def gap_height(row):
 
 
 def draw():
-    drawn = {name: core.draw_cell(name, cell) for name, cell in CELLS.items()}
+    drawn = {name: core.draw_cell(name, cells.CELLS[name]) for name in cells.DRAWN}
     drawn["intcap"] = core.draw_intcap()
 
     layout = db.Layout()

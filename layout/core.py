@@ -2,7 +2,7 @@
 # ==============================================================================
 # core.py    Drawn core of ota, ota_f0 and bias
 # ==============================================================================
-"""Every leg of circuits/core_gen.py is drawn as its units, one horizontal
+"""Every leg of the drawn cells of ciegm/cells.py is drawn as its units, one horizontal
 diffusion strip per unit, crossed by the gates of its series segments. Strips
 sit in rows, each row with a channel of met2 tracks below it. Nets that leave
 a row run up and down in met1 columns outside the guard rings, left or right
@@ -17,9 +17,8 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "circuits"))
-import core_gen  # noqa: E402
-from core_gen import CELLS  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from ciegm import cells  # noqa: E402
 
 OUT = pathlib.Path("build/layout")
 
@@ -138,7 +137,7 @@ class Strip(NamedTuple):
 def units(leg):
     if leg.segments % leg.units:
         raise ValueError(f"{leg.name}: {leg.segments} segments do not split into {leg.units} units")
-    nodes = core_gen.nodes(leg)
+    nodes = cells.nodes(leg)
     step = leg.segments // leg.units
     return [Strip(leg.model, leg.width, leg.length, step, nodes[k * step], nodes[(k + 1) * step],
                   leg.gate, leg=leg.name) for k in range(leg.units)]
@@ -948,7 +947,7 @@ def matching(placed, pairs, well):
 # ------------------------------------------------------------------------------
 
 def main():
-    drawn = {name: draw_cell(name, cell) for name, cell in CELLS.items()}
+    drawn = {name: draw_cell(name, cells.CELLS[name]) for name in cells.DRAWN}
     drawn["intcap"] = draw_intcap()
     for name, (width, height, table, _) in drawn.items():
         print(f"{name:8s} {width:7.2f} x {height:7.2f} um  {width * height:8.0f} um2")

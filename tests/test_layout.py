@@ -112,7 +112,7 @@ def test_spread_refuses_too_many_units():
 @pytest.mark.parametrize("name", ["ota", "ota_f0"])
 def test_drawn_mirrors_share_centroids_away_from_the_well(name, tmp_path, monkeypatch):
     monkeypatch.setattr(core, "OUT", tmp_path)
-    table = core.draw_cell(name, core.CELLS[name]).table
+    table = core.draw_cell(name, core.cells.CELLS[name]).table
     figures = {label: (distance, nearest) for label, distance, nearest in table}
     for pair in ("mda/mdb", "mda/mno", "mdb/mnc", "mpd/mpo", "m1a/m1b", "m2a/m2b"):
         assert figures[pair][0] < 0.01, pair
@@ -144,7 +144,7 @@ def test_intcap_ports_leave_on_opposite_sides(tmp_path, monkeypatch):
 def test_follower_sits_in_a_well_of_its_own(tmp_path, monkeypatch):
     import klayout.db as db
     monkeypatch.setattr(core, "OUT", tmp_path)
-    core.draw_cell("buffer", core.CELLS["buffer"])
+    core.draw_cell("buffer", core.cells.CELLS["buffer"])
     layout = db.Layout()
     layout.read(str(tmp_path / "buffer.gds"))
     wells = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(64, 20))).merged()

@@ -10,6 +10,7 @@ import pytest
 from ciegm.measure import (
     MeasurementError,
     bandpass,
+    bank,
     gain_at,
     gain_db,
     gm_at_zero,
@@ -442,6 +443,72 @@ def test_bandpass_command_garbled_file_fails(tmp_path, capsys):
     path.write_text(" 1.0e+01 9.9e-01\n 1.6e+01 9.9e-01 1.6e+01\n")
     assert main(["bandpass", str(path)]) != 0
     assert "columns" in capsys.readouterr().err
+
+
+# Bank of channels
+# ------------------------------------------------------------------------------
+
+def channel_response(f, f0, gain=GAIN):
+    w, w0 = 2 * np.pi * f, 2 * np.pi * f0
+    return gain * (w0 / Q) * w / np.sqrt((w0**2 - w**2) ** 2 + (w0 / Q * w) ** 2)
+
+
+def test_bank_keeps_each_channel_and_its_order():
+    f = ac_sweep(20.0, 20e3, 200)
+    outputs = [channel_response(f, 618.0), channel_response(f, 309.0, 0.8),
+               channel_response(f, 154.5, 1.1)]
+    figures, ratios = bank(f, outputs)
+    assert [result["f0_hz"] for result in figures] == pytest.approx([618.0, 309.0, 154.5], rel=0.002)
+    assert [result["peak_gain_db"] for result in figures] == pytest.approx(
+        [20 * math.log10(gain) for gain in (GAIN, 0.8, 1.1)], abs=0.01)
+    assert ratios == pytest.approx([2.0, 2.0], rel=0.003)
+
+    figures, ratios = bank(f, outputs[::-1])
+    assert [result["f0_hz"] for result in figures] == pytest.approx([154.5, 309.0, 618.0], rel=0.002)
+    assert ratios == pytest.approx([0.5, 0.5], rel=0.003)
+
+
+def test_bank_ratio_is_centre_over_next():
+    f = ac_sweep(20.0, 20e3, 200)
+    _, ratios = bank(f, [channel_response(f, 600.0), channel_response(f, 200.0)])
+    assert ratios == pytest.approx([3.0], rel=0.003)
+
+
+def test_bank_of_one_output_fails():
+    f = ac_sweep()
+    with pytest.raises(MeasurementError):
+        bank(f, [response(f)])
+
+
+def test_bank_command(tmp_path, capsys):
+    f = ac_sweep(20.0, 20e3, 200)
+    path = write_wrdata(tmp_path / "bank_ac.txt", f, channel_response(f, 618.0), f,
+                        channel_response(f, 309.0), f, channel_response(f, 154.5))
+    assert main(["bank", str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f0_ch0_hz"]) == pytest.approx(618.0, rel=0.002)
+    assert float(figures["f0_ch1_hz"]) == pytest.approx(309.0, rel=0.002)
+    assert float(figures["f0_ch2_hz"]) == pytest.approx(154.5, rel=0.002)
+    assert float(figures["q_ch2"]) == pytest.approx(Q, rel=0.01)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (3, "columns"),       # a magnitude without its frequency
+    (2, "columns"),       # one output is no bank
+])
+def test_bank_command_wrong_columns_fails(tmp_path, capsys, columns, message):
+    f = ac_sweep()
+    data = [f, response(f), f][:columns]
+    path = write_wrdata(tmp_path / "bank_ac.txt", *data)
+    assert main(["bank", str(path)]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_bank_command_shifted_axis_fails(tmp_path, capsys):
+    f = ac_sweep()
+    path = write_wrdata(tmp_path / "bank_ac.txt", f, response(f), f * 1.01, response(f))
+    assert main(["bank", str(path)]) != 0
+    assert "frequency axes" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -743,3 +744,30 @@ def test_tail_current_follows_the_trim_code():
     for garbled in (32, -1, 17.0, "17"):
         with pytest.raises(ModelError, match="trim code"):
             blocks.tail_sum(garbled)
+
+
+# ------------------------------------------------------------------------------
+# Lower channels of the bank
+# ------------------------------------------------------------------------------
+
+def test_bench_decks_name_the_lower_channels_cells():
+    module = bench()
+    for channel in ("ch1", "ch2"):
+        texts = module.decks(module.SMALL_SIGNAL, channel)
+        joined = "\n".join(texts.values())
+        for cell in ("ota", "ota_f0", "intcap", "channel"):
+            assert not re.search(rf"^x\S+ .* {cell}\s*$", joined, re.MULTILINE), (channel, cell)
+        for cell in ("ota", "ota_f0", "intcap", "channel"):
+            assert re.search(rf"^x\S+ .* {cell}_{channel}\s*$", joined, re.MULTILINE), (channel, cell)
+        assert f"circuits/biquad_{channel}.spice" in texts["channel"]
+        assert f".param span={module.LOWER_SPAN_V:g}" in texts["dc"]
+        # the fixtures keep their own names
+        assert "fixture_ota_f0" in texts["ac"] and "fixture_ota_f0_" not in texts["ac"]
+    assert module.decks(["dc"], "ch0")["dc"] == (ROOT / "benches/model/dc.sp").read_text()
+    with pytest.raises(module.BenchError, match="channel"):
+        module.decks(["dc"], "ch3")
+
+
+def test_lower_channel_tails_divide_the_current(tmp_path):
+    with pytest.raises(ModelError, match="segment factor"):
+        blocks.channel(tmp_path, 27.0, scale=3)

@@ -7,9 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from ciegm.cells import CELLS
+from ciegm.netlists import netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 
-# Drain and source strips are 0.29 um long, as circuits/core_gen.py draws them.
+# Drain and source strips are 0.29 um long, as ciegm/cells.py draws them.
 DIFFUSION_UM = 0.29
 
 DEVICE = re.compile(r"^x\S+ .* sky130_fd_pr__[np]fet_\S+ (.*)$")
@@ -24,7 +27,8 @@ def devices(path):
 
 # The kit sets scale = 1u, so a p or u suffix would shrink an area by 1e-12
 # and a perimeter by 1e-6.
-@pytest.mark.parametrize("cell", ["ota", "ota_f0", "bias", "buffer"])
+@pytest.mark.parametrize("cell", ["ota", "ota_f0", "bias", "buffer", "ota_ch1", "ota_f0_ch1",
+                                  "ota_ch2", "ota_f0_ch2"])
 def test_junctions_in_scaled_units(cell):
     found = list(devices(ROOT / "circuits" / f"{cell}.spice"))
     assert found, f"no MOSFET in {cell}.spice"
@@ -37,13 +41,9 @@ def test_junctions_in_scaled_units(cell):
 
 
 def test_committed_netlists_match_their_description():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("core_gen", ROOT / "circuits/core_gen.py")
-    core_gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(core_gen)
-    for name, cell in core_gen.CELLS.items():
+    for name, cell in CELLS.items():
         committed = (ROOT / "circuits" / f"{name}.spice").read_text()
-        assert committed == core_gen.netlist(name, cell), f"{name}.spice: run circuits/core_gen.py"
+        assert committed == netlist(name, cell), f"{name}.spice: run python3 -m ciegm.netlists"
 
 
 def test_suffixed_junction_is_refused(tmp_path):

@@ -24,3 +24,43 @@ def test_deck_without_its_option_line_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(runs, "ROOT", tmp_path)
     with pytest.raises(runs.RunError, match="option"):
         runs.channel_deck("/h", "/c", 5)
+
+
+def test_bank_deck_takes_every_leaf_of_the_bank():
+    deck = runs.bank_deck("/kit/header.spice", "/run/cells.spice", 9)
+    assert ".param code=9" in deck.splitlines()
+    assert not any(f"circuits/{leaf}.spice" in deck for leaf in runs.BANK_LEAVES)
+    # the levels above the leaves stay
+    for level in ("biquad", "biquad_ch1", "biquad_ch2", "bank"):
+        assert f"circuits/{level}.spice" in deck
+
+
+def write_bank(path, shift=1.0, columns=6):
+    import numpy as np
+    f = 20.0 * 10 ** (np.arange(601) / 200)
+    rows = []
+    for k, value in enumerate(f):
+        outputs = []
+        for f0 in (618.0, 309.0, 154.5):
+            w, w0 = value, f0
+            outputs += [value * (shift if outputs else 1.0),
+                        (w0 / 1.4) * w / ((w0**2 - w**2) ** 2 + (w0 / 1.4 * w) ** 2) ** 0.5]
+        rows.append(" ".join(f"{x:.8e}" for x in outputs[:columns]))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_bank_record_gives_each_channel_in_order(tmp_path):
+    figures = runs.bank(write_bank(tmp_path / "bank_ac.txt"))
+    assert [result["f0_hz"] for result in figures] == pytest.approx([618.0, 309.0, 154.5], rel=0.002)
+
+
+@pytest.mark.parametrize("shift, columns", [(1.01, 6), (1.0, 4)])
+def test_garbled_bank_record_fails(tmp_path, shift, columns):
+    with pytest.raises(runs.RunError):
+        runs.bank(write_bank(tmp_path / "bank_ac.txt", shift, columns))
+
+
+def test_missing_bank_record_fails(tmp_path):
+    with pytest.raises(runs.RunError):
+        runs.bank(tmp_path / "bank_ac.txt")

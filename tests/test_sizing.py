@@ -2,14 +2,13 @@
 # test_sizing.py    Known-answer tests of the OTA sizing model
 # ==============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ciegm import sizing
+from ciegm.cells import CELLS
 from ciegm.sizing import (
     GM_TARGET,
     IC_SPAN,
@@ -257,11 +256,7 @@ def test_garbled_input_raises(call):
 # ------------------------------------------------------------------------------
 
 def test_description_follows_sizing(plan):
-    path = Path(__file__).resolve().parents[1] / "circuits" / "core_gen.py"
-    spec = importlib.util.spec_from_file_location("core_gen", path)
-    core_gen = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(core_gen)
-    legs = {leg.name: leg for leg in core_gen.CELLS["ota"].legs}
+    legs = {leg.name: leg for leg in CELLS["ota"].legs}
 
     s = plan.stacks
     for leg, stack in (("m1a", "M1"), ("m2a", "M2"), ("mt1", "tail"), ("mda", "nmos_diode"),

@@ -35,8 +35,11 @@ xdut inp inn out iref vdd 0 ota_f0
 * moves the other way in the two cases.
 * The sweep is a slow transient ramp, because signoff's HSPICE-compatible
 * setup makes each DC sweep point restart from source or gmin stepping.
-* Charging currents at 1.6 V/s stay under 1e-4 of the output current.
-vid vid_src vcm_src pwl(0 -0.8 0.02 -0.8 1.02 0.8)
+* Charging currents at 1.6 V/s stay under 1e-4 of the output current. The
+* lower channels' OTAs stop converging beyond about 0.72 V (ch1 at tt), so
+* their model sweeps them over 0.7 V.
+.param span=0.8
+vid vid_src vcm_src pwl(0 {-span} 0.02 {-span} 1.02 {span})
 
 rpa_p vid_src inp_a_p 10k
 rna_p vcm_src inn_a_p 10k

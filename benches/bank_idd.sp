@@ -1,0 +1,76 @@
+* bank_idd: idle supply current of the bank and of each lower channel
+* ==============================================================================
+* bank_idd.sp    Supply currents, IREF excluded, at a trim code
+* ==============================================================================
+* The bank runs from one supply. ch1 and ch2 are run again alone, each with
+* its own bias bank, supply and reference, for their own currents. As in
+* channel_idd the transient starts from the operating point, averages over
+* its last 2 ms and prints the drift between the two halves.
+
+* KLU solves the same matrices as the default solver, about a quarter faster
+.option num_threads=1 klu
+.param vcm=0.50
+.param code=17
+.include $ROOT/circuits/ota.spice
+.include $ROOT/circuits/ota_f0.spice
+.include $ROOT/circuits/ota_ch1.spice
+.include $ROOT/circuits/ota_f0_ch1.spice
+.include $ROOT/circuits/ota_ch2.spice
+.include $ROOT/circuits/ota_f0_ch2.spice
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/buffer.spice
+.include $ROOT/circuits/intcap.spice
+.include $ROOT/circuits/intcap_ch1.spice
+.include $ROOT/circuits/intcap_ch2.spice
+.include $ROOT/circuits/biquad.spice
+.include $ROOT/circuits/biquad_ch1.spice
+.include $ROOT/circuits/biquad_ch2.spice
+.include $ROOT/circuits/bank.spice
+.include $ROOT/circuits/channel_ch1.spice
+.include $ROOT/circuits/channel_ch2.spice
+.include $ROOT/benches/code.sp
+
+* quiet input and analog ground through the source resistance
+vcm vcm_src 0 {vcm}
+vsig in_src vcm_src dc 0
+rsi in_src in 10k
+rsc vcm_src vcm 10k
+
+* bank
+vdd vdd 0 {vdd}
+iref iref 0 100n
+xdut in vcm iref trim0 trim1 trim2 trim3 trim4 out0 out1 out2 vdd 0 bank
+cload0 out0 0 1p
+cload1 out1 0 1p
+cload2 out2 0 1p
+
+* ch1 alone
+vdd1 vdd1 0 {vdd}
+iref1 iref1 0 100n
+xch1 in vcm iref1 trim0 trim1 trim2 trim3 trim4 alone1 vdd1 0 channel_ch1
+cload_alone1 alone1 0 1p
+
+* ch2 alone
+vdd2 vdd2 0 {vdd}
+iref2 iref2 0 100n
+xch2 in vcm iref2 trim0 trim1 trim2 trim3 trim4 alone2 vdd2 0 channel_ch2
+cload_alone2 alone2 0 1p
+
+.save i(vdd) i(vdd1) i(vdd2)
+
+.control
+tran 20u 4m 0 20u
+meas tran early avg i(vdd) from=2m to=3m
+meas tran late avg i(vdd) from=3m to=4m
+meas tran late1 avg i(vdd1) from=3m to=4m
+meas tran late2 avg i(vdd2) from=3m to=4m
+let idd_ua = (-late - 100n)*1e6
+let idd_drift_na = (early - late)*1e9
+let idd_ch1_ua = (-late1 - 100n)*1e6
+let idd_ch2_ua = (-late2 - 100n)*1e6
+echo "idd_ua = $&idd_ua"
+echo "idd_drift_na = $&idd_drift_na"
+echo "idd_ch1_ua = $&idd_ch1_ua"
+echo "idd_ch2_ua = $&idd_ch2_ua"
+.endc
+.end

@@ -1,0 +1,277 @@
+# ==============================================================================
+# cells.py    Hand-written description of the transistor cells
+# ==============================================================================
+"""The transistor cells of the bank (the OTAs of each channel, the bias bank
+and the buffer) share one description, below. ciegm.netlists types it out as
+circuits/CELL.spice and layout/core.py draws the same legs, so edit the
+description and run `python3 -m ciegm.netlists` rather than the typed-out
+files."""
+
+from typing import NamedTuple
+
+PFET = "sky130_fd_pr__pfet_01v8"
+PLVT = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+DIFFUSION_UM = 0.29
+
+
+class Leg(NamedTuple):
+    """A series stack of equal segments, drawn as `units` diffusion strips."""
+    name:     str
+    model:    str
+    drain:    str
+    gate:     str
+    source:   str
+    body:     str
+    width:    float          # um
+    length:   float          # um, one segment
+    segments: int
+    units:    int
+    reason:   str
+
+
+# ------------------------------------------------------------------------------
+# Description (hand-written)
+# ------------------------------------------------------------------------------
+# A leg of n segments is one long device of length n * L, built as a series
+# stack because the models stop at L = 20 um. Its units are the strips that
+# the layout interdigitates or folds.
+
+TAIL    = dict(model=PFET, width=1.68, length=18.15, segments=8)
+INPUT   = dict(model=PLVT, width=1.50, length=20.00)
+NMIRROR = dict(model=NLVT, width=2.40, length=11.18)   # W/L 4 times that of IC 9
+PMIRROR = dict(model=PFET, width=0.76, length=19.09)
+
+DIFFUSOR_WIDTH    = 0.75
+DIFFUSOR_SEGMENTS = 12
+
+# Segment factor of each channel. The lower channels' tails, input pair and
+# diffusors take this many times ch0's segments at the same width, so their
+# current falls by the factor at the same inversion coefficient, K and
+# linear range. The mirrors keep ch0's sizes, so their IC falls instead,
+# because mirrors scaled by segments would put their poles 4 and 16 times
+# lower while f0 falls 2 and 4 times.
+SCALE = {"ch0": 1, "ch1": 2, "ch2": 4}
+TAIL_NA = 100.0 * 9 / 35       # ch0's tail at the nominal code and 100 nA of IREF
+
+
+def input_stage(channel="ch0"):
+    scale = SCALE[channel]
+    if scale == 1:
+        return [
+            Leg("mt1", drain="s1", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
+                reason="tail unit, IC 4.5 at 25 nA, 244 um2, widened for headroom at 1.7 V"),
+            Leg("mt2", drain="s2", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
+                reason="tail unit, matched to mt1 and the bias diode"),
+            Leg("m1a", drain="da", gate="inp", source="s1", body="vdd", segments=4, units=2, **INPUT,
+                reason="input, IC 3.4 at 25 nA, 120 um2 for 1.4 mV sigma"),
+            Leg("m1b", drain="db", gate="inn", source="s2", body="vdd", segments=4, units=2, **INPUT,
+                reason="input, matched to m1a"),
+            Leg("m2a", PLVT, "s2", "inp", "s1", "vdd", DIFFUSOR_WIDTH, INPUT["length"],
+                DIFFUSOR_SEGMENTS, 2,
+                "diffusor across the sources, S1/S2 = 6 for the widest range at a 5 % peak"),
+            Leg("m2b", PLVT, "s2", "inn", "s1", "vdd", DIFFUSOR_WIDTH, INPUT["length"],
+                DIFFUSOR_SEGMENTS, 2,
+                "diffusor, idle at balance, so its VT mismatch adds no offset"),
+        ] + mirrors(channel)
+    current = TAIL_NA / scale
+    tail = dict(TAIL, segments=TAIL["segments"] * scale)
+    return [
+        Leg("mt1", drain="s1", gate="vbp", source="vdd", body="vdd", units=scale, **tail,
+            reason=f"tail unit, {scale} times ch0's segments from the same VBP, so "
+                   f"{current:.1f} nA at ch0's IC 4.5, {244 * scale} um2"),
+        Leg("mt2", drain="s2", gate="vbp", source="vdd", body="vdd", units=scale, **tail,
+            reason="tail unit, matched to mt1"),
+        Leg("m1a", drain="da", gate="inp", source="s1", body="vdd", segments=4 * scale,
+            units=2 * scale, **INPUT,
+            reason=f"input, IC 3.4 at {current:.1f} nA, {120 * scale} um2, so its offset "
+                   f"share falls by the square root of {scale}"),
+        Leg("m1b", drain="db", gate="inn", source="s2", body="vdd", segments=4 * scale,
+            units=2 * scale, **INPUT, reason="input, matched to m1a"),
+        Leg("m2a", PLVT, "s2", "inp", "s1", "vdd", DIFFUSOR_WIDTH, INPUT["length"],
+            DIFFUSOR_SEGMENTS * scale, 2 * scale,
+            "diffusor, S1/S2 = 6 as in ch0, so the same linear range"),
+        Leg("m2b", PLVT, "s2", "inn", "s1", "vdd", DIFFUSOR_WIDTH, INPUT["length"],
+            DIFFUSOR_SEGMENTS * scale, 2 * scale,
+            "diffusor, idle at balance, so its VT mismatch adds no offset"),
+    ] + mirrors(channel)
+
+
+def mirrors(channel):
+    scale = SCALE[channel]
+    if scale == 1:
+        diode = ("diode a, 14 units of 1 segment, IC 2.3, 376 um2: low IC leaves mnc in "
+                 "saturation at 1.8 times the current at 1.7 V, the area holds the offset")
+        pmos = ("PMOS diode, 7 units, IC 9, 102 um2, standard VT: an lvt diode gave mnc "
+                "more room but raised the offset")
+    else:
+        diode = (f"diode a, ch0's size at 1/{scale} of its current, so IC {2.3 / scale:.2g} "
+                 "and a pole that falls less than f0")
+        pmos = f"PMOS diode, ch0's size, IC {9 / scale:.2g} at 1/{scale} of ch0's current"
+    return [
+        Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14, units=14,
+            **NMIRROR, reason=diode),
+        Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14, units=14, **NMIRROR,
+            reason="diode b, same units as diode a"),
+        Leg("mnc", drain="c", gate="db", source="vss", body="vss", segments=14, units=14, **NMIRROR,
+            reason="mirror of diode b, 1:1 into the PMOS diode"),
+        Leg("mpd", drain="c", gate="c", source="vdd", body="vdd", segments=7, units=7, **PMIRROR,
+            reason=pmos),
+    ]
+
+
+def output_stage(units):
+    ratio = f"7:{units}"
+    return [
+        Leg("mpo", drain="out", gate="c", source="vdd", body="vdd", segments=units, units=units,
+            **PMIRROR, reason=f"PMOS output, {units} units, ratio {ratio}"),
+        Leg("mno", drain="out", gate="da", source="vss", body="vss", segments=2 * units,
+            units=2 * units, **NMIRROR,
+            reason=f"NMOS output from diode a, {2 * units} units of 1 segment, ratio {ratio}"),
+    ]
+
+
+# The trim sits on the diode side. The diode is a base of 21 LSB that is
+# always on and five binary units of 1 to 16 LSB, each on while its bit is
+# low. A tail unit is 9 LSB, so I_tail = IREF * 9 / (52 - code): 0.673 to
+# 1.667 times the nominal 9/35 at code 17, in steps of 1/(52 - code), which
+# are largest (4.8 %) at the top, where f0 rises slowest with the current.
+# One strip is a tail unit with 9 segments in place of 8, so 8 LSB, with
+# the tail's width: strips half as wide carried a third more current per
+# W/L, which moved the nominal current by a quarter.
+STRIP = dict(model=PFET, width=TAIL["width"], length=TAIL["length"], segments=9)
+SWITCH_P = dict(model=PFET, width=2.00, length=1.00, segments=1, units=1)
+SWITCH_N = dict(model=NFET, width=0.42, length=1.00, segments=1, units=1)
+TRIM_BITS = 5
+NOMINAL_CODE = 17
+STRIP_LSB = 8
+
+
+def diode(name, source, strips, reason):
+    """A diode leg of one strip, or of strips in series."""
+    return Leg(name, STRIP["model"], "iref", "iref", source, "vdd", STRIP["width"],
+               STRIP["length"], STRIP["segments"] * strips, strips, reason)
+
+
+def diode_legs(prefix, source, weight, what):
+    """Legs of weight LSB: a stack of strips below a strip's weight, else strips in parallel."""
+    if weight < STRIP_LSB:
+        count = STRIP_LSB // weight
+        return [diode(prefix, source, count, f"{what}: {weight} LSB, {count} strips in series")]
+    count = weight // STRIP_LSB
+    if count == 1:
+        return [diode(prefix, source, 1, f"{what}: {weight} LSB, one strip")]
+    return [diode(f"{prefix}{chr(97 + k)}", source, 1,
+                  f"{what}: {weight} LSB as {count} strips in parallel") for k in range(count)]
+
+
+def bias_bank():
+    legs = (diode_legs("mrb", "vdd", 16, "base, IC 4.6 at the nominal code like the tails")
+            + diode_legs("mrc", "vdd", 4, "base")
+            + diode_legs("mrl", "vdd", 1, "base, 21 LSB in all"))
+    for bit in range(TRIM_BITS):
+        node = f"s{bit}"
+        legs += diode_legs(f"mb{bit}", node, 2 ** bit, f"bit {bit}")
+        legs.append(Leg(f"mp{bit}", drain=node, gate=f"trim{bit}", source="vdd", body="vdd",
+                        reason=f"bit {bit} on while trim{bit} is low, wide so its drop is negligible",
+                        **SWITCH_P))
+        legs.append(Leg(f"mn{bit}", drain=node, gate=f"trim{bit}", source="vss", body="vss",
+                        reason=f"holds s{bit} at VSS while trim{bit} is high, so the unit is off "
+                               "and no node floats", **SWITCH_N))
+    legs += [Leg(f"md{k}", STRIP["model"], "vdd", "vdd", "vdd", "vdd", STRIP["width"],
+                 STRIP["length"], STRIP["segments"], 1, "end dummy, off, every node on vdd")
+             for k in (1, 2)]
+    return legs
+
+
+def follower():
+    return [
+        Leg("ms", drain="out", gate="vbp", source="vdd", body="vdd", units=1, **TAIL,
+            reason="current source, one tail unit, 25 nA from VBP"),
+        Leg("mf", PLVT, "vss", "in", "out", "out", 4.0, 1.0, 1, 1,
+            "follower, own n-well tied to OUT, so no body effect on the gain"),
+    ]
+
+
+class Cell(NamedTuple):
+    title: str
+    ports: str
+    legs:  list
+    wires: dict = {}        # net -> estimated wire load to VSS (fF), undrawn cells only
+
+
+# ch0's cells are drawn, so their wiring comes from the extracted layout and
+# their schematics carry no estimated wire loads, which LVS would refuse.
+CELLS = {
+    "ota":    Cell("Linearized OTA, output ratio 1:1", "inp inn out vbp vdd vss",
+                   input_stage() + output_stage(7)),
+    "ota_f0": Cell("Linearized OTA, output ratio 7:5", "inp inn out vbp vdd vss",
+                   input_stage() + output_stage(5)),
+    "bias":   Cell("Reference diode dividing IREF into tail units, with a five-bit trim",
+                   "iref trim0 trim1 trim2 trim3 trim4 vdd vss", bias_bank()),
+    "buffer": Cell("PMOS source follower for the next stage", "in out vbp vdd vss",
+                   follower()),
+}
+DRAWN = tuple(CELLS)
+
+
+# The lower channels' OTAs are not drawn yet. Their estimated wire loads are
+# the net totals of ch0's extracted ota, with the input side, whose stacks
+# are longer, scaled by the segment factor.
+def wire_loads(channel):
+    scale = SCALE[channel]
+    mirror_side = {"da": 225, "db": 218, "c": 146, "out": 24}
+    input_side = {"inp": 130, "inn": 133, "s1": 44, "s2": 44, "vbp": 87}
+    return mirror_side | {net: value * scale for net, value in input_side.items()}
+
+
+for _channel in ("ch1", "ch2"):
+    CELLS[f"ota_{_channel}"] = Cell(f"Linearized OTA of {_channel}, output ratio 1:1",
+                                    "inp inn out vbp vdd vss",
+                                    input_stage(_channel) + output_stage(7), wire_loads(_channel))
+    CELLS[f"ota_f0_{_channel}"] = Cell(f"Linearized OTA of {_channel}, output ratio 7:5",
+                                       "inp inn out vbp vdd vss",
+                                       input_stage(_channel) + output_stage(5),
+                                       wire_loads(_channel))
+
+
+def nodes(leg):
+    """Nets along a leg's stack, drain first."""
+    # A dummy, whose drain, gate and source share a net, has every node on it.
+    inner = [leg.drain] * (leg.segments - 1) if leg.drain == leg.gate == leg.source else \
+        [f"{leg.name}_{k}" for k in range(1, leg.segments)]
+    return [leg.drain] + inner + [leg.source]
+
+
+# ------------------------------------------------------------------------------
+# Integrating capacitors of the lower channels
+# ------------------------------------------------------------------------------
+# ch0's intcap is hand-written (circuits/intcap.spice). The lower channels'
+# input pairs and diffusors have 2 and 4 times the gate area at BP and LP,
+# which adds about 1.4 and 4 pF there against ch0's 2 pF, so their MIM units
+# are smaller, to hold the node capacitance and with it the ratios of f0 at
+# 2.000 (bank_ac at tt, ch0 counted once). Their series res_high_po is sized
+# from each channel's own lag at its f0: 17 segments put ch1's Q at 1.411,
+# and 30 segments put ch2's at 1.440 with a centre gain of -0.54 dB, where 38
+# segments gave Q 1.413 but -0.72 dB, because the resistor's loss at BP weighs
+# more in ch2 at slow, 0 C.
+
+class Intcap(NamedTuple):
+    title:    str
+    segments: int           # res_high_po, w = 0.35 um, l = RESISTOR_UM each
+    mim_um:   float         # side of each of the MIM_UNITS square units
+    reason:   str
+
+
+RESISTOR_UM  = 47
+SEGMENT_KOHM = 48          # at tt, as ch0's intcap gives it
+MIM_UNITS    = 15
+
+INTCAPS = {
+    "intcap_ch1": Intcap("Integrating capacitor of ch1 with its series resistor", 17, 29.75,
+                         "Q 1.411 at tt"),
+    "intcap_ch2": Intcap("Integrating capacitor of ch2 with its series resistor", 30, 28.1,
+                         "Q 1.440 and -0.54 dB at tt"),
+}
