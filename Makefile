@@ -9,7 +9,7 @@ CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
 PYTHON  := python3
 
-.PHONY: all netlists layout picture sizing benches crossings vcm curves integration check test signoff clean
+.PHONY: all netlists layout picture sizing benches crossings vcm curves bank integration check test signoff clean
 
 all: benches
 
@@ -64,9 +64,15 @@ crossings: netlists layout
 vcm: netlists layout
 	$(PYTHON) sweeps/vcm_range.py
 
-# The datasheet's curves from one run, drawn into doc/curves/.
-curves: netlists layout
+# The datasheet's curves from one run, drawn into doc/curves/, the bank's
+# response among them.
+curves: netlists layout bank
 	$(PYTHON) sweeps/curves.py
+
+# The bank's response, its model at every corner and its crosstalk, recorded
+# in doc/bank.md.
+bank: netlists layout
+	$(PYTHON) sweeps/bank.py
 
 # The figures for an integrator from one run, recorded in doc/integration.md.
 integration: netlists layout

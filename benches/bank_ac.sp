@@ -43,5 +43,16 @@ cload2 out2 0 1p
 .control
 ac dec 200 20 20k
 wrdata bank_ac.txt vm(out0) vm(out1) vm(out2)
+
+* load of the three channels at IN, from the current through rsi
+let yin = (v(in_src) - v(in))/10k/v(in)
+let cin = imag(yin)/(2*pi*frequency)
+let gin = real(yin)
+meas ac in_cap_f find cin at=618
+meas ac in_conductance_s find gin at=618
+let in_cap_pf = in_cap_f*1e12
+let in_conductance_ns = in_conductance_s*1e9
+echo "in_cap_pf = $&in_cap_pf"
+echo "in_conductance_ns = $&in_conductance_ns"
 .endc
 .end

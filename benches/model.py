@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from ciegm import blocks, measure, mim, model  # noqa: E402
 
 DECKS        = ["op", "dc", "swing", "ac", "passive", "noise", "tone", "channel"]
-SMALL_SIGNAL = ["op", "dc", "swing", "ac", "passive", "channel"]
+SMALL_SIGNAL = ["op", "dc", "ac", "passive", "channel"]
 SCALE        = {"ch0": 1, "ch1": 2, "ch2": 4}
 TONE_HZ      = 618.0
 TONE_PERIODS = 4
@@ -84,7 +84,7 @@ def decks(names=DECKS, channel="ch0"):
 
 CELL_AT_END = re.compile(r"^(x\S+ .*\s)(ota|ota_f0|intcap|channel)\s*$", re.MULTILINE)
 SPAN_LINE   = re.compile(r"^\.param\s+span\s*=\s*\S+\s*$", re.MULTILINE)
-LOWER_SPAN_V = 0.7
+LOWER_SPAN_V = 0.5
 CIRCUIT     = re.compile(r"(\$ROOT/circuits/)(biquad|channel)(\.spice)")
 
 
@@ -206,7 +206,7 @@ def small_signal(channels):
         for deck, text in texts.items():
             simulate(deck, text, vcm, local)
         channel = blocks.channel(directory, float(settings["SIGNOFF_TEMP"]), trim_code(),
-                                 scale=SCALE[name], noise=False)
+                                 scale=SCALE[name], small_signal=True)
         figures = model.bandpass(channel)
         data = measure.read_columns(directory / "model_channel.txt", 2)
         transistors = measure.bandpass(data[:, 0], data[:, 1])

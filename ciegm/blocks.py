@@ -241,18 +241,19 @@ def ota(curve, swing, ac, driven, offset, noise, ratio, pins=None, tail=None):
         c_inn=c_inn,
         **laws,
         noise=noise,
-        swing=Swing(swing[0] + shift, swing[1], swing[2]),
+        swing=None if swing is None else Swing(swing[0] + shift, swing[1], swing[2]),
         tail=tail_sum() if tail is None else tail,
         ratio=ratio,
     )
 
 
-def channel(directory, temperature, code=NOMINAL_CODE, scale=1, noise=True):
+def channel(directory, temperature, code=NOMINAL_CODE, scale=1, small_signal=False):
     """The channel from the files that the model's decks write in one folder.
 
     scale is the segment factor of a lower channel of the bank, whose tails
-    carry 1/scale of ch0's current. Without noise the noise decks need not
-    have run, and the cells are silent: a model for the small-signal response.
+    carry 1/scale of ch0's current. A small-signal channel needs neither the
+    swing nor the noise decks: its cells are silent and their output stages
+    plain conductances from the AC run.
     """
     directory = Path(directory)
     if scale not in (1, 2, 4):
@@ -262,9 +263,12 @@ def channel(directory, temperature, code=NOMINAL_CODE, scale=1, noise=True):
 
     dc = _columns(directory / "model_dc.txt", 10)
     vid, currents = ramp(dc[:, 1], dc[:, 3::2])
-    sweep = _columns(directory / "model_swing.txt", 8)
-    swing_ota = swing_table(sweep[:, 0], sweep[:, 1], sweep[:, 3], sweep[:, 5])
-    swing_ota_f0 = swing_table(sweep[:, 0], sweep[:, 1], sweep[:, 3], sweep[:, 7])
+    if small_signal:
+        swing_ota = swing_ota_f0 = None
+    else:
+        sweep = _columns(directory / "model_swing.txt", 8)
+        swing_ota = swing_table(sweep[:, 0], sweep[:, 1], sweep[:, 3], sweep[:, 5])
+        swing_ota_f0 = swing_table(sweep[:, 0], sweep[:, 1], sweep[:, 3], sweep[:, 7])
 
     ac_ota = read_complex(directory / "model_ac_ota.txt", 5)
     ac_ota_f0 = read_complex(directory / "model_ac_ota_f0.txt", 5)
@@ -273,7 +277,7 @@ def channel(directory, temperature, code=NOMINAL_CODE, scale=1, noise=True):
         raise ModelError(f"{directory / 'ac.log'}: pin step must be positive")
     pins_ota = (*read_complex(directory / "model_ac_pins_ota.txt", 4), step)
     pins_ota_f0 = (*read_complex(directory / "model_ac_pins_ota_f0.txt", 4), step)
-    if noise:
+    if not small_signal:
         noise_ota = read_spectrum(directory / "model_noise_ota.txt")
         noise_ota_f0 = read_spectrum(directory / "model_noise_ota_f0.txt")
         noise_buffer = read_spectrum(directory / "model_noise_buffer.txt")

@@ -249,10 +249,12 @@ def nodes(leg):
 # Integrating capacitors of the lower channels
 # ------------------------------------------------------------------------------
 # ch0's intcap is hand-written (circuits/intcap.spice). The lower channels'
-# input pairs and diffusors have 2 and 4 times the gate area at BP and LP,
-# which adds about 1.4 and 4 pF there against ch0's 2 pF, so their MIM units
-# are smaller, to hold the node capacitance and with it the ratios of f0 at
-# 2.000 (bank_ac at tt, ch0 counted once). Their series res_high_po is sized
+# input pairs and diffusors have 2 and 4 times the gate area, so the pins at
+# BP read 4.05 and 7.94 pF against ch0's 2.06 pF (model bench at tt), and at
+# LP about twice and four times ch0's 1.0 pF. Their MIM units are smaller,
+# 26.9 and 24.0 pF against 28.4 pF, which holds the capacitance of the loop
+# and puts the ratios of f0 at 2.000 and 1.995 (bank_ac at tt, ch0 counted
+# once). Their series res_high_po is sized
 # from each channel's own lag at its f0: 17 segments put ch1's Q at 1.411,
 # and 30 segments put ch2's at 1.440 with a centre gain of -0.54 dB, where 38
 # segments gave Q 1.413 but -0.72 dB, because the resistor's loss at BP weighs

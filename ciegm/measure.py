@@ -433,6 +433,14 @@ def _bank(args):
         print(f"q_ch{channel} = {result['q']:.4f}")
 
 
+def deviation_db(level, tone, gain):
+    """Level of an output against tone * gain, its own small-signal share, in dB."""
+    for name, value in (("level", level), ("tone", tone), ("gain", gain)):
+        if not (math.isfinite(value) and value > 0.0):
+            raise MeasurementError(f"{name} {value!r} must be positive")
+    return 20.0 * math.log10(level / (tone * gain))
+
+
 def _settling(args):
     data = read_columns(args.file, ncols=2)
     result = settling_time(data[:, 0], data[:, 1], args.frequency, args.tolerance)

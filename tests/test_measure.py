@@ -11,6 +11,7 @@ from ciegm.measure import (
     MeasurementError,
     bandpass,
     bank,
+    deviation_db,
     gain_at,
     gain_db,
     gm_at_zero,
@@ -704,3 +705,22 @@ def test_rise_command_bad_input_fails(tmp_path, capsys):
     garbled.write_text(" 5.0e+01 1.0e-01\n 6.0e+01 nan-ish\n")
     assert main(["rise", str(garbled), str(low)]) != 0
     assert "not a number" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Crosstalk
+# ------------------------------------------------------------------------------
+
+def test_deviation_known_ratios():
+    assert deviation_db(0.4, 0.4, 1.0) == pytest.approx(0.0, abs=1e-12)
+    assert deviation_db(0.2, 0.4, 1.0) == pytest.approx(-6.0206, abs=1e-4)
+    assert deviation_db(0.4, 0.2, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert deviation_db(0.04, 0.4, 0.1) == pytest.approx(0.0, abs=1e-12)
+    assert deviation_db(0.04, 0.4, 0.05) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("level, tone, gain", [(0.0, 0.4, 1.0), (0.4, -0.4, 1.0),
+                                               (0.4, 0.4, float("nan")), (0.4, 0.4, 0.0)])
+def test_deviation_of_garbled_input_fails(level, tone, gain):
+    with pytest.raises(MeasurementError):
+        deviation_db(level, tone, gain)

@@ -36,8 +36,8 @@ xdut inp inn out iref vdd 0 ota_f0
 * The sweep is a slow transient ramp, because signoff's HSPICE-compatible
 * setup makes each DC sweep point restart from source or gmin stepping.
 * Charging currents at 1.6 V/s stay under 1e-4 of the output current. The
-* lower channels' OTAs stop converging beyond about 0.72 V (ch1 at tt), so
-* their model sweeps them over 0.7 V.
+* lower channels' OTAs stop converging beyond 0.72 V (ch1) and 0.61 V (ch2)
+* at tt, so their model sweeps them over 0.5 V (doc/notes/bank-dc-sweep.md).
 .param span=0.8
 vid vid_src vcm_src pwl(0 {-span} 0.02 {-span} 1.02 {span})
 
