@@ -17,8 +17,10 @@
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/buffer.spice
 .include $ROOT/circuits/intcap.spice
-.include $ROOT/circuits/intcap_ch1.spice
-.include $ROOT/circuits/intcap_ch2.spice
+.include $ROOT/circuits/intcap_ch1_bp.spice
+.include $ROOT/circuits/intcap_ch1_lp.spice
+.include $ROOT/circuits/intcap_ch2_bp.spice
+.include $ROOT/circuits/intcap_ch2_lp.spice
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/biquad_ch1.spice
 .include $ROOT/circuits/biquad_ch2.spice

@@ -12,8 +12,10 @@
 .include $ROOT/circuits/ota_ch2.spice
 .include $ROOT/circuits/ota_f0_ch2.spice
 .include $ROOT/circuits/bias.spice
-.include $ROOT/circuits/intcap_ch1.spice
-.include $ROOT/circuits/intcap_ch2.spice
+.include $ROOT/circuits/intcap_ch1_bp.spice
+.include $ROOT/circuits/intcap_ch1_lp.spice
+.include $ROOT/circuits/intcap_ch2_bp.spice
+.include $ROOT/circuits/intcap_ch2_lp.spice
 .include $ROOT/benches/code.sp
 
 * supply and bias
@@ -31,25 +33,25 @@ xloop_f01 vcm inn_f01 out_f01 iref vdd 0 ota_f0_ch1
 lbreak_f01 out_f01 inn_f01 1e9
 cinject_f01 inn_f01 ac_src 1
 xnext_f01 out_f01 vcm nc_f01 iref vdd 0 ota_ch1
-xint_f01 out_f01 0 intcap_ch1
+xint_f01 out_f01 0 intcap_ch1_lp
 
 xloop_o1 vcm inn_o1 out_o1 iref vdd 0 ota_ch1
 lbreak_o1 out_o1 inn_o1 1e9
 cinject_o1 inn_o1 ac_src 1
 xnext_o1 out_o1 vcm nc_o1 iref vdd 0 ota_ch1
-xint_o1 out_o1 0 intcap_ch1
+xint_o1 out_o1 0 intcap_ch1_bp
 
 xloop_f02 vcm inn_f02 out_f02 iref vdd 0 ota_f0_ch2
 lbreak_f02 out_f02 inn_f02 1e9
 cinject_f02 inn_f02 ac_src 1
 xnext_f02 out_f02 vcm nc_f02 iref vdd 0 ota_ch2
-xint_f02 out_f02 0 intcap_ch2
+xint_f02 out_f02 0 intcap_ch2_lp
 
 xloop_o2 vcm inn_o2 out_o2 iref vdd 0 ota_ch2
 lbreak_o2 out_o2 inn_o2 1e9
 cinject_o2 inn_o2 ac_src 1
 xnext_o2 out_o2 vcm nc_o2 iref vdd 0 ota_ch2
-xint_o2 out_o2 0 intcap_ch2
+xint_o2 out_o2 0 intcap_ch2_bp
 
 vac ac_src 0 dc 0 ac 1
 

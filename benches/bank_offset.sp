@@ -15,8 +15,10 @@
 .include $ROOT/circuits/ota_ch2.spice
 .include $ROOT/circuits/ota_f0_ch2.spice
 .include $ROOT/circuits/bias.spice
-.include $ROOT/circuits/intcap_ch1.spice
-.include $ROOT/circuits/intcap_ch2.spice
+.include $ROOT/circuits/intcap_ch1_bp.spice
+.include $ROOT/circuits/intcap_ch1_lp.spice
+.include $ROOT/circuits/intcap_ch2_bp.spice
+.include $ROOT/circuits/intcap_ch2_lp.spice
 .include $ROOT/benches/code.sp
 
 * supply and bias
@@ -31,19 +33,19 @@ rsc vcm_src vcm 10k
 * followers, each loaded by its integrating capacitor and the next input
 xota1 vcm out1 out1 iref vdd 0 ota_ch1
 xnext1 out1 vcm nc1 iref vdd 0 ota_ch1
-xint1 out1 0 intcap_ch1
+xint1 out1 0 intcap_ch1_bp
 
 xf01 vcm outf1 outf1 iref vdd 0 ota_f0_ch1
 xnextf1 outf1 vcm ncf1 iref vdd 0 ota_f0_ch1
-xintf1 outf1 0 intcap_ch1
+xintf1 outf1 0 intcap_ch1_lp
 
 xota2 vcm out2 out2 iref vdd 0 ota_ch2
 xnext2 out2 vcm nc2 iref vdd 0 ota_ch2
-xint2 out2 0 intcap_ch2
+xint2 out2 0 intcap_ch2_bp
 
 xf02 vcm outf2 outf2 iref vdd 0 ota_f0_ch2
 xnextf2 outf2 vcm ncf2 iref vdd 0 ota_f0_ch2
-xintf2 outf2 0 intcap_ch2
+xintf2 outf2 0 intcap_ch2_lp
 
 .control
 op

@@ -11,7 +11,8 @@
 .include $ROOT/circuits/ota_f0_ch1.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/buffer.spice
-.include $ROOT/circuits/intcap_ch1.spice
+.include $ROOT/circuits/intcap_ch1_bp.spice
+.include $ROOT/circuits/intcap_ch1_lp.spice
 .include $ROOT/circuits/biquad_ch1.spice
 .include $ROOT/circuits/channel_ch1.spice
 .include $ROOT/benches/code.sp

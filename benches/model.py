@@ -78,23 +78,31 @@ def analog_ground(texts):
 
 
 def decks(names=DECKS, channel="ch0"):
-    return {name: for_channel((ROOT / "benches" / "model" / f"{name}.sp").read_text(), channel)
+    return {name: for_channel((ROOT / "benches" / "model" / f"{name}.sp").read_text(), channel,
+                              LP_CAPACITORS.get(name, ()))
             for name in names}
 
 
-CELL_AT_END = re.compile(r"^(x\S+ .*\s)(ota|ota_f0|intcap|channel)\s*$", re.MULTILINE)
+# The lower channels have a capacitor of their own at each node. These
+# instances of the decks stand at LP (xlp's output), every other at BP.
+LP_CAPACITORS = {"op": ("xfb_int",), "passive": ("x2",)}
+
+CELL_AT_END = re.compile(r"^(x\S+ .*\s)(ota|ota_f0|channel)\s*$", re.MULTILINE)
+CAPACITOR   = re.compile(r"^((x\S+) .*\s)intcap\s*$", re.MULTILINE)
 SPAN_LINE   = re.compile(r"^\.param\s+span\s*=\s*\S+\s*$", re.MULTILINE)
 LOWER_SPAN_V = 0.5
 CIRCUIT     = re.compile(r"(\$ROOT/circuits/)(biquad|channel)(\.spice)")
 
 
-def for_channel(text, channel):
+def for_channel(text, channel, lp_instances=()):
     """A deck of ch0's cells rewritten for a lower channel of the bank."""
     if channel == "ch0":
         return text
     if channel not in SCALE:
         raise BenchError(f"{channel!r} is not a channel of the bank")
     text = CELL_AT_END.sub(lambda match: f"{match.group(1)}{match.group(2)}_{channel}", text)
+    text = CAPACITOR.sub(lambda match: f"{match.group(1)}intcap_{channel}_"
+                                       f"{'lp' if match.group(2) in lp_instances else 'bp'}", text)
     text = SPAN_LINE.sub(f".param span={LOWER_SPAN_V:g}", text)
     return CIRCUIT.sub(lambda match: f"{match.group(1)}{match.group(2)}_{channel}{match.group(3)}", text)
 
@@ -222,6 +230,7 @@ def small_signal(channels):
             (f"gm_ota_f0_{name}_ns",       1e9 * channel.gm["forward"],    "{:.3f}"),
             (f"lag_ota_{name}_us",         1e6 * channel.input.lag,        "{:.3f}"),
             (f"c_bp_{name}_pf",            1e12 * channel.c_bp,            "{:.4f}"),
+            (f"c_lp_{name}_pf",            1e12 * channel.c_lp,            "{:.4f}"),
         ]
     return printed
 

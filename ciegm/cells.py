@@ -50,9 +50,10 @@ DIFFUSOR_SEGMENTS = 12
 # Segment factor of each channel. The lower channels' tails, input pair and
 # diffusors take this many times ch0's segments at the same width, so their
 # current falls by the factor at the same inversion coefficient, K and
-# linear range. The mirrors keep ch0's sizes, so their IC falls instead,
-# because mirrors scaled by segments would put their poles 4 and 16 times
-# lower while f0 falls 2 and 4 times.
+# linear range. The mirrors mostly keep ch0's sizes, so their IC falls
+# instead, because mirrors scaled by segments would put their poles 4 and 16
+# times lower while f0 falls 2 and 4 times. ch2's NMOS mirrors alone take
+# twice ch0's segments, for the offset (MIRROR_SEGMENTS below).
 SCALE = {"ch0": 1, "ch1": 2, "ch2": 4}
 TAIL_NA = 100.0 * 9 / 35       # ch0's tail at the nominal code and 100 nA of IREF
 
@@ -99,37 +100,53 @@ def input_stage(channel="ch0"):
     ] + mirrors(channel)
 
 
+# Series segments of the NMOS and PMOS mirrors over ch0's. ch2's NMOS
+# mirrors take twice ch0's segments: at ch0's size their IC fell to 0.58 and
+# their share of the offset put 3 sigma of ota_ch2 at 17.3 mV.
+MIRROR_SEGMENTS = {"ch0": (1, 1), "ch1": (1, 1), "ch2": (2, 1)}
+
+
 def mirrors(channel):
     scale = SCALE[channel]
+    nmos, pmos_factor = MIRROR_SEGMENTS[channel]
     if scale == 1:
         diode = ("diode a, 14 units of 1 segment, IC 2.3, 376 um2: low IC leaves mnc in "
                  "saturation at 1.8 times the current at 1.7 V, the area holds the offset")
         pmos = ("PMOS diode, 7 units, IC 9, 102 um2, standard VT: an lvt diode gave mnc "
                 "more room but raised the offset")
     else:
-        diode = (f"diode a, ch0's size at 1/{scale} of its current, so IC {2.3 / scale:.2g} "
-                 "and a pole that falls less than f0")
-        pmos = f"PMOS diode, ch0's size, IC {9 / scale:.2g} at 1/{scale} of ch0's current"
+        if nmos == 1:
+            diode = (f"diode a, ch0's size at 1/{scale} of its current, so IC {2.3 / scale:.2g} "
+                     "and a pole that falls less than f0")
+        else:
+            diode = (f"diode a, {nmos} times ch0's segments at 1/{scale} of its current, IC "
+                     f"{2.3 * nmos / scale:.2g} and {376 * nmos} um2, for the offset")
+        pmos = (f"PMOS diode, ch0's size, IC {9 / scale:.2g} at 1/{scale} of ch0's current"
+                if pmos_factor == 1 else
+                f"PMOS diode, {pmos_factor} times ch0's segments, IC {9 * pmos_factor / scale:.2g} "
+                f"at 1/{scale} of ch0's current, for the offset")
     return [
-        Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14, units=14,
+        Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14 * nmos, units=14,
             **NMIRROR, reason=diode),
-        Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14, units=14, **NMIRROR,
-            reason="diode b, same units as diode a"),
-        Leg("mnc", drain="c", gate="db", source="vss", body="vss", segments=14, units=14, **NMIRROR,
-            reason="mirror of diode b, 1:1 into the PMOS diode"),
-        Leg("mpd", drain="c", gate="c", source="vdd", body="vdd", segments=7, units=7, **PMIRROR,
-            reason=pmos),
+        Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14 * nmos, units=14,
+            **NMIRROR, reason="diode b, same units as diode a"),
+        Leg("mnc", drain="c", gate="db", source="vss", body="vss", segments=14 * nmos, units=14,
+            **NMIRROR, reason="mirror of diode b, 1:1 into the PMOS diode"),
+        Leg("mpd", drain="c", gate="c", source="vdd", body="vdd", segments=7 * pmos_factor, units=7,
+            **PMIRROR, reason=pmos),
     ]
 
 
-def output_stage(units):
+def output_stage(units, channel="ch0"):
+    nmos, pmos = MIRROR_SEGMENTS[channel]
     ratio = f"7:{units}"
     return [
-        Leg("mpo", drain="out", gate="c", source="vdd", body="vdd", segments=units, units=units,
-            **PMIRROR, reason=f"PMOS output, {units} units, ratio {ratio}"),
-        Leg("mno", drain="out", gate="da", source="vss", body="vss", segments=2 * units,
+        Leg("mpo", drain="out", gate="c", source="vdd", body="vdd", segments=units * pmos,
+            units=units, **PMIRROR, reason=f"PMOS output, {units} units, ratio {ratio}"),
+        Leg("mno", drain="out", gate="da", source="vss", body="vss", segments=2 * units * nmos,
             units=2 * units, **NMIRROR,
-            reason=f"NMOS output from diode a, {2 * units} units of 1 segment, ratio {ratio}"),
+            reason=f"NMOS output from diode a, {2 * units} units of {nmos} segment"
+                   f"{'s' if nmos > 1 else ''}, ratio {ratio}"),
     ]
 
 
@@ -230,10 +247,11 @@ def wire_loads(channel):
 for _channel in ("ch1", "ch2"):
     CELLS[f"ota_{_channel}"] = Cell(f"Linearized OTA of {_channel}, output ratio 1:1",
                                     "inp inn out vbp vdd vss",
-                                    input_stage(_channel) + output_stage(7), wire_loads(_channel))
+                                    input_stage(_channel) + output_stage(7, _channel),
+                                    wire_loads(_channel))
     CELLS[f"ota_f0_{_channel}"] = Cell(f"Linearized OTA of {_channel}, output ratio 7:5",
                                        "inp inn out vbp vdd vss",
-                                       input_stage(_channel) + output_stage(5),
+                                       input_stage(_channel) + output_stage(5, _channel),
                                        wire_loads(_channel))
 
 
@@ -249,16 +267,14 @@ def nodes(leg):
 # Integrating capacitors of the lower channels
 # ------------------------------------------------------------------------------
 # ch0's intcap is hand-written (circuits/intcap.spice). The lower channels'
-# input pairs and diffusors have 2 and 4 times the gate area, so the pins at
-# BP read 4.05 and 7.94 pF against ch0's 2.06 pF (model bench at tt), and at
-# LP about twice and four times ch0's 1.0 pF. Their MIM units are smaller,
-# 26.9 and 24.0 pF against 28.4 pF, which holds the capacitance of the loop
-# and puts the ratios of f0 at 2.000 and 1.995 (bank_ac at tt, ch0 counted
-# once). Their series res_high_po is sized
-# from each channel's own lag at its f0: 17 segments put ch1's Q at 1.411,
-# and 30 segments put ch2's at 1.440 with a centre gain of -0.54 dB, where 38
-# segments gave Q 1.413 but -0.72 dB, because the resistor's loss at BP weighs
-# more in ch2 at slow, 0 C.
+# input pairs and diffusors have 2 and 4 times the gate area, so their pins
+# add about 2 and 6 pF at BP, which carries two OTA inputs, and half as much
+# at LP, against ch0's 2.06 and 1.0 pF. Each lower channel has a capacitor of
+# its own at each node, with smaller MIM units at BP than at LP, so that both
+# nodes carry about the same capacitance as ch0's: the ratios of f0 hold at
+# 2.006 and 2.001 at tt (ch0 counted once), and the centre gain follows Q as
+# in ch0. The series res_high_po is sized from each channel's own lag at its
+# f0 (doc/notes/bank-pin-capacitance.md).
 
 class Intcap(NamedTuple):
     title:    str
@@ -272,8 +288,8 @@ SEGMENT_KOHM = 48          # at tt, as ch0's intcap gives it
 MIM_UNITS    = 15
 
 INTCAPS = {
-    "intcap_ch1": Intcap("Integrating capacitor of ch1 with its series resistor", 17, 29.75,
-                         "Q 1.411 at tt"),
-    "intcap_ch2": Intcap("Integrating capacitor of ch2 with its series resistor", 30, 28.1,
-                         "Q 1.440 and -0.54 dB at tt"),
+    "intcap_ch1_bp": Intcap("Integrating capacitor of ch1 at BP", 11, 29.30, "Q 1.411 at tt"),
+    "intcap_ch1_lp": Intcap("Integrating capacitor of ch1 at LP", 11, 30.42, "Q 1.411 at tt"),
+    "intcap_ch2_bp": Intcap("Integrating capacitor of ch2 at BP", 54, 27.06, "Q 1.413 at tt"),
+    "intcap_ch2_lp": Intcap("Integrating capacitor of ch2 at LP", 54, 29.43, "Q 1.413 at tt"),
 }

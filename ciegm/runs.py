@@ -17,8 +17,8 @@ from ciegm import measure, mim
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["ota", "ota_f0", "bias", "buffer", "intcap"]
-BANK_LEAVES = LEAVES + ["ota_ch1", "ota_f0_ch1", "ota_ch2", "ota_f0_ch2", "intcap_ch1",
-                        "intcap_ch2"]
+BANK_LEAVES = LEAVES + ["ota_ch1", "ota_f0_ch1", "ota_ch2", "ota_f0_ch2", "intcap_ch1_bp",
+                        "intcap_ch1_lp", "intcap_ch2_bp", "intcap_ch2_lp"]
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 CODE_LINE = re.compile(r"^\.param\s+code\s*=\s*\S+\s*$", re.MULTILINE)
 OPTION_LINE = re.compile(r"^\.option num_threads=1\b.*$", re.MULTILINE)

@@ -758,7 +758,12 @@ def test_bench_decks_name_the_lower_channels_cells():
         for cell in ("ota", "ota_f0", "intcap", "channel"):
             assert not re.search(rf"^x\S+ .* {cell}\s*$", joined, re.MULTILINE), (channel, cell)
         for cell in ("ota", "ota_f0", "intcap", "channel"):
-            assert re.search(rf"^x\S+ .* {cell}_{channel}\s*$", joined, re.MULTILINE), (channel, cell)
+            assert re.search(rf"^x\S+ .* {cell}_{channel}(_bp)?\s*$", joined, re.MULTILINE), (channel, cell)
+        # C1 at BP and C2 at LP take their own capacitors
+        assert f"x1 bp1 0 intcap_{channel}_bp" in texts["passive"]
+        assert f"x2 lp2 0 intcap_{channel}_lp" in texts["passive"]
+        assert f"xfa_int fol_a 0 intcap_{channel}_bp" in texts["op"]
+        assert f"xfb_int fol_b 0 intcap_{channel}_lp" in texts["op"]
         assert f"circuits/biquad_{channel}.spice" in texts["channel"]
         assert f".param span={module.LOWER_SPAN_V:g}" in texts["dc"]
         # the fixtures keep their own names

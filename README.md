@@ -2,11 +2,11 @@
 
 ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and runs from a 1.7 to 1.9 V supply on SKY130 1.8 V devices and draws 0.46 uA at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 0.9 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
 
-Every block is drawn. The channel is one macro of 381.3 × 652.8 um (0.249 mm²), printed by `python3 layout/channel.py`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 476.6 Hz (slow, 70 C) to 717.1 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 593.3 Hz, a band of 419.1 to 839.8 Hz and 0.458 uA. With the MIM top plates counted once (section 3 gives why Magic's extraction counts them twice) f0 is 616.6 Hz and the band 436.4 to 870.9 Hz. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
+Every block is drawn. The channel is one macro of 381.3 × 652.8 um (0.249 mm²), printed by `python3 layout/channel.py`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 476.6 Hz (slow, 70 C) to 717.1 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 593.3 Hz, a band of 419.1 to 839.8 Hz and 0.458 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 616.6 Hz and the band 436.4 to 870.9 Hz. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
 
 ![The channel macro](doc/layout_channel.png)
 
-## 1 Block diagram
+## 2 The channel ch0
 
 The channel is a two-integrator OTA-C biquad, a bias bank that divides the reference current by the trim code, and a PMOS source follower that drives the next stage.
 
@@ -22,11 +22,11 @@ The channel is a two-integrator OTA-C biquad, a bias bank that divides the refer
  trim0..trim4
 ```
 
-With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.43 MOhm of res_high_po (nine segments of 47 um), whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 keeps Gm within 10 % over at least 668 mVpp (extracted ota, section 3).
+With C1 = C2 = C, f0 = Gm_f0/(2πC), Q = Gm_f0/Gm = 1.4 and the centre gain is Gm_xin/Gm_xq = 1. The loop OTAs (ota_f0) differ from ota only in their 7:5 output mirrors. Each integrating capacitor (intcap) is 15 cap_mim_m3_1 units, about 28 pF, in series with 0.43 MOhm of res_high_po (nine segments of 47 um), whose phase advance cancels the lag of the OTA mirror poles. In each OTA the two diffusors join the sources of the input pair, so Gm = gm1/(1 + S1/(4 S2)), and S1/S2 = 6 keeps Gm within 10 % over at least 668 mVpp (extracted ota, section 4).
 
-The bias diode is a base of 21 LSB that is always on and five binary units of 1 to 16 LSB, each on while its bit is low, and every tail unit is 9 LSB. The tail current is therefore IREF · 9/(52 − code), 0.673 to 1.667 times its value at the nominal code 17 (25.7 nA at 100 nA of IREF). Each step is one LSB of the diode, 1/(52 − code) of the current, and the largest f0 step that the trim searches saw is 2.99 % (section 3).
+The bias diode is a base of 21 LSB that is always on and five binary units of 1 to 16 LSB, each on while its bit is low, and every tail unit is 9 LSB. The tail current is therefore IREF · 9/(52 − code), 0.673 to 1.667 times its value at the nominal code 17 (25.7 nA at 100 nA of IREF). Each step is one LSB of the diode, 1/(52 − code) of the current, and the largest f0 step that the trim searches saw is 2.99 % (section 4).
 
-## 2 Ports
+## 3 Ports of ch0
 
 The channel subcircuit has the following ports.
 
@@ -42,7 +42,7 @@ The channel subcircuit has the following ports.
 
 A trim bit switches one diode unit off by pulling its source to VSS, so no node floats at any code. The code lines reach MOS gates only. In the drawn macro every port leaves at the bottom edge on met3 with its label. BP and LP are labelled on their trunks for probing and are not ports.
 
-## 3 Results
+## 4 Results of ch0
 
 The channel's figures come from one `signoff run signoff/ciegm.toml`, made by `.ci/run` on a clean clone, with the extracted netlists (capacitance only) of all five leaf cells, ota, ota_f0, bias, buffer and intcap, at the corners tt (1.8 V, 27 C), slow (ss, 1.7 V, res and cap high) and fast (ff, 1.9 V, res and cap low), each at 0 and 70 C where the row asks for temperature. The leaves are simulated without the wiring of the macro, which signoff/channel.toml adds (below). Every bench runs with VCM at 0.50 V and the nominal code 17 unless the row says otherwise. The worst value over those runs is given.
 
@@ -126,9 +126,9 @@ signoff/ota.toml catches a planted layout fault of units abutted across nets, an
 
 The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, for the extracted leaves and for the drawn macro, and every row that holds at every corner is met there. The integration figures (DC levels, IREF pin, pin loads, power-up, supply rejection, IREF for 618 Hz and area) are in doc/integration.md. Both were rerun on the resized and trimmed cells. `make vcm` was rerun too (doc/vcm_range.md): every binding row of its benches holds at VCM 0.45 and 0.55 V and the short benches' rows at 0.40 V, and the stretch row of 600 mVpp misses at 0.55 V (597.9 mVpp at slow, 0 C). The own rows thd_vcm_margin, thd_top_code and thd_bottom_code hold the distortion at both ends of the VCM window in every CI run. signoff/pending, which CI prints, lists the supply rejection alone.
 
-## 4 Drawn cells
+## 5 Drawn cells
 
-Two klayout.db scripts draw the channel. layout/core.py draws ota, ota_f0, bias and the buffer from the same description that types out their netlists (circuits/core_gen.py), so a change of a size or a segment count moves both views, and it draws intcap to the sizes of its netlist. layout/channel.py places the eight cells and wires them into the channel macro. Each cell passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in netgen. The sizes and areas below are those that the two scripts print and signoff reports.
+Two klayout.db scripts draw the channel. layout/core.py draws ota, ota_f0, bias and the buffer from the same description that types out their netlists (ciegm/cells.py), so a change of a size or a segment count moves both views, and it draws intcap to the sizes of its netlist. layout/channel.py places the eight cells and wires them into the channel macro. Each cell passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in netgen. The sizes and areas below are those that the two scripts print and signoff reports.
 
 | Cell | Size | Area |
 |------|------|------|
@@ -165,7 +165,7 @@ The table below gives the pairs of ota and ota_f0 as drawn.
 
 In bias the base (mrba, mrbb, mrc, mrl) and the trim units (mb0 to mb4) share their centroid, 1.71 um from the n-well edge.
 
-## 5 Use
+## 6 Use
 
 Two commands serve on a fresh machine:
 
@@ -174,28 +174,29 @@ make          # every bench at tt, then the results table
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `python3 circuits/core_gen.py` types out circuits/ota.spice, circuits/ota_f0.spice, circuits/bias.spice and circuits/buffer.spice from the hand-written description in the script, `python3 layout/core.py` draws the same cells and intcap into build/layout/, and `python3 layout/channel.py` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2, intcap_ch1 and intcap_ch2) from the hand-written description in ciegm/cells.py, `python3 layout/core.py` draws the same cells and intcap into build/layout/, and `python3 layout/channel.py` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
 
-## 6 Sign-off
+## 7 Sign-off
 
 The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all seven configurations; on a clean clone on this 8-core machine it took 16 min 9 s and 81 min 33 s of user time, the channel's rows 528 s and its faults 204 s of it, which on 2 cores comes to about 41 min if the work divides evenly (not run). It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for the six configurations of the drawn cells.
 
-## 7 Files
+## 8 Files
 
 The repository is laid out as follows.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | one SPICE subcircuit a block: ota, ota_f0, bias and buffer (typed out by core_gen.py), intcap, biquad, channel; macro.spice, the schematic of the drawn macro, which includes them |
+| circuits/ | one SPICE subcircuit a block. Typed out by `python3 -m ciegm.netlists` from ciegm/cells.py: ota, ota_f0, bias, buffer and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2, intcap_ch1, intcap_ch2. Hand-written: intcap, biquad, channel, the lower channels' biquad_ch1, biquad_ch2, channel_ch1 and channel_ch2, bank, and macro.spice, the schematic of the drawn macro, which includes ch0's blocks |
 | layout/ | core.py, the klayout.db script of the drawn leaf cells; channel.py, the placement and wiring of the macro; picture.py, the layout pictures |
-| benches/ | ngspice decks, one a bench; code.sp drives the trim code; model.py and benches/model/ make the model bench; trim.py and channel_ac_shielded.py are command benches |
+| benches/ | ngspice decks, one a bench, those of the bank named bank_*; code.sp drives the trim code; model.py and benches/model/ make the model bench of every channel; trim.py, bank_trim.py and channel_ac_shielded.py are command benches |
+| ciegm/cells.py, ciegm/netlists.py | the hand-written description of the transistor cells, which layout/core.py draws too, and the script that types it out |
 | ciegm/sizing.py | EKV sizing of the linearized OTA and its offset budget |
-| ciegm/measure.py | linear range, THD, gain, band-pass, settling and supply-rejection measurements used by the benches |
+| ciegm/measure.py | linear range, THD, gain, band-pass, bank, settling, supply-rejection and crosstalk measurements used by the benches |
 | ciegm/model.py, ciegm/blocks.py | the channel model, and its parameters from the block simulations |
 | ciegm/mim.py | the area of the MIM top plates that the extraction counts twice, and the intcap netlist with that term taken out |
-| ciegm/trim.py, ciegm/runs.py | the trim search, and the channel AC runs that the command benches make at a code of their choice |
+| ciegm/trim.py, ciegm/runs.py | the trim search, and the channel and bank AC runs that the command benches make at a code of their choice |
 | ciegm/sweep.py | the configuration, cell views, corners and SPICE numbers that every sweep reads |
-| signoff/ | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
-| sweeps/ | the crossing corners, the VCM steps, the integration figures and the datasheet curves, with their scripts |
+| signoff/ | sign-off configurations of the channel, of the bank (bank.toml, own rows) and of each drawn cell, the locked limits and the pending list |
+| sweeps/ | the crossing corners, the VCM steps, the integration figures, the datasheet curves and the bank's response, model and crosstalk (bank.py, doc/bank.md), with their scripts |
 | tests/ | unit tests, self-written cases (among them the model's deliberate bugs) and planted faults |
 | doc/ | datasheet with its curves, design review, crossings, VCM range, integration figures, design notes and the layout pictures |

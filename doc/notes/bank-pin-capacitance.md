@@ -1,4 +1,4 @@
-# Lower channels centred low by their own pin capacitance
+# Lower channels centred low and damped by their own pins
 
 ## Failure
 
@@ -6,10 +6,14 @@ With ch0's intcap in all three channels and the tails, input pairs and diffusors
 
 ## Cause
 
-The tails carry exactly 1/2 and 1/4 of ch0's current from the same VBP, and Gm follows. The input pair and diffusors have 2 and 4 times the gate area, though, and their gates sit on BP and LP. The model bench reads 4.05 and 7.94 pF of pins at BP against ch0's 2.06 pF, and at LP about twice and four times ch0's 1.0 pF. Against the 28.4 pF of MIM that is 7 % and 20 % more node capacitance than in ch0, while Gm fell by exactly the current ratio. The plan had kept ch0's capacitors because it counted the MIM alone.
+The tails carry exactly 1/2 and 1/4 of ch0's current from the same VBP, and Gm follows. The input pair and diffusors have 2 and 4 times the gate area, though, and their gates sit on BP and LP. The model bench reads 4.05 and 7.94 pF of pins at BP against ch0's 2.06 pF, and LP, which carries one OTA input to BP's two, about half as much. Against 28.4 pF of MIM that is 7 % and 20 % more node capacitance than in ch0, while Gm fell by exactly the current ratio. The plan had kept ch0's capacitors because it counted the MIM alone.
+
+## Attempts
+
+1. Smaller MIM units, equal at both nodes: 15 units of 29.75 um in ch1 (26.9 pF) and 28.1 um in ch2 (24.0 pF), with 17 and 30 res_high_po segments for Q. bank_ac at tt gave 308.16 and 154.45 Hz, ratios 2.001 and 1.995, but the centre gain was −0.44 dB in ch1 and −0.54 dB in ch2 (−0.73 dB at slow, 0 C), against −0.27 dB in ch0, and with 38 segments ch2 reached Q 1.413 only at −0.72 dB (−0.93 dB at slow, 0 C). At f0 the centre gain is Gm_in/(ω·C_bp) · Q, and ω·C_bp exceeds the loop's ω·sqrt(C_bp·C_lp) by sqrt(C_bp/C_lp), which the pins raised to 1.067 in ch2 (0.57 dB) against 1.018 in ch0.
+2. ch2's NMOS mirrors then took twice ch0's segments for the offset (doc/notes/bank-offset.md). Their pole fell to about 0.42 of its former value, and with 30 segments ch2's Q rose to 1.623 and its gain to +0.58 dB.
+3. A capacitor of its own at each node, the units at BP smaller than at LP by the difference of the pins: 29.30 and 30.42 um in ch1, 27.06 and 29.43 um in ch2. Both nodes then carry about the same capacitance, and the series resistors were sized from each channel's own lag: 11 segments in ch1 and 54 in ch2 (50 gave Q 1.432 and 60 gave 1.397).
 
 ## Fix
 
-The lower channels take their own intcap with smaller MIM units, typed out from ciegm/cells.py: 15 units of 29.75 um in ch1 (26.9 pF) and of 28.1 um in ch2 (24.0 pF). The loop capacitance then matches ch0's, and bank_ac at tt gives 308.16 Hz and 154.45 Hz, ratios of 2.001 and 1.995 with ch0 counted once. Over the corners and temperatures the ratio of ch0 to ch1 stays within 1.997 to 2.004 and that of ch1 to ch2 within 1.978 to 2.023, because the pin capacitance follows the gate oxide while the MIM follows its own corner.
-
-The lower channels' series resistors were sized after the units, from each channel's own lag: 17 segments of 47 um in ch1 (Q 1.411 at tt) and 30 in ch2. ch2's lag is larger than the plan's EKV figure for its mirrors alone, because the input devices' larger drain and gate-drain capacitances load the mirror nodes, whose conductance fell with the current. With 38 segments ch2's Q was 1.413 but its centre gain −0.72 dB at tt and −0.93 dB at slow, 0 C, since the resistor's loss at BP weighs more there. 30 segments give Q 1.440 and −0.54 dB at tt and −0.73 dB at slow, 0 C, and the band edges stay within 1 % of 109.3 and 218.8 Hz.
+The third attempt is built (ciegm/cells.py, circuits/intcap_ch1_bp.spice to intcap_ch2_lp.spice). bank_ac at tt gives ch1 307.32 Hz, Q 1.411, −0.12 dB and ch2 153.57 Hz, Q 1.413, −0.04 dB, ratios of 2.006 and 2.001 with ch0 counted once. The centre gain of the lower channels now stays within −0.40 to +0.36 dB over every corner at 0 and 70 C (bank_ac at slow and fast), against −0.55 to +0.05 dB in ch0.

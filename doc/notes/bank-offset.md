@@ -1,0 +1,13 @@
+# Offset of ch2's OTAs over its limit with ch0's mirrors
+
+## Failure
+
+In the first CI run of signoff/bank.toml the offset rows of ch2's OTAs missed: 3 sigma of 30 samples about the mean gave 17.30 mV for ota_ch2 and 15.23 mV for ota_f0_ch2 against ±15 mV, while ch1's OTAs gave 12.22 and 12.44 mV.
+
+## Cause
+
+The lower channels kept ch0's mirrors, so at a quarter of the current the NMOS mirrors run at IC 0.58 in place of 2.3 and the PMOS diode at 2.25 in place of 9. Their gm/I rises by 1.49 and 1.70 times, and with it their share of the input-referred offset, while the input pair's and tails' shares fall with their four times larger area. The sizing model's budget (ciegm/sizing.py) put ch0's 3 sigma at 9.45 mV with the NMOS mirrors at 1.67 mV each of sigma, and puts ch2's at 12.9 mV with them at 2.48 mV each and the PMOS mirror at 2.33 mV.
+
+## Fix
+
+ch2's NMOS mirrors take twice ch0's segments at its width (MIRROR_SEGMENTS in ciegm/cells.py): IC 1.15 on twice the area. `signoff sim signoff/bank.toml bank_offset --corner tt` over 30 samples then gave 10.43 mV for ota_ch2 and 9.39 mV for ota_f0_ch2. Doubling the PMOS mirrors' segments too gave 7.05 and 8.08 mV, but it lowers their pole as well, and was not kept. The longer NMOS mirrors lower their pole to about 0.42 of its value and raised ch2's Q, which its capacitors and series resistor then took back (doc/notes/bank-pin-capacitance.md).
