@@ -52,8 +52,8 @@ DIFFUSOR_SEGMENTS = 12
 # current falls by the factor at the same inversion coefficient, K and
 # linear range. The mirrors mostly keep ch0's sizes, so their IC falls
 # instead, because mirrors scaled by segments would put their poles 4 and 16
-# times lower while f0 falls 2 and 4 times. ch2's NMOS mirrors alone take
-# twice ch0's segments, for the offset (MIRROR_SEGMENTS below).
+# times lower while f0 falls 2 and 4 times. Their NMOS mirrors take twice
+# ch0's segments alone, for the offset (MIRROR_SEGMENTS below).
 SCALE = {"ch0": 1, "ch1": 2, "ch2": 4}
 TAIL_NA = 100.0 * 9 / 35       # ch0's tail at the nominal code and 100 nA of IREF
 
@@ -100,10 +100,11 @@ def input_stage(channel="ch0"):
     ] + mirrors(channel)
 
 
-# Series segments of the NMOS and PMOS mirrors over ch0's. ch2's NMOS
-# mirrors take twice ch0's segments: at ch0's size their IC fell to 0.58 and
-# their share of the offset put 3 sigma of ota_ch2 at 17.3 mV.
-MIRROR_SEGMENTS = {"ch0": (1, 1), "ch1": (1, 1), "ch2": (2, 1)}
+# Series segments of the NMOS and PMOS mirrors over ch0's. The lower
+# channels' NMOS mirrors take twice ch0's segments: at ch0's size their IC
+# fell to 1.15 and 0.58, and their share of the offset put 3 sigma of
+# ota_f0_ch1 at 15.1 mV and of ota_ch2 at 17.3 mV (doc/notes/bank-offset.md).
+MIRROR_SEGMENTS = {"ch0": (1, 1), "ch1": (2, 1), "ch2": (2, 1)}
 
 
 def mirrors(channel):
@@ -288,8 +289,8 @@ SEGMENT_KOHM = 48          # at tt, as ch0's intcap gives it
 MIM_UNITS    = 15
 
 INTCAPS = {
-    "intcap_ch1_bp": Intcap("Integrating capacitor of ch1 at BP", 11, 29.30, "Q 1.411 at tt"),
-    "intcap_ch1_lp": Intcap("Integrating capacitor of ch1 at LP", 11, 30.42, "Q 1.411 at tt"),
+    "intcap_ch1_bp": Intcap("Integrating capacitor of ch1 at BP", 33, 29.27, "Q 1.411 at tt"),
+    "intcap_ch1_lp": Intcap("Integrating capacitor of ch1 at LP", 33, 30.39, "Q 1.411 at tt"),
     "intcap_ch2_bp": Intcap("Integrating capacitor of ch2 at BP", 54, 27.06, "Q 1.413 at tt"),
     "intcap_ch2_lp": Intcap("Integrating capacitor of ch2 at LP", 54, 29.43, "Q 1.413 at tt"),
 }

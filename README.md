@@ -174,7 +174,7 @@ make          # every bench at tt, then the results table
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2, intcap_ch1 and intcap_ch2) from the hand-written description in ciegm/cells.py, `python3 layout/core.py` draws the same cells and intcap into build/layout/, and `python3 layout/channel.py` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and intcap_ch1_bp to intcap_ch2_lp) from the hand-written description in ciegm/cells.py, `python3 layout/core.py` draws the same cells and intcap into build/layout/, and `python3 layout/channel.py` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
 
 ## 7 Sign-off
 
@@ -186,7 +186,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | one SPICE subcircuit a block. Typed out by `python3 -m ciegm.netlists` from ciegm/cells.py: ota, ota_f0, bias, buffer and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2, intcap_ch1, intcap_ch2. Hand-written: intcap, biquad, channel, the lower channels' biquad_ch1, biquad_ch2, channel_ch1 and channel_ch2, bank, and macro.spice, the schematic of the drawn macro, which includes ch0's blocks |
+| circuits/ | one SPICE subcircuit a block. Typed out by `python3 -m ciegm.netlists` from ciegm/cells.py: ota, ota_f0, bias, buffer and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and their capacitors intcap_ch1_bp, intcap_ch1_lp, intcap_ch2_bp and intcap_ch2_lp. Hand-written: intcap, biquad, channel, the lower channels' biquad_ch1, biquad_ch2, channel_ch1 and channel_ch2, bank, and macro.spice, the schematic of the drawn macro, which includes ch0's blocks |
 | layout/ | core.py, the klayout.db script of the drawn leaf cells; channel.py, the placement and wiring of the macro; picture.py, the layout pictures |
 | benches/ | ngspice decks, one a bench, those of the bank named bank_*; code.sp drives the trim code; model.py and benches/model/ make the model bench of every channel; trim.py, bank_trim.py and channel_ac_shielded.py are command benches |
 | ciegm/cells.py, ciegm/netlists.py | the hand-written description of the transistor cells, which layout/core.py draws too, and the script that types it out |
