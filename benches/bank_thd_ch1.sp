@@ -1,6 +1,6 @@
 * bank_thd_ch1: distortion of ch1 at 309 Hz and 400 mVpp output
 * ==============================================================================
-* bank_thd_ch1.sp    Tone set for 400 mVpp at OUT, then 8 periods
+* bank_thd_ch1.sp    Tone set for 400 mVpp at OUT, then 6 periods
 * ==============================================================================
 
 * KLU solves the same matrices as the default solver, about a quarter faster
@@ -36,17 +36,17 @@ cload out 0 1p
 .control
 * As in channel_thd, with every time scaled to the period of 309 Hz: one
 * large-signal pass sets the tone from the swing of periods 4 and 5, and the
-* run resumes for the 5 periods that measure.thd reads. The first pass
+* run resumes for the 3 periods that measure.thd reads. The first pass
 * starts from the nominal tone of 400 mVpp, as the centre gain is within
 * 1 dB, in place of channel_thd's AC run, which cost a second operating
-* point (on ch2 at tt, in the 21-period schedule that channel_thd gives,
+* point (on ch2 at tt, in the 21-period schedule that channel_thd names,
 * 0.3692 % and 400.38 mVpp against 0.3775 % and 399.60 mVpp with it, at 89 %
 * of the time).
 * The step is held to 20 us, 162 points a period as in channel_thd, which
 * gives the reason.
 set tone = 0.2
 stop when time = 16.182m
-tran 8u 42.08m 0 20u
+tran 8u 35.6m 0 20u
 meas tran swing pp v(out) from=9.708m to=16.182m
 let amplitude = $tone*0.4/swing
 let tone_mvpp = 2e3*amplitude

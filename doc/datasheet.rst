@@ -187,7 +187,7 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
    * - THD at 400 mVpp out, 10 mismatch samples
      - 0.54
      -
-     - 0.68
+     - 0.69
      - %
      - extracted, fast 0 C
    * - THD at 400 mVpp out, top code 31, VCM 0.45, 0.50, 0.55 V

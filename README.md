@@ -76,7 +76,7 @@ The project holds its margins with rows of its own in the same configuration. Th
 | Upper −3 dB edge, MIM top plates counted once | 831.3 to 918.8 Hz | 870.9 Hz | tt | met |
 | Output level of the THD run | 392 to 408 mVpp | 399.21 mVpp | slow, 70 C | met |
 | THD with VCM at 0.45 and 0.55 V, every corner and temperature | at most 2 % | 0.65 % | slow, 0 C, 0.55 V | met |
-| THD in each of 10 mismatch samples | at most 2 % | 0.68 % | fast, 0 C | met |
+| THD in each of 10 mismatch samples | at most 2 % | 0.69 % | fast, 0 C | met |
 | Model centre frequency | 587.1 to 648.9 Hz | 616.6 Hz | tt | met |
 | Tuned centre frequency against 618 Hz, every corner, 0 and 70 C | ±3 % | +0.89 % | slow, 70 C | met |
 | Q at the top code (31) | 1.31 to 1.51 | 1.327 | slow, 70 C | met |

@@ -12,8 +12,8 @@ The tails carry exactly 1/2 and 1/4 of ch0's current from the same VBP, and Gm f
 
 1. Smaller MIM units, equal at both nodes: 15 units of 29.75 um in ch1 (26.9 pF) and 28.1 um in ch2 (24.0 pF), with 17 and 30 res_high_po segments for Q. bank_ac at tt gave 308.16 and 154.45 Hz, ratios 2.001 and 1.995, but the centre gain was −0.44 dB in ch1 and −0.54 dB in ch2 (−0.73 dB at slow, 0 C), against −0.27 dB in ch0, and with 38 segments ch2 reached Q 1.413 only at −0.72 dB (−0.93 dB at slow, 0 C). At f0 the centre gain is Gm_in/(ω·C_bp) · Q, and ω·C_bp exceeds the loop's ω·sqrt(C_bp·C_lp) by sqrt(C_bp/C_lp), which the pins raised to 1.067 in ch2 (0.57 dB) against 1.018 in ch0.
 2. ch2's NMOS mirrors then took twice ch0's segments for the offset (doc/notes/bank-offset.md). Their pole fell to about 0.42 of its former value, and with 30 segments ch2's Q rose to 1.623 and its gain to +0.58 dB.
-3. A capacitor of its own at each node, the units at BP smaller than at LP by the difference of the pins: 29.30 and 30.42 um in ch1, 27.06 and 29.43 um in ch2. Both nodes then carry about the same capacitance, and the series resistors were sized from each channel's own lag: 11 segments in ch1 and 54 in ch2 (50 gave Q 1.432 and 60 gave 1.397).
+3. A capacitor of its own at each node, the units at BP smaller than at LP by the difference of the pins: 29.30 and 30.42 um in ch1, 27.06 and 29.43 um in ch2. Both nodes then carry about the same capacitance, and the series resistors were sized from each channel's own lag: 11 segments in ch1 and 54 in ch2 (50 gave Q 1.432 and 60 gave 1.397). bank_ac at tt gave ch1 307.32 Hz, Q 1.411, −0.12 dB and ch2 153.57 Hz, Q 1.413, −0.04 dB.
 
 ## Fix
 
-The third attempt is built (ciegm/cells.py, circuits/intcap_ch1_bp.spice to intcap_ch2_lp.spice). bank_ac at tt gives ch1 307.32 Hz, Q 1.411, −0.12 dB and ch2 153.57 Hz, Q 1.413, −0.04 dB, ratios of 2.006 and 2.001 with ch0 counted once. The centre gain of the lower channels now stays within −0.40 to +0.36 dB over every corner at 0 and 70 C (bank_ac at slow and fast), against −0.55 to +0.05 dB in ch0.
+The third attempt is built (ciegm/cells.py, circuits/intcap_ch1_bp.spice to intcap_ch2_lp.spice). When ch1's NMOS mirrors took twice ch0's segments as well (doc/notes/bank-offset.md), its units became 29.27 and 30.39 um and its resistor 33 segments (22 gave Q 1.518 and 32 gave 1.424). bank_ac at tt then gives ch1 308.20 Hz, Q 1.416, −0.04 dB and ch2 153.57 Hz, Q 1.413, −0.04 dB, ratios of 2.001 and 2.007 with ch0 counted once. At slow, 0 C, where ch0's centre gain is lowest (−0.55 dB), ch1 and ch2 give −0.53 and −0.40 dB.
