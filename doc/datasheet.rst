@@ -174,7 +174,7 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
      - extracted, ota_dc, output at VCM
    * - THD at 618 Hz, 400 mVpp out
      - 0.17
-     - 0.41, 0.19
+     - 0.42, 0.20
      - 0.60
      - %
      - extracted
@@ -302,7 +302,7 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
 
 The Gm linear range is measured by ota_dc with the OTA output held at VCM by the bench, so it is the range of the input stage alone. In the channel each output swings 0.2 V either side of VCM at 400 mVpp, down to about 0.3 V, where the NMOS output stacks set the limit. The THD rows cover that swinging output at VCM 0.45, 0.50 and 0.55 V, over mismatch and at both ends of the code. THD is highest at the top code at slow, 70 C, where the tails sit near the edge of saturation at 1.7 V (doc/notes/tuning-headroom.md).
 
-The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above, and the one at tt, 27 C comes from `signoff sim signoff/ciegm.toml channel_thd --corner tt --at temp=27 --samples 0` on the same views. The transistor runs read the extracted intcap as it is, and the model reads it with the top plates counted once, so the 618 Hz tone lies about 4 % further above f0 in the transistor runs.
+The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above, and the one at tt, 27 C comes from `signoff sim signoff/ciegm.toml channel_thd --corner tt --at temp=27 --samples 0` on the same views, made before the bench's schedule was shortened to 11 periods (benches/channel_thd.sp gives the comparison of the two). The transistor runs read the extracted intcap as it is, and the model reads it with the top plates counted once, so the 618 Hz tone lies about 4 % further above f0 in the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -317,15 +317,15 @@ The model's THD at 400 mVpp is compared below with the transistors' at each corn
      - 0.395 %
      - +29 %
    * - slow, 0 C
-     - 0.277 %
+     - 0.276 %
      - 0.300 %
      - +9 %
    * - fast, 70 C
-     - 0.289 %
+     - 0.292 %
      - 0.379 %
-     - +31 %
+     - +30 %
 
-The model's THD was within 1 to 6 % of the transistors' on the cells before the NMOS mirrors were resized, with the split of the mirror lag between the two diodes of an OTA (MIRROR_SPLIT in ciegm/model.py) fitted to tone runs of those cells (doc/notes/model-thd.md). The split was not refitted to the resized mirrors, and the model now reads up to 31 % high. No row bounds the model's THD. The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 10.86 mV, 3 sigma of the ota_f0 offset of the earlier cells (the resized ota_f0 gives 10.24 mV), in every combination of signs, and its worst THD at 400 mVpp is 0.44 % at tt, 0.34 % at slow and 0.43 % at fast. The model's centre frequency lies within 0.024 % and its Q within 0.1 % of the transistors' at every corner, and its noise within 2 % of channel_noise at slow, 0 C and fast, 70 C. At the nominal code the transistors' centre frequency moves by −19 % and +21 % over the corners, with temperature and with the capacitor corner. Section 6 gives what the trim holds.
+The model's THD was within 1 to 6 % of the transistors' on the cells before the NMOS mirrors were resized, with the split of the mirror lag between the two diodes of an OTA (MIRROR_SPLIT in ciegm/model.py) fitted to tone runs of those cells (doc/notes/model-thd.md). The split was not refitted to the resized mirrors, and the model now reads up to 30 % high. No row bounds the model's THD. The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 10.86 mV, 3 sigma of the ota_f0 offset of the earlier cells (the resized ota_f0 gives 10.24 mV), in every combination of signs, and its worst THD at 400 mVpp is 0.44 % at tt, 0.34 % at slow and 0.43 % at fast. The model's centre frequency lies within 0.024 % and its Q within 0.1 % of the transistors' at every corner, and its noise within 2 % of channel_noise at slow, 0 C and fast, 70 C. At the nominal code the transistors' centre frequency moves by −19 % and +21 % over the corners, with temperature and with the capacitor corner. Section 6 gives what the trim holds.
 
 
 4 Typical curves
@@ -515,11 +515,210 @@ The centre frequency follows the MIM capacitance and the Gm of the OTAs. At the 
 
 The codes span 3 to 28, which leaves three codes beyond each extreme for the spread of a channel. The steps grow with the code, and the largest seen is 2.99 % at slow, 70 C between codes 28 and 29. The code moves Q and the centre gain, because the phase advance of intcap's resistor grows with f0 while the mirror lag does not: at the top code at slow, 70 C Q is 1.327 and the centre gain −0.83 dB, and at the bottom code at fast, 0 C they are 1.494 and +0.26 dB, each inside 1.31 to 1.51 and ±1 dB. THD at 400 mVpp stays at or below 1.74 % at the top code and 0.30 % at the bottom code with VCM at 0.45 to 0.55 V. At slow, 70 C, 1.7 V and VCM 0.45 V f0 still rises by 5.45 % from 1.65 to 1.8 times the nominal tail current, with a centre gain of −0.89 dB at 1.8 times (channel_headroom), because the NMOS mirrors run at IC 2.3 (doc/notes/tuning-headroom.md). At fixed code 17, `make integration` finds that 151.1 nA of IREF brings f0 to 618 Hz at slow, 70 C and 77.6 nA at fast, 0 C (doc/integration.md, section 7). The tuning loop itself, a replica biquad or a reference tone that sets the code, is not part of this IP.
 
-The lower channels of a filter bank (218.5 to 437.5 Hz and 109.3 to 218.8 Hz) are planned to reuse the biquad with the same capacitors and to take a half and a quarter of the tail current from a shared bias bank, with twice and four times the series segments in the tails, input pair and diffusors, so that their inversion coefficient and linear range stay, and with the mirrors at their present sizes. These channels are not built, and no figure has been run for them.
+The channel is ch0 of a bank of three, whose lower channels (218.5 to 437.5 Hz and 109.3 to 218.8 Hz) share its bias bank and trim code. Section 8 gives the bank.
 
 7 Limits
 ========
 
 Every locked row of the specification is met at every corner in the runs of section 3, including both stretch rows (Gm within 10 % over 600 mVpp, worst 668.4 mVpp at slow, 0 C, and the model dynamic range of at least 55 dB, worst 66.9 dB at fast). The three rows at tt that depend on C read the extracted capacitors with the MIM top plates counted twice and are met 1 % inside their lower limits (593.3 Hz against 587.1 Hz), and with the plates counted once they give 616.6, 436.4 and 870.9 Hz. The project's own rows of THD with VCM 50 mV off its nominal, over 10 mismatch samples and at both ends of the code, the trim rows, the headroom rows and the supply current at the top code are met. The own row of supply rejection (at least 40 dB) is missed, at 24.5 dB, and stands in signoff/pending, which CI prints on every run.
 
-The following are outside this IP as built: the lower channels of section 6, the tuning loop, and a supply rejection of 40 dB.
+The following are outside this IP as built: the layout of the lower channels of section 8, the tuning loop, and a supply rejection of 40 dB.
+
+8 Bank of three channels
+========================
+
+The channel is ch0 of a bank of three channels an octave apart (circuits/bank.spice): ch0 at 618 Hz, ch1 at 309 Hz and ch2 at 154.5 Hz. They share IN, VCM, IREF, the trim code and one bias bank, and each drives its own output (OUT0, OUT1, OUT2) into 1 pF through ch0's buffer. The tails, input pairs and diffusors of ch1 and ch2 have 2 and 4 times ch0's series segments at the same width on the same VBP, so they carry 1/2 and 1/4 of ch0's current at the same inversion coefficient, and one code scales every channel alike. Their NMOS mirrors have twice ch0's segments, for the offset, and each has a capacitor of its own at BP and at LP, sized for the larger pins of its input devices, with a series resistor sized from its own mirror lag (ciegm/cells.py, doc/notes/bank-pin-capacitance.md, doc/notes/bank-offset.md). The lower channels are not drawn yet, so their figures are those of the schematics with estimated wire loads, beside ch0's extracted leaves.
+
+.. image:: curves/bank_response.png
+   :width: 80 %
+
+Figure 6 gives the gain from IN to each output at tt, 27 C and the nominal code (`make bank`, which `make curves` runs too, doc/bank.md). The same run gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 12 24
+
+   * - Channel
+     - f0 (Hz)
+     - Lower edge (Hz)
+     - Upper edge (Hz)
+     - Q
+     - Centre gain (dB)
+   * - ch0, extracted
+     - 593.28
+     - 419.13
+     - 839.75
+     - 1.410
+     - −0.27
+   * - ch1, schematic
+     - 308.20
+     - 217.99
+     - 435.69
+     - 1.416
+     - −0.04
+   * - ch2, schematic
+     - 153.57
+     - 108.57
+     - 217.22
+     - 1.413
+     - −0.04
+
+ch0's extracted intcap counts the MIM top plates twice, which puts its centre 4 % low (616.6 Hz counted once), and the lower channels' capacitors are schematics.
+
+The table below gives the worst figure of each own row of signoff/bank.toml over the corners, each at 0 and 70 C where the row asks for temperature, from the CI run of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 14 12 8
+
+   * - Row
+     - ch1 limit
+     - ch1
+     - ch2 limit
+     - ch2
+     - Unit
+   * - Centre frequency, tt
+     - 309 Hz within 5 %
+     - 308.20
+     - 154.5 Hz within 5 %
+     - 153.57
+     - Hz
+   * - Centre frequency, every corner, untuned
+     - 216.3 to 401.7
+     - 248.2 to 374.0
+     - 108.1 to 200.8
+     - 125.0 to 184.1
+     - Hz
+   * - Lower −3 dB edge, tt
+     - 207.6 to 229.4
+     - 218.0
+     - 103.8 to 114.8
+     - 108.6
+     - Hz
+   * - Upper −3 dB edge, tt
+     - 415.6 to 459.4
+     - 435.7
+     - 207.9 to 229.7
+     - 217.2
+     - Hz
+   * - Centre gain, every corner
+     - −1 to 1
+     - +0.54
+     - −1 to 1
+     - −0.40
+     - dB
+   * - THD at the centre, 400 mVpp out
+     - at most 2
+     - 0.82
+     - at most 2
+     - 0.96
+     - %
+   * - THD, VCM 0.45 and 0.55 V
+     - at most 2
+     - 0.82
+     - at most 2
+     - 1.00
+     - %
+   * - Output noise, 50 to 625 Hz and 25 to 312.5 Hz
+     - at most 400
+     - 119.4
+     - at most 400
+     - 125.0
+     - uVrms
+   * - ota offset, 3 sigma of 30 samples
+     - ±15
+     - 8.34
+     - ±15
+     - 11.59
+     - mV
+   * - ota_f0 offset, 3 sigma of 30 samples
+     - ±15
+     - 8.47
+     - ±15
+     - −10.93
+     - mV
+   * - Phase margin, least of both OTAs
+     - at least 60
+     - 88.1
+     - at least 60
+     - 88.2
+     - deg
+   * - Centre at ch0's tuned code
+     - ±3
+     - −0.82 to +1.26
+     - ±3
+     - −2.03 to +1.93
+     - %
+   * - Model centre frequency error, tt
+     - at most 3
+     - 0.33
+     - at most 3
+     - 0.61
+     - %
+
+With the code that the trim search picks for ch0 (benches/bank_trim.py, ch0's MIM top plates counted once), the centres of the three channels are as follows in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 6 16 16 16 9 9 16
+
+   * - Corner
+     - Code
+     - ch0 (Hz)
+     - ch1 (Hz)
+     - ch2 (Hz)
+     - ch0/ch1
+     - ch1/ch2
+     - Centre gains (dB)
+   * - fast, 0 C
+     - 3
+     - 614.56 (−0.56 %)
+     - 307.05 (−0.63 %)
+     - 152.27 (−1.44 %)
+     - 2.0015
+     - 2.0165
+     - +0.29, +0.82, +0.62
+   * - fast, 70 C
+     - 14
+     - 614.70 (−0.53 %)
+     - 306.47 (−0.82 %)
+     - 151.36 (−2.03 %)
+     - 2.0057
+     - 2.0248
+     - +0.17, +0.63, +0.43
+   * - slow, 0 C
+     - 21
+     - 620.68 (+0.43 %)
+     - 310.84 (+0.60 %)
+     - 156.36 (+1.21 %)
+     - 1.9968
+     - 1.9880
+     - −0.61, −0.70, −0.54
+   * - slow, 70 C
+     - 28
+     - 623.57 (+0.90 %)
+     - 312.90 (+1.26 %)
+     - 157.49 (+1.93 %)
+     - 1.9929
+     - 1.9868
+     - −0.70, −0.85, −0.69
+   * - tt, 0 C
+     - 13
+     - 616.94 (−0.17 %)
+     - 308.71 (−0.09 %)
+     - 154.07 (−0.28 %)
+     - 1.9984
+     - 2.0037
+     - −0.17, +0.03, +0.03
+   * - tt, 70 C
+     - 22
+     - 618.06 (+0.01 %)
+     - 308.70 (−0.10 %)
+     - 153.64 (−0.56 %)
+     - 2.0021
+     - 2.0092
+     - −0.28, −0.15, −0.14
+
+The three channels draw 0.835 uA together at tt, 1.8 V, the reference current excluded: ch0 0.458 uA, ch1 0.242 uA and ch2 0.135 uA, each with its buffer (bank_idd). At 618 Hz the three input OTAs load IN with 6.85 pF beside 0.72 nS (bank_ac). A tone at one channel's centre, set for 400 mVpp at that channel's output, reaches the other two outputs within 0.05 dB of what their own small-signal gain gives, and its own output 0.06 to 0.15 dB above its small-signal share (doc/bank.md, section 3, tt, 27 C).
+
+ch0's macro takes 0.249 mm². The lower channels are not drawn, and their area is estimated at about 0.34 and 0.45 mm² from the gate area of their OTAs (5 384 and 5 140 um² in ch1, 7 560 and 7 316 um² in ch2, from ciegm/cells.py) at the density of the drawn ota and ota_f0 (2 794 and 2 657 um² of gate in 25 815 and 27 415 um²), with intcap and the buffer at ch0's size and the 35 % that ch0's macro adds to its leaves. The bank would so take about 1.0 mm², more where the lower channels' longer series resistors do not fit under their capacitors.

@@ -1,12 +1,94 @@
 # ciegm
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and runs from a 1.7 to 1.9 V supply on SKY130 1.8 V devices and draws 0.46 uA at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 0.9 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
+ciegm is a bank of three nanowatt Gm-C band-pass channels, an octave apart, for an always-on acoustic front end on SKY130 1.8 V devices. ch0 centres at 618 Hz and passes 437 to 875 Hz, ch1 at 309 Hz (218.5 to 437.5 Hz) and ch2 at 154.5 Hz (109.3 to 218.8 Hz), each with unity gain at its centre. The three channels share IN, VCM, IREF, one bias bank and its five-bit trim code, run from a 1.7 to 1.9 V supply and draw 0.835 uA together at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The trim code scales every tail current of the bank from 0.67 to 1.67 times its nominal value, and the code that the search picks for ch0 puts every channel within 2.1 % of its centre at every corner and temperature. The analog ground VCM sits at 0.50 V.
+
+ch0 is the channel of the specification. It is drawn as one macro of 381.3 × 652.8 um (0.249 mm²) and signed off on its extraction against the locked rows (sections 2 to 5). ch1 and ch2 divide the reference current by the segment count of their tails and hold ch0's rows at their own frequencies as the project's own rows in signoff/bank.toml. They are not drawn yet, so they are simulated as schematics with estimated wire loads, beside ch0's extracted cells.
+
+## 1 The bank
+
+The bank subcircuit (circuits/bank.spice) is one bias bank and three biquads, each with its own output buffer.
+
+```
+ IREF ◄── bias (21 LSB base + 5-bit trim) ── VBP ──┬──────────────────┬──────────────────┐
+             ▲                                     │                  │                  │
+ trim0..trim4                                      ▼                  ▼                  ▼
+                              ch0: biquad           ch1: biquad_ch1    ch2: biquad_ch2
+ IN ──┬──────────────────────► ota, ota_f0         ota_ch1, ...       ota_ch2, ...
+      │                        tails 9/35 IREF     tails 1/2 of ch0   tails 1/4 of ch0
+      ├──────────────────────────────────────────► (309 Hz)           │
+      └─────────────────────────────────────────────────────────────► (154.5 Hz)
+ VCM ──► every biquad          │ BP0               │ BP1              │ BP2
+                               ▼                   ▼                  ▼
+                           [buffer] ──► OUT0    [buffer] ──► OUT1   [buffer] ──► OUT2   (1 pF each)
+```
+
+The one diode of the bias bank sets VBP for every tail. The tails, input pairs and diffusors of ch1 and ch2 have 2 and 4 times the series segments of ch0's at the same width, so from the same VBP they carry 1/2 and 1/4 of ch0's current at the same inversion coefficient, and their Gm, linear range and diffusor ratio follow ch0's. The trim code therefore scales all three channels alike. The output mirrors keep ch0's sizes, except ch2's NMOS mirrors, which take twice ch0's segments for the offset (doc/notes/bank-offset.md). The larger input devices add their gate capacitance at BP and LP, so each lower channel has a capacitor of its own at each node, with smaller MIM units than ch0's and smaller at BP, which carries two OTA inputs, than at LP, and a series res_high_po sized from its own mirror lag (doc/notes/bank-pin-capacitance.md). Every channel has ch0's output buffer.
+
+The table below gives the sizes that differ between the channels (ciegm/cells.py).
+
+| Item | ch0 | ch1 | ch2 |
+|------|-----|-----|-----|
+| Tail, input pair, diffusors | as drawn | 2 × the segments | 4 × the segments |
+| Tail current at the nominal code | 25.7 nA | 12.9 nA | 6.4 nA |
+| NMOS mirrors, PMOS mirrors | as drawn | as drawn | 2 × the NMOS segments, PMOS as drawn |
+| MIM at BP, at LP | 15 units of 30.58 um | 29.30 um, 30.42 um | 27.06 um, 29.43 um |
+| Series res_high_po (w 0.35, l 47 um) | 9 segments | 11 segments | 54 segments |
+
+The bank has the following ports.
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| IN   | input  | signal, riding on VCM, to all three channels |
+| VCM  | input  | analog ground of the preceding stage, 0.50 V (0.45 to 0.55 V) |
+| IREF | bias   | reference current sunk by the host, 100 nA; also the bias line VBP |
+| trim0 to trim4 | input | static trim code, trim0 the least significant bit, 1.8 V CMOS levels; nominal code 17 |
+| OUT0, OUT1, OUT2 | output | band-pass outputs of ch0, ch1 and ch2, each for a 1 pF load |
+| VDD  | supply | 1.7 to 1.9 V |
+| VSS  | supply | ground |
+
+The bank's rows come from one `signoff run signoff/bank.toml`, made by `.ci/run` on a clean clone, with ch0's five leaf cells extracted (capacitance only) and the lower channels' cells as schematics with estimated wire loads, at the corners of section 4, each at 0 and 70 C where the row asks for temperature, VCM 0.50 V and the nominal code 17. Each row is ch0's row with its frequencies scaled by 1/2 or 1/4, held where ch0's row is held. The table gives the worst value over those runs, and ch0's column the worst of the same row in signoff/ciegm.toml (section 4), with the extracted MIM top plates counted twice, which puts ch0's centre 4 % low at tt.
+
+| Row | Limit, ch0 / ch1 / ch2 | ch0 | ch1 | ch2 |
+|-----|------------------------|-----|-----|-----|
+| Centre frequency, tt | 618 / 309 / 154.5 Hz within 5 % | 593.3 Hz (616.6 Hz counted once) | 308.20 Hz | 153.57 Hz |
+| Centre frequency, every corner, untuned | within 30 % | 477.9 to 719.6 Hz | 248.2 to 374.0 Hz | 125.0 to 184.1 Hz |
+| Lower −3 dB edge, tt | 437 / 218.5 / 109.3 Hz within 5 % | 419.1 Hz | 218.0 Hz | 108.6 Hz |
+| Upper −3 dB edge, tt | 875 / 437.5 / 218.8 Hz within 5 % | 839.8 Hz | 435.7 Hz | 217.2 Hz |
+| Centre gain, every corner | −1 to 1 dB | −0.55 dB | +0.54 dB | −0.40 dB |
+| THD at the centre, 400 mVpp out | at most 2 % | 0.60 % | 0.82 % | 0.96 % |
+| Output level of the THD run | 392 to 408 mVpp | 399.21 mVpp | 401.66 mVpp | 401.61 mVpp |
+| THD with VCM at 0.45 and 0.55 V | at most 2 % | 0.65 % | 0.82 % | 1.00 % |
+| Output noise, 100 to 1250 / 50 to 625 / 25 to 312.5 Hz | at most 400 uVrms | 114.3 uVrms | 119.4 uVrms | 125.0 uVrms |
+| ota offset, 3 sigma of 30 samples | ±15 mV | −10.05 mV | 8.34 mV | 11.59 mV |
+| ota_f0 offset, 3 sigma of 30 samples | ±15 mV | 12.69 mV | 8.47 mV | −10.93 mV |
+| Phase margin of each OTA | at least 60 deg | 89.1 deg | 88.1 deg | 88.2 deg |
+| Centre at ch0's tuned code, every corner, 0 and 70 C | ±3 % of 618 / 309 / 154.5 Hz | −0.56 to +0.89 % | −0.82 to +1.26 % | −2.03 to +1.93 % |
+| Model centre frequency against the transistors | at most 3 % | 0.024 % (every corner) | 0.33 % (tt) | 0.61 % (tt) |
+
+Every row of signoff/bank.toml is met and it ends SIGNOFF PASS. The whole bank draws 0.835 uA at tt (at most 1.5 uA), of which ch1 alone takes 0.242 uA and ch2 0.135 uA, each with its own buffer (bank_idd, which runs each lower channel again alone on a supply of its own). At 618 Hz IN carries 6.85 pF beside 0.72 nS of the three channels' input OTAs (bank_ac). The planted fault of ch2's tails at ch1's division (tests/faults/ch2_tail_division.patch) is caught by ch2's centre frequency at tt.
+
+The bank's trim bench (benches/bank_trim.py) bisects the code for ch0 as the channel's own trim bench does, with ch0's MIM top plates counted once, and then runs the whole bank once at that code. The table gives each channel's centre at ch0's code in the same CI run, and the ratios of neighbouring centres.
+
+| Corner | Code | ch0 (Hz) | ch1 (Hz) | ch2 (Hz) | ch0/ch1 | ch1/ch2 | Centre gains (dB) |
+|--------|------|----------|----------|----------|---------|---------|-------------------|
+| fast, 0 C | 3 | 614.56 (−0.56 %) | 307.05 (−0.63 %) | 152.27 (−1.44 %) | 2.0015 | 2.0165 | +0.29, +0.82, +0.62 |
+| fast, 70 C | 14 | 614.70 (−0.53 %) | 306.47 (−0.82 %) | 151.36 (−2.03 %) | 2.0057 | 2.0248 | +0.17, +0.63, +0.43 |
+| slow, 0 C | 21 | 620.68 (+0.43 %) | 310.84 (+0.60 %) | 156.36 (+1.21 %) | 1.9968 | 1.9880 | −0.61, −0.70, −0.54 |
+| slow, 70 C | 28 | 623.57 (+0.90 %) | 312.90 (+1.26 %) | 157.49 (+1.93 %) | 1.9929 | 1.9868 | −0.70, −0.85, −0.69 |
+| tt, 0 C | 13 | 616.94 (−0.17 %) | 308.71 (−0.09 %) | 154.07 (−0.28 %) | 1.9984 | 2.0037 | −0.17, +0.03, +0.03 |
+| tt, 70 C | 22 | 618.06 (+0.01 %) | 308.70 (−0.10 %) | 153.64 (−0.56 %) | 2.0021 | 2.0092 | −0.28, −0.15, −0.14 |
+
+Over the corners and temperatures the ratio of ch0's centre to ch1's stays within 1.993 to 2.006 and that of ch1's to ch2's within 1.987 to 2.025 at the tuned code.
+
+The bank's configuration costs about 95 min of the CI run's CPU time, summed over the durations of its runs (its rows took 895 s and its fault 72 s of wall time on 8 cores), most of it the THD runs of the lower channels at every corner and VCM (31 min), the 30-sample offset runs (21 min), the trim search (14 min) and the AC runs of the whole bank (10 min). That is more than ch0's own configuration, and it takes the whole CI run over its budget (section 7). `make bank` runs the bank's response, its model at every corner and its crosstalk outside CI and records them in doc/bank.md.
+
+## 2 The channel ch0
+
+ch0, the channel of the specification, is a nanowatt Gm-C band-pass channel. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and runs from a 1.7 to 1.9 V supply on SKY130 1.8 V devices and draws 0.46 uA at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 0.9 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
 
 Every block is drawn. The channel is one macro of 381.3 × 652.8 um (0.249 mm²), printed by `python3 layout/channel.py`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 476.6 Hz (slow, 70 C) to 717.1 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 593.3 Hz, a band of 419.1 to 839.8 Hz and 0.458 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 616.6 Hz and the band 436.4 to 870.9 Hz. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
 
 ![The channel macro](doc/layout_channel.png)
-
-## 2 The channel ch0
 
 The channel is a two-integrator OTA-C biquad, a bias bank that divides the reference current by the trim code, and a PMOS source follower that drives the next stage.
 
@@ -174,11 +256,11 @@ make          # every bench at tt, then the results table
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and intcap_ch1_bp to intcap_ch2_lp) from the hand-written description in ciegm/cells.py, `python3 layout/core.py` draws the same cells and intcap into build/layout/, and `python3 layout/channel.py` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `signoff sim signoff/bank.toml bank_trim --corner CORNER --at temp=TEMP` does the same for the bank and prints every channel's centre at ch0's code, and the bank's other benches (bank_ac, bank_thd_ch1, bank_noise_ch2 and so on) run the same way. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and intcap_ch1_bp to intcap_ch2_lp) from the hand-written description in ciegm/cells.py, `python3 layout/core.py` draws the same cells and intcap into build/layout/, and `python3 layout/channel.py` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, `make bank` runs the bank's response, its model at every corner and its crosstalk and rewrites doc/bank.md and doc/curves/bank_response.png, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
 
 ## 7 Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all seven configurations; on a clean clone on this 8-core machine it took 16 min 9 s and 81 min 33 s of user time, the channel's rows 528 s and its faults 204 s of it, which on 2 cores comes to about 41 min if the work divides evenly (not run). It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for the six configurations of the drawn cells.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone on this 8-core machine the last run took 32 min 4 s and 165 min 37 s of user time, over the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 83 min if the work divides evenly (not run). The machine ran slower through the day: the THD runs of signoff/ciegm.toml, whose circuit did not change, summed to 1102 s in the first of four CI runs made while the bank was built, 1298 s in the third and 1390 s in this fourth one, although this one reads two periods fewer. The third run, on the same cells, took 26 min 16 s and 134 min 7 s. The bank's rows are the cause, and they are not yet cheap enough for the budget. It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for signoff/bank.toml and the six configurations of the drawn cells.
 
 ## 8 Files
 
