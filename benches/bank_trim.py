@@ -34,7 +34,8 @@ def main():
 
         tuned = trim.search(f0_of, TARGET_HZ["ch0"])
         runs.ngspice(directory, "bank", runs.bank_deck(header, cells, tuned.code))
-        figures = dict(zip(TARGET_HZ, runs.bank(directory / "bank_ac.txt")))
+        figures, ratios = runs.bank(directory / "bank_ac.txt")
+        figures = dict(zip(TARGET_HZ, figures))
     except (runs.RunError, trim.TrimError, OSError) as error:
         print(f"bank_trim: {error}", file=sys.stderr)
         return 1
@@ -47,8 +48,8 @@ def main():
         print(f"f0_{channel}_hz = {f0:.3f}")
         print(f"error_{channel}_pct = {100.0 * (f0 / target - 1.0):.3f}")
         print(f"peak_gain_{channel}_db = {figures[channel]['peak_gain_db']:.4f}")
-    print(f"ratio_ch0_ch1 = {figures['ch0']['f0_hz'] / figures['ch1']['f0_hz']:.4f}")
-    print(f"ratio_ch1_ch2 = {figures['ch1']['f0_hz'] / figures['ch2']['f0_hz']:.4f}")
+    print(f"ratio_ch0_ch1 = {ratios[0]:.4f}")
+    print(f"ratio_ch1_ch2 = {ratios[1]:.4f}")
     print(f"runs = {len(tuned.table) + 1}")
     print(f"mim_removed_ff = {removed * 1e15:.2f}")
     return 0

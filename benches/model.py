@@ -17,10 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ciegm import blocks, measure, mim, model  # noqa: E402
+from ciegm.cells import SCALE  # noqa: E402
 
 DECKS        = ["op", "dc", "swing", "ac", "passive", "noise", "tone", "channel"]
 SMALL_SIGNAL = ["op", "dc", "ac", "passive", "channel"]
-SCALE        = {"ch0": 1, "ch1": 2, "ch2": 4}
 TONE_HZ      = 618.0
 TONE_PERIODS = 4
 THD_VPP      = 0.4

@@ -10,6 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ciegm import measure
+from ciegm.cells import SCALE
 from ciegm.model import SILENT, Buffer, Channel, ModelError, Node, Ota, Spectrum, Swing
 
 # Mirror lag and pin admittances are averaged over this band about f0, well
@@ -256,7 +257,7 @@ def channel(directory, temperature, code=NOMINAL_CODE, scale=1, small_signal=Fal
     plain conductances from the AC run.
     """
     directory = Path(directory)
-    if scale not in (1, 2, 4):
+    if scale not in SCALE.values():
         raise ModelError(f"segment factor {scale!r} is none of the bank's")
     tail = tail_sum(code) / scale
     op = read_figures(directory / "op.log", ["vos_ota_mv", "vos_ota_f0_mv", "shift_buffer_mv"])

@@ -415,16 +415,21 @@ def bank(f, outputs):
     return figures, ratios
 
 
-def _bank(args):
-    data = read_columns(args.file)
-    if data.shape[1] < 4 or data.shape[1] % 2:
-        raise MeasurementError(f"{args.file}: {data.shape[1]} columns, expected frequency and "
+def bank_record(data, source):
+    """bank() of a record of frequency and magnitude pairs, one pair an
+    output, which must share one frequency axis."""
+    if data.ndim != 2 or data.shape[1] < 4 or data.shape[1] % 2:
+        raise MeasurementError(f"{source}: {data.shape[-1]} columns, expected frequency and "
                                "magnitude pairs for two or more outputs")
     for column in range(2, data.shape[1], 2):
         if not np.array_equal(data[:, 0], data[:, column]):
-            raise MeasurementError(f"{args.file}: the outputs have different frequency axes")
+            raise MeasurementError(f"{source}: the outputs have different frequency axes")
+    return bank(data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)])
+
+
+def _bank(args):
     # The ratios are left to the trim bench, which counts ch0's MIM top plates once.
-    figures, _ = bank(data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)])
+    figures, _ = bank_record(read_columns(args.file), args.file)
     for channel, result in enumerate(figures):
         print(f"f0_ch{channel}_hz = {result['f0_hz']:.3f}")
         print(f"peak_gain_ch{channel}_db = {result['peak_gain_db']:.4f}")

@@ -11,8 +11,6 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from ciegm import measure, mim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,12 +96,9 @@ def bandpass(path):
 
 
 def bank(path):
-    """Figures of every channel of a bank_ac record, ch0 first."""
+    """Figures of every channel of a bank_ac record, ch0 first, and the ratios
+    of neighbouring centres."""
     try:
-        data = measure.read_columns(path, ncols=6)
-        if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
-            raise measure.MeasurementError("the outputs have different frequency axes")
-        figures, _ = measure.bank(data[:, 0], [data[:, 1], data[:, 3], data[:, 5]])
-        return figures
+        return measure.bank_record(measure.read_columns(path, ncols=6), path)
     except measure.MeasurementError as error:
-        raise RunError(f"{path}: {error}") from None
+        raise RunError(str(error)) from None

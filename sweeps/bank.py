@@ -21,7 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # The script is run by its path, so ciegm is found from the project's root.
 sys.path.insert(0, str(ROOT))
 
-from ciegm.measure import MeasurementError, bank, deviation_db, read_columns, thd  # noqa: E402
+from ciegm.blocks import read_figures  # noqa: E402
+from ciegm.measure import MeasurementError, bank_record, deviation_db, read_columns, thd  # noqa: E402
+from ciegm.model import ModelError  # noqa: E402
 from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, load_toml, \
     load_with_includes  # noqa: E402
 from ciegm.sweep import check_output as sweep_check  # noqa: E402
@@ -96,26 +98,12 @@ def folders(run):
     return found
 
 
-def printed(path):
-    """Every "name = number" line of a log."""
-    if not path.is_file():
-        raise BankError(f"{path}: no such file")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip().isidentifier():
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise BankError(f"{path}: {line.strip()!r} is not a number") from None
-    return figures
-
-
-def needed(figures, names, source):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BankError(f"{source}: no {', '.join(missing)}")
-    return {name: figures[name] for name in names}
+def figures_of(path, names):
+    """The "name = number" lines of a log, every name required."""
+    try:
+        return read_figures(path, names)
+    except ModelError as error:
+        raise BankError(str(error)) from None
 
 
 def columns(path, count):
@@ -130,10 +118,10 @@ def read_response(folder):
     data = columns(path, 6)
     outputs = [data[:, 1], data[:, 3], data[:, 5]]
     try:
-        figures, _ = bank(data[:, 0], outputs)
+        figures, _ = bank_record(data, path)
     except MeasurementError as error:
-        raise BankError(f"{path}: {error}") from None
-    load = needed(printed(folder / "run.log"), ["in_cap_pf", "in_conductance_ns"], folder / "run.log")
+        raise BankError(str(error)) from None
+    load = figures_of(folder / "run.log", ["in_cap_pf", "in_conductance_ns"])
     return {"f": data[:, 0], "mag": outputs, "figures": dict(zip(CHANNELS, figures)), "load": load}
 
 
@@ -141,13 +129,12 @@ def read_model(folder):
     names = [f"{kind}_{channel}{unit}" for channel in MODELLED
              for kind, unit in (("f0_model", "_hz"), ("f0_channel", "_hz"), ("f0_error", "_pct"),
                                 ("q_model", ""), ("q_channel", ""))]
-    return needed(printed(folder / "command.log"), names, folder / "command.log")
+    return figures_of(folder / "command.log", names)
 
 
 def read_crosstalk(folder):
     """Level at every output and its departure from the output's own gain."""
-    figures = needed(printed(folder / "run.log"), ["gain_ch0", "gain_ch1", "gain_ch2", "tone_mvpp"],
-                     folder / "run.log")
+    figures = figures_of(folder / "run.log", ["gain_ch0", "gain_ch1", "gain_ch2", "tone_mvpp"])
     tone = float(folder.name.rsplit("_tone_", 1)[-1])
     path = folder / "bank_crosstalk.txt"
     data = columns(path, 6)

@@ -74,13 +74,15 @@ def test_crosstalk_without_a_gain_fails(tmp_path):
         bank.read_crosstalk(folder)
 
 
-def test_garbled_figure_fails(tmp_path):
+@pytest.mark.parametrize("value, message", [("4O0", "not a number"),
+                                            ("four hundred", "tone_mvpp")])
+def test_garbled_figure_fails(tmp_path, value, message):
     path = tmp_path / "run.log"
-    path.write_text("gain_ch0 = 0.9\ntone_mvpp = four hundred\n")
-    with pytest.raises(bank.BankError, match="not a number"):
-        bank.printed(path)
+    path.write_text(f"gain_ch0 = 0.9\ntone_mvpp = {value}\n")
+    with pytest.raises(bank.BankError, match=message):
+        bank.figures_of(path, ["gain_ch0", "tone_mvpp"])
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(bank.BankError, match="no such file"):
-        bank.printed(tmp_path / "run.log")
+        bank.figures_of(tmp_path / "run.log", ["gain_ch0"])

@@ -51,8 +51,9 @@ def write_bank(path, shift=1.0, columns=6):
 
 
 def test_bank_record_gives_each_channel_in_order(tmp_path):
-    figures = runs.bank(write_bank(tmp_path / "bank_ac.txt"))
+    figures, ratios = runs.bank(write_bank(tmp_path / "bank_ac.txt"))
     assert [result["f0_hz"] for result in figures] == pytest.approx([618.0, 309.0, 154.5], rel=0.002)
+    assert ratios == pytest.approx([2.0, 2.0], rel=0.003)
 
 
 @pytest.mark.parametrize("shift, columns", [(1.01, 6), (1.0, 4)])
