@@ -19,7 +19,8 @@ all: benches
 
 NETLISTS := circuits/ota.spice circuits/ota_f0.spice circuits/bias.spice circuits/buffer.spice \
             circuits/ota_ch1.spice circuits/ota_f0_ch1.spice circuits/ota_ch2.spice \
-            circuits/ota_f0_ch2.spice
+            circuits/ota_f0_ch2.spice circuits/intcap_ch1_bp.spice circuits/intcap_ch1_lp.spice \
+            circuits/intcap_ch2_bp.spice circuits/intcap_ch2_lp.spice
 CELLS    := build/layout/ota.gds build/layout/ota_f0.gds build/layout/bias.gds \
             build/layout/buffer.gds build/layout/intcap.gds
 LAYOUTS  := $(CELLS) build/layout/channel.gds

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from ciegm.cells import CELLS
-from ciegm.netlists import netlist
+from ciegm.cells import CELLS, INTCAPS
+from ciegm.netlists import intcap, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -44,6 +44,9 @@ def test_committed_netlists_match_their_description():
     for name, cell in CELLS.items():
         committed = (ROOT / "circuits" / f"{name}.spice").read_text()
         assert committed == netlist(name, cell), f"{name}.spice: run python3 -m ciegm.netlists"
+    for name, cap in INTCAPS.items():
+        committed = (ROOT / "circuits" / f"{name}.spice").read_text()
+        assert committed == intcap(name, cap), f"{name}.spice: run python3 -m ciegm.netlists"
 
 
 def test_suffixed_junction_is_refused(tmp_path):

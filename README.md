@@ -1,6 +1,6 @@
 # ciegm
 
-ciegm is a bank of three nanowatt Gm-C band-pass channels, an octave apart, for an always-on acoustic front end on SKY130 1.8 V devices. ch0 centres at 618 Hz and passes 437 to 875 Hz, ch1 at 309 Hz (218.5 to 437.5 Hz) and ch2 at 154.5 Hz (109.3 to 218.8 Hz), each with unity gain at its centre. The three channels share IN, VCM, IREF, one bias bank and its five-bit trim code, run from a 1.7 to 1.9 V supply and draw 0.835 uA together at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The trim code scales every tail current of the bank from 0.67 to 1.67 times its nominal value, and the code that the search picks for ch0 puts every channel within 2.1 % of its centre at every corner and temperature. The analog ground VCM sits at 0.50 V.
+ciegm is a bank of three nanowatt Gm-C band-pass channels, an octave apart, for an always-on acoustic front end on SKY130 1.8 V devices. ch0 centres at 618 Hz and passes 437 to 875 Hz, ch1 at 309 Hz (218.5 to 437.5 Hz) and ch2 at 154.5 Hz (109.3 to 218.8 Hz), each with unity gain at its centre. The three channels share IN, VCM, IREF, one bias bank and its five-bit trim code, run from a 1.7 to 1.9 V supply and draw 0.835 uA together at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The trim code scales every tail current of the bank from 0.67 to 1.67 times its nominal value, and the code that the search picks for ch0 puts every channel within 2.1 % of its centre at every corner and temperature (section 1, from the CI run, with ch0's cells extracted and the lower channels' as schematics). The analog ground VCM sits at 0.50 V.
 
 ch0 is the channel of the specification. It is drawn as one macro of 381.3 × 652.8 um (0.249 mm²) and signed off on its extraction against the locked rows (sections 2 to 5). ch1 and ch2 divide the reference current by the segment count of their tails and hold ch0's rows at their own frequencies as the project's own rows in signoff/bank.toml. They are not drawn yet, so they are simulated as schematics with estimated wire loads, beside ch0's extracted cells.
 
