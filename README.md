@@ -260,7 +260,7 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 
 ## 7 Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone on this 8-core machine the last run took 32 min 4 s and 165 min 37 s of user time, over the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 83 min if the work divides evenly (not run). The machine ran slower through the day: the THD runs of signoff/ciegm.toml, whose circuit did not change, summed to 1102 s in the first of four CI runs made while the bank was built, 1298 s in the third and 1390 s in this fourth one, although this one reads two periods fewer. The third run, on the same cells, took 26 min 16 s and 134 min 7 s. The bank's rows are the cause, and they are not yet cheap enough for the budget. It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for signoff/bank.toml and the six configurations of the drawn cells.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone on this 8-core machine the last run took 32 min 4 s and 165 min 37 s of user time, over the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 83 min if the work divides evenly (not run). The machine ran slower through the day: the THD runs of signoff/ciegm.toml, whose circuit did not change, summed to 1102 s in the first of four CI runs made while the bank was built, 1298 s in the third and 1390 s in this fourth one, although this one reads two periods fewer. The third run, on the same cells, took 26 min 16 s and 134 min 7 s. A fifth run, after the review of the change and with the same figures, took 32 min 41 s and 171 min 47 s and ended the same way. The bank's rows are the cause, and they are not yet cheap enough for the budget (doc/notes/bank-ci-cost.md). It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for signoff/bank.toml and the six configurations of the drawn cells.
 
 ## 8 Files
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-With signoff/bank.toml in `make check`, `.ci/run` on a clean clone took 26 min 16 s and 134 min 7 s of user time, and in the next run, on the same cells, 32 min 4 s and 165 min 37 s, against 30 minutes and two hours. The bank's runs summed to about 95 min in the second of these: the lower channels' THD runs at every corner and VCM 31 min, the 30-sample offset runs 21 min, the trim search 14 min and the AC runs of the whole bank 10 min.
+With signoff/bank.toml in `make check`, `.ci/run` on a clean clone took 26 min 16 s and 134 min 7 s of user time, in the next run, on the same cells, 32 min 4 s and 165 min 37 s, and in a fifth 32 min 41 s and 171 min 47 s, against 30 minutes and two hours. The bank's runs summed to about 95 min in the second of these: the lower channels' THD runs at every corner and VCM 31 min, the 30-sample offset runs 21 min, the trim search 14 min and the AC runs of the whole bank 10 min.
 
 ## Cause
 
