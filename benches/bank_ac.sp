@@ -25,6 +25,8 @@
 .include $ROOT/circuits/biquad_ch2.spice
 .include $ROOT/circuits/bank.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_bank.sp
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -16,6 +16,8 @@
 .include $ROOT/circuits/biquad_ch1.spice
 .include $ROOT/circuits/channel_ch1.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_channel_ch1.sp
 
 * supply and reference
 vdd vdd 0 {vdd}

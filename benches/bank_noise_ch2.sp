@@ -16,6 +16,8 @@
 .include $ROOT/circuits/biquad_ch2.spice
 .include $ROOT/circuits/channel_ch2.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_channel_ch2.sp
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -17,6 +17,8 @@
 .include $ROOT/circuits/intcap_ch1_bp.spice
 .include $ROOT/circuits/intcap_ch1_lp.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_bias.sp
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -29,11 +31,15 @@ rsc vcm_src vcm 10k
 
 * followers, each loaded by its integrating capacitor and the next input
 xota1 vcm out1 out1 iref vdd 0 ota_ch1
+.nodeset v(xota1.s1)={guess_source} v(xota1.s2)={guess_source} v(xota1.da)={guess_diode} v(xota1.db)={guess_diode} v(xota1.c)={guess_mirror_ch1} v(out1)={vcm}
 xnext1 out1 vcm nc1 iref vdd 0 ota_ch1
+.nodeset v(xnext1.s1)={guess_source} v(xnext1.s2)={guess_source} v(xnext1.da)={guess_diode} v(xnext1.db)={guess_diode} v(xnext1.c)={guess_mirror_ch1} v(nc1)={vcm}
 xint1 out1 0 intcap_ch1_bp
 
 xf01 vcm outf1 outf1 iref vdd 0 ota_f0_ch1
+.nodeset v(xf01.s1)={guess_source} v(xf01.s2)={guess_source} v(xf01.da)={guess_diode} v(xf01.db)={guess_diode} v(xf01.c)={guess_mirror_ch1} v(outf1)={vcm}
 xnextf1 outf1 vcm ncf1 iref vdd 0 ota_f0_ch1
+.nodeset v(xnextf1.s1)={guess_source} v(xnextf1.s2)={guess_source} v(xnextf1.da)={guess_diode} v(xnextf1.db)={guess_diode} v(xnextf1.c)={guess_mirror_ch1} v(ncf1)={vcm}
 xintf1 outf1 0 intcap_ch1_lp
 
 

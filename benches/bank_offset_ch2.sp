@@ -17,6 +17,8 @@
 .include $ROOT/circuits/intcap_ch2_bp.spice
 .include $ROOT/circuits/intcap_ch2_lp.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_bias.sp
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -31,11 +33,15 @@ rsc vcm_src vcm 10k
 
 
 xota2 vcm out2 out2 iref vdd 0 ota_ch2
+.nodeset v(xota2.s1)={guess_source} v(xota2.s2)={guess_source} v(xota2.da)={guess_diode} v(xota2.db)={guess_diode} v(xota2.c)={guess_mirror_ch2} v(out2)={vcm}
 xnext2 out2 vcm nc2 iref vdd 0 ota_ch2
+.nodeset v(xnext2.s1)={guess_source} v(xnext2.s2)={guess_source} v(xnext2.da)={guess_diode} v(xnext2.db)={guess_diode} v(xnext2.c)={guess_mirror_ch2} v(nc2)={vcm}
 xint2 out2 0 intcap_ch2_bp
 
 xf02 vcm outf2 outf2 iref vdd 0 ota_f0_ch2
+.nodeset v(xf02.s1)={guess_source} v(xf02.s2)={guess_source} v(xf02.da)={guess_diode} v(xf02.db)={guess_diode} v(xf02.c)={guess_mirror_ch2} v(outf2)={vcm}
 xnextf2 outf2 vcm ncf2 iref vdd 0 ota_f0_ch2
+.nodeset v(xnextf2.s1)={guess_source} v(xnextf2.s2)={guess_source} v(xnextf2.da)={guess_diode} v(xnextf2.db)={guess_diode} v(xnextf2.c)={guess_mirror_ch2} v(ncf2)={vcm}
 xintf2 outf2 0 intcap_ch2_lp
 
 .control

@@ -1,6 +1,6 @@
 * bank_thd_ch1: distortion of ch1 at 309 Hz and 400 mVpp output
 * ==============================================================================
-* bank_thd_ch1.sp    Tone set for 400 mVpp at OUT, then 6 periods
+* bank_thd_ch1.sp    Tone set for 400 mVpp at OUT, then 7 periods
 * ==============================================================================
 
 * KLU solves the same matrices as the default solver, about a quarter faster
@@ -16,6 +16,8 @@
 .include $ROOT/circuits/biquad_ch1.spice
 .include $ROOT/circuits/channel_ch1.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_channel_ch1.sp
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -34,26 +36,34 @@ cload out 0 1p
 .save v(out)
 
 .control
-* As in channel_thd, with every time scaled to the period of 309 Hz: one
-* large-signal pass sets the tone from the swing of periods 4 and 5, and the
-* run resumes for the 3 periods that measure.thd reads. The first pass
-* starts from the nominal tone of 400 mVpp, as the centre gain is within
-* 1 dB, in place of channel_thd's AC run, which cost a second operating
-* point (on ch2 at tt, in the 21-period schedule that channel_thd names,
-* 0.3692 % and 400.38 mVpp against 0.3775 % and 399.60 mVpp with it, at 89 %
-* of the time).
-* The step is held to 20 us, 162 points a period as in channel_thd, which
-* gives the reason.
-set tone = 0.2
-stop when time = 16.182m
-tran 8u 35.6m 0 20u
-meas tran swing pp v(out) from=9.708m to=16.182m
+* As in channel_thd, with every time scaled to the period of 309 Hz: the AC
+* gain sets the first tone, one large-signal pass corrects it from the
+* fundamental over the fourth period, and a second run from the operating
+* point settles for 4 periods before the 3 that measure.thd reads. The step
+* is held to 20 us, 162 points a period as in channel_thd.
+
+* small-signal gain at 309 Hz sets the first tone for 400 mVpp out
+ac lin 3 304.1 313.9
+meas ac gain find vm(out) at=309
+let amplitude = 0.2/gain
+set tone = $&amplitude
+alter @vsig[sin] = [ 0 $tone 309 ]
+
+* large-signal pass
+tran 8u 12.945m 0 20u
+let in_phase = v(out)*sin(2*pi*309*time)
+let quadrature = v(out)*cos(2*pi*309*time)
+meas tran sine_part integ in_phase from=9.7087m to=12.945m
+meas tran cosine_part integ quadrature from=9.7087m to=12.945m
+let swing = 4*309*sqrt(sine_part^2 + cosine_part^2)
 let amplitude = $tone*0.4/swing
 let tone_mvpp = 2e3*amplitude
 echo "tone_mvpp = $&tone_mvpp"
 set tone = $&amplitude
 alter @vsig[sin] = [ 0 $tone 309 ]
-resume
+
+* measured run
+tran 8u 22.6537m 0 20u
 wrdata bank_thd_ch1.txt v(out)
 .endc
 .end

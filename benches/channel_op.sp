@@ -15,6 +15,8 @@
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_channel.sp
 
 * supply, reference and analog ground rise together from 0 V
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})

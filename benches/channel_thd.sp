@@ -1,6 +1,6 @@
 * channel_thd: distortion at 618 Hz and 400 mVpp output
 * ==============================================================================
-* channel_thd.sp    Tone set for 400 mVpp at OUT, then 6 periods
+* channel_thd.sp    Tone set for 400 mVpp at OUT, then 7 periods
 * ==============================================================================
 
 * KLU solves the same matrices as the default solver, about a quarter faster
@@ -15,6 +15,8 @@
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_channel.sp
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -33,42 +35,39 @@ cload out 0 1p
 .save v(out)
 
 .control
-* small-signal gain at 618 Hz sets the tone for 400 mVpp out
+* small-signal gain at 618 Hz sets the first tone for 400 mVpp out
 ac lin 3 608 628
 meas ac gain find vm(out) at=618
 let amplitude = 0.2/gain
 set tone = $&amplitude
 alter @vsig[sin] = [ 0 $tone 618 ]
 
-* One large-signal pass corrects the tone for Gm compression. The run
-* starts from the operating point, and the band-pass settles with
-* tau = 2Q/w0 = 0.72 ms, so the swing is read over periods 4 and 5 (11 tau
-* in). The run then stops, takes the corrected tone and resumes, in place of
-* a second run from the operating point. The correction moves the output by
-* a few per cent, which has decayed to 1e-3 of itself after the 3 periods
-* (6.8 tau) before the 3 periods that measure.thd reads, 18 tau from the
-* start. The step is held to 10 us, 162 points a period.
-* This schedule of 11 periods replaced one of 21 at 5 us (swing over periods
-* 7 and 8, ten periods read). On the 34 records of that schedule in a CI run
-* the swing over periods 4 and 5 lay within 0.13 % of that over 7 and 8, and
-* THD over five periods within 0.05 % of that over ten. On the records of a
-* CI run at five periods, three gave THD within 0.06 % of five here and
-* within 0.29 % in the bank's lower channels. Run whole at fast and
-* slow, it gave 0.6039 against 0.5981 % at fast, 0 C and 1.7369 against
-* 1.7376 % at the top code at slow, 70 C and VCM 0.55 V, and every other
-* figure within 1 %, at about half the CPU time. The figure scatters by about
-* 2 % with the step (on ch2 of the bank at tt, 0.3752, 0.3701, 0.3775 and
-* 0.3682 % at the equivalents of 2.5, 5, 10 and 20 us), so no finer step
-* was kept.
-stop when time = 8.091m
-tran 4u 17.8m 0 10u
-meas tran swing pp v(out) from=4.854m to=8.091m
+* One large-signal pass corrects the tone for Gm compression. It starts
+* from the operating point, and the band-pass settles with tau = 2Q/w0 =
+* 0.73 ms, 0.45 of a period, so the fundamental is read over the fourth
+* period, 6.7 tau in, where the start has decayed to 1.3e-3 of itself. The
+* fundamental, not the peak-to-peak swing, is what out_mvpp reports.
+tran 4u 6.4725m 0 10u
+let in_phase = v(out)*sin(2*pi*618*time)
+let quadrature = v(out)*cos(2*pi*618*time)
+meas tran sine_part integ in_phase from=4.8544m to=6.4725m
+meas tran cosine_part integ quadrature from=4.8544m to=6.4725m
+let swing = 4*618*sqrt(sine_part^2 + cosine_part^2)
 let amplitude = $tone*0.4/swing
 let tone_mvpp = 2e3*amplitude
 echo "tone_mvpp = $&tone_mvpp"
 set tone = $&amplitude
 alter @vsig[sin] = [ 0 $tone 618 ]
-resume
+
+* The measured run starts again from the operating point at the corrected
+* tone, and measure.thd reads its last 3 periods after 4 (8.9 tau, 1.4e-4).
+* A resume of the first run after the alter, as this deck once did, failed
+* with 'Timestep too small' at tt, 0 C on ch2 once the operating point was
+* solved from first guesses. The step is held to 10 us, 162 points a
+* period: the figure scatters by about 2 % with the step (on ch2 of the
+* bank at tt, 0.3752, 0.3701, 0.3775 and 0.3682 % at the equivalents of
+* 2.5, 5, 10 and 20 us), so no finer step was kept.
+tran 4u 11.3269m 0 10u
 wrdata channel_thd.txt v(out)
 .endc
 .end

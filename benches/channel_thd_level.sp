@@ -16,6 +16,8 @@
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_channel.sp
 
 * target level, carried into the control section
 .csparam level_vpp={out_mvpp/1000}

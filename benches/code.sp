@@ -5,11 +5,17 @@
 * the 1 kOhm of the host's driver. Every deck that holds the bias bank
 * includes it after its own .param code line.
 
-vtrim0 trim0_src 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vtrim1 trim1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vtrim2 trim2_src 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vtrim3 trim3_src 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vtrim4 trim4_src 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+.param bit0={floor(code/1) - 2*floor(code/2)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)}
+.param bit4={floor(code/16) - 2*floor(code/32)}
+
+vtrim0 trim0_src 0 {vdd*bit0}
+vtrim1 trim1_src 0 {vdd*bit1}
+vtrim2 trim2_src 0 {vdd*bit2}
+vtrim3 trim3_src 0 {vdd*bit3}
+vtrim4 trim4_src 0 {vdd*bit4}
 rtrim0 trim0_src trim0 1k
 rtrim1 trim1_src trim1 1k
 rtrim2 trim2_src trim2 1k

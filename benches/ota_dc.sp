@@ -17,6 +17,8 @@
 .include $ROOT/circuits/ota.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_bias.sp
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -32,6 +34,7 @@ rsn vcm_src inn 10k
 
 * device under test, output held at VCM
 xdut inp inn out iref vdd 0 ota
+.nodeset v(xdut.s1)={guess_source} v(xdut.s2)={guess_source} v(xdut.da)={guess_diode} v(xdut.db)={guess_diode} v(xdut.c)={guess_mirror_ch0} v(out)={vcm}
 vhold out vcm_src 0
 
 .control

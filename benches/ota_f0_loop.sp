@@ -11,6 +11,8 @@
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/intcap.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_bias.sp
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -23,6 +25,7 @@ rsc vcm_src vcm 10k
 
 * follower: the inductor closes the loop at DC only, the capacitor injects
 xdut vcm inn out iref vdd 0 ota_f0
+.nodeset v(xdut.s1)={guess_source} v(xdut.s2)={guess_source} v(xdut.da)={guess_diode} v(xdut.db)={guess_diode} v(xdut.c)={guess_mirror_ch0} v(out)={vcm}
 lbreak out inn 1e9
 cinject inn ac_src 1
 vac ac_src 0 dc 0 ac 1
@@ -30,6 +33,7 @@ vac ac_src 0 dc 0 ac 1
 * load as at LP: the integrating capacitor and the inverting input of the next ota_f0
 xint out 0 intcap
 xnext vcm out nc_next iref vdd 0 ota_f0
+.nodeset v(xnext.s1)={guess_source} v(xnext.s2)={guess_source} v(xnext.da)={guess_diode} v(xnext.db)={guess_diode} v(xnext.c)={guess_mirror_ch0} v(nc_next)={vcm}
 
 .control
 ac dec 50 10 1meg

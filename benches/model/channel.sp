@@ -12,6 +12,8 @@
 .include $ROOT/circuits/biquad.spice
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/code.sp
+.include $ROOT/benches/guess.sp
+.include $ROOT/benches/guess_channel.sp
 
 * supply and reference
 vdd vdd 0 {vdd}

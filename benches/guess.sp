@@ -1,0 +1,21 @@
+* ==============================================================================
+* guess.sp    First guesses for the operating point
+* ==============================================================================
+* From 0 V, Newton misses the operating point of the OTAs' series stacks and
+* dynamic gmin stepping takes about 5000 iterations. From first guesses at
+* each OTA's sources (s1, s2), diodes (da, db) and PMOS diode (c), the bias
+* bank's switch nodes and the buffer's output it converges in about 20, to
+* the same tolerances, and a guess that is too far only brings the gmin
+* stepping back. The guesses hold within about 40 mV at every corner of the
+* specification, with the supply standing in for the process: slow at 1.7 V,
+* fast at 1.9 V. c is VDD less the VSG of the PMOS diode, which carries a
+* half and a quarter of ch0's current in ch1 and ch2. A switch node is at VDD
+* for a 0 bit and at VSS for a 1.
+
+.param guess_source={vcm + 0.8 - 0.53*(vdd - 1.8)}
+.param guess_diode={vcm + 0.04}
+.param guess_mirror_ch0={0.48 + 1.2*(vdd - 1.8)}
+.param guess_mirror_ch1={guess_mirror_ch0 + 0.12}
+.param guess_mirror_ch2={guess_mirror_ch0 + 0.2}
+.param guess_bias={0.55 + 1.1*(vdd - 1.8)}
+.param guess_buffer={vcm + 0.28 - 0.87*(vdd - 1.8)}
