@@ -174,13 +174,13 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
      - extracted, ota_dc, output at VCM
    * - THD at 618 Hz, 400 mVpp out
      - 0.17
-     - 0.42, 0.20
+     - 0.42, 0.19
      - 0.60
      - %
      - extracted
    * - THD at 400 mVpp out, VCM 0.45 and 0.55 V
-     - 0.11
-     - 0.15 to 0.41
+     - 0.12
+     - 0.15 to 0.42
      - 0.65
      - %
      - extracted
@@ -192,13 +192,13 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
      - extracted, fast 0 C
    * - THD at 400 mVpp out, top code 31, VCM 0.45, 0.50, 0.55 V
      -
-     - 1.15, 1.49, 1.74
+     - 1.14, 1.49, 1.74
      -
      - %
      - extracted, slow 70 C
    * - THD at 400 mVpp out, bottom code 0, VCM 0.45, 0.50, 0.55 V
      -
-     - 0.29, 0.29, 0.30
+     - 0.29, 0.30, 0.30
      -
      - %
      - extracted, fast 0 C
@@ -302,7 +302,7 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
 
 The Gm linear range is measured by ota_dc with the OTA output held at VCM by the bench, so it is the range of the input stage alone. In the channel each output swings 0.2 V either side of VCM at 400 mVpp, down to about 0.3 V, where the NMOS output stacks set the limit. The THD rows cover that swinging output at VCM 0.45, 0.50 and 0.55 V, over mismatch and at both ends of the code. THD is highest at the top code at slow, 70 C, where the tails sit near the edge of saturation at 1.7 V (doc/notes/tuning-headroom.md).
 
-The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above, and the one at tt, 27 C comes from `signoff sim signoff/ciegm.toml channel_thd --corner tt --at temp=27 --samples 0` on the same views, made before the bench's schedule was shortened to 11 periods (benches/channel_thd.sp gives the comparison of the two). The transistor runs read the extracted intcap as it is, and the model reads it with the top plates counted once, so the 618 Hz tone lies about 4 % further above f0 in the transistor runs.
+The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above, and the one at tt, 27 C comes from `signoff sim signoff/ciegm.toml channel_thd --corner tt --at temp=27 --samples 0` on the same views, made before the bench's schedule was shortened to 11 periods and then split into a correcting pass and a measured run from the operating point (doc/notes/bank-ci-cost.md compares the schedules). The transistor runs read the extracted intcap as it is, and the model reads it with the top plates counted once, so the 618 Hz tone lies about 4 % further above f0 in the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -317,13 +317,13 @@ The model's THD at 400 mVpp is compared below with the transistors' at each corn
      - 0.395 %
      - +29 %
    * - slow, 0 C
-     - 0.276 %
+     - 0.277 %
      - 0.300 %
-     - +9 %
+     - +8 %
    * - fast, 70 C
-     - 0.292 %
+     - 0.293 %
      - 0.379 %
-     - +30 %
+     - +29 %
 
 The model's THD was within 1 to 6 % of the transistors' on the cells before the NMOS mirrors were resized, with the split of the mirror lag between the two diodes of an OTA (MIRROR_SPLIT in ciegm/model.py) fitted to tone runs of those cells (doc/notes/model-thd.md). The split was not refitted to the resized mirrors, and the model now reads up to 30 % high. No row bounds the model's THD. The model solves the channel once more with the two loop OTAs (xlp and xfb) moved by plus and minus 10.86 mV, 3 sigma of the ota_f0 offset of the earlier cells (the resized ota_f0 gives 10.24 mV), in every combination of signs, and its worst THD at 400 mVpp is 0.44 % at tt, 0.34 % at slow and 0.43 % at fast. The model's centre frequency lies within 0.024 % and its Q within 0.1 % of the transistors' at every corner, and its noise within 2 % of channel_noise at slow, 0 C and fast, 70 C. At the nominal code the transistors' centre frequency moves by −19 % and +21 % over the corners, with temperature and with the capacitor corner. Section 6 gives what the trim holds.
 
@@ -581,7 +581,7 @@ The table below gives the worst figure of each own row of signoff/bank.toml over
      - 309 Hz within 5 %
      - 308.20
      - 154.5 Hz within 5 %
-     - 153.57
+     - 153.56
      - Hz
    * - Centre frequency, every corner, untuned
      - 216.3 to 401.7
@@ -593,13 +593,13 @@ The table below gives the worst figure of each own row of signoff/bank.toml over
      - 207.6 to 229.4
      - 218.0
      - 103.8 to 114.8
-     - 108.6
+     - 108.5
      - Hz
    * - Upper −3 dB edge, tt
      - 415.6 to 459.4
      - 435.7
      - 207.9 to 229.7
-     - 217.2
+     - 217.3
      - Hz
    * - Centre gain, every corner
      - −1 to 1
@@ -653,7 +653,7 @@ The table below gives the worst figure of each own row of signoff/bank.toml over
      - at most 3
      - 0.33
      - at most 3
-     - 0.61
+     - 0.62
      - %
 
 With the code that the trim search picks for ch0 (benches/bank_trim.py, ch0's MIM top plates counted once), the centres of the three channels are as follows in the same CI run.

@@ -214,11 +214,11 @@ The plan's scaling of the lower channels, as the review of the plan for tuning h
    * - Halving the parallel units and doubling the series segments divides W/L by 4 while the current halves, so every inversion coefficient doubles, Gm falls to about 0.38 of ch0's and the lower channels lose their headroom at slow, 70 C. Halving the width is not possible, because the diffusors and mirrors would fall below the kit's minimum.
      - high
      - The tails, input pair and diffusors take 2 and 4 times ch0's segments at the same width, on the same VBP, so they carry 1/2 and 1/4 of the current at ch0's IC, K and linear range (ciegm/cells.py). The trim code scales all three channels alike.
-     - Own rows f0_typical_ch1 and _ch2 (308.20 and 153.57 Hz at tt), f0_corners, band edges and peak_gain of both channels, and trim_error_ch1 and _ch2 at every corner, 0 and 70 C (−0.82 to +1.26 and −2.03 to +1.93 %). The planted fault of ch2's tails at ch1's division is caught by f0_typical_ch2.
+     - Own rows f0_typical_ch1 and _ch2 (308.20 and 153.56 Hz at tt), f0_corners, band edges and peak_gain of both channels, and trim_error_ch1 and _ch2 at every corner, 0 and 70 C (−0.82 to +1.26 and −2.03 to +1.93 %). The planted fault of ch2's tails at ch1's division is caught by f0_typical_ch2.
    * - Mirrors scaled by segments would put their poles 4 and 16 times lower while f0 falls 2 and 4 times. With ch0's mirrors the lag at f0 falls instead, to 0.74 and 0.53 of ch0's 0.062 rad (model bench at tt: 23.5 and 33.7 us against 15.96 us), close to the plan's 0.76 and 0.58 by EKV.
      - high
      - Each channel's series res_high_po is sized from its own lag on its own bank_ac at tt. Once the NMOS mirrors took twice the segments for the offset (below), the lag rose to 51.5 and 78.3 us, 0.100 and 0.076 rad at f0, and the resistors to 33 and 54 segments of 47 um against ch0's 9.
-     - Band edges of both channels at tt (218.0 to 435.7 Hz and 108.6 to 217.2 Hz) and peak_gain of both at every corner, 0 and 70 C (+0.54 and −0.40 dB worst).
+     - Band edges of both channels at tt (218.0 to 435.7 Hz and 108.5 to 217.3 Hz) and peak_gain of both at every corner, 0 and 70 C (+0.54 and −0.40 dB worst).
    * - The plan kept ch0's capacitors, but the lower channels' input pairs and diffusors put 2 and 4 times the gate capacitance on BP and LP: 4.07 and 7.96 pF at BP against ch0's 2.06 pF. ch1 centred at 293.8 Hz and ch2 at 134.9 Hz, 8 % under its row, and with equal capacitors the pins at BP, twice those at LP, cost ch2 0.57 dB of centre gain.
      - high
      - Each lower channel has a capacitor of its own at each node, with smaller MIM units than ch0's and smaller at BP than at LP, so both nodes carry about ch0's capacitance (doc/notes/bank-pin-capacitance.md).
@@ -230,6 +230,6 @@ The plan's scaling of the lower channels, as the review of the plan for tuning h
    * - The model's dc and swing decks, which sweep each OTA to ±0.8 V, stop converging on the lower channels' OTAs beyond 0.72 V (ch1) and 0.61 V (ch2).
      - low
      - The lower channels take a small-signal model from their own block runs, swept over ±0.5 V (doc/notes/bank-dc-sweep.md).
-     - Own rows model_f0_error_ch1 and _ch2 at tt in CI (0.33 and 0.61 %), and `make bank` at every corner (doc/bank.md).
+     - Own rows model_f0_error_ch1 and _ch2 at tt in CI (0.33 and 0.62 %), and `make bank` at every corner (doc/bank.md).
 
 Every row of signoff/bank.toml is met. The lower channels are not drawn yet, and their estimated wire loads are those of ch0's drawn cells.

@@ -50,20 +50,20 @@ The bank's rows come from one `signoff run signoff/bank.toml`, made by `.ci/run`
 
 | Row | Limit, ch0 / ch1 / ch2 | ch0 | ch1 | ch2 |
 |-----|------------------------|-----|-----|-----|
-| Centre frequency, tt | 618 / 309 / 154.5 Hz within 5 % | 593.3 Hz (616.6 Hz counted once) | 308.20 Hz | 153.57 Hz |
+| Centre frequency, tt | 618 / 309 / 154.5 Hz within 5 % | 593.3 Hz (616.6 Hz counted once) | 308.20 Hz | 153.56 Hz |
 | Centre frequency, every corner, untuned | within 30 % | 477.9 to 719.6 Hz | 248.2 to 374.0 Hz | 125.0 to 184.1 Hz |
-| Lower −3 dB edge, tt | 437 / 218.5 / 109.3 Hz within 5 % | 419.1 Hz | 218.0 Hz | 108.6 Hz |
-| Upper −3 dB edge, tt | 875 / 437.5 / 218.8 Hz within 5 % | 839.8 Hz | 435.7 Hz | 217.2 Hz |
+| Lower −3 dB edge, tt | 437 / 218.5 / 109.3 Hz within 5 % | 419.1 Hz | 218.0 Hz | 108.5 Hz |
+| Upper −3 dB edge, tt | 875 / 437.5 / 218.8 Hz within 5 % | 839.8 Hz | 435.7 Hz | 217.3 Hz |
 | Centre gain, every corner | −1 to 1 dB | −0.55 dB | +0.54 dB | −0.40 dB |
 | THD at the centre, 400 mVpp out | at most 2 % | 0.60 % | 0.82 % | 0.96 % |
-| Output level of the THD run | 392 to 408 mVpp | 399.21 mVpp | 401.66 mVpp | 401.61 mVpp |
+| Output level of the THD run | 392 to 408 mVpp | 399.41 mVpp | 399.44 mVpp | 399.32 mVpp |
 | THD with VCM at 0.45 and 0.55 V | at most 2 % | 0.65 % | 0.82 % | 1.00 % |
 | Output noise, 100 to 1250 / 50 to 625 / 25 to 312.5 Hz | at most 400 uVrms | 114.3 uVrms | 119.4 uVrms | 125.0 uVrms |
 | ota offset, 3 sigma of 30 samples | ±15 mV | −10.05 mV | 8.34 mV | 11.59 mV |
 | ota_f0 offset, 3 sigma of 30 samples | ±15 mV | 12.69 mV | 8.47 mV | −10.93 mV |
 | Phase margin of each OTA | at least 60 deg | 89.1 deg | 88.1 deg | 88.2 deg |
 | Centre at ch0's tuned code, every corner, 0 and 70 C | ±3 % of 618 / 309 / 154.5 Hz | −0.56 to +0.89 % | −0.82 to +1.26 % | −2.03 to +1.93 % |
-| Model centre frequency against the transistors | at most 3 % | 0.024 % (every corner) | 0.33 % (tt) | 0.61 % (tt) |
+| Model centre frequency against the transistors | at most 3 % | 0.024 % (every corner) | 0.33 % (tt) | 0.62 % (tt) |
 
 Every row of signoff/bank.toml is met and it ends SIGNOFF PASS. The whole bank draws 0.835 uA at tt (at most 1.5 uA), of which ch1 alone takes 0.242 uA and ch2 0.135 uA, each with its own buffer (bank_idd, which runs each lower channel again alone on a supply of its own). At 618 Hz IN carries 6.85 pF beside 0.72 nS of the three channels' input OTAs (bank_ac). The planted fault of ch2's tails at ch1's division (tests/faults/ch2_tail_division.patch) is caught by ch2's centre frequency at tt.
 
@@ -80,7 +80,7 @@ The bank's trim bench (benches/bank_trim.py) bisects the code for ch0 as the cha
 
 Over the corners and temperatures the ratio of ch0's centre to ch1's stays within 1.993 to 2.006 and that of ch1's to ch2's within 1.987 to 2.025 at the tuned code.
 
-The bank's configuration costs about 95 min of the CI run's CPU time, summed over the durations of its runs (its rows took 895 s and its fault 72 s of wall time on 8 cores), most of it the THD runs of the lower channels at every corner and VCM (31 min), the 30-sample offset runs (21 min), the trim search (14 min) and the AC runs of the whole bank (10 min). That is more than ch0's own configuration, and it takes the whole CI run over its budget (section 7). `make bank` runs the bank's response, its model at every corner and its crosstalk outside CI and records them in doc/bank.md.
+The bank's configuration costs about 31 min of the CI run's CPU time, summed over the durations of its runs (its rows took 279 s and its fault 20 s of wall time on 8 cores), most of it the THD runs of the lower channels at every corner and VCM (18 min), the trim search (4 min), the AC runs of the whole bank (3 min) and the 30-sample offset runs (3 min). Every deck starts its operating point from first guesses (benches/guess.sp), without which ngspice fell back to gmin stepping on every run and the bank cost about 95 min (doc/notes/bank-ci-cost.md). `make bank` runs the bank's response, its model at every corner and its crosstalk outside CI and records them in doc/bank.md.
 
 ## 2 The channel ch0
 
@@ -156,7 +156,7 @@ The project holds its margins with rows of its own in the same configuration. Th
 | Centre frequency, MIM top plates counted once | 587.1 to 648.9 Hz | 616.6 Hz | tt | met |
 | Lower −3 dB edge, MIM top plates counted once | 415.2 to 458.9 Hz | 436.4 Hz | tt | met |
 | Upper −3 dB edge, MIM top plates counted once | 831.3 to 918.8 Hz | 870.9 Hz | tt | met |
-| Output level of the THD run | 392 to 408 mVpp | 399.21 mVpp | slow, 70 C | met |
+| Output level of the THD run | 392 to 408 mVpp | 399.41 mVpp | slow, 0 C | met |
 | THD with VCM at 0.45 and 0.55 V, every corner and temperature | at most 2 % | 0.65 % | slow, 0 C, 0.55 V | met |
 | THD in each of 10 mismatch samples | at most 2 % | 0.69 % | fast, 0 C | met |
 | Model centre frequency | 587.1 to 648.9 Hz | 616.6 Hz | tt | met |
@@ -260,7 +260,7 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 
 ## 7 Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone on this 8-core machine the last run took 32 min 4 s and 165 min 37 s of user time, over the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 83 min if the work divides evenly (not run). The machine ran slower through the day: the THD runs of signoff/ciegm.toml, whose circuit did not change, summed to 1102 s in the first of four CI runs made while the bank was built, 1298 s in the third and 1390 s in this fourth one, although this one reads two periods fewer. The third run, on the same cells, took 26 min 16 s and 134 min 7 s. A fifth run, after the review of the change and with the same figures, took 32 min 41 s and 171 min 47 s and ended the same way. The bank's rows are the cause, and they are not yet cheap enough for the budget (doc/notes/bank-ci-cost.md). It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for signoff/bank.toml and the six configurations of the drawn cells.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone on this 8-core machine the last run took 16 min 17 s and 71 min 29 s of user time, within the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 36 min if the work divides evenly (not run). signoff/ciegm.toml took 270 s for its rows and 176 s for its faults, signoff/bank.toml 279 s and 20 s. The last run before the first guesses of benches/guess.sp and the THD benches' present schedule took 32 min 41 s and 171 min 47 s, over the budget, on a day when the machine's speed varied by about a quarter (doc/notes/bank-ci-cost.md). It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for signoff/bank.toml and the six configurations of the drawn cells.
 
 ## 8 Files
 
@@ -270,7 +270,7 @@ The repository is laid out as follows.
 |------|----------|
 | circuits/ | one SPICE subcircuit a block. Typed out by `python3 -m ciegm.netlists` from ciegm/cells.py: ota, ota_f0, bias, buffer and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and their capacitors intcap_ch1_bp, intcap_ch1_lp, intcap_ch2_bp and intcap_ch2_lp. Hand-written: intcap, biquad, channel, the lower channels' biquad_ch1, biquad_ch2, channel_ch1 and channel_ch2, bank, and macro.spice, the schematic of the drawn macro, which includes ch0's blocks |
 | layout/ | core.py, the klayout.db script of the drawn leaf cells; channel.py, the placement and wiring of the macro; picture.py, the layout pictures |
-| benches/ | ngspice decks, one a bench, those of the bank named bank_*; code.sp drives the trim code; model.py and benches/model/ make the model bench of every channel; trim.py, bank_trim.py and channel_ac_shielded.py are command benches |
+| benches/ | ngspice decks, one a bench, those of the bank named bank_*; code.sp drives the trim code; guess.sp and the guess_*.sp files beside it give the operating point its first guesses (tests/test_guesses.py holds them to nodes of their decks); model.py and benches/model/ make the model bench of every channel; trim.py, bank_trim.py and channel_ac_shielded.py are command benches |
 | ciegm/cells.py, ciegm/netlists.py | the hand-written description of the transistor cells, which layout/core.py draws too, and the script that types it out |
 | ciegm/sizing.py | EKV sizing of the linearized OTA and its offset budget |
 | ciegm/measure.py | linear range, THD, gain, band-pass, bank, settling, supply-rejection and crosstalk measurements used by the benches |

@@ -10,13 +10,13 @@ Every run of a lower channel simulates OTAs with 2 and 4 times ch0's series segm
 
 ## Attempts
 
-1. The THD benches of every channel were cut from 21 periods at 324 points a period to 11 at 162, reading 3 periods. The figures stay within 1 % of the former schedule (benches/channel_thd.sp). Kept.
+1. The THD benches of every channel were cut from 21 periods at 324 points a period (swing over periods 7 and 8, ten periods read) to 11 at 162, with the swing over periods 4 and 5 and a resume for the 3 periods read. On the 34 records of the former schedule in a CI run, the swing over periods 4 and 5 lay within 0.13 % of that over 7 and 8, and THD over five periods within 0.05 % of that over ten. Run whole at fast and slow, the new schedule gave 0.6039 against 0.5981 % at fast, 0 C and 1.7369 against 1.7376 % at the top code at slow, 70 C and VCM 0.55 V, and every other figure within 1 %, at about half the CPU time. Kept, and changed again in attempt 6.
 2. `gminsteps=0`, straight to source stepping, found the same operating point 3.7 times faster in bank_offset, but source stepping failed on ch2's THD deck at fast, 0 C, and after 630 s. Dropped.
 3. `.nodeset` first guesses at each OTA's inner nodes converged at once in a single deck, but the offset bench still took gmin stepping and one THD run of ch2 failed at its resume. Dropped.
 4. Coarser THD steps (81 points a period) took longer, not shorter. Dropped.
 5. First guesses for every deck (benches/guess.sp and the files it serves). Newton needs guesses at each OTA's sources, diodes and PMOS diode, the bias bank's switch nodes and the buffer's output together; any one group alone left it in gmin stepping, and the stack nodes inside the series devices need none. The OTA guesses must land within about 40 mV: a fixed 1.3 V at the sources and 0.6 V at the PMOS diode failed on ch0 at slow, 0 C (1.388 and 0.322 V there), so the guesses follow the supply, which stands in for the process at the specification's corners, and the PMOS diode's guess rises by 0.12 and 0.2 V in ch1 and ch2, whose diodes carry less current. On the THD decks of all three channels at all six corners and temperatures, Newton then converges in 19 to 53 iterations, and the operating point agrees with gmin stepping's within 0.6 mV at every node (the largest on a node between two switches that are off). A guess that misses only brings gmin stepping back. Kept.
 6. With the guesses, the resume of the THD run after the tone's alter failed with 'Timestep too small' on ch2 at tt, 0 C. The measured pass is now a second run from the operating point, which costs under a second, with 4 periods to settle instead of 3 after the correction, and the correction takes the fundamental over the fourth period in place of the peak-to-peak swing over the fourth and fifth, so that it aims at the level that the row reads. At slow and fast on each channel (30 runs), THD stays within 1.2 % of the former schedule, the output level within 0.6 % of 400 mVpp, and 2.9 % on the one run with the lowest THD (0.1124 against 0.1157 % on ch0 at slow, 70 C and VCM 0.45 V), within the 2 % scatter with the step that channel_thd records. Kept.
 
-## Open
+## Result
 
-The budget is to be shown by the next clean-clone CI run.
+With attempts 5 and 6, `.ci/run` on a clean clone took 16 min 17 s and 71 min 29 s of user time, every configuration ending as before (signoff/ciegm.toml SIGNOFF OPEN with the supply rejection alone pending, signoff/bank.toml and the six drawn-cell configurations SIGNOFF PASS). The bank's runs summed to about 31 min: THD 18 min, the trim search 4 min, the AC runs of the bank 3 min and the offset samples 3 min. The worst figure of every row is that of the run before to the digits that the README gives, except the output levels of the THD runs, now 399.3 to 400.4 mVpp against 399.2 to 401.8 mVpp, and ch2's centre and band edges at tt, 0.01 to 0.05 Hz apart. The model's dc and swing decks, which start an OTA from a large input, still took gmin stepping for their operating point at slow, because the guesses are those of a balanced input.
