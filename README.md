@@ -80,7 +80,7 @@ The bank's trim bench (benches/bank_trim.py) bisects the code for ch0 as the cha
 
 Over the corners and temperatures the ratio of ch0's centre to ch1's stays within 1.993 to 2.006 and that of ch1's to ch2's within 1.987 to 2.025 at the tuned code.
 
-The bank's configuration costs about 31 min of the CI run's CPU time, summed over the durations of its runs (its rows took 279 s and its fault 20 s of wall time on 8 cores), most of it the THD runs of the lower channels at every corner and VCM (18 min), the trim search (4 min), the AC runs of the whole bank (3 min) and the 30-sample offset runs (3 min). Every deck starts its operating point from first guesses (benches/guess.sp), without which ngspice fell back to gmin stepping on every run and the bank cost about 95 min (doc/notes/bank-ci-cost.md). `make bank` runs the bank's response, its model at every corner and its crosstalk outside CI and records them in doc/bank.md.
+The bank's configuration costs about 31 min of the CI run's CPU time, summed over the durations of its runs (its rows took 279 s and its fault 20 s of wall time on 8 cores), most of it the THD runs of the lower channels at every corner and VCM (18 min), the trim search (4 min), the AC runs of the whole bank (3 min) and the 30-sample offset runs (3 min). The decks solve their operating points from first guesses (benches/guess.sp). Without them ngspice fell back to gmin stepping on every run, and the bank cost about 95 min (doc/notes/bank-ci-cost.md). `make bank` runs the bank's response, its model at every corner and its crosstalk outside CI and records them in doc/bank.md.
 
 ## 2 The channel ch0
 
