@@ -6,8 +6,9 @@
 * each OTA's sources (s1, s2), diodes (da, db) and PMOS diode (c), the bias
 * bank's switch nodes and the buffer's output it converges in about 20, to
 * the same tolerances, and a guess that is too far only brings the gmin
-* stepping back. The guesses hold within about 40 mV at every corner of the
-* specification, with the supply standing in for the process: slow at 1.7 V,
+* stepping back. Newton needs the sources and c closest: their guesses lie
+* within 60 mV of the solution at every corner of the specification (45 mV
+* on ch0), with the supply standing in for the process, slow at 1.7 V and
 * fast at 1.9 V. c is VDD less the VSG of the PMOS diode, which carries a
 * half and a quarter of ch0's current in ch1 and ch2. A switch node is at VDD
 * for a 0 bit and at VSS for a 1.
