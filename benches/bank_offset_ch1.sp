@@ -42,8 +42,6 @@ xnextf1 outf1 vcm ncf1 iref vdd 0 ota_f0_ch1
 .nodeset v(xnextf1.s1)={guess_source} v(xnextf1.s2)={guess_source} v(xnextf1.da)={guess_diode} v(xnextf1.db)={guess_diode} v(xnextf1.c)={guess_mirror_ch1} v(ncf1)={vcm}
 xintf1 outf1 0 intcap_ch1_lp
 
-
-
 .control
 op
 let vos_ota_ch1_mv = (v(out1) - v(vcm))*1e3

@@ -30,8 +30,6 @@ vcm vcm_src 0 {vcm}
 rsc vcm_src vcm 10k
 
 * followers, each loaded by its integrating capacitor and the next input
-
-
 xota2 vcm out2 out2 iref vdd 0 ota_ch2
 .nodeset v(xota2.s1)={guess_source} v(xota2.s2)={guess_source} v(xota2.da)={guess_diode} v(xota2.db)={guess_diode} v(xota2.c)={guess_mirror_ch2} v(out2)={vcm}
 xnext2 out2 vcm nc2 iref vdd 0 ota_ch2

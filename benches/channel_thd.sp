@@ -52,8 +52,8 @@ let in_phase = v(out)*sin(2*pi*618*time)
 let quadrature = v(out)*cos(2*pi*618*time)
 meas tran sine_part integ in_phase from=4.8544m to=6.4725m
 meas tran cosine_part integ quadrature from=4.8544m to=6.4725m
-let swing = 4*618*sqrt(sine_part^2 + cosine_part^2)
-let amplitude = $tone*0.4/swing
+let fundamental_vpp = 4*618*sqrt(sine_part^2 + cosine_part^2)
+let amplitude = $tone*0.4/fundamental_vpp
 let tone_mvpp = 2e3*amplitude
 echo "tone_mvpp = $&tone_mvpp"
 set tone = $&amplitude

@@ -22,21 +22,28 @@ SUBCKT   = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", re.MULTILINE | 
 NODESET  = re.compile(r"v\(([^)]+)\)\s*=")
 
 
+def elements(lines):
+    """Nodes and instances of element lines, an instance's cell being its last
+    word before the parameters."""
+    nodes, instances = set(), {}
+    for line in lines:
+        if not line or line[0] in "*.+":
+            continue
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].lower().startswith("x"):
+            instances[words[0]] = words[-1]
+            nodes.update(words[1:-1])
+        else:
+            nodes.update(words[1:3])
+    return nodes, instances
+
+
 def subcircuits(text):
-    """Each subcircuit's nodes and instances, from its ports and element lines."""
+    """Each subcircuit's nodes, its ports among them, and instances."""
     found = {}
     for name, ports, body in SUBCKT.findall(text):
-        nodes, instances = set(ports.split()), {}
-        for line in body.splitlines():
-            if not line or line[0] in "*.+":
-                continue
-            words = line.split()
-            if words[0].lower().startswith("x"):
-                instances[words[0]] = words[-1]
-                nodes.update(words[1:-1])
-            else:
-                nodes.update(word for word in words[1:3])
-        found[name] = (nodes, instances)
+        nodes, instances = elements(body.splitlines())
+        found[name] = (nodes | set(ports.split()), instances)
     return found
 
 
@@ -44,17 +51,7 @@ def top_level(text):
     """Nodes and instances of the deck outside its subcircuits and control block."""
     text = SUBCKT.sub("", text)
     text = re.sub(r"^\.control.*?^\.endc", "", text, flags=re.MULTILINE | re.DOTALL)
-    nodes, instances = set(), {}
-    for line in text.splitlines():
-        if not line or line[0] in "*.+":
-            continue
-        words = line.split()
-        if words[0].lower().startswith("x"):
-            instances[words[0]] = words[-1]
-            nodes.update(words[1:-1])
-        else:
-            nodes.update(words[1:3])
-    return nodes, instances
+    return elements(text.splitlines())
 
 
 def resolve(path, nodes, instances, cells):

@@ -14,8 +14,8 @@ Every run of a lower channel simulates OTAs with 2 and 4 times ch0's series segm
 2. `gminsteps=0`, straight to source stepping, found the same operating point 3.7 times faster in bank_offset, but source stepping failed on ch2's THD deck at fast, 0 C, and after 630 s. Dropped.
 3. `.nodeset` first guesses at each OTA's inner nodes converged at once in a single deck, but the offset bench still took gmin stepping and one THD run of ch2 failed at its resume. Dropped.
 4. Coarser THD steps (81 points a period) took longer, not shorter. Dropped.
-5. First guesses for the decks that solve an operating point (benches/guess.sp and the files beside it). Newton needs guesses at each OTA's sources, diodes, PMOS diode and output and at the bias bank's switch nodes together: in ch2's offset deck, the bias bank's nodes alone, the OTAs' nodes alone, or the bias bank with only the OTAs' sources, diodes or outputs left it in gmin stepping, and the stack nodes inside the series devices need no guess. The guesses at the sources and the PMOS diode must land close. With every other node at its solution, 1.32 to 1.40 V held Newton for a source at 1.352 V, and 0.45 to 0.55 V for a PMOS diode at 0.39 V, and a fixed 1.3 V at the sources and 0.6 V at the PMOS diode failed on ch0 at slow, 0 C (1.388 and 0.322 V there). The guesses therefore follow the supply, which stands in for the process at the specification's corners, and the PMOS diode's guess rises by 0.12 and 0.2 V in ch1 and ch2, whose diodes carry less current. On the THD decks of all three channels at all six corners and temperatures, Newton then converges in 19 to 53 iterations. On ch2 at three corners the operating point agreed with gmin stepping's within 0.53 mV at every node, the largest at the buffer's output, within ngspice's relative tolerance of 1e-3. A guess that misses only brings gmin stepping back. Kept.
-6. With the guesses, the resume of the THD run after the tone's alter failed with 'Timestep too small' on ch2 at tt, 0 C. The measured pass is now a second run from the operating point, which costs under a second, with 4 periods to settle instead of 3 after the correction, and the correction takes the fundamental over the fourth period in place of the peak-to-peak swing over the fourth and fifth, so that it aims at the level that the row reads. At slow and fast on each channel (30 runs), THD stays within 1.2 % of the former schedule, the output level within 0.6 % of 400 mVpp, and 2.9 % on the one run with the lowest THD (0.1124 against 0.1157 % on ch0 at slow, 70 C and VCM 0.45 V), within the 2 % scatter with the step that channel_thd records. Kept.
+5. First guesses for the decks that solve an operating point (benches/guess.sp and the files beside it). Newton needs guesses at each OTA's sources, diodes, PMOS diode and output and at the bias bank's switch nodes together: in ch2's offset deck, the bias bank's nodes alone, the OTAs' nodes alone, or the bias bank with only the OTAs' sources, diodes or outputs left it in gmin stepping, and the stack nodes inside the series devices need no guess. The guesses at the sources and the PMOS diode must land close. With every other node at its solution, 1.32 to 1.40 V held Newton for a source at 1.352 V, and 0.45 to 0.55 V for a PMOS diode at 0.39 V, and a fixed 1.3 V at the sources and 0.6 V at the PMOS diode failed on ch0 at slow, 0 C (1.388 and 0.322 V there). The guesses therefore follow the supply, which stands in for the process at the specification's corners, and the PMOS diode's guess rises by 0.12 and 0.2 V in ch1 and ch2, whose diodes carry less current. On the operating points of the THD decks of all three channels at all six corners and temperatures (the decks of the CI run before, run by hand in ngspice with the guesses added, ch0 extracted and the lower channels as schematics), Newton then converges in 19 to 53 iterations. On ch2 at three corners the operating point agreed with gmin stepping's within 0.53 mV at every node, the largest at the buffer's output, within ngspice's relative tolerance of 1e-3. A guess that misses only brings gmin stepping back. Kept.
+6. With the guesses, the resume of the THD run after the tone's alter failed with 'Timestep too small' on ch2 at tt, 0 C. The same deck ran through when it resumed without the alter, or with an alter to the same amplitude, and without the guesses; the cause inside ngspice was not found. The measured pass is now a second run from the operating point, which costs under a second, with 4 periods to settle instead of 3 after the correction, and the correction takes the fundamental over the fourth period in place of the peak-to-peak swing over the fourth and fifth, so that it aims at the level that the row reads. In `signoff sim` of channel_thd at slow, bank_thd_ch1 at fast and bank_thd_ch2 at slow (24 runs, ch0 extracted, the lower channels as schematics), THD stays within 1.2 % of the former schedule on 20 of the 21 runs that the CI run before recorded, and moves by 2.9 % on the one with the lowest THD (0.1124 against 0.1157 % on ch0 at slow, 70 C and VCM 0.45 V), about the 2 % scatter with the step that channel_thd records. The output level lies within 0.2 % of 400 mVpp. Kept.
 
 ## Result
 
