@@ -260,7 +260,7 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 
 ## 7 Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone on this 8-core machine the last run took 16 min 17 s and 71 min 29 s of user time, within the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 36 min if the work divides evenly (not run). signoff/ciegm.toml took 270 s for its rows and 176 s for its faults, signoff/bank.toml 279 s and 20 s. The last run before the first guesses of benches/guess.sp and the THD benches' present schedule took 32 min 41 s and 171 min 47 s, over the budget, on a day when the machine's speed varied by about a quarter (doc/notes/bank-ci-cost.md). It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for signoff/bank.toml and the six configurations of the drawn cells.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone on this 8-core machine the last run took 16 min 17 s and 71 min 29 s of user time, within the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 36 min if the work divides evenly (not run). signoff/ciegm.toml took 270 s for its rows and 176 s for its faults, signoff/bank.toml 279 s and 20 s. A later clone of the same benches, with the THD decks' level variable renamed and without ../shared beside it, so that the lock was not compared, took 14 min 20 s and 60 min 37 s and gave every row the same figure. The last run before the first guesses of benches/guess.sp and the THD benches' present schedule took 32 min 41 s and 171 min 47 s, over the budget, on a day when the machine's speed varied by about a quarter (doc/notes/bank-ci-cost.md). It ends with SIGNOFF OPEN for signoff/ciegm.toml, whose supply rejection stands in signoff/pending, and SIGNOFF PASS for signoff/bank.toml and the six configurations of the drawn cells.
 
 ## 8 Files
 
