@@ -30,9 +30,9 @@ The table below gives the sizes that differ between the channels (ciegm/cells.py
 |------|-----|-----|-----|
 | Tail, input pair, diffusors | as drawn | 2 × the segments | 4 × the segments |
 | Tail current at the nominal code | 25.7 nA | 12.9 nA | 6.4 nA |
-| NMOS mirrors, PMOS mirrors | as drawn | as drawn | 2 × the NMOS segments, PMOS as drawn |
-| MIM at BP, at LP | 15 units of 30.58 um | 29.30 um, 30.42 um | 27.06 um, 29.43 um |
-| Series res_high_po (w 0.35, l 47 um) | 9 segments | 11 segments | 54 segments |
+| NMOS mirrors, PMOS mirrors | as drawn | 2 × the NMOS segments, PMOS as drawn | 2 × the NMOS segments, PMOS as drawn |
+| MIM at BP, at LP | 15 units of 30.58 um | 29.27 um, 30.39 um | 27.06 um, 29.43 um |
+| Series res_high_po (w 0.35, l 47 um) | 9 segments | 33 segments | 54 segments |
 
 The bank has the following ports.
 
