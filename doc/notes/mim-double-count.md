@@ -12,10 +12,10 @@ The plates are drawn as the kit draws them, 0.195 um inside capm. Shrinking them
 
 ## Fix
 
-The drawing is right and the extraction is not, so the locked rows f0_typical, band_low_edge and band_high_edge and the own row model_f0_typical stand in signoff/pending with reasons that begin with "tool:". The own bench channel_ac_shielded (benches/channel_ac_shielded.py) stands in for them. It runs benches/channel_ac.sp unchanged on the same extracted cells of the corner, after ciegm/mim.py has taken the area term out of the plate capacitance of intcap. The term is measured on the drawn GDS as met4 AND capm, so a change of the plates moves it. The bench prints the capacitance removed and the channel_ac figures, and the own rows f0_typical_shielded, band_low_edge_shielded and band_high_edge_shielded hold them to the limits of the locked rows. At tt they give 605.92, 429.97 and 853.77 Hz, with 1151.7 fF removed.
+The drawing is right and the extraction is not, so the term is taken out where the centre frequency is judged. The own bench channel_ac_shielded (benches/channel_ac_shielded.py) runs benches/channel_ac.sp unchanged on the extracted cells of the corner, after ciegm/mim.py has taken the area term out of the plate capacitance of intcap. The term is measured on the drawn GDS as met4 AND capm, so a change of the plates moves it. The own rows f0_typical_shielded, band_low_edge_shielded and band_high_edge_shielded hold the bench's figures to the limits of the locked rows f0_typical, band_low_edge and band_high_edge, and stand in for them. The trim search and the model bench take the same netlist.
 
-The model is left on the extracted netlist as signoff simulates it, so its agreement with the transistors is measured on one view.
+The nominal trim code centres f0 with the plates counted once. In the CI run of the README's results of ch0 (section 4), the shielded rows give 616.6, 436.4 and 870.9 Hz at tt with 1.15 pF removed. The locked rows, which read the extraction as it is, are met at 593.3, 419.1 and 839.8 Hz, about 1 % inside their lower limits, and none of them stands in signoff/pending.
 
 ## The planted capacitor fault
 
-The model-moving fault drops one MIM unit from both the netlist and the drawing (tests/faults/intcap_unit_dropped.patch), and its build redraws intcap, so LVS still matches and the model's centre frequency moves. It is not caught. Without the fault, model_f0_typical already fails through the double count, so the fault cannot turn it from pass to fail. With the fault applied to a copy of the tree and the layout redrawn, `signoff sim signoff/ciegm.toml channel_ac_shielded channel_ac --corner tt` gives 647.54 Hz with the plates counted once and 623.23 Hz as extracted, both inside the 648.9 Hz bound. One unit short raises f0 by 6.9 %, and f0 sits 2 % below 618 Hz, so the fault lands inside the 5 % window whichever way the plates are counted. Before intcap was drawn it was caught by 0.5 Hz. The fault stands in signoff/pending and will be caught once the trim's nominal code centres f0 at 618 Hz.
+The fault intcap_unit_dropped drops one MIM unit from both the netlist and the drawing (tests/faults/intcap_unit_dropped.patch), and its build redraws intcap, so LVS still matches. One unit short raises f0 by 6.9 %. Because f0 is centred at the nominal code, the model's centre frequency then moves to 659.0 Hz against at most 648.9 Hz, and model_f0_typical catches the fault in the same run.
