@@ -33,10 +33,10 @@ $(NETLISTS): ciegm/cells.py ciegm/netlists.py
 layout: $(LAYOUTS)
 
 $(CELLS): layout/core.py ciegm/cells.py
-	$(PYTHON) layout/core.py
+	$(PYTHON) -m layout.core
 
 build/layout/channel.gds: layout/channel.py $(CELLS)
-	$(PYTHON) layout/channel.py
+	$(PYTHON) -m layout.channel
 
 picture: layout
 	$(PYTHON) layout/picture.py
@@ -59,25 +59,25 @@ benches: netlists layout
 # The crossings of the corner ranges, run once outside CI and recorded in
 # doc/crossings.md.
 crossings: netlists layout
-	$(PYTHON) sweeps/crossings.py
+	$(PYTHON) -m sweeps.crossings
 
 # The channel rows against VCM, recorded in doc/vcm_range.md.
 vcm: netlists layout
-	$(PYTHON) sweeps/vcm_range.py
+	$(PYTHON) -m sweeps.vcm_range
 
 # The datasheet's curves from one run, drawn into doc/curves/, the bank's
 # response among them.
 curves: netlists layout bank
-	$(PYTHON) sweeps/curves.py
+	$(PYTHON) -m sweeps.curves
 
 # The bank's response, its model at every corner and its crosstalk, recorded
 # in doc/bank.md.
 bank: netlists layout
-	$(PYTHON) sweeps/bank.py
+	$(PYTHON) -m sweeps.bank
 
 # The figures for an integrator from one run, recorded in doc/integration.md.
 integration: netlists layout
-	$(PYTHON) sweeps/integration.py
+	$(PYTHON) -m sweeps.integration
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

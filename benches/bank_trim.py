@@ -11,10 +11,7 @@ are counted once."""
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from ciegm import runs, trim  # noqa: E402
+from ciegm import runs, trim
 
 TARGET_HZ = {"ch0": 618.0, "ch1": 309.0, "ch2": 154.5}
 

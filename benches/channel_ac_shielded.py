@@ -10,10 +10,7 @@ figures and the capacitance removed."""
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from ciegm import runs  # noqa: E402
+from ciegm import runs
 
 
 def main():

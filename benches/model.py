@@ -13,11 +13,10 @@ from string import Template
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from ciegm import blocks, measure, mim, model
+from ciegm.cells import SCALE
 
-from ciegm import blocks, measure, mim, model  # noqa: E402
-from ciegm.cells import SCALE  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 DECKS        = ["op", "dc", "swing", "ac", "passive", "noise", "tone", "channel"]
 SMALL_SIGNAL = ["op", "dc", "ac", "passive", "channel"]
@@ -239,7 +238,7 @@ def small_signal(channels):
 
 
 def main(argv):
-    # python3 benches/model.py --small-signal ch1 ch2: the lower channels' centre frequencies
+    # python3 -m benches.model --small-signal ch1 ch2: the lower channels' centre frequencies
     if argv[:1] == ["--small-signal"]:
         try:
             if not argv[1:]:

@@ -11,10 +11,7 @@ to the neighbouring codes. About seven short AC runs a corner."""
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from ciegm import runs, trim  # noqa: E402
+from ciegm import runs, trim
 
 TARGET_HZ = 618.0
 

@@ -15,8 +15,8 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-import core
-from core import OUT, Canvas, cells, snap
+from layout import core
+from layout.core import OUT, Canvas, cells, snap
 
 # ------------------------------------------------------------------------------
 # Dimensions (um)

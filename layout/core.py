@@ -12,13 +12,11 @@ tap bar under their row."""
 import math
 import pathlib
 import random
-import sys
 from typing import NamedTuple
 
 import klayout.db as db
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from ciegm import cells  # noqa: E402
+from ciegm import cells
 
 OUT = pathlib.Path("build/layout")
 

@@ -16,17 +16,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.ticker import FuncFormatter, NullFormatter
 
+from ciegm.blocks import read_figures
+from ciegm.measure import MeasurementError, bank_record, deviation_db, read_columns, thd
+from ciegm.model import ModelError
+from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, load_toml, load_with_includes
+from ciegm.sweep import check_output as sweep_check
+
 ROOT = Path(__file__).resolve().parents[1]
-
-# The script is run by its path, so ciegm is found from the project's root.
-sys.path.insert(0, str(ROOT))
-
-from ciegm.blocks import read_figures  # noqa: E402
-from ciegm.measure import MeasurementError, bank_record, deviation_db, read_columns, thd  # noqa: E402
-from ciegm.model import ModelError  # noqa: E402
-from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, load_toml, \
-    load_with_includes  # noqa: E402
-from ciegm.sweep import check_output as sweep_check  # noqa: E402
 
 CONFIG   = "sweeps/bank.toml"
 LIMITS   = "signoff/bank.toml"
@@ -231,7 +227,7 @@ def render(results, views):
         "",
         "## 2 Model of the lower channels",
         "",
-        "The model of each lower channel is built from its own block runs (`python3 benches/model.py "
+        "The model of each lower channel is built from its own block runs (`python3 -m benches.model "
         f"--small-signal ch1 ch2`, runs {OUT}/model_CORNER) and compared with the AC run of the same "
         "channel at each corner. CI holds the error at tt.",
         "",

@@ -10,13 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ciegm import sweep
+from ciegm.sweep import SweepError, listing, load_toml
+
 ROOT = Path(__file__).resolve().parents[1]
-
-# The script is run by its path, so ciegm is found from the project's root.
-sys.path.insert(0, str(ROOT))
-
-from ciegm import sweep  # noqa: E402
-from ciegm.sweep import SweepError, listing, load_toml  # noqa: E402
 
 CORNERS  = "sweeps/crossing_corners.toml"
 CONFIG   = "sweeps/crossings.toml"

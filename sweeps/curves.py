@@ -16,15 +16,12 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.ticker import FuncFormatter, NullFormatter
 
-ROOT = Path(__file__).resolve().parents[1]
-
-# The script is run by its path, so ciegm is found from the project's root.
-sys.path.insert(0, str(ROOT))
-
 from ciegm.measure import MeasurementError, bandpass, gm_at_zero, gm_curve, read_columns, thd
 from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, listing, load_toml, \
     load_with_includes, spice_number
 from ciegm.sweep import check_output as sweep_check
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CONFIG   = "sweeps/curves.toml"
 LIMITS   = "signoff/ciegm.limits.toml"

@@ -9,14 +9,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
-# The script is run by its path, so ciegm is found from the project's root.
-sys.path.insert(0, str(ROOT))
-
-from ciegm import sweep  # noqa: E402
+from ciegm import sweep
 from ciegm.sweep import SweepError, cell_views, corner_settings, listing, load_toml, load_with_includes, \
-    spice_number  # noqa: E402
+    spice_number
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CONFIG   = "sweeps/integration.toml"
 LIMITS   = "signoff/ciegm.limits.toml"

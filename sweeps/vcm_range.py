@@ -7,11 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "sweeps"))
+from ciegm.sweep import listing
+from sweeps.crossings import CrossingError, load_toml, read_table, view_sentence
 
-from crossings import CrossingError, load_toml, read_table, view_sentence  # noqa: E402
-from ciegm.sweep import listing  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CHANNEL  = "signoff/ciegm.toml"
 LIMITS   = "signoff/ciegm.limits.toml"

@@ -2,17 +2,12 @@
 # test_bank_sweep.py    Records of the bank's curves and crosstalk
 # ==============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("bank", ROOT / "sweeps/bank.py")
-bank = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bank)
+from sweeps import bank
 
 CORNERS = {"tt": {"temp": 27}, "slow": {"temp": 0}, "fast": {"temp": 70}}
 

@@ -2,16 +2,13 @@
 # test_crossings.py    Tables of the crossing run from known values
 # ==============================================================================
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from sweeps import crossings
 
-spec = importlib.util.spec_from_file_location("crossings", ROOT / "sweeps/crossings.py")
-crossings = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(crossings)
+ROOT = Path(__file__).resolve().parents[1]
 
 LIMITS = crossings.load_toml(ROOT / crossings.LIMITS)
 CORNER = "ss_cold"

@@ -2,18 +2,12 @@
 # test_curves.py    Measurements and reads of the curve script
 # ==============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-
-spec = importlib.util.spec_from_file_location("curves", ROOT / "sweeps/curves.py")
-curves = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(curves)
+from sweeps import curves
 
 VIEWS = {"ota": "extracted", "ota_f0": "extracted", "bias": "extracted", "buffer": "schematic"}
 

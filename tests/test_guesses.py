@@ -6,16 +6,13 @@
 # node is followed down the deck's hierarchy to a subcircuit that has it.
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import model as model_bench
 
-import model as model_bench  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 INCLUDE  = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.MULTILINE)
 SUBCKT   = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", re.MULTILINE | re.DOTALL | re.IGNORECASE)

@@ -2,18 +2,12 @@
 # test_integration.py    Reads and figures of the integration script
 # ==============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-
-spec = importlib.util.spec_from_file_location("integration", ROOT / "sweeps/integration.py")
-integration = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(integration)
+from sweeps import integration
 
 IntegrationError = integration.IntegrationError
 

@@ -2,18 +2,14 @@
 # test_layout.py    Matching figures and placement of the drawn core
 # ==============================================================================
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from layout import channel, core
 
-spec = importlib.util.spec_from_file_location("core", ROOT / "layout/core.py")
-core = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(core)
+ROOT = Path(__file__).resolve().parents[1]
 
 WELL = (0.0, 0.0, 100.0, 50.0)
 
@@ -155,10 +151,6 @@ def test_follower_sits_in_a_well_of_its_own(tmp_path, monkeypatch):
 
 
 def test_channel_nets_have_their_trunks():
-    sys.path.insert(0, str(ROOT / "layout"))
-    spec = importlib.util.spec_from_file_location("channel", ROOT / "layout/channel.py")
-    channel = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(channel)
     nets = {net for pins in channel.NETS.values() for net in pins.values()}
     trunks = {net for column in channel.CHANNELS for net in column}
     assert nets == trunks

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from ciegm import mim
+from layout import core
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -55,10 +56,6 @@ def test_schematic_intcap_has_no_plate_capacitor():
 
 
 def test_drawn_area_is_the_top_plates_over_capm(tmp_path, monkeypatch):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("core", ROOT / "layout/core.py")
-    core = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(core)
     monkeypatch.setattr(core, "OUT", tmp_path)
     core.draw_intcap()
     plates = core.MIM_UNITS * (core.MIM_SIDE - 2 * core.MIM_TOP) ** 2

@@ -2,7 +2,6 @@
 # test_model.py    Channel model and its parameter fits against known answers
 # ==============================================================================
 
-import importlib.util
 import math
 import re
 from dataclasses import replace
@@ -12,6 +11,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
+from benches import model as model_bench
 from ciegm import blocks, model
 from ciegm.model import Channel, ModelError, Node, Ota, Spectrum, linear_ota
 
@@ -679,62 +679,50 @@ def test_noise_outside_its_span_fails():
 # Analog ground of the model bench
 # ------------------------------------------------------------------------------
 
-def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_bench_takes_vcm_from_the_decks(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VCM", raising=False)
-    module = bench()
     texts = {"op": "* op\n.param vcm=0.5\n", "dc": "* dc\n.param vcm = 500m\n"}
-    assert module.analog_ground(texts) == pytest.approx(0.5, rel=1e-12, abs=0)
-    with pytest.raises(module.BenchError, match="disagree"):
-        module.analog_ground({"op": ".param vcm=0.45\n", "dc": ".param vcm=0.5\n"})
-    with pytest.raises(module.BenchError, match="0 lines"):
-        module.analog_ground({"op": ".param vdd=1.8\n"})
-    with pytest.raises(module.BenchError, match="not a voltage"):
-        module.analog_ground({"op": ".param vcm={half}\n"})
+    assert model_bench.analog_ground(texts) == pytest.approx(0.5, rel=1e-12, abs=0)
+    with pytest.raises(model_bench.BenchError, match="disagree"):
+        model_bench.analog_ground({"op": ".param vcm=0.45\n", "dc": ".param vcm=0.5\n"})
+    with pytest.raises(model_bench.BenchError, match="0 lines"):
+        model_bench.analog_ground({"op": ".param vdd=1.8\n"})
+    with pytest.raises(model_bench.BenchError, match="not a voltage"):
+        model_bench.analog_ground({"op": ".param vcm={half}\n"})
 
 
 def test_bench_takes_vcm_from_signoff(monkeypatch):
-    module = bench()
     texts = {"op": "* op\n.param vcm=0.45\n", "dc": "* dc\n.param vcm=0.45\n"}
     monkeypatch.setenv("SIGNOFF_VCM", "0.55")
-    assert module.analog_ground(texts) == pytest.approx(0.55, rel=1e-12, abs=0)
+    assert model_bench.analog_ground(texts) == pytest.approx(0.55, rel=1e-12, abs=0)
     monkeypatch.setenv("SIGNOFF_VCM", "fifty")
-    with pytest.raises(module.BenchError, match="SIGNOFF_VCM"):
-        module.analog_ground(texts)
+    with pytest.raises(model_bench.BenchError, match="SIGNOFF_VCM"):
+        model_bench.analog_ground(texts)
 
 
 def test_bench_decks_share_one_vcm_line():
-    module = bench()
-    texts = module.decks()
-    assert set(texts) == set(module.DECKS)
+    texts = model_bench.decks()
+    assert set(texts) == set(model_bench.DECKS)
     for name, text in texts.items():
-        assert len(module.VCM_LINE.findall(text)) == 1, name
+        assert len(model_bench.VCM_LINE.findall(text)) == 1, name
 
 
 def test_bench_harmonic_phasor():
-    module = bench()
     t = np.linspace(0.0, 6 / 618.0, 6001)
     v = 0.3 * np.sin(2 * math.pi * 618.0 * t) + 0.02 * np.cos(2 * math.pi * 1236.0 * t + 0.4)
-    assert module.harmonic(t, v, 618.0, 4, 1) == pytest.approx(-0.3j, rel=1e-4, abs=0)
-    assert module.harmonic(t, v, 618.0, 4, 2) == pytest.approx(0.02 * np.exp(0.4j), rel=1e-3, abs=0)
+    assert model_bench.harmonic(t, v, 618.0, 4, 1) == pytest.approx(-0.3j, rel=1e-4, abs=0)
+    assert model_bench.harmonic(t, v, 618.0, 4, 2) == pytest.approx(0.02 * np.exp(0.4j), rel=1e-3, abs=0)
 
 
 def test_bench_takes_the_trim_code_from_signoff(monkeypatch):
-    module = bench()
     monkeypatch.delenv("SIGNOFF_CODE", raising=False)
-    assert module.trim_code() == 17
+    assert model_bench.trim_code() == 17
     monkeypatch.setenv("SIGNOFF_CODE", "31.0")
-    assert module.trim_code() == 31
+    assert model_bench.trim_code() == 31
     for garbled in ("32", "-1", "17.5", "top"):
         monkeypatch.setenv("SIGNOFF_CODE", garbled)
-        with pytest.raises(module.BenchError, match="SIGNOFF_CODE"):
-            module.trim_code()
+        with pytest.raises(model_bench.BenchError, match="SIGNOFF_CODE"):
+            model_bench.trim_code()
 
 
 def test_tail_current_follows_the_trim_code():
@@ -751,9 +739,8 @@ def test_tail_current_follows_the_trim_code():
 # ------------------------------------------------------------------------------
 
 def test_bench_decks_name_the_lower_channels_cells():
-    module = bench()
     for channel in ("ch1", "ch2"):
-        texts = module.decks(module.SMALL_SIGNAL, channel)
+        texts = model_bench.decks(model_bench.SMALL_SIGNAL, channel)
         joined = "\n".join(texts.values())
         for cell in ("ota", "ota_f0", "intcap", "channel"):
             assert not re.search(rf"^x\S+ .* {cell}\s*$", joined, re.MULTILINE), (channel, cell)
@@ -765,12 +752,12 @@ def test_bench_decks_name_the_lower_channels_cells():
         assert f"xfa_int fol_a 0 intcap_{channel}_bp" in texts["op"]
         assert f"xfb_int fol_b 0 intcap_{channel}_lp" in texts["op"]
         assert f"circuits/biquad_{channel}.spice" in texts["channel"]
-        assert f".param span={module.LOWER_SPAN_V:g}" in texts["dc"]
+        assert f".param span={model_bench.LOWER_SPAN_V:g}" in texts["dc"]
         # the fixtures keep their own names
         assert "fixture_ota_f0" in texts["ac"] and "fixture_ota_f0_" not in texts["ac"]
-    assert module.decks(["dc"], "ch0")["dc"] == (ROOT / "benches/model/dc.sp").read_text()
-    with pytest.raises(module.BenchError, match="channel"):
-        module.decks(["dc"], "ch3")
+    assert model_bench.decks(["dc"], "ch0")["dc"] == (ROOT / "benches/model/dc.sp").read_text()
+    with pytest.raises(model_bench.BenchError, match="channel"):
+        model_bench.decks(["dc"], "ch3")
 
 
 def test_lower_channel_tails_divide_the_current(tmp_path):

@@ -2,12 +2,7 @@
 # test_vcm_range.py    Row selection of the VCM steps
 # ==============================================================================
 
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sweeps"))
-
-import vcm_range  # noqa: E402
+from sweeps import vcm_range
 
 LIMITS = {"spec": [
     {"name": "f0_corners",     "figure": "channel_ac.f0_hz"},

@@ -86,7 +86,7 @@ The bank's configuration costs about 31 min of the CI run's CPU time, summed ove
 
 ch0, the channel of the specification, is a nanowatt Gm-C band-pass channel. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and runs from a 1.7 to 1.9 V supply on SKY130 1.8 V devices and draws 0.46 uA at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 0.9 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
 
-Every block is drawn. The channel is one macro of 381.3 × 652.8 um (0.249 mm²), printed by `python3 layout/channel.py`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 476.6 Hz (slow, 70 C) to 717.1 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 593.3 Hz, a band of 419.1 to 839.8 Hz and 0.458 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 616.6 Hz and the band 436.4 to 870.9 Hz. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
+Every block is drawn. The channel is one macro of 381.3 × 652.8 um (0.249 mm²), printed by `python3 -m layout.channel`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 476.6 Hz (slow, 70 C) to 717.1 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 593.3 Hz, a band of 419.1 to 839.8 Hz and 0.458 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 616.6 Hz and the band 436.4 to 870.9 Hz. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
 
 ![The channel macro](doc/layout_channel.png)
 
@@ -231,7 +231,7 @@ In the macro the four OTAs stand in two columns with a channel of met3 trunks on
 
 The input and diffusor units of each OTA form one common-centroid column inside the n-well (m1a m1b m1b m1a over m2b m2a m2a m2b). The NMOS mirror stacks (mda, mdb, mnc, mno) form a second common-centroid array, seven units wide, in which all four share one centroid, with a dummy row on the n-well side and another along its far edge. The PMOS diode and output (mpd, mpo) share the centroid of a third array, five units wide, with a dummy row on the side of the n-well edge. Every row of these arrays has a dummy at each end, and an empty slot holds a dummy. The tails have dummy rows at both ends, and each cell has an n-tap ring and a p-tap ring with a tap bar under every row. doc/layout_ota.png shows the drawn ota (`make picture`), and doc/notes/mirror-placement.md gives the placement that this replaced.
 
-`python3 layout/core.py` prints, for every matched pair, the distance between the centroids of its halves and the least distance of any of its units to the n-well edge. A centroid is the gate-area weighted mean of the units' gate centres, and the distance to the n-well is measured from the unit's diffusion. The tails and the bias strips span the width of the well, so their end segments lie 1.71 um from its side edges, and both units of each pair see that edge alike. The two tail units (mt1, mt2) are one row each between dummy rows, 4.95 um apart.
+`python3 -m layout.core` prints, for every matched pair, the distance between the centroids of its halves and the least distance of any of its units to the n-well edge. A centroid is the gate-area weighted mean of the units' gate centres, and the distance to the n-well is measured from the unit's diffusion. The tails and the bias strips span the width of the well, so their end segments lie 1.71 um from its side edges, and both units of each pair see that edge alike. The two tail units (mt1, mt2) are one row each between dummy rows, 4.95 um apart.
 
 The table below gives the pairs of ota and ota_f0 as drawn.
 
@@ -256,7 +256,7 @@ make          # every bench at tt, then the results table
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `signoff sim signoff/bank.toml bank_trim --corner CORNER --at temp=TEMP` does the same for the bank and prints every channel's centre at ch0's code, and the bank's other benches (bank_ac, bank_thd_ch1, bank_noise_ch2 and so on) run the same way. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and intcap_ch1_bp to intcap_ch2_lp) from the hand-written description in ciegm/cells.py, `python3 layout/core.py` draws the same cells and intcap into build/layout/, and `python3 layout/channel.py` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, `make bank` runs the bank's response, its model at every corner and its crosstalk and rewrites doc/bank.md and doc/curves/bank_response.png, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `signoff sim signoff/bank.toml bank_trim --corner CORNER --at temp=TEMP` does the same for the bank and prints every channel's centre at ch0's code, and the bank's other benches (bank_ac, bank_thd_ch1, bank_noise_ch2 and so on) run the same way. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and intcap_ch1_bp to intcap_ch2_lp) from the hand-written description in ciegm/cells.py, `python3 -m layout.core` draws the same cells and intcap into build/layout/, and `python3 -m layout.channel` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, `make bank` runs the bank's response, its model at every corner and its crosstalk and rewrites doc/bank.md and doc/curves/bank_response.png, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
 
 ## 7 Sign-off
 

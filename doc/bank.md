@@ -20,7 +20,7 @@ IN carries the three channels' input OTAs. At 618 Hz their load is 6.85 pF besid
 
 ## 2 Model of the lower channels
 
-The model of each lower channel is built from its own block runs (`python3 benches/model.py --small-signal ch1 ch2`, runs build/bank/model_CORNER) and compared with the AC run of the same channel at each corner. CI holds the error at tt.
+The model of each lower channel is built from its own block runs (`python3 -m benches.model --small-signal ch1 ch2`, runs build/bank/model_CORNER) and compared with the AC run of the same channel at each corner. CI holds the error at tt.
 
 | Corner | Channel | f0, model (Hz) | f0, transistors (Hz) | Error (%) | Q, model | Q, transistors |
 |---|---|---|---|---|---|---|

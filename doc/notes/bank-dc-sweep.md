@@ -10,4 +10,4 @@ At those inputs one branch of the input stage is cut off, and its long series st
 
 ## Fix
 
-The lower channels' model is a small-signal one (`python3 benches/model.py --small-signal ch1 ch2`): its dc deck takes `.param span=0.5`, which the bench sets in place of ch0's 0.8 V, and it runs no swing, noise or tone deck. The output stages are then the conductances of the AC run. The centre frequency of that model lies within 0.28 % (ch1) and 0.61 % (ch2) of the transistors' at tt (bank_model). ch0's model is unchanged.
+The lower channels' model is a small-signal one (`python3 -m benches.model --small-signal ch1 ch2`): its dc deck takes `.param span=0.5`, which the bench sets in place of ch0's 0.8 V, and it runs no swing, noise or tone deck. The output stages are then the conductances of the AC run. The centre frequency of that model lies within 0.28 % (ch1) and 0.61 % (ch2) of the transistors' at tt (bank_model). ch0's model is unchanged.
