@@ -70,6 +70,18 @@ def _vector(values, name):
     return values
 
 
+def _tone_record(t, v, frequency):
+    """t and v as vectors of one transient record of a tone at frequency."""
+    t, v = _vector(t, "t"), _vector(v, "v")
+    if t.size != v.size:
+        raise MeasurementError(f"t has {t.size} points, v has {v.size}")
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise MeasurementError("time is not strictly increasing")
+    if not (math.isfinite(frequency) and frequency > 0.0):
+        raise MeasurementError(f"frequency {frequency} must be positive")
+    return t, v
+
+
 def _ascending(x, y, xname, yname, min_points):
     x = _vector(x, xname)
     y = _vector(y, yname)
@@ -165,13 +177,7 @@ def linear_range_from_file(path, tolerance=0.10):
 # ------------------------------------------------------------------------------
 
 def thd(t, v, frequency, periods=10, harmonics=9):
-    t, v = _vector(t, "t"), _vector(v, "v")
-    if t.size != v.size:
-        raise MeasurementError(f"t has {t.size} points, v has {v.size}")
-    if t.size < 2 or not np.all(np.diff(t) > 0):
-        raise MeasurementError("time is not strictly increasing")
-    if not (math.isfinite(frequency) and frequency > 0.0):
-        raise MeasurementError(f"frequency {frequency} must be positive")
+    t, v = _tone_record(t, v, frequency)
     if int(periods) != periods or periods < 1:
         raise MeasurementError(f"periods {periods} must be a positive whole number")
     if int(harmonics) != harmonics or harmonics < 2:
@@ -275,13 +281,7 @@ def tone_envelope(t, v, frequency, steps_per_period=16):
     it. The offset, the slope and a linear change of the tone are fitted with
     it, so that neither a moving DC level nor the rise of the tone itself
     biases the amplitude at the centre."""
-    t, v = _vector(t, "t"), _vector(v, "v")
-    if t.size != v.size:
-        raise MeasurementError(f"t has {t.size} points, v has {v.size}")
-    if t.size < 2 or not np.all(np.diff(t) > 0):
-        raise MeasurementError("time is not strictly increasing")
-    if not (math.isfinite(frequency) and frequency > 0.0):
-        raise MeasurementError(f"frequency {frequency} must be positive")
+    t, v = _tone_record(t, v, frequency)
     if int(steps_per_period) != steps_per_period or steps_per_period < 1:
         raise MeasurementError(f"steps per period {steps_per_period} must be a positive whole number")
 
@@ -388,21 +388,35 @@ def _thd(args):
     print(f"out_mvpp = {1e3 * result['fundamental_vpp']:.2f}")
 
 
-def _gain(args):
-    data = read_columns(args.file, ncols=4)
+def _shared_axis(path, vectors, axis):
+    """Four columns of two vectors written by one wrdata, on one axis."""
+    data = read_columns(path, ncols=4)
     if not np.array_equal(data[:, 0], data[:, 2]):
-        raise MeasurementError(f"{args.file}: the two signals have different time axes")
+        raise MeasurementError(f"{path}: the two {vectors} have different {axis} axes")
+    return data
+
+
+def _gain(args):
+    data = _shared_axis(args.file, "signals", "time")
     print(f"gain_db = {gain_db(data[:, 0], data[:, 1], data[:, 3], args.frequency, args.periods):.4f}")
+
+
+# Band-pass figures as printed for a channel and for channel n of the bank
+BANDPASS_FIGURES = [
+    # figure          bank name            digits
+    ("f0_hz",         "f0_ch{}_hz",         3),
+    ("peak_gain_db",  "peak_gain_ch{}_db",  4),
+    ("f_low_hz",      "f_low_ch{}_hz",      3),
+    ("f_high_hz",     "f_high_ch{}_hz",     3),
+    ("q",             "q_ch{}",             4),
+]
 
 
 def _bandpass(args):
     data = read_columns(args.file, ncols=2)
     result = bandpass(data[:, 0], data[:, 1])
-    print(f"f0_hz = {result['f0_hz']:.3f}")
-    print(f"peak_gain_db = {result['peak_gain_db']:.4f}")
-    print(f"f_low_hz = {result['f_low_hz']:.3f}")
-    print(f"f_high_hz = {result['f_high_hz']:.3f}")
-    print(f"q = {result['q']:.4f}")
+    for figure, _, digits in BANDPASS_FIGURES:
+        print(f"{figure} = {result[figure]:.{digits}f}")
 
 
 def bank(f, outputs):
@@ -431,11 +445,8 @@ def _bank(args):
     # The ratios are left to the trim bench, which counts ch0's MIM top plates once.
     figures, _ = bank_record(read_columns(args.file), args.file)
     for channel, result in enumerate(figures):
-        print(f"f0_ch{channel}_hz = {result['f0_hz']:.3f}")
-        print(f"peak_gain_ch{channel}_db = {result['peak_gain_db']:.4f}")
-        print(f"f_low_ch{channel}_hz = {result['f_low_hz']:.3f}")
-        print(f"f_high_ch{channel}_hz = {result['f_high_hz']:.3f}")
-        print(f"q_ch{channel} = {result['q']:.4f}")
+        for figure, name, digits in BANDPASS_FIGURES:
+            print(f"{name.format(channel)} = {result[figure]:.{digits}f}")
 
 
 def deviation_db(level, tone, gain):
@@ -454,9 +465,7 @@ def _settling(args):
 
 
 def _rejection(args):
-    data = read_columns(args.file, ncols=4)
-    if not np.array_equal(data[:, 0], data[:, 2]):
-        raise MeasurementError(f"{args.file}: the two responses have different frequency axes")
+    data = _shared_axis(args.file, "responses", "frequency")
     result = supply_rejection(data[:, 0], data[:, 1], data[:, 3], args.frequency)
     print(f"f0_hz = {result['f0_hz']:.3f}")
     print(f"psrr_f0_db = {result['psrr_f0_db']:.3f}")
@@ -475,49 +484,35 @@ def _rise(args):
     print(f"q_high = {result['q_high']:.4f}")
 
 
+# Positional arguments of the commands
+FILE      = ("file", {})
+FREQUENCY = ("frequency", {"type": float, "metavar": "FREQ_HZ"})
+PERIODS   = ("periods", {"type": int, "nargs": "?", "default": 10, "metavar": "PERIODS"})
+TOLERANCE = ("tolerance", {"type": float, "nargs": "?", "default": 1.0, "metavar": "TOLERANCE_DB"})
+LOW       = ("low", {"help": "AC sweep at the lower current"})
+HIGH      = ("high", {"help": "AC sweep at the higher current"})
+
+# argparse formats help with %, so the percent sign is doubled.
+COMMANDS = {
+    "linearity": ("Gm and its 10 %% linear range",                _linearity, [FILE]),
+    "thd":       ("harmonic distortion of a transient",            _thd,       [FILE, FREQUENCY, PERIODS]),
+    "gain":      ("gain of the fundamental, input to output",      _gain,      [FILE, FREQUENCY, PERIODS]),
+    "bandpass":  ("centre, edges and Q of an AC sweep",            _bandpass,  [FILE]),
+    "bank":      ("band-pass figures of every output of the bank", _bank,      [FILE]),
+    "settling":  ("time for a tone to settle after power-up",      _settling,  [FILE, FREQUENCY, TOLERANCE]),
+    "rejection": ("signal gain over supply gain",                  _rejection, [FILE, FREQUENCY]),
+    "rise":      ("rise of f0 from one AC sweep to another",       _rise,      [LOW, HIGH]),
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ciegm.measure")
     commands = parser.add_subparsers(dest="command", required=True)
-
-    linearity = commands.add_parser("linearity", help="Gm and its 10 % linear range")
-    linearity.add_argument("file")
-    linearity.set_defaults(run=_linearity)
-
-    distortion = commands.add_parser("thd", help="harmonic distortion of a transient")
-    distortion.add_argument("file")
-    distortion.add_argument("frequency", type=float, metavar="FREQ_HZ")
-    distortion.add_argument("periods", type=int, nargs="?", default=10, metavar="PERIODS")
-    distortion.set_defaults(run=_thd)
-
-    transfer = commands.add_parser("gain", help="gain of the fundamental, input to output")
-    transfer.add_argument("file")
-    transfer.add_argument("frequency", type=float, metavar="FREQ_HZ")
-    transfer.add_argument("periods", type=int, nargs="?", default=10, metavar="PERIODS")
-    transfer.set_defaults(run=_gain)
-
-    response = commands.add_parser("bandpass", help="centre, edges and Q of an AC sweep")
-    response.add_argument("file")
-    response.set_defaults(run=_bandpass)
-
-    channels = commands.add_parser("bank", help="band-pass figures of every output of the bank")
-    channels.add_argument("file")
-    channels.set_defaults(run=_bank)
-
-    settling = commands.add_parser("settling", help="time for a tone to settle after power-up")
-    settling.add_argument("file")
-    settling.add_argument("frequency", type=float, metavar="FREQ_HZ")
-    settling.add_argument("tolerance", type=float, nargs="?", default=1.0, metavar="TOLERANCE_DB")
-    settling.set_defaults(run=_settling)
-
-    rejection = commands.add_parser("rejection", help="signal gain over supply gain")
-    rejection.add_argument("file")
-    rejection.add_argument("frequency", type=float, metavar="FREQ_HZ")
-    rejection.set_defaults(run=_rejection)
-
-    rising = commands.add_parser("rise", help="rise of f0 from one AC sweep to another")
-    rising.add_argument("low", help="AC sweep at the lower current")
-    rising.add_argument("high", help="AC sweep at the higher current")
-    rising.set_defaults(run=_rise)
+    for name, (summary, run, arguments) in COMMANDS.items():
+        command = commands.add_parser(name, help=summary)
+        for argument, options in arguments:
+            command.add_argument(argument, **options)
+        command.set_defaults(run=run)
 
     args = parser.parse_args(argv)
     try:
