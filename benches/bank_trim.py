@@ -20,17 +20,9 @@ def main():
     try:
         settings = runs.environment()
         directory = Path(settings["SIGNOFF_DIR"])
-        netlist, removed = runs.counted_once(Path(settings["SIGNOFF_NETLIST"]).read_text())
-        cells = directory / "cells_counted_once.spice"
-        cells.write_text(netlist)
-        header = settings["SIGNOFF_HEADER"]
-
-        def f0_of(code):
-            runs.ngspice(directory, f"trim_{code}", runs.channel_deck(header, cells, code))
-            return runs.bandpass(directory / "channel_ac.txt")["f0_hz"]
-
-        tuned = trim.search(f0_of, TARGET_HZ["ch0"])
-        runs.ngspice(directory, "bank", runs.bank_deck(header, cells, tuned.code))
+        cells, removed = runs.corner_cells(settings)
+        tuned, _ = runs.channel_search(settings, cells, TARGET_HZ["ch0"])
+        runs.ngspice(directory, "bank", runs.bank_deck(settings["SIGNOFF_HEADER"], cells, tuned.code))
         figures, ratios = runs.bank(directory / "bank_ac.txt")
         figures = dict(zip(TARGET_HZ, figures))
     except (runs.RunError, trim.TrimError, OSError) as error:

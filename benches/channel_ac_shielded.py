@@ -17,11 +17,9 @@ def main():
     try:
         settings = runs.environment()
         directory = Path(settings["SIGNOFF_DIR"])
-        netlist, removed = runs.counted_once(Path(settings["SIGNOFF_NETLIST"]).read_text())
+        cells, removed = runs.corner_cells(settings, "cells_shielded.spice")
         if removed <= 0:
             raise runs.RunError("intcap is not extracted, so there is nothing to take out")
-        cells = directory / "cells_shielded.spice"
-        cells.write_text(netlist)
         runs.ngspice(directory, "channel_ac_shielded",
                      runs.channel_deck(settings["SIGNOFF_HEADER"], cells))
         figures = runs.bandpass(directory / "channel_ac.txt")

@@ -9,7 +9,6 @@ tuned f0 and its error, the Q and centre gain at that code and the f0 step
 to the neighbouring codes. About seven short AC runs a corner."""
 
 import sys
-from pathlib import Path
 
 from ciegm import runs, trim
 
@@ -19,20 +18,8 @@ TARGET_HZ = 618.0
 def main():
     try:
         settings = runs.environment()
-        directory = Path(settings["SIGNOFF_DIR"])
-        netlist, removed = runs.counted_once(Path(settings["SIGNOFF_NETLIST"]).read_text())
-        cells = directory / "cells_counted_once.spice"
-        cells.write_text(netlist)
-        figures = {}
-
-        def f0_of(code):
-            # each run writes channel_ac.txt, which is read before the next
-            runs.ngspice(directory, f"trim_{code}", runs.channel_deck(settings["SIGNOFF_HEADER"],
-                                                                     cells, code))
-            figures[code] = runs.bandpass(directory / "channel_ac.txt")
-            return figures[code]["f0_hz"]
-
-        tuned = trim.search(f0_of, TARGET_HZ)
+        cells, removed = runs.corner_cells(settings)
+        tuned, figures = runs.channel_search(settings, cells, TARGET_HZ)
     except (runs.RunError, trim.TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ciegm import measure, mim
+from ciegm import measure, mim, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ["ota", "ota_f0", "bias", "buffer", "intcap"]
@@ -42,6 +42,15 @@ def counted_once(netlist, gds=ROOT / "build/layout/intcap.gds"):
         return mim.shielded(netlist, mim.shielded_area(gds))
     except mim.MimError as error:
         raise RunError(f"intcap: {error}") from None
+
+
+def corner_cells(settings, name="cells_counted_once.spice"):
+    """The cells of the corner with the MIM top plates counted once, written
+    into the run folder, and the capacitance removed."""
+    netlist, removed = counted_once(Path(settings["SIGNOFF_NETLIST"]).read_text())
+    cells = Path(settings["SIGNOFF_DIR"]) / name
+    cells.write_text(netlist)
+    return cells, removed
 
 
 def channel_deck(header, cells, code=None):
@@ -102,3 +111,18 @@ def bank(path):
         return measure.bank_record(measure.read_columns(path, ncols=6), path)
     except measure.MeasurementError as error:
         raise RunError(str(error)) from None
+
+
+def channel_search(settings, cells, target):
+    """trim.search on the channel's AC response with the given cells, and the
+    figures of every code that it ran."""
+    directory = Path(settings["SIGNOFF_DIR"])
+    figures = {}
+
+    def f0_of(code):
+        # each run writes channel_ac.txt, which is read before the next
+        ngspice(directory, f"trim_{code}", channel_deck(settings["SIGNOFF_HEADER"], cells, code))
+        figures[code] = bandpass(directory / "channel_ac.txt")
+        return figures[code]["f0_hz"]
+
+    return trim.search(f0_of, target), figures

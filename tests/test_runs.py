@@ -65,3 +65,30 @@ def test_garbled_bank_record_fails(tmp_path, shift, columns):
 def test_missing_bank_record_fails(tmp_path):
     with pytest.raises(runs.RunError):
         runs.bank(tmp_path / "bank_ac.txt")
+
+
+def test_schematic_cells_are_written_as_they_are(tmp_path):
+    netlist = ".subckt intcap top vss\nC1 top vss 28p\n.ends intcap\n"
+    (tmp_path / "cells.spice").write_text(netlist)
+    settings = {"SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    cells, removed = runs.corner_cells(settings, "cells_once.spice")
+    assert cells == tmp_path / "cells_once.spice"
+    assert cells.read_text() == netlist and removed == 0.0
+
+
+def deck_code(deck):
+    return int(next(line for line in deck.splitlines() if line.startswith(".param code=")).split("=")[1])
+
+
+def test_channel_search_keeps_the_figures_of_every_code(tmp_path, monkeypatch):
+    settings = {"SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_DIR": str(tmp_path)}
+    decks = []
+    monkeypatch.setattr(runs, "ngspice", lambda directory, name, deck: decks.append((name, deck)))
+    monkeypatch.setattr(runs, "bandpass", lambda path: {"f0_hz": 400.0 * 1.03 ** deck_code(decks[-1][1]),
+                                                        "q": 1.4})
+    tuned, figures = runs.channel_search(settings, tmp_path / "cells.spice", 618.0)
+    assert tuned.code == 15
+    assert sorted(figures) == sorted(tuned.table)
+    assert sorted(name for name, _ in decks) == sorted(f"trim_{code}" for code in tuned.table)
+    assert figures[15] == {"f0_hz": pytest.approx(623.19, abs=0.01), "q": 1.4}
+
