@@ -46,22 +46,31 @@ def _columns(path, ncols):
         raise ModelError(str(error)) from None
 
 
-def read_figures(path, names):
-    """The 'name = number' lines of an ngspice log, every name required."""
+def read_printed(path, names=None):
+    """Every value of the 'name = number' lines of a log, by name in the order
+    printed, of the given names only where names are given."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
-    found = {}
+    printed = {}
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{path}: {match.group(1)} is not a number ({match.group(2)})") from None
-            if not math.isfinite(value):
-                raise ModelError(f"{path}: {match.group(1)} is {value}")
-            found[match.group(1)] = value
+        if not match or (names is not None and match.group(1) not in names):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{path}: {match.group(1)} is not a number ({match.group(2)})") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {match.group(1)} is {value}")
+        printed.setdefault(match.group(1), []).append(value)
+    return printed
+
+
+def read_figures(path, names):
+    """The last 'name = number' line of each name in an ngspice log, every
+    name required."""
+    found = {name: values[-1] for name, values in read_printed(path, names).items()}
     missing = [name for name in names if name not in found]
     if missing:
         raise ModelError(f"{path}: no value for {', '.join(missing)}")

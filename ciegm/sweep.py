@@ -4,9 +4,12 @@
 """What every sweep under sweeps/ reads in the same way: a TOML file with
 the files that it includes, the view that signoff gives each cell and the
 view that a run took, the rows that a run missed, the settings of the
-corners of a limits file and a SPICE number."""
+corners of a limits file and a SPICE number. Also how a sweep runs signoff
+sim and writes what it made."""
 
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -139,6 +142,55 @@ def corner_settings(limits, names, source):
     if missing:
         raise SweepError(f"{source}: no corner {', '.join(missing)}")
     return {name: corners[name] for name in names}
+
+
+def bench_names(files):
+    return {bench["name"] for _, data in files for bench in data.get("bench", [])}
+
+
+def load_sweep(config, limits, corners):
+    """The files of a sweep's configuration, the view of each of its cells and
+    the settings of the named corners of its limits file."""
+    files = load_with_includes(config)
+    return files, cell_views(files, config), corner_settings(load_toml(ROOT / limits), corners, limits)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def signoff_sim(name, command, log, timeout):
+    """Exit status and output of one signoff sim run from the root, the output
+    kept in log."""
+    log = ROOT / log
+    log.parent.mkdir(parents=True, exist_ok=True)
+    print(" ".join(command), flush=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SweepError(f"{name}: signoff sim did not complete ({error})") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    return result.returncode, output
+
+
+def record(name, make):
+    """Exit status of a sweep. make() returns the files to write, by path from
+    the root, as text or bytes, and the line that names them."""
+    try:
+        files, written = make()
+    except (SweepError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for path, content in files.items():
+        path = ROOT / path
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if isinstance(content, bytes):
+            path.write_bytes(content)
+        else:
+            path.write_text(content)
+    print(written)
+    return 0
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 
 import io
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +18,7 @@ from matplotlib.ticker import FuncFormatter, NullFormatter
 from ciegm.blocks import read_figures
 from ciegm.measure import MeasurementError, bank_record, deviation_db, read_columns, thd
 from ciegm.model import ModelError
-from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, load_toml, load_with_includes
+from ciegm.sweep import SweepError, check_cells, load_sweep, record, signoff_sim
 from ciegm.sweep import check_output as sweep_check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,17 +66,9 @@ def command_line(run):
 
 def simulate(run):
     log = ROOT / OUT / f"{run['name']}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    command = command_line(run)
-    print(" ".join(command), flush=True)
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BankError(f"{run['name']}: signoff sim did not complete ({error})") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
+    returncode, output = signoff_sim(run["name"], command_line(run), log, 7200)
     table = ROOT / OUT / run["name"] / "spec" / "table.md"
-    missed = sweep_check(run["name"], [run["bench"]], result.returncode, output, log, table)
+    missed = sweep_check(run["name"], [run["bench"]], returncode, output, log, table)
     if missed:
         print(f"note: {run['name']} missed {', '.join(missed)}, recorded, not judged here", flush=True)
 
@@ -263,26 +254,19 @@ def render(results, views):
 # Bank run
 # ------------------------------------------------------------------------------
 
-def main():
-    try:
-        files = load_with_includes(CONFIG)
-        views = cell_views(files, CONFIG)
-        corners = corner_settings(load_toml(ROOT / LIMITS), CORNERS, LIMITS)
-        runs = plan_runs(corners)
-        with ThreadPoolExecutor(RUNNERS) as pool:
-            list(pool.map(simulate, runs))
-        results = collect(runs, views)
-        picture = plot_response(results["response"])
-        document = render(results, views)
-    except (BankError, OSError) as error:
-        print(f"bank: {error}", file=sys.stderr)
-        return 1
+def make():
+    _, views, corners = load_sweep(CONFIG, LIMITS, CORNERS)
+    runs = plan_runs(corners)
+    with ThreadPoolExecutor(RUNNERS) as pool:
+        list(pool.map(simulate, runs))
+    results = collect(runs, views)
+    picture = plot_response(results["response"])
+    document = render(results, views)
+    return {FIGURE: picture, DOCUMENT: document}, f"wrote {DOCUMENT} and {FIGURE}"
 
-    (ROOT / FIGURE).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / FIGURE).write_bytes(picture)
-    (ROOT / DOCUMENT).write_text(document)
-    print(f"wrote {DOCUMENT} and {FIGURE}")
-    return 0
+
+def main():
+    return record("bank", make)
 
 
 if __name__ == "__main__":

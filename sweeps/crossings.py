@@ -5,12 +5,11 @@
 
 import csv
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from ciegm import sweep
+from ciegm import blocks, sweep
+from ciegm.model import ModelError
 from ciegm.sweep import SweepError, listing, load_toml
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,9 +52,6 @@ MACRO_FIGURES = [
     ("channel_ac.f0_hz",            "Centre frequency, macro",  "Hz"),
     ("channel_ac.peak_gain_db",     "Centre gain, macro",       "dB"),
 ]
-
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
 
 # Every sweep raises the one error of the shared module.
 CrossingError = SweepError
@@ -169,22 +165,10 @@ def read_table(path, limits):
 
 
 def read_printed(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"{path}: no such file")
-    printed = {}
-    for line in path.read_text().splitlines():
-        found = PRINTED.match(line)
-        if not found:
-            continue
-        try:
-            value = float(found.group(2))
-        except ValueError:
-            raise CrossingError(f"{path}: {found.group(1)} = {found.group(2)} is not a number") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{path}: {found.group(1)} is not finite")
-        printed.setdefault(found.group(1), []).append(value)
-    return printed
+    try:
+        return blocks.read_printed(path)
+    except ModelError as error:
+        raise CrossingError(str(error)) from None
 
 
 # A cell whose layout cannot be used would leave every value on the schematic.
@@ -340,22 +324,13 @@ def run_corner(corner, limits, drawn, config=CONFIG, benches=BENCHES, figures=FI
                printed_bench="ota_dc", suffix="", own=()):
     name = corner["name"]
     out = ROOT / OUT / f"{name}{suffix}"
-    log = ROOT / OUT / f"{name}{suffix}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-
-    line = command_line(corner, config, benches, suffix)
-    print(line, flush=True)
-    try:
-        run = subprocess.run(line.split(), cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise CrossingError(f"{name}: signoff sim did not complete ({error})") from None
-    output = run.stdout + run.stderr
-    log.write_text(output)
+    command = command_line(corner, config, benches, suffix).split()
+    returncode, output = sweep.signoff_sim(name, command, f"{OUT}/{name}{suffix}.log", 3600)
 
     values = read_values(out / "spec" / "values.csv")
     # The table holds the configuration's own rows too.
     table = read_table(out / "spec" / "table.md", {"spec": limits.get("spec", []) + list(own)})
-    check_run(name, run.returncode, output, table)
+    check_run(name, returncode, output, table)
 
     post_logs = sorted((out / "spec" / printed_bench).glob("*/post.log"))
     if len(post_logs) != 1:
@@ -366,37 +341,34 @@ def run_corner(corner, limits, drawn, config=CONFIG, benches=BENCHES, figures=FI
     return figure_results(name, table, printed, limits, figures)
 
 
+def make():
+    corners = crossing_corners(load_toml(ROOT / CORNERS))
+    limits = load_toml(ROOT / LIMITS)
+    macro_limits = load_toml(ROOT / MACRO_LIMITS)
+    channel = load_toml(ROOT / CHANNEL)
+    configs = {path: (ROOT / path).read_text() for path in (CHANNEL, MACRO_CHANNEL)}
+
+    drawn = drawn_cells(channel)
+    macro_drawn = drawn_cells(load_toml(ROOT / MACRO_CHANNEL))
+    results = {}
+    for corner in corners:
+        results[corner["name"]] = run_corner(corner, limits, drawn, own=channel.get("spec", []))
+        macro = run_corner(corner, macro_limits, macro_drawn, MACRO_CONFIG, MACRO_BENCHES,
+                           MACRO_FIGURES, "channel_ac", f"_{MACRO}")
+        results[corner["name"]].update({f"{MACRO}:{figure}": value
+                                        for figure, value in macro.items()})
+
+    # The view is named from the configurations, so they must not change under the runs.
+    for path, text in configs.items():
+        if (ROOT / path).read_text() != text:
+            raise CrossingError(f"{path} changed during the run, so the crossings used mixed netlists")
+
+    document = render(corners, results, limits, channel, macro_limits)
+    return {DOCUMENT: document}, f"wrote {DOCUMENT}"
+
+
 def main():
-    try:
-        corners = crossing_corners(load_toml(ROOT / CORNERS))
-        limits = load_toml(ROOT / LIMITS)
-        macro_limits = load_toml(ROOT / MACRO_LIMITS)
-        channel = load_toml(ROOT / CHANNEL)
-        configs = {path: (ROOT / path).read_text() for path in (CHANNEL, MACRO_CHANNEL)}
-
-        drawn = drawn_cells(channel)
-        macro_drawn = drawn_cells(load_toml(ROOT / MACRO_CHANNEL))
-        results = {}
-        for corner in corners:
-            results[corner["name"]] = run_corner(corner, limits, drawn, own=channel.get("spec", []))
-            macro = run_corner(corner, macro_limits, macro_drawn, MACRO_CONFIG, MACRO_BENCHES,
-                               MACRO_FIGURES, "channel_ac", f"_{MACRO}")
-            results[corner["name"]].update({f"{MACRO}:{figure}": value
-                                            for figure, value in macro.items()})
-
-        # The view is named from the configurations, so they must not change under the runs.
-        for path, text in configs.items():
-            if (ROOT / path).read_text() != text:
-                raise CrossingError(f"{path} changed during the run, so the crossings used mixed netlists")
-
-        document = render(corners, results, limits, channel, macro_limits)
-    except (CrossingError, OSError) as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        return 1
-
-    (ROOT / DOCUMENT).write_text(document)
-    print(f"wrote {DOCUMENT}")
-    return 0
+    return sweep.record("crossings", make)
 
 
 if __name__ == "__main__":

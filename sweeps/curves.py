@@ -6,7 +6,6 @@
 import io
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,8 +16,8 @@ import numpy as np
 from matplotlib.ticker import FuncFormatter, NullFormatter
 
 from ciegm.measure import MeasurementError, bandpass, gm_at_zero, gm_curve, read_columns, thd
-from ciegm.sweep import SweepError, cell_views, check_cells, corner_settings, listing, load_toml, \
-    load_with_includes, spice_number
+from ciegm.sweep import SweepError, bench_names, check_cells, listing, load_sweep, record, signoff_sim, \
+    spice_number
 from ciegm.sweep import check_output as sweep_check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,14 +59,6 @@ CurveError = SweepError
 
 
 # ------------------------------------------------------------------------------
-# Configuration
-# ------------------------------------------------------------------------------
-
-def bench_names(files):
-    return {bench["name"] for _, data in files for bench in data.get("bench", [])}
-
-
-# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -103,16 +94,8 @@ def check_output(run, returncode, output, log):
 
 def simulate(run):
     log = Path(OUT) / f"{run['name']}.log"
-    (ROOT / log).parent.mkdir(parents=True, exist_ok=True)
-    command = command_line(run)
-    print(" ".join(command), flush=True)
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise CurveError(f"{run['name']}: signoff sim did not complete ({error})") from None
-    output = result.stdout + result.stderr
-    (ROOT / log).write_text(output)
-    missed = check_output(run, result.returncode, output, log)
+    returncode, output = signoff_sim(run["name"], command_line(run), log, 3600)
+    missed = check_output(run, returncode, output, log)
     if missed:
         print(f"note: {len(missed)} rows missed at {run['corner']}, not judged by the curves (see {log})",
               flush=True)
@@ -590,38 +573,31 @@ def render(runs, results, corners, views):
 # Curve run
 # ------------------------------------------------------------------------------
 
+def make():
+    files, views, corners = load_sweep(CONFIG, LIMITS, CORNERS)
+    if MODEL_BENCH not in bench_names(files):
+        raise CurveError(f"{CONFIG}: no {MODEL_BENCH} bench in it or its includes, "
+                         "so the model curves cannot be made")
+    runs = plan_runs(corners)
+
+    for run in runs:
+        simulate(run)
+
+    results = collect(ROOT / OUT, views) | collect_model(ROOT / OUT / MODEL_BENCH)
+    figures = {
+        "ac_response.png":   plot_ac(results),
+        "ota_gm.png":        plot_gm(results),
+        "thd_level.png":     plot_thd(results),
+        "noise_density.png": plot_noise(results),
+        "f0_iref.png":       plot_iref(results),
+    }
+    document = render(runs, results, corners, views)
+    files = {f"{FIGURES}/{name}": data for name, data in figures.items()}
+    return files | {DOCUMENT: document}, f"wrote {DOCUMENT} and {len(figures)} figures in {FIGURES}"
+
+
 def main():
-    try:
-        files = load_with_includes(CONFIG)
-        if MODEL_BENCH not in bench_names(files):
-            raise CurveError(f"{CONFIG}: no {MODEL_BENCH} bench in it or its includes, "
-                             "so the model curves cannot be made")
-        views = cell_views(files, CONFIG)
-        corners = corner_settings(load_toml(ROOT / LIMITS), CORNERS, LIMITS)
-        runs = plan_runs(corners)
-
-        for run in runs:
-            simulate(run)
-
-        results = collect(ROOT / OUT, views) | collect_model(ROOT / OUT / MODEL_BENCH)
-        figures = {
-            "ac_response.png":   plot_ac(results),
-            "ota_gm.png":        plot_gm(results),
-            "thd_level.png":     plot_thd(results),
-            "noise_density.png": plot_noise(results),
-            "f0_iref.png":       plot_iref(results),
-        }
-        document = render(runs, results, corners, views)
-    except (CurveError, OSError) as error:
-        print(f"curves: {error}", file=sys.stderr)
-        return 1
-
-    (ROOT / FIGURES).mkdir(parents=True, exist_ok=True)
-    for name, data in figures.items():
-        (ROOT / FIGURES / name).write_bytes(data)
-    (ROOT / DOCUMENT).write_text(document)
-    print(f"wrote {DOCUMENT} and {len(figures)} figures in {FIGURES}")
-    return 0
+    return record("curves", make)
 
 
 if __name__ == "__main__":

@@ -5,13 +5,11 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from ciegm import sweep
-from ciegm.sweep import SweepError, cell_views, corner_settings, listing, load_toml, load_with_includes, \
-    spice_number
+from ciegm.sweep import SweepError, listing, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -160,19 +158,11 @@ def check_cells(folder, views):
 
 
 def simulate(run, views):
-    log = ROOT / OUT / f"{run['name']}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    command = command_line(run)
-    print(" ".join(command), flush=True)
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise IntegrationError(f"{run['name']}: signoff sim did not complete ({error})") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
+    log = Path(OUT) / f"{run['name']}.log"
+    returncode, output = sweep.signoff_sim(run["name"], command_line(run), log, 7200)
     # A missed row is still a figure here, as supply rejection is.
     table = ROOT / OUT / run["name"] / "spec" / "table.md"
-    sweep.check_output(run["name"], run["benches"], result.returncode, output, log.relative_to(ROOT), table)
+    sweep.check_output(run["name"], run["benches"], returncode, output, log, table)
     picked = pick_figures(parse_output(output, run["benches"]), run)
 
     for bench in run["benches"]:
@@ -522,28 +512,22 @@ def render(runs, rows, tuning, area, corners, views):
 # Integration run
 # ------------------------------------------------------------------------------
 
+def make():
+    files, views, corners = sweep.load_sweep(CONFIG, LIMITS, CORNERS)
+    missing = [bench for bench in FIGURES if bench not in sweep.bench_names(files)]
+    if missing:
+        raise IntegrationError(f"{CONFIG}: no bench {', '.join(missing)}")
+    area = areas(ROOT / LAYOUTS)
+    runs = plan_runs()
+
+    picked = {run["name"]: simulate(run, views) for run in runs}
+    rows, tuning = collect(runs, picked)
+    document = render(runs, rows, tuning, area, corners, views)
+    return {DOCUMENT: document}, f"wrote {DOCUMENT}"
+
+
 def main():
-    try:
-        files = load_with_includes(CONFIG)
-        named = {bench["name"] for _, data in files for bench in data.get("bench", [])}
-        missing = [bench for bench in FIGURES if bench not in named]
-        if missing:
-            raise IntegrationError(f"{CONFIG}: no bench {', '.join(missing)}")
-        views = cell_views(files, CONFIG)
-        corners = corner_settings(load_toml(ROOT / LIMITS), CORNERS, LIMITS)
-        area = areas(ROOT / LAYOUTS)
-        runs = plan_runs()
-
-        picked = {run["name"]: simulate(run, views) for run in runs}
-        rows, tuning = collect(runs, picked)
-        document = render(runs, rows, tuning, area, corners, views)
-    except (IntegrationError, OSError) as error:
-        print(f"integration: {error}", file=sys.stderr)
-        return 1
-
-    (ROOT / DOCUMENT).write_text(document)
-    print(f"wrote {DOCUMENT}")
-    return 0
+    return sweep.record("integration", make)
 
 
 if __name__ == "__main__":

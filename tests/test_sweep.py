@@ -85,3 +85,28 @@ def test_a_missed_row_is_returned_and_a_failed_bench_raises(tmp_path):
     bad = "channel_psrr tt temp=0: the post of bench channel_psrr exited with 1\n"
     with pytest.raises(SweepError, match="exited with 1"):
         sweep.check_output("tt", ["channel_psrr"], 1, bad, "log", table)
+
+
+def test_a_sweep_writes_its_files_and_names_them(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    files = {"doc/sweep.md": "# Sweep\n", "doc/curves/a.png": b"\x89PNG"}
+    assert sweep.record("sweep", lambda: (files, "wrote doc/sweep.md")) == 0
+    assert (tmp_path / "doc/sweep.md").read_text() == "# Sweep\n"
+    assert (tmp_path / "doc/curves/a.png").read_bytes() == b"\x89PNG"
+    assert capsys.readouterr().out == "wrote doc/sweep.md\n"
+
+
+def test_a_failed_sweep_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+
+    def make():
+        raise SweepError("tt: signoff sim failed with exit 2")
+    assert sweep.record("sweep", make) == 1
+    assert capsys.readouterr().err == "sweep: tt: signoff sim failed with exit 2\n"
+    assert not any(tmp_path.iterdir())
+
+
+def test_a_signoff_run_that_cannot_start_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    with pytest.raises(SweepError, match="tt: signoff sim did not complete"):
+        sweep.signoff_sim("tt", [str(tmp_path / "absent")], "build/tt.log", 10)
