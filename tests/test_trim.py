@@ -54,23 +54,18 @@ def test_target_beyond_the_range_takes_the_end_code():
     assert bottom.code == 0 and bottom.step_down_pct == 0.0
 
 
-def test_unequal_steps_either_side():
-    # 20 -> 21 steps 4.17 %, 21 -> 22 steps 0.8 %
-    values = [100.0 + code if code <= 20 else 104.0 + code for code in range(32)]
+# The table steps 4 % on one side of code 21 and under 1 % on the other.
+@pytest.mark.parametrize("split, target, down, up", [
+    (20, 125.0, 125 / 120, 126 / 125),
+    (21, 121.0, 121 / 120, 126 / 121),
+])
+def test_unequal_steps_either_side(split, target, down, up):
+    values = [100.0 + code if code <= split else 104.0 + code for code in range(32)]
     f0_of, _ = table_of(values)
-    tuned = trim.search(f0_of, 125.0)
+    tuned = trim.search(f0_of, target)
     assert tuned.code == 21
-    assert tuned.step_down_pct == pytest.approx(100 * (125 / 120 - 1))
-    assert tuned.step_up_pct == pytest.approx(100 * (126 / 125 - 1))
-    assert tuned.step_up_pct < tuned.step_down_pct
-    # and the other way round
-    values = [100.0 + code if code <= 21 else 104.0 + code for code in range(32)]
-    f0_of, _ = table_of(values)
-    tuned = trim.search(f0_of, 121.0)
-    assert tuned.code == 21
-    assert tuned.step_down_pct == pytest.approx(100 * (121 / 120 - 1))
-    assert tuned.step_up_pct == pytest.approx(100 * (126 / 121 - 1))
-    assert tuned.step_down_pct < tuned.step_up_pct
+    assert tuned.step_down_pct == pytest.approx(100 * (down - 1))
+    assert tuned.step_up_pct == pytest.approx(100 * (up - 1))
 
 
 # ------------------------------------------------------------------------------
