@@ -55,6 +55,10 @@ BIAS_DIODE_UNITS    = 4
 MIRROR_DIODE_UNITS  = 7
 MIRROR_OUTPUT_UNITS = 7          # 5 gives the 7:5 mirror
 
+# The cells keep twelve diffusor segments (r = 6). The sizes below are the
+# drawn ones, and the ratio that choose_r prefers is reported beside them.
+DIFFUSOR_SEGMENTS_DRAWN = 12
+
 # Every mirror pole is held above 20 kHz, so its excess phase at the centre
 # frequency stays under 2 degrees. A higher floor shrinks the mirrors until
 # their mismatch no longer fits the offset budget.
@@ -86,6 +90,7 @@ class Device:
     n:         float
     is_square: float             # A, 2 n mu Cox UT^2
     avt:       float             # V um, continuous-model mismatch constant
+    body:      float = math.nan  # gms/gm at I0, well on the source
 
 
 # Each row was fitted with fit_ekv between 0.25 and 100 nA to the ngspice 45
@@ -93,10 +98,21 @@ class Device:
 # stack at its sized geometry (the PMOS mirror segment at 19.11 um), so Is
 # per square belongs to the whole stack and includes the loss between its
 # segments. The fit leaves 1.9 to 3.4 % rms error in gm/ID over the window
-# and under 1.5 % at 25 nA. The input row was taken with the source 0.15 V
-# below the well, where M1 sits at a 0.9 V input common mode.
+# and under 1.5 % at 25 nA. The input row was taken with the well on the
+# source, as M1 and M2 are drawn, and its body factor with fit_body_factor
+# from the same sweep.
+#
+# The kit's lvt PMOS has a body factor gms/gm of only 1.28 at 1 nA to 1.22
+# at 25 nA, well below the n of its gm/ID fit, which also takes up the
+# moderate-inversion shape that a constant n misses. The input core is
+# therefore solved with the body factor as its slope factor, because the
+# diffusors load each source against gm1 in the ratio gms/gm. The fitted n
+# in its place would put K 23 % low and Gm 31 % above the simulated ota.
+# The core still takes M1's IC from the gm/ID fit, and with it the range at
+# r = 6 (449 mVpp at IC 3.5) is about half the 839 mVpp of ota_dc at tt, so
+# the ranges below and the ratio chosen from them are conservative.
 KIT = {
-    "input":       Device("sky130_fd_pr__pfet_01v8_lvt", 2.0696, 388.3e-9, 10.9e-3),
+    "input":       Device("sky130_fd_pr__pfet_01v8_lvt", 2.0960, 377.0e-9, 10.9e-3, 1.225),
     "tail":        Device("sky130_fd_pr__pfet_01v8",     2.1310, 480.0e-9,  5.9e-3),
     "nmos_mirror": Device("sky130_fd_pr__nfet_01v8_lvt", 1.4466, 724.8e-9,  5.5e-3),
     "pmos_mirror": Device("sky130_fd_pr__pfet_01v8",     2.1328, 488.5e-9,  5.9e-3),
@@ -141,10 +157,10 @@ def drain_current(i_spec, vp, vs, vd):
     return i_spec * (ekv_f(vp - vs) - ekv_f(vp - vd))
 
 
-def well_referred(v, v_well, ut):
+def body_referred(v, v_body):
     # PMOS potentials are counted down from the n-well, so the NMOS equations
     # hold unchanged and the current comes out positive from source to drain.
-    return (v_well - v) / ut
+    return v_body - v
 
 
 # This interpolation is the one the kit was fitted with, so gm1 and every
@@ -181,6 +197,32 @@ def fit_ekv(vgs, current, temp=TEMP_NOMINAL, window=(I0 / 100, 4 * I0)):
     return n, math.exp(best), rms
 
 
+def fit_body_factor(vgs, current, raised, lowered, step, at=I0):
+    # gms/gm where the sweep crosses the current at. The raised and lowered
+    # sweeps move the source by +step and -step against the held gate and well.
+    vgs = np.asarray(vgs, dtype=float)
+    current, raised, lowered = (np.abs(np.asarray(values, dtype=float))
+                                for values in (current, raised, lowered))
+    if vgs.ndim != 1 or not vgs.shape == current.shape == raised.shape == lowered.shape:
+        raise ValueError("the gate sweep and the three currents must be equal vectors")
+    if not all(np.all(np.isfinite(values)) for values in (vgs, current, raised, lowered)):
+        raise ValueError("the sweep holds a value that is not finite")
+    if not (math.isfinite(step) and step > 0.0):
+        raise ValueError(f"source step {step} V must be positive")
+
+    crossings = np.flatnonzero((current[:-1] < at) & (current[1:] >= at))
+    if crossings.size != 1:
+        raise ValueError(f"the sweep crosses {at:g} A {crossings.size} times, not once")
+    k = crossings[0]
+
+    ratio = (raised - lowered) / (2.0 * step) / np.gradient(current, vgs)
+    share = (at - current[k]) / (current[k + 1] - current[k])
+    factor = ratio[k] + share * (ratio[k + 1] - ratio[k])
+    if not factor >= 1.0:
+        raise ValueError(f"body factor {factor:.3f} is below 1, so the raised and lowered sweeps may be swapped")
+    return float(factor)
+
+
 # ------------------------------------------------------------------------------
 # Input core with ideal tails
 # ------------------------------------------------------------------------------
@@ -197,40 +239,57 @@ def _check_core(r, ic, n):
 
 
 def core_currents(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), tails=(1.0, 1.0)):
-    # r = S1/S2. M2a and M2b both join S1 to S2, gated by INP and INN, and
-    # their currents are counted from S1 to S2.
+    # r = S1/S2. M1a and M2a sit in the n-well of S1, M1b and M2b in that of
+    # S2. M2a and M2b both join S1 to S2, gated by INP and INN, and their
+    # currents are counted from S1 to S2.
     r, ic, n = _check_core(r, ic, n)
     ut = thermal_voltage(temp)
     vid, r, ic = np.broadcast_arrays(np.asarray(vid, dtype=float), r, ic)
+    inp, inn = 0.5 * vid / ut, -0.5 * vid / ut
+    shift = [value / ut for value in dvt]
 
-    # Pinch-off voltages of M1a, M1b, M2a, M2b in UT, well referred
-    gate = [well_referred(0.5 * sign * vid, 0.0, ut) for sign in (1.0, -1.0, 1.0, -1.0)]
-    p1a, p1b, p2a, p2b = (pinch_off(g, shift / ut, n) for g, shift in zip(gate, dvt))
-
-    # Currents in units of I0. The M1 drains are saturated, which an infinite
-    # drain potential expresses by dropping the reverse term.
+    # Currents in units of I0, potentials in UT. The source potentials take
+    # in VT0. The M1 drains are saturated, which an infinite drain potential
+    # expresses by dropping the reverse term.
     spec1 = 1.0 / ic
     spec2 = 1.0 / (r * ic)
-    vs1 = np.full(vid.shape, -ekv_f_inverse(ic))
-    vs2 = vs1.copy()
+
+    def evaluate(vs1, vs2):
+        # Pinch-off voltages of M1a, M1b, M2a, M2b, each referred to its own well
+        p1a = pinch_off(body_referred(inp, vs1), shift[0], n)
+        p1b = pinch_off(body_referred(inn, vs2), shift[1], n)
+        p2a = pinch_off(body_referred(inp, vs1), shift[2], n)
+        p2b = pinch_off(body_referred(inn, vs2), shift[3], n)
+        far_a = body_referred(vs2, vs1)
+        far_b = body_referred(vs1, vs2)
+        return (p1a, p1b, p2a, p2b, far_a, far_b,
+                drain_current(spec1, p1a, 0.0, np.inf), drain_current(spec1, p1b, 0.0, np.inf),
+                drain_current(spec2, p2a, 0.0, far_a), drain_current(spec2, p2b, far_b, 0.0))
+
+    # Start from the small-signal solution
+    follow = 0.5 * vid / ut * r / (r + 4.0 * n)
+    vs1 = n * ekv_f_inverse(ic) + follow
+    vs2 = n * ekv_f_inverse(ic) - follow
 
     for _ in range(NEWTON_STEPS):
-        i1a = drain_current(spec1, p1a, vs1, np.inf)
-        i1b = drain_current(spec1, p1b, vs2, np.inf)
-        i2a = drain_current(spec2, p2a, vs1, vs2)
-        i2b = drain_current(spec2, p2b, vs1, vs2)
+        p1a, p1b, p2a, p2b, far_a, far_b, i1a, i1b, i2a, i2b = evaluate(vs1, vs2)
 
         # KCL at S1 and S2
         kcl1 = i1a + i2a + i2b - tails[0]
         kcl2 = i1b - i2a - i2b - tails[1]
 
-        g1a = spec1 * ekv_f_slope(p1a - vs1)
-        g1b = spec1 * ekv_f_slope(p1b - vs2)
-        g2_s1 = spec2 * (ekv_f_slope(p2a - vs1) + ekv_f_slope(p2b - vs1))
-        g2_s2 = spec2 * (ekv_f_slope(p2a - vs2) + ekv_f_slope(p2b - vs2))
+        # A source step carries that side's well along. It moves the
+        # pinch-off voltages of its own side by 1/n and the far terminal of
+        # each diffusor, seen from its well, by the full step.
+        g1a = spec1 * ekv_f_slope(p1a) / n
+        g1b = spec1 * ekv_f_slope(p1b) / n
+        near_a, drain_a = spec2 * ekv_f_slope(p2a), spec2 * ekv_f_slope(p2a - far_a)
+        near_b, drain_b = spec2 * ekv_f_slope(p2b), spec2 * ekv_f_slope(p2b - far_b)
+        g2_s1 = near_a / n + drain_a * (1.0 - 1.0 / n) + drain_b
+        g2_s2 = -(drain_a + drain_b * (1.0 - 1.0 / n) + near_b / n)
 
-        a11, a12 = -(g1a + g2_s1), g2_s2
-        a21, a22 = g2_s1, -(g1b + g2_s2)
+        a11, a12 = g1a + g2_s1, g2_s2
+        a21, a22 = -g2_s1, g1b - g2_s2
         det = a11 * a22 - a12 * a21
         step_1 = (-kcl1 * a22 + kcl2 * a12) / det
         step_2 = (-kcl2 * a11 + kcl1 * a21) / det
@@ -245,8 +304,7 @@ def core_currents(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), ta
     else:
         raise RuntimeError(f"core solution did not converge in {NEWTON_STEPS} Newton steps")
 
-    return (drain_current(spec1, p1a, vs1, np.inf), drain_current(spec1, p1b, vs2, np.inf),
-            drain_current(spec2, p2a, vs1, vs2), drain_current(spec2, p2b, vs1, vs2))
+    return evaluate(vs1, vs2)[6:]
 
 
 def transfer(vid, r, ic, n, temp=TEMP_NOMINAL, dvt=(0.0, 0.0, 0.0, 0.0), tails=(1.0, 1.0)):
@@ -308,11 +366,11 @@ def k_closed_form(r, ic):
     return 2.0 + (0.5 + np.sqrt(0.25 + r * ic)) / (0.5 + np.sqrt(0.25 + ic))
 
 
-def k_small_signal(r):
-    # The diffusor pair is a conductance 2 g2 between the sources, with
-    # gms1 / g2 = r at every inversion level.
-    r, _, _ = _check_core(r, 1.0, 1.0)
-    return 1.0 + r / 4.0
+def k_small_signal(r, n):
+    # Each diffusor is a conductance gms1 / r between the sources, and M1,
+    # in the well of its own source, loads S1 with gm1 = gms1 / n.
+    r, _, n = _check_core(r, 1.0, n)
+    return 1.0 + r / (4.0 * n)
 
 
 def k_solver(r, ic, n, temp=TEMP_NOMINAL):
@@ -430,7 +488,8 @@ def mirror_unit(name, device, current, temp=TEMP_NOMINAL, ic=IC_UNIT, area=1.0):
 
 @dataclass(frozen=True)
 class Design:
-    r:          float
+    r:          float            # drawn
+    chosen:     float            # choose_r
     ranges:     np.ndarray
     peaks:      np.ndarray
     candidates: np.ndarray
@@ -438,16 +497,23 @@ class Design:
     temp:       float
 
     @property
+    def body(self):
+        return self.stacks["M1"].device.body
+
+    @property
     def gm1(self):
         return self.stacks["M1"].gm(self.temp)
 
+    def gm_at(self, r):
+        return self.gm1 / k_small_signal(r, self.body) * MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS
+
     @property
     def gm_core(self):
-        return self.gm1 / k_small_signal(self.r)
+        return self.gm1 / k_small_signal(self.r, self.body)
 
     @property
     def gm(self):
-        return self.gm_core * MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS
+        return self.gm_at(self.r)
 
 
 @functools.lru_cache(maxsize=None)
@@ -463,9 +529,8 @@ def design(temp=TEMP_NOMINAL):
     # M2 in unit pairs of M1 segments at a fraction of M1's width
     pairs = np.arange(1, 13)
     candidates = 2 * pairs / (DIFFUSOR_WIDTH_FRACTION * INPUT_SEGMENTS)
-    r, ranges, peaks = choose_r(candidates, lvt.n, temp)
-    segments = round(r * DIFFUSOR_WIDTH_FRACTION * INPUT_SEGMENTS)
-    m2 = Stack("M2", lvt, _up(DIFFUSOR_WIDTH_FRACTION * m1.width), m1.segment, segments, 0.0)
+    chosen, ranges, peaks = choose_r(candidates, lvt.body, temp)
+    m2 = Stack("M2", lvt, _up(DIFFUSOR_WIDTH_FRACTION * m1.width), m1.segment, DIFFUSOR_SEGMENTS_DRAWN, 0.0)
     r = m1.aspect / m2.aspect
 
     # Tail units take the input pair's area, which keeps their offset share under M1's
@@ -494,7 +559,7 @@ def design(temp=TEMP_NOMINAL):
         "pmos_diode": series(pmos_unit, MIRROR_DIODE_UNITS, "PMOS diode", output_current),
         "pmos_output": series(pmos_unit, MIRROR_DIODE_UNITS, "PMOS output", output_current),
     }
-    return Design(float(r), ranges, peaks, candidates, stacks, temp)
+    return Design(float(r), float(chosen), ranges, peaks, candidates, stacks, temp)
 
 
 def predicted_gm():
@@ -512,7 +577,7 @@ def pair_sigma(device, area_a, area_b=None):
 
 def offset_budget(plan):
     s = plan.stacks
-    n = s["M1"].device.n
+    n = plan.body
     temp = plan.temp
     vt_step = 1e-3
     current_step = 0.01
@@ -571,31 +636,45 @@ def summary():
     offset_max = signoff_limit("ota_offset", "max")
 
     _title("Kit EKV parameters at tt, 27 C")
-    _table(["stack", "model", "n", "Is/sq (nA)", "Avt (mV um)"],
+    _table(["stack", "model", "n", "Is/sq (nA)", "Avt (mV um)", "gms/gm"],
            [[key, d.model.removeprefix("sky130_fd_pr__"), f"{d.n:.3f}", f"{d.is_square * 1e9:.1f}",
-             f"{d.avt * 1e3:.1f}"] for key, d in KIT.items()])
+             f"{d.avt * 1e3:.1f}", "" if math.isnan(d.body) else f"{d.body:.3f}"] for key, d in KIT.items()])
 
     _title("Diffusor ratio S1/S2")
-    shown = sorted({int(np.argmin(np.abs(plan.candidates - r))) for r in (3.0, 5.0, plan.r, 7.0, 8.0)})
-    _table(["r", "smallest range (mVpp)", f"peak at IC {IC_INPUT} (%)", "K = 1 + r/4",
+    shown = sorted({int(np.argmin(np.abs(plan.candidates - r)))
+                    for r in (3.0, 5.0, plan.r, plan.chosen, plan.chosen + 1.0)})
+    _table(["r", "smallest range (mVpp)", f"peak at IC {IC_INPUT} (%)", "K = 1 + r/(4 nb)",
             f"Gm at IC {IC_INPUT} (nS)"],
            [[f"{plan.candidates[k]:.2f}", f"{plan.ranges[k] * 1e3:.1f}", f"{plan.peaks[k] * 100:.2f}",
-             f"{k_small_signal(plan.candidates[k]):.3f}",
-             f"{I0 * gm_over_id(IC_INPUT, lvt.n) / k_small_signal(plan.candidates[k]) * 1e9:.1f}"]
+             f"{k_small_signal(plan.candidates[k], plan.body):.3f}",
+             f"{I0 * gm_over_id(IC_INPUT, lvt.n) / k_small_signal(plan.candidates[k], plan.body) * 1e9:.1f}"]
             for k in shown])
-    print(f"chosen r = {plan.r:.2f}  (M2 of {s['M2'].segments} segments at {s['M2'].width:.2f} um "
-          f"against M1 of {s['M1'].segments} at {s['M1'].width:.2f} um)")
+    print(f"nb = gms/gm = {plan.body:.3f}, smallest range over IC {IC_SPAN[0]} to {IC_SPAN[-1]}")
 
-    _title("Degeneration factor K = gm1 / Gm")
-    _table(["IC of M1", "K solver", "K = 1 + r/4", "paper's closed form", "Gm (nS)"],
-           [[f"{ic:.1f}", f"{k_solver(plan.r, ic, lvt.n):.3f}", f"{k_small_signal(plan.r):.3f}",
+    print()
+    side = [int(np.argmin(np.abs(plan.candidates - r))) for r in (plan.chosen, plan.r)]
+    _table(["diffusor", "chosen", "drawn"], [
+        ["r = S1/S2"] + [f"{plan.candidates[k]:.2f}" for k in side],
+        ["M2 segments"] + [str(round(r * DIFFUSOR_WIDTH_FRACTION * INPUT_SEGMENTS)) for r in (plan.chosen, plan.r)],
+        ["smallest range (mVpp)"] + [f"{plan.ranges[k] * 1e3:.1f}" for k in side],
+        [f"peak at IC {IC_INPUT} (%)"] + [f"{plan.peaks[k] * 100:.2f}" for k in side],
+        ["K"] + [f"{k_small_signal(r, plan.body):.3f}" for r in (plan.chosen, plan.r)],
+        ["tail share r/(r + 4 nb)"] + [f"{r / (r + 4.0 * plan.body):.3f}" for r in (plan.chosen, plan.r)],
+        ["Gm (nS)"] + [f"{plan.gm_at(r) * 1e9:.2f}" for r in (plan.chosen, plan.r)],
+    ])
+    print(f"drawn M2 of {s['M2'].segments} segments at {s['M2'].width:.2f} um "
+          f"against M1 of {s['M1'].segments} at {s['M1'].width:.2f} um")
+
+    _title("Degeneration factor K = gm1 / Gm, drawn r")
+    _table(["IC of M1", "K solver", "K = 1 + r/(4 nb)", "paper's closed form", "Gm (nS)"],
+           [[f"{ic:.1f}", f"{k_solver(plan.r, ic, plan.body):.3f}", f"{k_small_signal(plan.r, plan.body):.3f}",
              f"{k_closed_form(plan.r, ic):.3f}",
-             f"{I0 * gm_over_id(ic, lvt.n) / k_small_signal(plan.r) * 1e9:.1f}"] for ic in IC_SPAN])
+             f"{I0 * gm_over_id(ic, lvt.n) / k_small_signal(plan.r, plan.body) * 1e9:.1f}"] for ic in IC_SPAN])
 
-    _title("Linearity of the input core")
+    _title("Linearity of the input core, drawn r")
     _table(["IC of M1", "range (mVpp)", "Gm peak (%)"],
-           [[f"{ic:.1f}", f"{linear_range(plan.r, ic, lvt.n) * 1e3:.1f}",
-             f"{gm_peak(plan.r, ic, lvt.n) * 100:.2f}"] for ic in IC_SPAN])
+           [[f"{ic:.1f}", f"{linear_range(plan.r, ic, plan.body) * 1e3:.1f}",
+             f"{gm_peak(plan.r, ic, plan.body) * 100:.2f}"] for ic in IC_SPAN])
     print(f"signoff minimum range {range_min * 1e3:.0f} mVpp")
 
     _title("Device sizes")
@@ -610,18 +689,18 @@ def summary():
     print(f"bias diode = {BIAS_DIODE_UNITS} tail units in parallel, each tail 1 unit; "
           f"mirrors {MIRROR_DIODE_UNITS}:{MIRROR_OUTPUT_UNITS} units in series")
 
-    _title("Predicted transconductance at tt, 27 C")
+    _title("Predicted transconductance at tt, 27 C, drawn r")
     _table(["quantity", "value"], [
         ["UT (mV)", f"{ut * 1e3:.3f}"],
         ["IC of M1", f"{s['M1'].ic:.3f}"],
         ["gm1 (nS)", f"{plan.gm1 * 1e9:.1f}"],
-        ["K = 1 + r/4", f"{k_small_signal(plan.r):.3f}"],
+        ["K = 1 + r/(4 nb)", f"{k_small_signal(plan.r, plan.body):.3f}"],
         ["mirror gain", f"{MIRROR_OUTPUT_UNITS / MIRROR_DIODE_UNITS:.3f}"],
         ["Gm (nS)", f"{plan.gm * 1e9:.2f}"],
         ["error against 75 nS (%)", f"{(plan.gm / GM_TARGET - 1) * 100:+.2f}"],
     ])
 
-    _title("Offset budget, input referred")
+    _title("Offset budget, input referred, drawn r")
     rows, total = offset_budget(plan)
     _table(["source", "attenuation", "sigma (mV)"],
            [[name, f"{abs(gain):.3f}", f"{sigma * 1e3:.2f}"] for name, gain, sigma in rows]

@@ -7,6 +7,11 @@ EKV fit sweep of the ciegm device stacks
 * as .spiceinit, and it writes ekv_fit.dat there. Each device type is swept as
 * the series stack it is built of, so the fitted Is per square belongs to the
 * stack as a whole and includes the loss between segments.
+*
+* The input stack sits in an n-well on its own source, as M1 and M2 do in the
+* ota. Two more copies hold the gate and the well and move the source 5 mV
+* up and down, so the difference of their currents gives gms for the body
+* factor gms/gm.
 
 .option num_threads=1
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -17,11 +22,10 @@ EKV fit sweep of the ciegm device stacks
 * ------------------------------------------------------------------------------
 
 .subckt input_stack d g s b
-xs1  n1  g s   b sky130_fd_pr__pfet_01v8_lvt w=1.53 l=15.88 ad=0.444 as=0.444 pd=3.64 ps=3.64
-xs2  n2  g n1  b sky130_fd_pr__pfet_01v8_lvt w=1.53 l=15.88 ad=0.444 as=0.444 pd=3.64 ps=3.64
-xs3  n3  g n2  b sky130_fd_pr__pfet_01v8_lvt w=1.53 l=15.88 ad=0.444 as=0.444 pd=3.64 ps=3.64
-xs4  n4  g n3  b sky130_fd_pr__pfet_01v8_lvt w=1.53 l=15.88 ad=0.444 as=0.444 pd=3.64 ps=3.64
-xs5  d   g n4  b sky130_fd_pr__pfet_01v8_lvt w=1.53 l=15.88 ad=0.444 as=0.444 pd=3.64 ps=3.64
+xs1  n1  g s   b sky130_fd_pr__pfet_01v8_lvt w=1.50 l=20.00 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2  n2  g n1  b sky130_fd_pr__pfet_01v8_lvt w=1.50 l=20.00 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs3  n3  g n2  b sky130_fd_pr__pfet_01v8_lvt w=1.50 l=20.00 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs4  d   g n3  b sky130_fd_pr__pfet_01v8_lvt w=1.50 l=20.00 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends
 
 .subckt tail_stack d g s b
@@ -71,6 +75,8 @@ xs7  d   g n6  b sky130_fd_pr__pfet_01v8 w=0.76 l=19.11 ad=0.220 as=0.220 pd=2.1
 vov   ov    0  0
 vdd   vdd   0  1.8
 vsrc  src   0  1.65
+vsup  srcu  0  1.655
+vsdn  srcd  0  1.645
 egw   gwell 0  vol='1.8 - v(ov)'
 egs   gsrc  0  vol='1.65 - v(ov)'
 egn   gn    0  vol='v(ov)'
@@ -79,9 +85,15 @@ egn   gn    0  vol='v(ov)'
 * Devices
 * ------------------------------------------------------------------------------
 
-* Input stack with the source 0.15 V below the well, as at a 0.9 V input common mode
+* Input stack with its well on its source, and the two copies for gms
 vdis  dis 0 0.6
-xins  dis gsrc src vdd input_stack
+xins  dis gsrc src src input_stack
+
+vdiu  diu 0 0.6
+xinu  diu gsrc srcu src input_stack
+
+vdid  did 0 0.6
+xind  did gsrc srcd src input_stack
 
 vdt   dt 0 0.6
 xtail dt gwell vdd vdd tail_stack
@@ -99,6 +111,6 @@ xnm   dn gn 0 0 nmos_diode_stack
 .dc vov 0 1.8 0.002
 .control
 run
-wrdata ekv_fit.dat i(vdis) i(vdt) i(vdp) i(vdn)
+wrdata ekv_fit.dat i(vdis) i(vdt) i(vdp) i(vdn) i(vdiu) i(vdid)
 .endc
 .end
