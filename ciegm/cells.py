@@ -44,6 +44,14 @@ INPUT   = dict(model=PLVT, width=1.50, length=20.00)
 NMIRROR = dict(model=NLVT, width=2.40, length=11.18)   # W/L 4 times that of IC 9
 PMIRROR = dict(model=PFET, width=0.76, length=19.09)
 
+# The cascodes of mnc and mpo take their bias from the mirrors themselves.
+# mkc shares the gate of mnc at 78 times its W/L (ch0), so mnc sits about
+# 6 UT into saturation below it, and mqd and mqo are lvt devices on node c,
+# whose VSG is lower than that of mpd by about 0.4 V, so mpd keeps its drain
+# voltage without lowering node c.
+CASCODE_N = dict(model=NLVT, width=4.80, length=4.00, segments=1, units=1)
+CASCODE_P = dict(model=PLVT, width=1.00, length=4.00, segments=1, units=1)
+
 DIFFUSOR_WIDTH    = 0.75
 DIFFUSOR_SEGMENTS = 12
 
@@ -130,11 +138,18 @@ def mirrors(channel):
     return [
         Leg("mda", drain="da", gate="da", source="vss", body="vss", segments=14 * nmos, units=14,
             **NMIRROR, reason=diode),
-        Leg("mdb", drain="db", gate="db", source="vss", body="vss", segments=14 * nmos, units=14,
+        Leg("mkb", drain="db", gate="db", source="kb", body="vss", **CASCODE_N,
+            reason="cascode of diode b, sized as mkc, so mdb and mnc see one drain voltage"),
+        Leg("mdb", drain="kb", gate="db", source="vss", body="vss", segments=14 * nmos, units=14,
             **NMIRROR, reason="diode b, same units as diode a"),
-        Leg("mnc", drain="c", gate="db", source="vss", body="vss", segments=14 * nmos, units=14,
+        Leg("mkc", drain="c", gate="db", source="kc", body="vss", **CASCODE_N,
+            reason="self-biased cascode of mnc, whose drain c follows VDD: without it the "
+                   "output conductance of mnc let 0.47 nA/V of supply into the PMOS diode"),
+        Leg("mnc", drain="kc", gate="db", source="vss", body="vss", segments=14 * nmos, units=14,
             **NMIRROR, reason="mirror of diode b, 1:1 into the PMOS diode"),
-        Leg("mpd", drain="c", gate="c", source="vdd", body="vdd", segments=7 * pmos_factor, units=7,
+        Leg("mqd", drain="c", gate="c", source="qd", body="vdd", **CASCODE_P,
+            reason="lvt cascode of the PMOS diode, so mpd and mpo see one drain voltage"),
+        Leg("mpd", drain="qd", gate="c", source="vdd", body="vdd", segments=7 * pmos_factor, units=7,
             **PMIRROR, reason=pmos),
     ]
 
@@ -142,14 +157,35 @@ def mirrors(channel):
 def output_stage(units, channel="ch0"):
     nmos, pmos = MIRROR_SEGMENTS[channel]
     ratio = f"7:{units}"
+    cascode = dict(CASCODE_P, width=round(CASCODE_P["width"] * 7 / units, 2))
     return [
-        Leg("mpo", drain="out", gate="c", source="vdd", body="vdd", segments=units * pmos,
-            units=units, **PMIRROR, reason=f"PMOS output, {units} units, ratio {ratio}"),
+        Leg("mqo", drain="out", gate="c", source="qo", body="vdd", **cascode,
+            reason=f"lvt cascode of the PMOS output at {7 / units:.2g} times the width of mqd"),
+        Leg("mpo", drain="qo", gate="c", source="vdd", body="vdd", segments=units * pmos,
+            units=units, model=PMIRROR["model"], width=PMIRROR["width"],
+            length=output_segment(units, pmos),
+            reason=f"PMOS output, {units} units, ratio {ratio}"),
         Leg("mno", drain="out", gate="da", source="vss", body="vss", segments=2 * units * nmos,
             units=2 * units, **NMIRROR,
             reason=f"NMOS output from diode a, {2 * units} units of {nmos} segment"
                    f"{'s' if nmos > 1 else ''}, ratio {ratio}"),
     ]
+
+
+# A series stack of the standard PMOS passes the current of a device
+# PMOS_SHORTENING shorter than its segments add up to, at every corner and
+# drain voltage, so 7 segments against 5 gave 1.4085 in place of 1.4 and
+# ota_f0 a systematic offset of 1.8 mV. The output segments are lengthened
+# to put the ratio back: N7 L - d = ratio (N5 L5 - d).
+PMOS_SHORTENING = 2.08    # um, from 5- and 7-segment stacks at tt, 27 C
+
+
+def output_segment(units, factor):
+    if units == 7:
+        return PMIRROR["length"]
+    ratio = 7 / units
+    diode = 7 * factor * PMIRROR["length"]
+    return round((diode + (ratio - 1) * PMOS_SHORTENING) / (ratio * units * factor), 2)
 
 
 # The trim sits on the diode side. The diode is a base of 21 LSB that is
