@@ -254,7 +254,7 @@ class Cell(NamedTuple):
     title: str
     ports: str
     legs:  list
-    wires: dict = {}        # net -> estimated wire load to VSS (fF), undrawn cells only
+    wires: dict = {}        # net -> {net it faces: estimated wire load (fF)}, undrawn cells only
 
 
 # ch0's cells are drawn, so their wiring comes from the extracted layout and
@@ -273,13 +273,21 @@ DRAWN = tuple(CELLS)
 
 
 # The lower channels' OTAs are not drawn yet. Their estimated wire loads are
-# the net totals of ch0's extracted ota, with the input side, whose stacks
-# are longer, scaled by the segment factor.
+# the net totals of ch0's extracted ota, split by what each net faces there:
+# VDD and the inner nodes of the PMOS stacks on it, or VSS with everything
+# else. The inputs' share over the n-well of the input devices goes to their
+# own source, which now carries that well. The input side, whose stacks are
+# longer, is scaled by the segment factor. A supply tone reaches the output
+# through the part of c and vbp that faces VSS, so the split matters.
 def wire_loads(channel):
     scale = SCALE[channel]
-    mirror_side = {"da": 225, "db": 218, "c": 146, "out": 24}
-    input_side = {"inp": 130, "inn": 133, "s1": 44, "s2": 44, "vbp": 87}
-    return mirror_side | {net: value * scale for net, value in input_side.items()}
+    mirror_side = {"da": {"vss": 219, "vdd": 5}, "db": {"vss": 213, "vdd": 5},
+                   "c": {"vss": 25, "vdd": 121}, "out": {"vss": 19, "vdd": 5}}
+    input_side = {"inp": {"vss": 54, "s1": 76}, "inn": {"vss": 55, "s2": 78},
+                  "s1": {"vss": 35, "vdd": 9}, "s2": {"vss": 11, "vdd": 9},
+                  "vbp": {"vss": 16, "vdd": 72}}
+    return mirror_side | {net: {to: value * scale for to, value in faces.items()}
+                          for net, faces in input_side.items()}
 
 
 for _channel in ("ch1", "ch2"):

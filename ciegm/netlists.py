@@ -34,8 +34,10 @@ def wires(cell):
         return []
     ground = cell.ports.split()[-1]
     lines = ["", "* estimated wire loads, until the cell is drawn"]
-    for net, femtofarads in cell.wires.items():
-        lines.append(f"cwire_{net} {net} {ground} {femtofarads:g}f")
+    for net, faces in cell.wires.items():
+        for other, femtofarads in faces.items():
+            name = f"cwire_{net}" if other == ground else f"cwire_{net}_{other}"
+            lines.append(f"{name} {net} {other} {femtofarads:g}f")
     return lines
 
 
