@@ -60,8 +60,9 @@ DIFFUSOR_SEGMENTS = 12
 # current falls by the factor at the same inversion coefficient, K and
 # linear range. The mirrors mostly keep ch0's sizes, so their IC falls
 # instead, because mirrors scaled by segments would put their poles 4 and 16
-# times lower while f0 falls 2 and 4 times. Their NMOS mirrors take twice
-# ch0's segments alone, for the offset (MIRROR_SEGMENTS below).
+# times lower while f0 falls 2 and 4 times. Their NMOS mirrors, and ch2's
+# PMOS mirrors, take twice ch0's segments, for the offset (MIRROR_SEGMENTS
+# below).
 SCALE = {"ch0": 1, "ch1": 2, "ch2": 4}
 TAIL_NA = 100.0 * 9 / 35       # ch0's tail at the nominal code and 100 nA of IREF
 
@@ -113,7 +114,10 @@ def input_stage(channel="ch0"):
 # channels' NMOS mirrors take twice ch0's segments: at ch0's size their IC
 # fell to 1.15 and 0.58, and their share of the offset put 3 sigma of
 # ota_f0_ch1 at 15.1 mV and of ota_ch2 at 17.3 mV (doc/notes/bank-offset.md).
-MIRROR_SEGMENTS = {"ch0": (1, 1), "ch1": (2, 1), "ch2": (2, 1)}
+# ch2's PMOS mirrors take twice the segments too: at ch0's size and a
+# quarter of its current they were the largest share, 1.6 and 1.9 mV of
+# sigma in ota_ch2 and ota_f0_ch2, and 3 sigma of ota_f0_ch2 came to 10.2 mV.
+MIRROR_SEGMENTS = {"ch0": (1, 1), "ch1": (2, 1), "ch2": (2, 2)}
 
 
 def mirrors(channel):
@@ -163,7 +167,7 @@ def output_stage(units, channel="ch0"):
             reason=f"lvt cascode of the PMOS output at {7 / units:.2g} times the width of mqd"),
         Leg("mpo", drain="qo", gate="c", source="vdd", body="vdd", segments=units * pmos,
             units=units, model=PMIRROR["model"], width=PMIRROR["width"],
-            length=output_segment(units, pmos),
+            length=output_segment(units, channel),
             reason=f"PMOS output, {units} units, ratio {ratio}"),
         Leg("mno", drain="out", gate="da", source="vss", body="vss", segments=2 * units * nmos,
             units=2 * units, **NMIRROR,
@@ -172,20 +176,18 @@ def output_stage(units, channel="ch0"):
     ]
 
 
-# A series stack of the standard PMOS passes the current of a device
-# PMOS_SHORTENING shorter than its segments add up to, at every corner and
-# drain voltage, so 7 segments against 5 gave 1.4085 in place of 1.4 and
-# ota_f0 a systematic offset of 1.8 mV. The output segments are lengthened
-# to put the ratio back: N7 L - d = ratio (N5 L5 - d).
-PMOS_SHORTENING = 2.08    # um, from 5- and 7-segment stacks at tt, 27 C
+# A series stack of the standard PMOS does not scale exactly with its
+# segment count: at ch0's current 5 segments against 7 passed 1.4085 times
+# the current in place of 1.4, at every corner and drain voltage, and gave
+# ota_f0 a systematic offset of 1.8 mV. The output segments of the 7:5
+# mirror are lengthened to put the ratio back, by the amount that nulls the
+# systematic offset of each channel's ota_f0 in unity-gain feedback at tt,
+# 27 C, since the error falls with the current.
+OUTPUT_SEGMENT = {"ch0": 19.21, "ch1": 19.17, "ch2": 19.13}   # um, ratio 7:5
 
 
-def output_segment(units, factor):
-    if units == 7:
-        return PMIRROR["length"]
-    ratio = 7 / units
-    diode = 7 * factor * PMIRROR["length"]
-    return round((diode + (ratio - 1) * PMOS_SHORTENING) / (ratio * units * factor), 2)
+def output_segment(units, channel):
+    return PMIRROR["length"] if units == 7 else OUTPUT_SEGMENT[channel]
 
 
 # The trim sits on the diode side. The diode is a base of 21 LSB that is
