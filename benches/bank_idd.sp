@@ -56,10 +56,10 @@ cload_alone1 alone1 0 1p
 
 * first guesses, as in guess_channel_ch1.sp
 .nodeset v(iref1)={guess_bias} v(xch1.xbias.s0)={vdd*(1 - bit0)} v(xch1.xbias.s1)={vdd*(1 - bit1)} v(xch1.xbias.s2)={vdd*(1 - bit2)} v(xch1.xbias.s3)={vdd*(1 - bit3)} v(xch1.xbias.s4)={vdd*(1 - bit4)}
-.nodeset v(xch1.xbiquad.xin.s1)={guess_source} v(xch1.xbiquad.xin.s2)={guess_source} v(xch1.xbiquad.xin.da)={guess_diode} v(xch1.xbiquad.xin.db)={guess_diode} v(xch1.xbiquad.xin.c)={guess_mirror_ch1}
-.nodeset v(xch1.xbiquad.xq.s1)={guess_source} v(xch1.xbiquad.xq.s2)={guess_source} v(xch1.xbiquad.xq.da)={guess_diode} v(xch1.xbiquad.xq.db)={guess_diode} v(xch1.xbiquad.xq.c)={guess_mirror_ch1}
-.nodeset v(xch1.xbiquad.xlp.s1)={guess_source} v(xch1.xbiquad.xlp.s2)={guess_source} v(xch1.xbiquad.xlp.da)={guess_diode} v(xch1.xbiquad.xlp.db)={guess_diode} v(xch1.xbiquad.xlp.c)={guess_mirror_ch1}
-.nodeset v(xch1.xbiquad.xfb.s1)={guess_source} v(xch1.xbiquad.xfb.s2)={guess_source} v(xch1.xbiquad.xfb.da)={guess_diode} v(xch1.xbiquad.xfb.db)={guess_diode} v(xch1.xbiquad.xfb.c)={guess_mirror_ch1}
+.nodeset v(xch1.xbiquad.xin.s1)={guess_source} v(xch1.xbiquad.xin.s2)={guess_source} v(xch1.xbiquad.xin.da)={guess_diode} v(xch1.xbiquad.xin.db)={guess_diode} v(xch1.xbiquad.xin.c)={guess_mirror_ch1} v(xch1.xbiquad.xin.kb)={guess_ncascode_ch1} v(xch1.xbiquad.xin.kc)={guess_ncascode_ch1} v(xch1.xbiquad.xin.qd)={guess_pcascode_ch1} v(xch1.xbiquad.xin.qo)={guess_pcascode_ch1}
+.nodeset v(xch1.xbiquad.xq.s1)={guess_source} v(xch1.xbiquad.xq.s2)={guess_source} v(xch1.xbiquad.xq.da)={guess_diode} v(xch1.xbiquad.xq.db)={guess_diode} v(xch1.xbiquad.xq.c)={guess_mirror_ch1} v(xch1.xbiquad.xq.kb)={guess_ncascode_ch1} v(xch1.xbiquad.xq.kc)={guess_ncascode_ch1} v(xch1.xbiquad.xq.qd)={guess_pcascode_ch1} v(xch1.xbiquad.xq.qo)={guess_pcascode_ch1}
+.nodeset v(xch1.xbiquad.xlp.s1)={guess_source} v(xch1.xbiquad.xlp.s2)={guess_source} v(xch1.xbiquad.xlp.da)={guess_diode} v(xch1.xbiquad.xlp.db)={guess_diode} v(xch1.xbiquad.xlp.c)={guess_mirror_ch1} v(xch1.xbiquad.xlp.kb)={guess_ncascode_ch1} v(xch1.xbiquad.xlp.kc)={guess_ncascode_ch1} v(xch1.xbiquad.xlp.qd)={guess_pcascode_ch1} v(xch1.xbiquad.xlp.qo)={guess_pcascode_ch1}
+.nodeset v(xch1.xbiquad.xfb.s1)={guess_source} v(xch1.xbiquad.xfb.s2)={guess_source} v(xch1.xbiquad.xfb.da)={guess_diode} v(xch1.xbiquad.xfb.db)={guess_diode} v(xch1.xbiquad.xfb.c)={guess_mirror_ch1} v(xch1.xbiquad.xfb.kb)={guess_ncascode_ch1} v(xch1.xbiquad.xfb.kc)={guess_ncascode_ch1} v(xch1.xbiquad.xfb.qd)={guess_pcascode_ch1} v(xch1.xbiquad.xfb.qo)={guess_pcascode_ch1}
 .nodeset v(xch1.bp)={vcm} v(xch1.lp)={vcm} v(alone1)={guess_buffer}
 
 * ch2 alone
@@ -70,10 +70,10 @@ cload_alone2 alone2 0 1p
 
 * first guesses, as in guess_channel_ch2.sp
 .nodeset v(iref2)={guess_bias} v(xch2.xbias.s0)={vdd*(1 - bit0)} v(xch2.xbias.s1)={vdd*(1 - bit1)} v(xch2.xbias.s2)={vdd*(1 - bit2)} v(xch2.xbias.s3)={vdd*(1 - bit3)} v(xch2.xbias.s4)={vdd*(1 - bit4)}
-.nodeset v(xch2.xbiquad.xin.s1)={guess_source} v(xch2.xbiquad.xin.s2)={guess_source} v(xch2.xbiquad.xin.da)={guess_diode} v(xch2.xbiquad.xin.db)={guess_diode} v(xch2.xbiquad.xin.c)={guess_mirror_ch2}
-.nodeset v(xch2.xbiquad.xq.s1)={guess_source} v(xch2.xbiquad.xq.s2)={guess_source} v(xch2.xbiquad.xq.da)={guess_diode} v(xch2.xbiquad.xq.db)={guess_diode} v(xch2.xbiquad.xq.c)={guess_mirror_ch2}
-.nodeset v(xch2.xbiquad.xlp.s1)={guess_source} v(xch2.xbiquad.xlp.s2)={guess_source} v(xch2.xbiquad.xlp.da)={guess_diode} v(xch2.xbiquad.xlp.db)={guess_diode} v(xch2.xbiquad.xlp.c)={guess_mirror_ch2}
-.nodeset v(xch2.xbiquad.xfb.s1)={guess_source} v(xch2.xbiquad.xfb.s2)={guess_source} v(xch2.xbiquad.xfb.da)={guess_diode} v(xch2.xbiquad.xfb.db)={guess_diode} v(xch2.xbiquad.xfb.c)={guess_mirror_ch2}
+.nodeset v(xch2.xbiquad.xin.s1)={guess_source} v(xch2.xbiquad.xin.s2)={guess_source} v(xch2.xbiquad.xin.da)={guess_diode} v(xch2.xbiquad.xin.db)={guess_diode} v(xch2.xbiquad.xin.c)={guess_mirror_ch2} v(xch2.xbiquad.xin.kb)={guess_ncascode_ch2} v(xch2.xbiquad.xin.kc)={guess_ncascode_ch2} v(xch2.xbiquad.xin.qd)={guess_pcascode_ch2} v(xch2.xbiquad.xin.qo)={guess_pcascode_ch2}
+.nodeset v(xch2.xbiquad.xq.s1)={guess_source} v(xch2.xbiquad.xq.s2)={guess_source} v(xch2.xbiquad.xq.da)={guess_diode} v(xch2.xbiquad.xq.db)={guess_diode} v(xch2.xbiquad.xq.c)={guess_mirror_ch2} v(xch2.xbiquad.xq.kb)={guess_ncascode_ch2} v(xch2.xbiquad.xq.kc)={guess_ncascode_ch2} v(xch2.xbiquad.xq.qd)={guess_pcascode_ch2} v(xch2.xbiquad.xq.qo)={guess_pcascode_ch2}
+.nodeset v(xch2.xbiquad.xlp.s1)={guess_source} v(xch2.xbiquad.xlp.s2)={guess_source} v(xch2.xbiquad.xlp.da)={guess_diode} v(xch2.xbiquad.xlp.db)={guess_diode} v(xch2.xbiquad.xlp.c)={guess_mirror_ch2} v(xch2.xbiquad.xlp.kb)={guess_ncascode_ch2} v(xch2.xbiquad.xlp.kc)={guess_ncascode_ch2} v(xch2.xbiquad.xlp.qd)={guess_pcascode_ch2} v(xch2.xbiquad.xlp.qo)={guess_pcascode_ch2}
+.nodeset v(xch2.xbiquad.xfb.s1)={guess_source} v(xch2.xbiquad.xfb.s2)={guess_source} v(xch2.xbiquad.xfb.da)={guess_diode} v(xch2.xbiquad.xfb.db)={guess_diode} v(xch2.xbiquad.xfb.c)={guess_mirror_ch2} v(xch2.xbiquad.xfb.kb)={guess_ncascode_ch2} v(xch2.xbiquad.xfb.kc)={guess_ncascode_ch2} v(xch2.xbiquad.xfb.qd)={guess_pcascode_ch2} v(xch2.xbiquad.xfb.qo)={guess_pcascode_ch2}
 .nodeset v(xch2.bp)={vcm} v(xch2.lp)={vcm} v(alone2)={guess_buffer}
 
 .save i(vdd) i(vdd1) i(vdd2)

@@ -32,35 +32,35 @@ rsc vcm_src vcm 10k
 * each follower as in ota_loop: the inductor closes the loop at DC only, the
 * capacitor injects, and the load is the integrating capacitor and the next input
 xloop_f01 vcm inn_f01 out_f01 iref vdd 0 ota_f0_ch1
-.nodeset v(xloop_f01.s1)={guess_source} v(xloop_f01.s2)={guess_source} v(xloop_f01.da)={guess_diode} v(xloop_f01.db)={guess_diode} v(xloop_f01.c)={guess_mirror_ch1} v(out_f01)={vcm}
+.nodeset v(xloop_f01.s1)={guess_source} v(xloop_f01.s2)={guess_source} v(xloop_f01.da)={guess_diode} v(xloop_f01.db)={guess_diode} v(xloop_f01.c)={guess_mirror_ch1} v(xloop_f01.kb)={guess_ncascode_ch1} v(xloop_f01.kc)={guess_ncascode_ch1} v(xloop_f01.qd)={guess_pcascode_ch1} v(xloop_f01.qo)={guess_pcascode_ch1} v(out_f01)={vcm}
 lbreak_f01 out_f01 inn_f01 1e9
 cinject_f01 inn_f01 ac_src 1
 xnext_f01 out_f01 vcm nc_f01 iref vdd 0 ota_ch1
-.nodeset v(xnext_f01.s1)={guess_source} v(xnext_f01.s2)={guess_source} v(xnext_f01.da)={guess_diode} v(xnext_f01.db)={guess_diode} v(xnext_f01.c)={guess_mirror_ch1} v(nc_f01)={vcm}
+.nodeset v(xnext_f01.s1)={guess_source} v(xnext_f01.s2)={guess_source} v(xnext_f01.da)={guess_diode} v(xnext_f01.db)={guess_diode} v(xnext_f01.c)={guess_mirror_ch1} v(xnext_f01.kb)={guess_ncascode_ch1} v(xnext_f01.kc)={guess_ncascode_ch1} v(xnext_f01.qd)={guess_pcascode_ch1} v(xnext_f01.qo)={guess_pcascode_ch1} v(nc_f01)={vcm}
 xint_f01 out_f01 0 intcap_ch1_lp
 
 xloop_o1 vcm inn_o1 out_o1 iref vdd 0 ota_ch1
-.nodeset v(xloop_o1.s1)={guess_source} v(xloop_o1.s2)={guess_source} v(xloop_o1.da)={guess_diode} v(xloop_o1.db)={guess_diode} v(xloop_o1.c)={guess_mirror_ch1} v(out_o1)={vcm}
+.nodeset v(xloop_o1.s1)={guess_source} v(xloop_o1.s2)={guess_source} v(xloop_o1.da)={guess_diode} v(xloop_o1.db)={guess_diode} v(xloop_o1.c)={guess_mirror_ch1} v(xloop_o1.kb)={guess_ncascode_ch1} v(xloop_o1.kc)={guess_ncascode_ch1} v(xloop_o1.qd)={guess_pcascode_ch1} v(xloop_o1.qo)={guess_pcascode_ch1} v(out_o1)={vcm}
 lbreak_o1 out_o1 inn_o1 1e9
 cinject_o1 inn_o1 ac_src 1
 xnext_o1 out_o1 vcm nc_o1 iref vdd 0 ota_ch1
-.nodeset v(xnext_o1.s1)={guess_source} v(xnext_o1.s2)={guess_source} v(xnext_o1.da)={guess_diode} v(xnext_o1.db)={guess_diode} v(xnext_o1.c)={guess_mirror_ch1} v(nc_o1)={vcm}
+.nodeset v(xnext_o1.s1)={guess_source} v(xnext_o1.s2)={guess_source} v(xnext_o1.da)={guess_diode} v(xnext_o1.db)={guess_diode} v(xnext_o1.c)={guess_mirror_ch1} v(xnext_o1.kb)={guess_ncascode_ch1} v(xnext_o1.kc)={guess_ncascode_ch1} v(xnext_o1.qd)={guess_pcascode_ch1} v(xnext_o1.qo)={guess_pcascode_ch1} v(nc_o1)={vcm}
 xint_o1 out_o1 0 intcap_ch1_bp
 
 xloop_f02 vcm inn_f02 out_f02 iref vdd 0 ota_f0_ch2
-.nodeset v(xloop_f02.s1)={guess_source} v(xloop_f02.s2)={guess_source} v(xloop_f02.da)={guess_diode} v(xloop_f02.db)={guess_diode} v(xloop_f02.c)={guess_mirror_ch2} v(out_f02)={vcm}
+.nodeset v(xloop_f02.s1)={guess_source} v(xloop_f02.s2)={guess_source} v(xloop_f02.da)={guess_diode} v(xloop_f02.db)={guess_diode} v(xloop_f02.c)={guess_mirror_ch2} v(xloop_f02.kb)={guess_ncascode_ch2} v(xloop_f02.kc)={guess_ncascode_ch2} v(xloop_f02.qd)={guess_pcascode_ch2} v(xloop_f02.qo)={guess_pcascode_ch2} v(out_f02)={vcm}
 lbreak_f02 out_f02 inn_f02 1e9
 cinject_f02 inn_f02 ac_src 1
 xnext_f02 out_f02 vcm nc_f02 iref vdd 0 ota_ch2
-.nodeset v(xnext_f02.s1)={guess_source} v(xnext_f02.s2)={guess_source} v(xnext_f02.da)={guess_diode} v(xnext_f02.db)={guess_diode} v(xnext_f02.c)={guess_mirror_ch2} v(nc_f02)={vcm}
+.nodeset v(xnext_f02.s1)={guess_source} v(xnext_f02.s2)={guess_source} v(xnext_f02.da)={guess_diode} v(xnext_f02.db)={guess_diode} v(xnext_f02.c)={guess_mirror_ch2} v(xnext_f02.kb)={guess_ncascode_ch2} v(xnext_f02.kc)={guess_ncascode_ch2} v(xnext_f02.qd)={guess_pcascode_ch2} v(xnext_f02.qo)={guess_pcascode_ch2} v(nc_f02)={vcm}
 xint_f02 out_f02 0 intcap_ch2_lp
 
 xloop_o2 vcm inn_o2 out_o2 iref vdd 0 ota_ch2
-.nodeset v(xloop_o2.s1)={guess_source} v(xloop_o2.s2)={guess_source} v(xloop_o2.da)={guess_diode} v(xloop_o2.db)={guess_diode} v(xloop_o2.c)={guess_mirror_ch2} v(out_o2)={vcm}
+.nodeset v(xloop_o2.s1)={guess_source} v(xloop_o2.s2)={guess_source} v(xloop_o2.da)={guess_diode} v(xloop_o2.db)={guess_diode} v(xloop_o2.c)={guess_mirror_ch2} v(xloop_o2.kb)={guess_ncascode_ch2} v(xloop_o2.kc)={guess_ncascode_ch2} v(xloop_o2.qd)={guess_pcascode_ch2} v(xloop_o2.qo)={guess_pcascode_ch2} v(out_o2)={vcm}
 lbreak_o2 out_o2 inn_o2 1e9
 cinject_o2 inn_o2 ac_src 1
 xnext_o2 out_o2 vcm nc_o2 iref vdd 0 ota_ch2
-.nodeset v(xnext_o2.s1)={guess_source} v(xnext_o2.s2)={guess_source} v(xnext_o2.da)={guess_diode} v(xnext_o2.db)={guess_diode} v(xnext_o2.c)={guess_mirror_ch2} v(nc_o2)={vcm}
+.nodeset v(xnext_o2.s1)={guess_source} v(xnext_o2.s2)={guess_source} v(xnext_o2.da)={guess_diode} v(xnext_o2.db)={guess_diode} v(xnext_o2.c)={guess_mirror_ch2} v(xnext_o2.kb)={guess_ncascode_ch2} v(xnext_o2.kc)={guess_ncascode_ch2} v(xnext_o2.qd)={guess_pcascode_ch2} v(xnext_o2.qo)={guess_pcascode_ch2} v(nc_o2)={vcm}
 xint_o2 out_o2 0 intcap_ch2_bp
 
 vac ac_src 0 dc 0 ac 1

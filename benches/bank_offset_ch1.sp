@@ -31,15 +31,15 @@ rsc vcm_src vcm 10k
 
 * followers, each loaded by its integrating capacitor and the next input
 xota1 vcm out1 out1 iref vdd 0 ota_ch1
-.nodeset v(xota1.s1)={guess_source} v(xota1.s2)={guess_source} v(xota1.da)={guess_diode} v(xota1.db)={guess_diode} v(xota1.c)={guess_mirror_ch1} v(out1)={vcm}
+.nodeset v(xota1.s1)={guess_source} v(xota1.s2)={guess_source} v(xota1.da)={guess_diode} v(xota1.db)={guess_diode} v(xota1.c)={guess_mirror_ch1} v(xota1.kb)={guess_ncascode_ch1} v(xota1.kc)={guess_ncascode_ch1} v(xota1.qd)={guess_pcascode_ch1} v(xota1.qo)={guess_pcascode_ch1} v(out1)={vcm}
 xnext1 out1 vcm nc1 iref vdd 0 ota_ch1
-.nodeset v(xnext1.s1)={guess_source} v(xnext1.s2)={guess_source} v(xnext1.da)={guess_diode} v(xnext1.db)={guess_diode} v(xnext1.c)={guess_mirror_ch1} v(nc1)={vcm}
+.nodeset v(xnext1.s1)={guess_source} v(xnext1.s2)={guess_source} v(xnext1.da)={guess_diode} v(xnext1.db)={guess_diode} v(xnext1.c)={guess_mirror_ch1} v(xnext1.kb)={guess_ncascode_ch1} v(xnext1.kc)={guess_ncascode_ch1} v(xnext1.qd)={guess_pcascode_ch1} v(xnext1.qo)={guess_pcascode_ch1} v(nc1)={vcm}
 xint1 out1 0 intcap_ch1_bp
 
 xf01 vcm outf1 outf1 iref vdd 0 ota_f0_ch1
-.nodeset v(xf01.s1)={guess_source} v(xf01.s2)={guess_source} v(xf01.da)={guess_diode} v(xf01.db)={guess_diode} v(xf01.c)={guess_mirror_ch1} v(outf1)={vcm}
+.nodeset v(xf01.s1)={guess_source} v(xf01.s2)={guess_source} v(xf01.da)={guess_diode} v(xf01.db)={guess_diode} v(xf01.c)={guess_mirror_ch1} v(xf01.kb)={guess_ncascode_ch1} v(xf01.kc)={guess_ncascode_ch1} v(xf01.qd)={guess_pcascode_ch1} v(xf01.qo)={guess_pcascode_ch1} v(outf1)={vcm}
 xnextf1 outf1 vcm ncf1 iref vdd 0 ota_f0_ch1
-.nodeset v(xnextf1.s1)={guess_source} v(xnextf1.s2)={guess_source} v(xnextf1.da)={guess_diode} v(xnextf1.db)={guess_diode} v(xnextf1.c)={guess_mirror_ch1} v(ncf1)={vcm}
+.nodeset v(xnextf1.s1)={guess_source} v(xnextf1.s2)={guess_source} v(xnextf1.da)={guess_diode} v(xnextf1.db)={guess_diode} v(xnextf1.c)={guess_mirror_ch1} v(xnextf1.kb)={guess_ncascode_ch1} v(xnextf1.kc)={guess_ncascode_ch1} v(xnextf1.qd)={guess_pcascode_ch1} v(xnextf1.qo)={guess_pcascode_ch1} v(ncf1)={vcm}
 xintf1 outf1 0 intcap_ch1_lp
 
 .control

@@ -31,15 +31,15 @@ rsc vcm_src vcm 10k
 
 * followers, each loaded by its integrating capacitor and the next input
 xota2 vcm out2 out2 iref vdd 0 ota_ch2
-.nodeset v(xota2.s1)={guess_source} v(xota2.s2)={guess_source} v(xota2.da)={guess_diode} v(xota2.db)={guess_diode} v(xota2.c)={guess_mirror_ch2} v(out2)={vcm}
+.nodeset v(xota2.s1)={guess_source} v(xota2.s2)={guess_source} v(xota2.da)={guess_diode} v(xota2.db)={guess_diode} v(xota2.c)={guess_mirror_ch2} v(xota2.kb)={guess_ncascode_ch2} v(xota2.kc)={guess_ncascode_ch2} v(xota2.qd)={guess_pcascode_ch2} v(xota2.qo)={guess_pcascode_ch2} v(out2)={vcm}
 xnext2 out2 vcm nc2 iref vdd 0 ota_ch2
-.nodeset v(xnext2.s1)={guess_source} v(xnext2.s2)={guess_source} v(xnext2.da)={guess_diode} v(xnext2.db)={guess_diode} v(xnext2.c)={guess_mirror_ch2} v(nc2)={vcm}
+.nodeset v(xnext2.s1)={guess_source} v(xnext2.s2)={guess_source} v(xnext2.da)={guess_diode} v(xnext2.db)={guess_diode} v(xnext2.c)={guess_mirror_ch2} v(xnext2.kb)={guess_ncascode_ch2} v(xnext2.kc)={guess_ncascode_ch2} v(xnext2.qd)={guess_pcascode_ch2} v(xnext2.qo)={guess_pcascode_ch2} v(nc2)={vcm}
 xint2 out2 0 intcap_ch2_bp
 
 xf02 vcm outf2 outf2 iref vdd 0 ota_f0_ch2
-.nodeset v(xf02.s1)={guess_source} v(xf02.s2)={guess_source} v(xf02.da)={guess_diode} v(xf02.db)={guess_diode} v(xf02.c)={guess_mirror_ch2} v(outf2)={vcm}
+.nodeset v(xf02.s1)={guess_source} v(xf02.s2)={guess_source} v(xf02.da)={guess_diode} v(xf02.db)={guess_diode} v(xf02.c)={guess_mirror_ch2} v(xf02.kb)={guess_ncascode_ch2} v(xf02.kc)={guess_ncascode_ch2} v(xf02.qd)={guess_pcascode_ch2} v(xf02.qo)={guess_pcascode_ch2} v(outf2)={vcm}
 xnextf2 outf2 vcm ncf2 iref vdd 0 ota_f0_ch2
-.nodeset v(xnextf2.s1)={guess_source} v(xnextf2.s2)={guess_source} v(xnextf2.da)={guess_diode} v(xnextf2.db)={guess_diode} v(xnextf2.c)={guess_mirror_ch2} v(ncf2)={vcm}
+.nodeset v(xnextf2.s1)={guess_source} v(xnextf2.s2)={guess_source} v(xnextf2.da)={guess_diode} v(xnextf2.db)={guess_diode} v(xnextf2.c)={guess_mirror_ch2} v(xnextf2.kb)={guess_ncascode_ch2} v(xnextf2.kc)={guess_ncascode_ch2} v(xnextf2.qd)={guess_pcascode_ch2} v(xnextf2.qo)={guess_pcascode_ch2} v(ncf2)={vcm}
 xintf2 outf2 0 intcap_ch2_lp
 
 .control

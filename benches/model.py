@@ -92,6 +92,7 @@ SPAN_LINE   = re.compile(r"^\.param\s+span\s*=\s*\S+\s*$", re.MULTILINE)
 LOWER_SPAN_V = 0.5
 CIRCUIT     = re.compile(r"(\$ROOT/circuits/)(biquad|channel)(\.spice)")
 GUESSES     = re.compile(r"(\$ROOT/benches/guess_channel)(\.sp)")
+CHANNEL_GUESS = re.compile(r"\{guess_(\w+?)_ch0\}")
 
 
 def for_channel(text, channel, lp_instances=()):
@@ -105,7 +106,7 @@ def for_channel(text, channel, lp_instances=()):
                                        f"{'lp' if match.group(2) in lp_instances else 'bp'}", text)
     text = SPAN_LINE.sub(f".param span={LOWER_SPAN_V:g}", text)
     text = GUESSES.sub(lambda match: f"{match.group(1)}_{channel}{match.group(2)}", text)
-    text = text.replace("{guess_mirror_ch0}", f"{{guess_mirror_{channel}}}")
+    text = CHANNEL_GUESS.sub(lambda match: f"{{guess_{match.group(1)}_{channel}}}", text)
     return CIRCUIT.sub(lambda match: f"{match.group(1)}{match.group(2)}_{channel}{match.group(3)}", text)
 
 

@@ -25,7 +25,7 @@ rsc vcm_src vcm 10k
 
 * follower: the inductor closes the loop at DC only, the capacitor injects
 xdut vcm inn out iref vdd 0 ota_f0
-.nodeset v(xdut.s1)={guess_source} v(xdut.s2)={guess_source} v(xdut.da)={guess_diode} v(xdut.db)={guess_diode} v(xdut.c)={guess_mirror_ch0} v(out)={vcm}
+.nodeset v(xdut.s1)={guess_source} v(xdut.s2)={guess_source} v(xdut.da)={guess_diode} v(xdut.db)={guess_diode} v(xdut.c)={guess_mirror_ch0} v(xdut.kb)={guess_ncascode_ch0} v(xdut.kc)={guess_ncascode_ch0} v(xdut.qd)={guess_pcascode_ch0} v(xdut.qo)={guess_pcascode_ch0} v(out)={vcm}
 lbreak out inn 1e9
 cinject inn ac_src 1
 vac ac_src 0 dc 0 ac 1
@@ -33,7 +33,7 @@ vac ac_src 0 dc 0 ac 1
 * load as at LP: the integrating capacitor and the inverting input of the next ota_f0
 xint out 0 intcap
 xnext vcm out nc_next iref vdd 0 ota_f0
-.nodeset v(xnext.s1)={guess_source} v(xnext.s2)={guess_source} v(xnext.da)={guess_diode} v(xnext.db)={guess_diode} v(xnext.c)={guess_mirror_ch0} v(nc_next)={vcm}
+.nodeset v(xnext.s1)={guess_source} v(xnext.s2)={guess_source} v(xnext.da)={guess_diode} v(xnext.db)={guess_diode} v(xnext.c)={guess_mirror_ch0} v(xnext.kb)={guess_ncascode_ch0} v(xnext.kc)={guess_ncascode_ch0} v(xnext.qd)={guess_pcascode_ch0} v(xnext.qo)={guess_pcascode_ch0} v(nc_next)={vcm}
 
 .control
 ac dec 50 10 1meg

@@ -26,20 +26,20 @@ rsc vcm_src vcm 10k
 
 * ota_f0 follower: the inductor closes the loop at DC only, the capacitor injects
 xloop_f0 vcm inn_f0 out_f0 iref vdd 0 ota_f0
-.nodeset v(xloop_f0.s1)={guess_source} v(xloop_f0.s2)={guess_source} v(xloop_f0.da)={guess_diode} v(xloop_f0.db)={guess_diode} v(xloop_f0.c)={guess_mirror_ch0} v(out_f0)={vcm}
+.nodeset v(xloop_f0.s1)={guess_source} v(xloop_f0.s2)={guess_source} v(xloop_f0.da)={guess_diode} v(xloop_f0.db)={guess_diode} v(xloop_f0.c)={guess_mirror_ch0} v(xloop_f0.kb)={guess_ncascode_ch0} v(xloop_f0.kc)={guess_ncascode_ch0} v(xloop_f0.qd)={guess_pcascode_ch0} v(xloop_f0.qo)={guess_pcascode_ch0} v(out_f0)={vcm}
 lbreak_f0 out_f0 inn_f0 1e9
 cinject_f0 inn_f0 ac_src 1
 xnext_f0 out_f0 vcm nc_f0 iref vdd 0 ota
-.nodeset v(xnext_f0.s1)={guess_source} v(xnext_f0.s2)={guess_source} v(xnext_f0.da)={guess_diode} v(xnext_f0.db)={guess_diode} v(xnext_f0.c)={guess_mirror_ch0} v(nc_f0)={vcm}
+.nodeset v(xnext_f0.s1)={guess_source} v(xnext_f0.s2)={guess_source} v(xnext_f0.da)={guess_diode} v(xnext_f0.db)={guess_diode} v(xnext_f0.c)={guess_mirror_ch0} v(xnext_f0.kb)={guess_ncascode_ch0} v(xnext_f0.kc)={guess_ncascode_ch0} v(xnext_f0.qd)={guess_pcascode_ch0} v(xnext_f0.qo)={guess_pcascode_ch0} v(nc_f0)={vcm}
 xint_f0 out_f0 0 intcap
 
 * ota follower, the same way
 xloop vcm inn out iref vdd 0 ota
-.nodeset v(xloop.s1)={guess_source} v(xloop.s2)={guess_source} v(xloop.da)={guess_diode} v(xloop.db)={guess_diode} v(xloop.c)={guess_mirror_ch0} v(out)={vcm}
+.nodeset v(xloop.s1)={guess_source} v(xloop.s2)={guess_source} v(xloop.da)={guess_diode} v(xloop.db)={guess_diode} v(xloop.c)={guess_mirror_ch0} v(xloop.kb)={guess_ncascode_ch0} v(xloop.kc)={guess_ncascode_ch0} v(xloop.qd)={guess_pcascode_ch0} v(xloop.qo)={guess_pcascode_ch0} v(out)={vcm}
 lbreak out inn 1e9
 cinject inn ac_src 1
 xnext out vcm nc iref vdd 0 ota
-.nodeset v(xnext.s1)={guess_source} v(xnext.s2)={guess_source} v(xnext.da)={guess_diode} v(xnext.db)={guess_diode} v(xnext.c)={guess_mirror_ch0} v(nc)={vcm}
+.nodeset v(xnext.s1)={guess_source} v(xnext.s2)={guess_source} v(xnext.da)={guess_diode} v(xnext.db)={guess_diode} v(xnext.c)={guess_mirror_ch0} v(xnext.kb)={guess_ncascode_ch0} v(xnext.kc)={guess_ncascode_ch0} v(xnext.qd)={guess_pcascode_ch0} v(xnext.qo)={guess_pcascode_ch0} v(nc)={vcm}
 xint out 0 intcap
 
 vac ac_src 0 dc 0 ac 1

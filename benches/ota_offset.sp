@@ -25,9 +25,9 @@ rsc vcm_src vcm 10k
 
 * follower, loaded by its integrating capacitor and the next ota input
 xdut vcm out out iref vdd 0 ota
-.nodeset v(xdut.s1)={guess_source} v(xdut.s2)={guess_source} v(xdut.da)={guess_diode} v(xdut.db)={guess_diode} v(xdut.c)={guess_mirror_ch0} v(out)={vcm}
+.nodeset v(xdut.s1)={guess_source} v(xdut.s2)={guess_source} v(xdut.da)={guess_diode} v(xdut.db)={guess_diode} v(xdut.c)={guess_mirror_ch0} v(xdut.kb)={guess_ncascode_ch0} v(xdut.kc)={guess_ncascode_ch0} v(xdut.qd)={guess_pcascode_ch0} v(xdut.qo)={guess_pcascode_ch0} v(out)={vcm}
 xnext out vcm nc_next iref vdd 0 ota
-.nodeset v(xnext.s1)={guess_source} v(xnext.s2)={guess_source} v(xnext.da)={guess_diode} v(xnext.db)={guess_diode} v(xnext.c)={guess_mirror_ch0} v(nc_next)={vcm}
+.nodeset v(xnext.s1)={guess_source} v(xnext.s2)={guess_source} v(xnext.da)={guess_diode} v(xnext.db)={guess_diode} v(xnext.c)={guess_mirror_ch0} v(xnext.kb)={guess_ncascode_ch0} v(xnext.kc)={guess_ncascode_ch0} v(xnext.qd)={guess_pcascode_ch0} v(xnext.qo)={guess_pcascode_ch0} v(nc_next)={vcm}
 xint out 0 intcap
 
 .control

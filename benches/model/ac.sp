@@ -46,7 +46,7 @@ rna1 vcm_src inn_a1 10k
 voa1 oa1 vcm_src 0
 roa1 oa1 out_a1 10k
 xa1 inp_a1 inn_a1 out_a1 vdd fixture_ota
-.nodeset v(xa1.xdut.s1)={guess_source} v(xa1.xdut.s2)={guess_source} v(xa1.xdut.da)={guess_diode} v(xa1.xdut.db)={guess_diode} v(xa1.xdut.c)={guess_mirror_ch0} v(out_a1)={vcm}
+.nodeset v(xa1.xdut.s1)={guess_source} v(xa1.xdut.s2)={guess_source} v(xa1.xdut.da)={guess_diode} v(xa1.xdut.db)={guess_diode} v(xa1.xdut.c)={guess_mirror_ch0} v(xa1.xdut.kb)={guess_ncascode_ch0} v(xa1.xdut.kc)={guess_ncascode_ch0} v(xa1.xdut.qd)={guess_pcascode_ch0} v(xa1.xdut.qo)={guess_pcascode_ch0} v(out_a1)={vcm}
 
 rpa2 vcm_src inp_a2 10k
 vna2 na2 vcm_src dc 0 ac 1
@@ -54,14 +54,14 @@ rna2 na2 inn_a2 10k
 voa2 oa2 vcm_src 0
 roa2 oa2 out_a2 10k
 xa2 inp_a2 inn_a2 out_a2 vdd fixture_ota
-.nodeset v(xa2.xdut.s1)={guess_source} v(xa2.xdut.s2)={guess_source} v(xa2.xdut.da)={guess_diode} v(xa2.xdut.db)={guess_diode} v(xa2.xdut.c)={guess_mirror_ch0} v(out_a2)={vcm}
+.nodeset v(xa2.xdut.s1)={guess_source} v(xa2.xdut.s2)={guess_source} v(xa2.xdut.da)={guess_diode} v(xa2.xdut.db)={guess_diode} v(xa2.xdut.c)={guess_mirror_ch0} v(xa2.xdut.kb)={guess_ncascode_ch0} v(xa2.xdut.kc)={guess_ncascode_ch0} v(xa2.xdut.qd)={guess_pcascode_ch0} v(xa2.xdut.qo)={guess_pcascode_ch0} v(out_a2)={vcm}
 
 rpa3 vcm_src inp_a3 10k
 rna3 vcm_src inn_a3 10k
 voa3 oa3 vcm_src dc 0 ac 1
 roa3 oa3 out_a3 10k
 xa3 inp_a3 inn_a3 out_a3 vdd fixture_ota
-.nodeset v(xa3.xdut.s1)={guess_source} v(xa3.xdut.s2)={guess_source} v(xa3.xdut.da)={guess_diode} v(xa3.xdut.db)={guess_diode} v(xa3.xdut.c)={guess_mirror_ch0} v(out_a3)={vcm}
+.nodeset v(xa3.xdut.s1)={guess_source} v(xa3.xdut.s2)={guess_source} v(xa3.xdut.da)={guess_diode} v(xa3.xdut.db)={guess_diode} v(xa3.xdut.c)={guess_mirror_ch0} v(xa3.xdut.kb)={guess_ncascode_ch0} v(xa3.xdut.kc)={guess_ncascode_ch0} v(xa3.xdut.qd)={guess_pcascode_ch0} v(xa3.xdut.qo)={guess_pcascode_ch0} v(out_a3)={vcm}
 
 * ota_f0: the same three copies
 vpb1 pb1 vcm_src dc 0 ac 1
@@ -70,7 +70,7 @@ rnb1 vcm_src inn_b1 10k
 vob1 ob1 vcm_src 0
 rob1 ob1 out_b1 10k
 xb1 inp_b1 inn_b1 out_b1 vdd fixture_ota_f0
-.nodeset v(xb1.xdut.s1)={guess_source} v(xb1.xdut.s2)={guess_source} v(xb1.xdut.da)={guess_diode} v(xb1.xdut.db)={guess_diode} v(xb1.xdut.c)={guess_mirror_ch0} v(out_b1)={vcm}
+.nodeset v(xb1.xdut.s1)={guess_source} v(xb1.xdut.s2)={guess_source} v(xb1.xdut.da)={guess_diode} v(xb1.xdut.db)={guess_diode} v(xb1.xdut.c)={guess_mirror_ch0} v(xb1.xdut.kb)={guess_ncascode_ch0} v(xb1.xdut.kc)={guess_ncascode_ch0} v(xb1.xdut.qd)={guess_pcascode_ch0} v(xb1.xdut.qo)={guess_pcascode_ch0} v(out_b1)={vcm}
 
 rpb2 vcm_src inp_b2 10k
 vnb2 nb2 vcm_src dc 0 ac 1
@@ -78,14 +78,14 @@ rnb2 nb2 inn_b2 10k
 vob2 ob2 vcm_src 0
 rob2 ob2 out_b2 10k
 xb2 inp_b2 inn_b2 out_b2 vdd fixture_ota_f0
-.nodeset v(xb2.xdut.s1)={guess_source} v(xb2.xdut.s2)={guess_source} v(xb2.xdut.da)={guess_diode} v(xb2.xdut.db)={guess_diode} v(xb2.xdut.c)={guess_mirror_ch0} v(out_b2)={vcm}
+.nodeset v(xb2.xdut.s1)={guess_source} v(xb2.xdut.s2)={guess_source} v(xb2.xdut.da)={guess_diode} v(xb2.xdut.db)={guess_diode} v(xb2.xdut.c)={guess_mirror_ch0} v(xb2.xdut.kb)={guess_ncascode_ch0} v(xb2.xdut.kc)={guess_ncascode_ch0} v(xb2.xdut.qd)={guess_pcascode_ch0} v(xb2.xdut.qo)={guess_pcascode_ch0} v(out_b2)={vcm}
 
 rpb3 vcm_src inp_b3 10k
 rnb3 vcm_src inn_b3 10k
 vob3 ob3 vcm_src dc 0 ac 1
 rob3 ob3 out_b3 10k
 xb3 inp_b3 inn_b3 out_b3 vdd fixture_ota_f0
-.nodeset v(xb3.xdut.s1)={guess_source} v(xb3.xdut.s2)={guess_source} v(xb3.xdut.da)={guess_diode} v(xb3.xdut.db)={guess_diode} v(xb3.xdut.c)={guess_mirror_ch0} v(out_b3)={vcm}
+.nodeset v(xb3.xdut.s1)={guess_source} v(xb3.xdut.s2)={guess_source} v(xb3.xdut.da)={guess_diode} v(xb3.xdut.db)={guess_diode} v(xb3.xdut.c)={guess_mirror_ch0} v(xb3.xdut.kb)={guess_ncascode_ch0} v(xb3.xdut.kc)={guess_ncascode_ch0} v(xb3.xdut.qd)={guess_pcascode_ch0} v(xb3.xdut.qo)={guess_pcascode_ch0} v(out_b3)={vcm}
 
 * each driven pin again 0.15 V below and above VCM, for the slope and bend of
 * its capacitance against its own voltage
@@ -95,7 +95,7 @@ rnaplo vcm_src inn_aplo 10k
 voaplo oaplo vcm_src 0
 roaplo oaplo out_aplo 10k
 xaplo inp_aplo inn_aplo out_aplo vdd fixture_ota
-.nodeset v(xaplo.xdut.s1)={guess_source} v(xaplo.xdut.s2)={guess_source} v(xaplo.xdut.da)={guess_diode} v(xaplo.xdut.db)={guess_diode} v(xaplo.xdut.c)={guess_mirror_ch0} v(out_aplo)={vcm}
+.nodeset v(xaplo.xdut.s1)={guess_source} v(xaplo.xdut.s2)={guess_source} v(xaplo.xdut.da)={guess_diode} v(xaplo.xdut.db)={guess_diode} v(xaplo.xdut.c)={guess_mirror_ch0} v(xaplo.xdut.kb)={guess_ncascode_ch0} v(xaplo.xdut.kc)={guess_ncascode_ch0} v(xaplo.xdut.qd)={guess_pcascode_ch0} v(xaplo.xdut.qo)={guess_pcascode_ch0} v(out_aplo)={vcm}
 
 vaphi saphi vcm_src dc {pin_step} ac 1
 rpaphi saphi inp_aphi 10k
@@ -103,7 +103,7 @@ rnaphi vcm_src inn_aphi 10k
 voaphi oaphi vcm_src 0
 roaphi oaphi out_aphi 10k
 xaphi inp_aphi inn_aphi out_aphi vdd fixture_ota
-.nodeset v(xaphi.xdut.s1)={guess_source} v(xaphi.xdut.s2)={guess_source} v(xaphi.xdut.da)={guess_diode} v(xaphi.xdut.db)={guess_diode} v(xaphi.xdut.c)={guess_mirror_ch0} v(out_aphi)={vcm}
+.nodeset v(xaphi.xdut.s1)={guess_source} v(xaphi.xdut.s2)={guess_source} v(xaphi.xdut.da)={guess_diode} v(xaphi.xdut.db)={guess_diode} v(xaphi.xdut.c)={guess_mirror_ch0} v(xaphi.xdut.kb)={guess_ncascode_ch0} v(xaphi.xdut.kc)={guess_ncascode_ch0} v(xaphi.xdut.qd)={guess_pcascode_ch0} v(xaphi.xdut.qo)={guess_pcascode_ch0} v(out_aphi)={vcm}
 
 rpanlo vcm_src inp_anlo 10k
 vanlo sanlo vcm_src dc {-pin_step} ac 1
@@ -111,7 +111,7 @@ rnanlo sanlo inn_anlo 10k
 voanlo oanlo vcm_src 0
 roanlo oanlo out_anlo 10k
 xanlo inp_anlo inn_anlo out_anlo vdd fixture_ota
-.nodeset v(xanlo.xdut.s1)={guess_source} v(xanlo.xdut.s2)={guess_source} v(xanlo.xdut.da)={guess_diode} v(xanlo.xdut.db)={guess_diode} v(xanlo.xdut.c)={guess_mirror_ch0} v(out_anlo)={vcm}
+.nodeset v(xanlo.xdut.s1)={guess_source} v(xanlo.xdut.s2)={guess_source} v(xanlo.xdut.da)={guess_diode} v(xanlo.xdut.db)={guess_diode} v(xanlo.xdut.c)={guess_mirror_ch0} v(xanlo.xdut.kb)={guess_ncascode_ch0} v(xanlo.xdut.kc)={guess_ncascode_ch0} v(xanlo.xdut.qd)={guess_pcascode_ch0} v(xanlo.xdut.qo)={guess_pcascode_ch0} v(out_anlo)={vcm}
 
 rpanhi vcm_src inp_anhi 10k
 vanhi sanhi vcm_src dc {pin_step} ac 1
@@ -119,7 +119,7 @@ rnanhi sanhi inn_anhi 10k
 voanhi oanhi vcm_src 0
 roanhi oanhi out_anhi 10k
 xanhi inp_anhi inn_anhi out_anhi vdd fixture_ota
-.nodeset v(xanhi.xdut.s1)={guess_source} v(xanhi.xdut.s2)={guess_source} v(xanhi.xdut.da)={guess_diode} v(xanhi.xdut.db)={guess_diode} v(xanhi.xdut.c)={guess_mirror_ch0} v(out_anhi)={vcm}
+.nodeset v(xanhi.xdut.s1)={guess_source} v(xanhi.xdut.s2)={guess_source} v(xanhi.xdut.da)={guess_diode} v(xanhi.xdut.db)={guess_diode} v(xanhi.xdut.c)={guess_mirror_ch0} v(xanhi.xdut.kb)={guess_ncascode_ch0} v(xanhi.xdut.kc)={guess_ncascode_ch0} v(xanhi.xdut.qd)={guess_pcascode_ch0} v(xanhi.xdut.qo)={guess_pcascode_ch0} v(out_anhi)={vcm}
 
 vbplo sbplo vcm_src dc {-pin_step} ac 1
 rpbplo sbplo inp_bplo 10k
@@ -127,7 +127,7 @@ rnbplo vcm_src inn_bplo 10k
 vobplo obplo vcm_src 0
 robplo obplo out_bplo 10k
 xbplo inp_bplo inn_bplo out_bplo vdd fixture_ota_f0
-.nodeset v(xbplo.xdut.s1)={guess_source} v(xbplo.xdut.s2)={guess_source} v(xbplo.xdut.da)={guess_diode} v(xbplo.xdut.db)={guess_diode} v(xbplo.xdut.c)={guess_mirror_ch0} v(out_bplo)={vcm}
+.nodeset v(xbplo.xdut.s1)={guess_source} v(xbplo.xdut.s2)={guess_source} v(xbplo.xdut.da)={guess_diode} v(xbplo.xdut.db)={guess_diode} v(xbplo.xdut.c)={guess_mirror_ch0} v(xbplo.xdut.kb)={guess_ncascode_ch0} v(xbplo.xdut.kc)={guess_ncascode_ch0} v(xbplo.xdut.qd)={guess_pcascode_ch0} v(xbplo.xdut.qo)={guess_pcascode_ch0} v(out_bplo)={vcm}
 
 vbphi sbphi vcm_src dc {pin_step} ac 1
 rpbphi sbphi inp_bphi 10k
@@ -135,7 +135,7 @@ rnbphi vcm_src inn_bphi 10k
 vobphi obphi vcm_src 0
 robphi obphi out_bphi 10k
 xbphi inp_bphi inn_bphi out_bphi vdd fixture_ota_f0
-.nodeset v(xbphi.xdut.s1)={guess_source} v(xbphi.xdut.s2)={guess_source} v(xbphi.xdut.da)={guess_diode} v(xbphi.xdut.db)={guess_diode} v(xbphi.xdut.c)={guess_mirror_ch0} v(out_bphi)={vcm}
+.nodeset v(xbphi.xdut.s1)={guess_source} v(xbphi.xdut.s2)={guess_source} v(xbphi.xdut.da)={guess_diode} v(xbphi.xdut.db)={guess_diode} v(xbphi.xdut.c)={guess_mirror_ch0} v(xbphi.xdut.kb)={guess_ncascode_ch0} v(xbphi.xdut.kc)={guess_ncascode_ch0} v(xbphi.xdut.qd)={guess_pcascode_ch0} v(xbphi.xdut.qo)={guess_pcascode_ch0} v(out_bphi)={vcm}
 
 rpbnlo vcm_src inp_bnlo 10k
 vbnlo sbnlo vcm_src dc {-pin_step} ac 1
@@ -143,7 +143,7 @@ rnbnlo sbnlo inn_bnlo 10k
 vobnlo obnlo vcm_src 0
 robnlo obnlo out_bnlo 10k
 xbnlo inp_bnlo inn_bnlo out_bnlo vdd fixture_ota_f0
-.nodeset v(xbnlo.xdut.s1)={guess_source} v(xbnlo.xdut.s2)={guess_source} v(xbnlo.xdut.da)={guess_diode} v(xbnlo.xdut.db)={guess_diode} v(xbnlo.xdut.c)={guess_mirror_ch0} v(out_bnlo)={vcm}
+.nodeset v(xbnlo.xdut.s1)={guess_source} v(xbnlo.xdut.s2)={guess_source} v(xbnlo.xdut.da)={guess_diode} v(xbnlo.xdut.db)={guess_diode} v(xbnlo.xdut.c)={guess_mirror_ch0} v(xbnlo.xdut.kb)={guess_ncascode_ch0} v(xbnlo.xdut.kc)={guess_ncascode_ch0} v(xbnlo.xdut.qd)={guess_pcascode_ch0} v(xbnlo.xdut.qo)={guess_pcascode_ch0} v(out_bnlo)={vcm}
 
 rpbnhi vcm_src inp_bnhi 10k
 vbnhi sbnhi vcm_src dc {pin_step} ac 1
@@ -151,7 +151,7 @@ rnbnhi sbnhi inn_bnhi 10k
 vobnhi obnhi vcm_src 0
 robnhi obnhi out_bnhi 10k
 xbnhi inp_bnhi inn_bnhi out_bnhi vdd fixture_ota_f0
-.nodeset v(xbnhi.xdut.s1)={guess_source} v(xbnhi.xdut.s2)={guess_source} v(xbnhi.xdut.da)={guess_diode} v(xbnhi.xdut.db)={guess_diode} v(xbnhi.xdut.c)={guess_mirror_ch0} v(out_bnhi)={vcm}
+.nodeset v(xbnhi.xdut.s1)={guess_source} v(xbnhi.xdut.s2)={guess_source} v(xbnhi.xdut.da)={guess_diode} v(xbnhi.xdut.db)={guess_diode} v(xbnhi.xdut.c)={guess_mirror_ch0} v(xbnhi.xdut.kb)={guess_ncascode_ch0} v(xbnhi.xdut.kc)={guess_ncascode_ch0} v(xbnhi.xdut.qd)={guess_pcascode_ch0} v(xbnhi.xdut.qo)={guess_pcascode_ch0} v(out_bnhi)={vcm}
 
 * buffer driven at its input, 1 pF load
 vbuf buf_src vcm_src dc 0 ac 1

@@ -46,25 +46,25 @@ vid vid_src vcm_src pwl(0 {-span} 0.02 {-span} 1.02 {span})
 rpa_p vid_src inp_a_p 10k
 rna_p vcm_src inn_a_p 10k
 xa_p inp_a_p inn_a_p out_a_p vdd fixture_ota
-.nodeset v(xa_p.xdut.s1)={guess_source} v(xa_p.xdut.s2)={guess_source} v(xa_p.xdut.da)={guess_diode} v(xa_p.xdut.db)={guess_diode} v(xa_p.xdut.c)={guess_mirror_ch0} v(out_a_p)={vcm}
+.nodeset v(xa_p.xdut.s1)={guess_source} v(xa_p.xdut.s2)={guess_source} v(xa_p.xdut.da)={guess_diode} v(xa_p.xdut.db)={guess_diode} v(xa_p.xdut.c)={guess_mirror_ch0} v(xa_p.xdut.kb)={guess_ncascode_ch0} v(xa_p.xdut.kc)={guess_ncascode_ch0} v(xa_p.xdut.qd)={guess_pcascode_ch0} v(xa_p.xdut.qo)={guess_pcascode_ch0} v(out_a_p)={vcm}
 vhold_a_p out_a_p vcm_src 0
 
 rpa_n vcm_src inp_a_n 10k
 rna_n vid_src inn_a_n 10k
 xa_n inp_a_n inn_a_n out_a_n vdd fixture_ota
-.nodeset v(xa_n.xdut.s1)={guess_source} v(xa_n.xdut.s2)={guess_source} v(xa_n.xdut.da)={guess_diode} v(xa_n.xdut.db)={guess_diode} v(xa_n.xdut.c)={guess_mirror_ch0} v(out_a_n)={vcm}
+.nodeset v(xa_n.xdut.s1)={guess_source} v(xa_n.xdut.s2)={guess_source} v(xa_n.xdut.da)={guess_diode} v(xa_n.xdut.db)={guess_diode} v(xa_n.xdut.c)={guess_mirror_ch0} v(xa_n.xdut.kb)={guess_ncascode_ch0} v(xa_n.xdut.kc)={guess_ncascode_ch0} v(xa_n.xdut.qd)={guess_pcascode_ch0} v(xa_n.xdut.qo)={guess_pcascode_ch0} v(out_a_n)={vcm}
 vhold_a_n out_a_n vcm_src 0
 
 rpb_p vid_src inp_b_p 10k
 rnb_p vcm_src inn_b_p 10k
 xb_p inp_b_p inn_b_p out_b_p vdd fixture_ota_f0
-.nodeset v(xb_p.xdut.s1)={guess_source} v(xb_p.xdut.s2)={guess_source} v(xb_p.xdut.da)={guess_diode} v(xb_p.xdut.db)={guess_diode} v(xb_p.xdut.c)={guess_mirror_ch0} v(out_b_p)={vcm}
+.nodeset v(xb_p.xdut.s1)={guess_source} v(xb_p.xdut.s2)={guess_source} v(xb_p.xdut.da)={guess_diode} v(xb_p.xdut.db)={guess_diode} v(xb_p.xdut.c)={guess_mirror_ch0} v(xb_p.xdut.kb)={guess_ncascode_ch0} v(xb_p.xdut.kc)={guess_ncascode_ch0} v(xb_p.xdut.qd)={guess_pcascode_ch0} v(xb_p.xdut.qo)={guess_pcascode_ch0} v(out_b_p)={vcm}
 vhold_b_p out_b_p vcm_src 0
 
 rpb_n vcm_src inp_b_n 10k
 rnb_n vid_src inn_b_n 10k
 xb_n inp_b_n inn_b_n out_b_n vdd fixture_ota_f0
-.nodeset v(xb_n.xdut.s1)={guess_source} v(xb_n.xdut.s2)={guess_source} v(xb_n.xdut.da)={guess_diode} v(xb_n.xdut.db)={guess_diode} v(xb_n.xdut.c)={guess_mirror_ch0} v(out_b_n)={vcm}
+.nodeset v(xb_n.xdut.s1)={guess_source} v(xb_n.xdut.s2)={guess_source} v(xb_n.xdut.da)={guess_diode} v(xb_n.xdut.db)={guess_diode} v(xb_n.xdut.c)={guess_mirror_ch0} v(xb_n.xdut.kb)={guess_ncascode_ch0} v(xb_n.xdut.kc)={guess_ncascode_ch0} v(xb_n.xdut.qd)={guess_pcascode_ch0} v(xb_n.xdut.qo)={guess_pcascode_ch0} v(out_b_n)={vcm}
 vhold_b_n out_b_n vcm_src 0
 
 .control

@@ -42,7 +42,7 @@ vsa sa vcm_src dc 0 ac 1
 rpa sa inp_a 10k
 rna vcm_src inn_a 10k
 xa inp_a inn_a out_a vdd fixture_ota
-.nodeset v(xa.xdut.s1)={guess_source} v(xa.xdut.s2)={guess_source} v(xa.xdut.da)={guess_diode} v(xa.xdut.db)={guess_diode} v(xa.xdut.c)={guess_mirror_ch0} v(out_a)={vcm}
+.nodeset v(xa.xdut.s1)={guess_source} v(xa.xdut.s2)={guess_source} v(xa.xdut.da)={guess_diode} v(xa.xdut.db)={guess_diode} v(xa.xdut.c)={guess_mirror_ch0} v(xa.xdut.kb)={guess_ncascode_ch0} v(xa.xdut.kc)={guess_ncascode_ch0} v(xa.xdut.qd)={guess_pcascode_ch0} v(xa.xdut.qo)={guess_pcascode_ch0} v(out_a)={vcm}
 vhold_a out_a vcm_src 0
 hsense_a sense_a 0 vhold_a 1
 
@@ -50,7 +50,7 @@ vsb sb vcm_src dc 0 ac 1
 rpb sb inp_b 10k
 rnb vcm_src inn_b 10k
 xb inp_b inn_b out_b vdd fixture_ota_f0
-.nodeset v(xb.xdut.s1)={guess_source} v(xb.xdut.s2)={guess_source} v(xb.xdut.da)={guess_diode} v(xb.xdut.db)={guess_diode} v(xb.xdut.c)={guess_mirror_ch0} v(out_b)={vcm}
+.nodeset v(xb.xdut.s1)={guess_source} v(xb.xdut.s2)={guess_source} v(xb.xdut.da)={guess_diode} v(xb.xdut.db)={guess_diode} v(xb.xdut.c)={guess_mirror_ch0} v(xb.xdut.kb)={guess_ncascode_ch0} v(xb.xdut.kc)={guess_ncascode_ch0} v(xb.xdut.qd)={guess_pcascode_ch0} v(xb.xdut.qo)={guess_pcascode_ch0} v(out_b)={vcm}
 vhold_b out_b vcm_src 0
 hsense_b sense_b 0 vhold_b 1
 

@@ -39,16 +39,16 @@ xdut in out iref vdd 0 buffer
 * followers loaded as the loop sees them
 rfa vcm_src vcm_fa 10k
 xfa vcm_fa fol_a fol_a vdd fixture_ota
-.nodeset v(xfa.xdut.s1)={guess_source} v(xfa.xdut.s2)={guess_source} v(xfa.xdut.da)={guess_diode} v(xfa.xdut.db)={guess_diode} v(xfa.xdut.c)={guess_mirror_ch0} v(fol_a)={vcm}
+.nodeset v(xfa.xdut.s1)={guess_source} v(xfa.xdut.s2)={guess_source} v(xfa.xdut.da)={guess_diode} v(xfa.xdut.db)={guess_diode} v(xfa.xdut.c)={guess_mirror_ch0} v(xfa.xdut.kb)={guess_ncascode_ch0} v(xfa.xdut.kc)={guess_ncascode_ch0} v(xfa.xdut.qd)={guess_pcascode_ch0} v(xfa.xdut.qo)={guess_pcascode_ch0} v(fol_a)={vcm}
 xfa_next fol_a vcm_fa nc_fa vdd fixture_ota
-.nodeset v(xfa_next.xdut.s1)={guess_source} v(xfa_next.xdut.s2)={guess_source} v(xfa_next.xdut.da)={guess_diode} v(xfa_next.xdut.db)={guess_diode} v(xfa_next.xdut.c)={guess_mirror_ch0} v(nc_fa)={vcm}
+.nodeset v(xfa_next.xdut.s1)={guess_source} v(xfa_next.xdut.s2)={guess_source} v(xfa_next.xdut.da)={guess_diode} v(xfa_next.xdut.db)={guess_diode} v(xfa_next.xdut.c)={guess_mirror_ch0} v(xfa_next.xdut.kb)={guess_ncascode_ch0} v(xfa_next.xdut.kc)={guess_ncascode_ch0} v(xfa_next.xdut.qd)={guess_pcascode_ch0} v(xfa_next.xdut.qo)={guess_pcascode_ch0} v(nc_fa)={vcm}
 xfa_int fol_a 0 intcap
 
 rfb vcm_src vcm_fb 10k
 xfb vcm_fb fol_b fol_b vdd fixture_ota_f0
-.nodeset v(xfb.xdut.s1)={guess_source} v(xfb.xdut.s2)={guess_source} v(xfb.xdut.da)={guess_diode} v(xfb.xdut.db)={guess_diode} v(xfb.xdut.c)={guess_mirror_ch0} v(fol_b)={vcm}
+.nodeset v(xfb.xdut.s1)={guess_source} v(xfb.xdut.s2)={guess_source} v(xfb.xdut.da)={guess_diode} v(xfb.xdut.db)={guess_diode} v(xfb.xdut.c)={guess_mirror_ch0} v(xfb.xdut.kb)={guess_ncascode_ch0} v(xfb.xdut.kc)={guess_ncascode_ch0} v(xfb.xdut.qd)={guess_pcascode_ch0} v(xfb.xdut.qo)={guess_pcascode_ch0} v(fol_b)={vcm}
 xfb_next vcm_fb fol_b nc_fb vdd fixture_ota_f0
-.nodeset v(xfb_next.xdut.s1)={guess_source} v(xfb_next.xdut.s2)={guess_source} v(xfb_next.xdut.da)={guess_diode} v(xfb_next.xdut.db)={guess_diode} v(xfb_next.xdut.c)={guess_mirror_ch0} v(nc_fb)={vcm}
+.nodeset v(xfb_next.xdut.s1)={guess_source} v(xfb_next.xdut.s2)={guess_source} v(xfb_next.xdut.da)={guess_diode} v(xfb_next.xdut.db)={guess_diode} v(xfb_next.xdut.c)={guess_mirror_ch0} v(xfb_next.xdut.kb)={guess_ncascode_ch0} v(xfb_next.xdut.kc)={guess_ncascode_ch0} v(xfb_next.xdut.qd)={guess_pcascode_ch0} v(xfb_next.xdut.qo)={guess_pcascode_ch0} v(nc_fb)={vcm}
 xfb_int fol_b 0 intcap
 
 * buffer at VCM with its 1 pF load

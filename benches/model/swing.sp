@@ -49,13 +49,13 @@ vout out_src vcm_src pwl(0 {-vcm-0.1} 0.05 {-vcm-0.1} 0.95 0.9 1 {-vcm-0.1}) r=0
 rpa vid_src inp_a 10k
 rna vcm_src inn_a 10k
 xa inp_a inn_a out_a vdd fixture_ota
-.nodeset v(xa.xdut.s1)={guess_source} v(xa.xdut.s2)={guess_source} v(xa.xdut.da)={guess_diode} v(xa.xdut.db)={guess_diode} v(xa.xdut.c)={guess_mirror_ch0} v(out_a)={vcm}
+.nodeset v(xa.xdut.s1)={guess_source} v(xa.xdut.s2)={guess_source} v(xa.xdut.da)={guess_diode} v(xa.xdut.db)={guess_diode} v(xa.xdut.c)={guess_mirror_ch0} v(xa.xdut.kb)={guess_ncascode_ch0} v(xa.xdut.kc)={guess_ncascode_ch0} v(xa.xdut.qd)={guess_pcascode_ch0} v(xa.xdut.qo)={guess_pcascode_ch0} v(out_a)={vcm}
 vhold_a out_a out_src 0
 
 rpb vid_src inp_b 10k
 rnb vcm_src inn_b 10k
 xb inp_b inn_b out_b vdd fixture_ota_f0
-.nodeset v(xb.xdut.s1)={guess_source} v(xb.xdut.s2)={guess_source} v(xb.xdut.da)={guess_diode} v(xb.xdut.db)={guess_diode} v(xb.xdut.c)={guess_mirror_ch0} v(out_b)={vcm}
+.nodeset v(xb.xdut.s1)={guess_source} v(xb.xdut.s2)={guess_source} v(xb.xdut.da)={guess_diode} v(xb.xdut.db)={guess_diode} v(xb.xdut.c)={guess_mirror_ch0} v(xb.xdut.kb)={guess_ncascode_ch0} v(xb.xdut.kc)={guess_ncascode_ch0} v(xb.xdut.qd)={guess_pcascode_ch0} v(xb.xdut.qo)={guess_pcascode_ch0} v(out_b)={vcm}
 vhold_b out_b out_src 0
 
 .control
