@@ -429,16 +429,37 @@ def bank(f, outputs):
     return figures, ratios
 
 
-def bank_record(data, source):
-    """bank() of a record of frequency and magnitude pairs, one pair an
-    output, which must share one frequency axis."""
-    if data.ndim != 2 or data.shape[1] < 4 or data.shape[1] % 2:
-        raise MeasurementError(f"{source}: {data.shape[-1]} columns, expected frequency and "
-                               "magnitude pairs for two or more outputs")
+def _pairs(data, source, expected):
+    """Magnitude columns of a record of frequency and magnitude pairs that
+    share one frequency axis, with the axis."""
+    if data.ndim != 2 or data.shape[1] % 2 or not expected(data.shape[1] // 2):
+        return None
     for column in range(2, data.shape[1], 2):
         if not np.array_equal(data[:, 0], data[:, column]):
             raise MeasurementError(f"{source}: the outputs have different frequency axes")
-    return bank(data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)])
+    return data[:, 0], [data[:, column] for column in range(1, data.shape[1], 2)]
+
+
+def bank_record(data, source):
+    """bank() of a record of frequency and magnitude pairs, one pair an
+    output, which must share one frequency axis."""
+    pairs = _pairs(data, source, lambda count: count >= 2)
+    if pairs is None:
+        raise MeasurementError(f"{source}: {data.shape[-1]} columns, expected frequency and "
+                               "magnitude pairs for two or more outputs")
+    return bank(*pairs)
+
+
+def bank_rejection(data, source, centres):
+    """supply_rejection() of each output of the bank at its own centre, from
+    a record of the signal and supply responses of every output in turn."""
+    pairs = _pairs(data, source, lambda count: count == 2 * len(centres))
+    if pairs is None:
+        raise MeasurementError(f"{source}: {data.shape[-1]} columns, expected a signal and a "
+                               f"supply pair of frequency and magnitude for each of {len(centres)} outputs")
+    f, magnitudes = pairs
+    return [supply_rejection(f, magnitudes[2 * k], magnitudes[2 * k + 1], centre)
+            for k, centre in enumerate(centres)]
 
 
 def _bank(args):
@@ -473,6 +494,14 @@ def _rejection(args):
     print(f"psrr_tone_db = {result['psrr_tone_db']:.3f}")
 
 
+def _bank_rejection(args):
+    results = bank_rejection(read_columns(args.file), args.file, args.centres)
+    for channel, result in enumerate(results):
+        print(f"rejection_ch{channel}_db = {result['psrr_tone_db']:.3f}")
+    for channel, result in enumerate(results):
+        print(f"supply_ch{channel}_db = {result['supply_tone_db']:.3f}")
+
+
 def _rise(args):
     low = read_columns(args.low, ncols=2)
     high = read_columns(args.high, ncols=2)
@@ -491,17 +520,20 @@ PERIODS   = ("periods", {"type": int, "nargs": "?", "default": 10, "metavar": "P
 TOLERANCE = ("tolerance", {"type": float, "nargs": "?", "default": 1.0, "metavar": "TOLERANCE_DB"})
 LOW       = ("low", {"help": "AC sweep at the lower current"})
 HIGH      = ("high", {"help": "AC sweep at the higher current"})
+CENTRES   = ("centres", {"type": float, "nargs": "+", "metavar": "FREQ_HZ",
+                         "help": "centre of each output, ch0 first"})
 
 # argparse formats help with %, so the percent sign is doubled.
 COMMANDS = {
-    "linearity": ("Gm and its 10 %% linear range",                _linearity, [FILE]),
-    "thd":       ("harmonic distortion of a transient",            _thd,       [FILE, FREQUENCY, PERIODS]),
-    "gain":      ("gain of the fundamental, input to output",      _gain,      [FILE, FREQUENCY, PERIODS]),
-    "bandpass":  ("centre, edges and Q of an AC sweep",            _bandpass,  [FILE]),
-    "bank":      ("band-pass figures of every output of the bank", _bank,      [FILE]),
-    "settling":  ("time for a tone to settle after power-up",      _settling,  [FILE, FREQUENCY, TOLERANCE]),
-    "rejection": ("signal gain over supply gain",                  _rejection, [FILE, FREQUENCY]),
-    "rise":      ("rise of f0 from one AC sweep to another",       _rise,      [LOW, HIGH]),
+    "linearity":      ("Gm and its 10 %% linear range",                  _linearity,       [FILE]),
+    "thd":            ("harmonic distortion of a transient",             _thd,             [FILE, FREQUENCY, PERIODS]),
+    "gain":           ("gain of the fundamental, input to output",       _gain,            [FILE, FREQUENCY, PERIODS]),
+    "bandpass":       ("centre, edges and Q of an AC sweep",             _bandpass,        [FILE]),
+    "bank":           ("band-pass figures of every output of the bank",  _bank,            [FILE]),
+    "settling":       ("time for a tone to settle after power-up",       _settling,        [FILE, FREQUENCY, TOLERANCE]),
+    "rejection":      ("signal gain over supply gain",                   _rejection,       [FILE, FREQUENCY]),
+    "bank_rejection": ("signal gain over supply gain of every output",   _bank_rejection,  [FILE, CENTRES]),
+    "rise":           ("rise of f0 from one AC sweep to another",        _rise,            [LOW, HIGH]),
 }
 
 

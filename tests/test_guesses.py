@@ -89,7 +89,7 @@ DECKS = guessed_decks()
 
 def test_decks_have_guesses():
     assert {"benches/channel_thd.sp", "benches/bank_thd_ch2.sp", "benches/bank_ac.sp",
-            "benches/ota_offset.sp", "benches/model/dc.sp for ch2"} <= set(DECKS)
+            "benches/bank_psrr.sp", "benches/ota_offset.sp", "benches/model/dc.sp for ch2"} <= set(DECKS)
 
 
 @pytest.mark.parametrize("name", sorted(DECKS))

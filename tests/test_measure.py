@@ -11,6 +11,7 @@ from ciegm.measure import (
     MeasurementError,
     bandpass,
     bank,
+    bank_rejection,
     deviation_db,
     gain_at,
     gain_db,
@@ -664,6 +665,96 @@ def test_rejection_command_bad_input_fails(tmp_path, capsys):
     path = write_wrdata(tmp_path / "dead.txt", f, signal, f, 0.0 * signal)
     assert main(["rejection", str(path), "618"]) != 0
     assert "positive" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Bank supply rejection
+# ------------------------------------------------------------------------------
+
+BANK_CENTRES = [618.0, 309.0, 154.5]
+
+
+def bank_psrr_record(f, leaks, gains=(GAIN, GAIN, GAIN)):
+    """Signal and supply columns of each output in turn, the supply a flat leak."""
+    columns = []
+    for centre, leak, gain in zip(BANK_CENTRES, leaks, gains):
+        columns += [f, channel_response(f, centre, gain), f, np.full_like(f, leak)]
+    return np.column_stack(columns)
+
+
+def test_bank_rejection_at_each_own_centre():
+    # A flat leak gives GAIN over the leak only at the output's own centre.
+    f = ac_sweep(20.0, 20e3, 200)
+    results = bank_rejection(bank_psrr_record(f, [1e-2, 1e-3, 2e-2], gains=(1.0, 0.5, 2.0)),
+                             "record", BANK_CENTRES)
+    assert [result["psrr_tone_db"] for result in results] == pytest.approx([40.0, 53.98, 40.0], abs=0.01)
+    assert [result["supply_tone_db"] for result in results] == pytest.approx([-40.0, -60.0, -33.98], abs=0.01)
+
+
+def test_bank_rejection_keeps_each_output_in_its_order():
+    f = ac_sweep(20.0, 20e3, 200)
+    data = bank_psrr_record(f, [1e-2, 1e-3, 2e-2])
+    forward = bank_rejection(data, "record", BANK_CENTRES)
+    flipped = np.column_stack([data[:, 8:12], data[:, 4:8], data[:, 0:4]])
+    backward = bank_rejection(flipped, "record", BANK_CENTRES[::-1])
+    assert [result["psrr_tone_db"] for result in backward] == pytest.approx(
+        [result["psrr_tone_db"] for result in forward[::-1]], abs=1e-9)
+    # ch2's signal read at ch0's centre is far below its peak
+    wrong = bank_rejection(flipped, "record", BANK_CENTRES)
+    assert wrong[0]["psrr_tone_db"] < forward[2]["psrr_tone_db"] - 10.0
+
+
+def test_bank_rejection_command(tmp_path, capsys):
+    f = ac_sweep(20.0, 20e3, 200)
+    path = write_wrdata(tmp_path / "bank_psrr.txt", *bank_psrr_record(f, [1e-2, 2e-2, 1e-3]).T)
+    assert main(["bank_rejection", str(path), "618", "309", "154.5"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(lines) == ["rejection_ch0_db", "rejection_ch1_db", "rejection_ch2_db",
+                           "supply_ch0_db", "supply_ch1_db", "supply_ch2_db"]
+    rejection = 20 * math.log10(GAIN)
+    assert float(lines["rejection_ch0_db"]) == pytest.approx(rejection + 40.0, abs=0.01)
+    assert float(lines["rejection_ch1_db"]) == pytest.approx(rejection + 33.98, abs=0.01)
+    assert float(lines["rejection_ch2_db"]) == pytest.approx(rejection + 60.0, abs=0.01)
+    assert float(lines["supply_ch1_db"]) == pytest.approx(-33.98, abs=0.01)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (8, "columns"),       # two outputs for three centres
+    (11, "columns"),      # a magnitude without its frequency
+])
+def test_bank_rejection_wrong_columns_fails(tmp_path, capsys, columns, message):
+    f = ac_sweep(20.0, 20e3, 200)
+    data = bank_psrr_record(f, [1e-2, 1e-2, 1e-2])[:, :columns]
+    path = write_wrdata(tmp_path / "bank_psrr.txt", *data.T)
+    assert main(["bank_rejection", str(path), "618", "309", "154.5"]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_bank_rejection_bad_input_fails(tmp_path, capsys):
+    f = ac_sweep(20.0, 20e3, 200)
+    data = bank_psrr_record(f, [1e-2, 1e-2, 1e-2])
+    shifted = data.copy()
+    shifted[:, 6] *= 1.01
+    path = write_wrdata(tmp_path / "shifted.txt", *shifted.T)
+    assert main(["bank_rejection", str(path), "618", "309", "154.5"]) != 0
+    assert "frequency axes" in capsys.readouterr().err
+
+    dead = data.copy()
+    dead[:, 7] = 0.0
+    path = write_wrdata(tmp_path / "dead.txt", *dead.T)
+    assert main(["bank_rejection", str(path), "618", "309", "154.5"]) != 0
+    assert "positive" in capsys.readouterr().err
+
+    path = write_wrdata(tmp_path / "bank_psrr.txt", *data.T)
+    assert main(["bank_rejection", str(path), "618", "309", "30e3"]) != 0
+    assert "outside the sweep" in capsys.readouterr().err
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("e+01", "e+0l", 1))
+    assert main(["bank_rejection", str(garbled), "618", "309", "154.5"]) != 0
+    assert "not a number" in capsys.readouterr().err
+    assert main(["bank_rejection", str(tmp_path / "missing.txt"), "618", "309", "154.5"]) != 0
+    assert "no such file" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
