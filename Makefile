@@ -9,7 +9,8 @@ CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
 PYTHON  := python3
 
-.PHONY: all netlists layout picture sizing benches crossings vcm curves bank integration check test signoff clean
+.PHONY: all netlists layout picture sizing benches crossings vcm curves bank offsets integration check \
+        test signoff clean
 
 all: benches
 
@@ -74,6 +75,11 @@ curves: netlists layout bank
 # in doc/bank.md.
 bank: netlists layout
 	$(PYTHON) -m sweeps.bank
+
+# The offset of every OTA at 3 sigma of 100 mismatch samples at tt, written
+# to build/offsets/offsets.txt.
+offsets: netlists layout
+	$(PYTHON) -m sweeps.offsets
 
 # The figures for an integrator from one run, recorded in doc/integration.md.
 integration: netlists layout

@@ -370,6 +370,26 @@ def rise(f_low, mag_low, f_high, mag_high):
 
 
 # ------------------------------------------------------------------------------
+# Mismatch statistics
+# ------------------------------------------------------------------------------
+
+def three_sigma(values, count):
+    """Whichever of mean - 3 sigma and mean + 3 sigma lies farther from zero,
+    over exactly count samples, sigma being the sample deviation as signoff's
+    statistic 3sigma takes it."""
+    values = _vector(values, "samples")
+    if int(count) != count or count < 2:
+        raise MeasurementError(f"{count} samples expected, at least 2 are needed")
+    if values.size != count:
+        raise MeasurementError(f"{values.size} samples, expected {count}")
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    if sigma == 0.0:
+        raise MeasurementError(f"all {count} samples are {mean:g}, so mismatch did not act")
+    low, high = mean - 3.0 * sigma, mean + 3.0 * sigma
+    return high if abs(high) > abs(low) else low
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 

@@ -19,7 +19,7 @@ SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
                "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
 CELL_TITLE  = re.compile(r"^\* (\w+)(, extracted by Magic)?\s*$")
-FIGURE_LINE = re.compile(r"^\s*\w+=\S+\s*$")
+FIGURE_LINE = re.compile(r"^\s*\w+=\S+(\(sigma \S+\))?\s*$")
 MORE_FIGURES = re.compile(r" and \d+ more( \(see [^)]*\))?\s*$")
 
 
@@ -92,9 +92,10 @@ def missed_rows(path):
     return missed
 
 
-# Each run line of signoff sim reads "BENCH WHERE: name=value, ...". Any
-# other text after the colon is a failed deck or post, even where a missed
-# row has already made the exit status 1.
+# Each run line of signoff sim reads "BENCH WHERE: name=value, ...", or
+# "name=low..high(sigma s)" over mismatch samples. Any other text after the
+# colon is a failed deck or post, even where a missed row has already made
+# the exit status 1.
 def check_output(name, benches, returncode, output, log, table):
     """The rows missed in a signoff sim run whose every bench gave its
     figures; a failed bench or any other failure raises."""

@@ -26,6 +26,7 @@ from ciegm.measure import (
     settling_time,
     supply_rejection,
     thd,
+    three_sigma,
     tone_envelope,
 )
 
@@ -815,3 +816,37 @@ def test_deviation_known_ratios():
 def test_deviation_of_garbled_input_fails(level, tone, gain):
     with pytest.raises(MeasurementError):
         deviation_db(level, tone, gain)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch statistics
+# ------------------------------------------------------------------------------
+
+def test_three_sigma_known_answer():
+    # mean 3, sample sigma sqrt(2.5); the population sigma would give 7.243
+    values = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert three_sigma(values, 5) == pytest.approx(3 + 3 * math.sqrt(2.5), abs=1e-9)
+    assert three_sigma(values[::-1], 5) == pytest.approx(7.7434, abs=1e-4)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, 2.0, 3.0, 4.0, 5.0], 7.7434),           # positive mean, the upper bound
+    ([-1.0, -2.0, -3.0, -4.0, -5.0], -7.7434),     # negative mean, the lower bound
+    ([0.5, -0.5, 1.5, -1.5, 0.1], 3.3768),         # mean just above zero
+    ([-0.5, 0.5, -1.5, 1.5, -0.1], -3.3768),       # mean just below zero
+])
+def test_three_sigma_keeps_the_side_of_the_mean(values, expected):
+    assert three_sigma(values, 5) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("values, count, message", [
+    ([1.0, 2.0, 3.0], 4, "3 samples, expected 4"),
+    ([1.0, 2.0, 3.0, 4.0, 5.0], 4, "5 samples, expected 4"),
+    ([], 100, "0 samples"),
+    ([1.0, float("nan"), 3.0], 3, "NaN"),
+    ([2.0, 2.0, 2.0], 3, "did not act"),
+    ([1.0], 1, "at least 2"),
+])
+def test_three_sigma_of_wrong_samples_fails(values, count, message):
+    with pytest.raises(MeasurementError, match=message):
+        three_sigma(values, count)

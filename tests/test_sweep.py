@@ -87,6 +87,16 @@ def test_a_missed_row_is_returned_and_a_failed_bench_raises(tmp_path):
         sweep.check_output("tt", ["channel_psrr"], 1, bad, "log", table)
 
 
+def test_mismatch_samples_are_figures_and_a_failed_sample_raises(tmp_path):
+    table = write(tmp_path / "table.md", "| Row | Status |\n|---|---|\n| ota_offset | met |\n")
+    good = ("bank_offset_ch1 tt mismatch: vos_ota_ch1_mv=-6.0336..6.3181(sigma 3.61), "
+            "vos_ota_f0_ch1_mv=-5.1..4.9(sigma 2.2)\n")
+    assert sweep.check_output("tt", ["bank_offset_ch1"], 0, good, "log", table) == []
+    bad = "ota_offset tt mismatch: 2 of 100 runs failed: ngspice exited with 1; see run.log\n"
+    with pytest.raises(SweepError, match="2 of 100 runs failed"):
+        sweep.check_output("tt", ["ota_offset"], 1, bad, "log", table)
+
+
 def test_a_sweep_writes_its_files_and_names_them(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sweep, "ROOT", tmp_path)
     files = {"doc/sweep.md": "# Sweep\n", "doc/curves/a.png": b"\x89PNG"}
