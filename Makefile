@@ -9,7 +9,7 @@ CORNER  := tt
 BENCHES := ota_dc ota_offset ota_loop channel_ac channel_tran channel_thd channel_noise model
 PYTHON  := python3
 
-.PHONY: all netlists layout picture sizing benches crossings vcm curves bank offsets integration check \
+.PHONY: all netlists layout picture sizing benches crossings vcm curves bank psrr offsets integration check \
         test signoff clean
 
 all: benches
@@ -67,14 +67,19 @@ vcm: netlists layout
 	$(PYTHON) -m sweeps.vcm_range
 
 # The datasheet's curves from one run, drawn into doc/curves/, the bank's
-# response among them.
-curves: netlists layout bank
+# response and the supply rejection among them.
+curves: netlists layout bank psrr
 	$(PYTHON) -m sweeps.curves
 
 # The bank's response, its model at every corner and its crosstalk, recorded
 # in doc/bank.md.
 bank: netlists layout
 	$(PYTHON) -m sweeps.bank
+
+# The supply rejection of every channel over frequency at every corner,
+# recorded in doc/psrr.md.
+psrr: netlists layout
+	$(PYTHON) -m sweeps.psrr
 
 # The offset of every OTA at 3 sigma of 100 mismatch samples at tt, written
 # to build/offsets/offsets.txt.

@@ -34,13 +34,13 @@ cload out 0 1p
 
 .control
 * The signal run is kept in plot ac1 while the supply is driven.
-ac dec 200 50 20k
+ac dec 200 20 20k
 let signal = vm(out)
 meas ac signal_618 find vm(out) at=618
 
 alter @vsig[acmag] = 0
 alter @vdd[acmag] = 1
-ac dec 200 50 20k
+ac dec 200 20 20k
 let supply = vm(out)
 meas ac supply_618 find vm(out) at=618
 let rejection_618_db = 20*log10(ac1.signal_618/supply_618)

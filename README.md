@@ -256,7 +256,7 @@ make          # every bench at tt, then the results table
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `signoff sim signoff/bank.toml bank_trim --corner CORNER --at temp=TEMP` does the same for the bank and prints every channel's centre at ch0's code, and the bank's other benches (bank_ac, bank_thd_ch1, bank_noise_ch2 and so on) run the same way. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and intcap_ch1_bp to intcap_ch2_lp) from the hand-written description in ciegm/cells.py, `python3 -m layout.core` draws the same cells and intcap into build/layout/, and `python3 -m layout.channel` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, `make bank` runs the bank's response, its model at every corner and its crosstalk and rewrites doc/bank.md and doc/curves/bank_response.png, `make offsets` runs the offset deck of every OTA over 100 mismatch samples at tt and writes each one's 3 sigma to build/offsets/offsets.txt, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
+`make sizing` prints the EKV sizing of the OTA and its offset budget. `signoff sim signoff/ciegm.toml trim --corner CORNER --at temp=TEMP` runs the trim search at one corner and prints the code, the tuned f0 and its neighbours, and every deck takes the code as `--at code=N`. `signoff sim signoff/bank.toml bank_trim --corner CORNER --at temp=TEMP` does the same for the bank and prints every channel's centre at ch0's code, and the bank's other benches (bank_ac, bank_thd_ch1, bank_noise_ch2 and so on) run the same way. `python3 -m ciegm.netlists` types out the transistor cells of every channel (circuits/ota.spice, ota_f0.spice, bias.spice, buffer.spice, and the lower channels' ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2 and intcap_ch1_bp to intcap_ch2_lp) from the hand-written description in ciegm/cells.py, `python3 -m layout.core` draws the same cells and intcap into build/layout/, and `python3 -m layout.channel` places and wires them into build/layout/channel.gds. `make` runs all three when their scripts change. `python3 -m ciegm.mim GDS NETLIST OUTPUT` writes an extracted netlist with the met4 over met3 term under the MIM top plates taken out of intcap, as channel_ac_shielded does, and prints what it took out. `make crossings` runs the crossing corners and rewrites doc/crossings.md, `make vcm` runs the benches of the locked rows at both ends of the VCM window and the short benches beyond it and rewrites doc/vcm_range.md, `make integration` rewrites doc/integration.md, `make curves` runs the datasheet's curves and redraws doc/curves/, `make bank` runs the bank's response, its model at every corner and its crosstalk and rewrites doc/bank.md and doc/curves/bank_response.png, `make psrr` runs the supply rejection of every channel at every corner at 0 and 70 C and writes doc/psrr.md and doc/curves/supply_rejection.png, `make offsets` runs the offset deck of every OTA over 100 mismatch samples at tt and writes each one's 3 sigma to build/offsets/offsets.txt, and `make mutations` checks that each deliberate bug of the model fails its tests. These run outside CI.
 
 ## 7 Sign-off
 
@@ -279,6 +279,6 @@ The repository is laid out as follows.
 | ciegm/trim.py, ciegm/runs.py | the trim search, and the channel and bank AC runs that the command benches make at a code of their choice |
 | ciegm/sweep.py | the configuration, cell views, corners and SPICE numbers that every sweep reads |
 | signoff/ | sign-off configurations of the channel, of the bank (bank.toml, own rows) and of each drawn cell, the locked limits and the pending list |
-| sweeps/ | the crossing corners, the VCM steps, the integration figures, the datasheet curves, the bank's response, model and crosstalk (bank.py, doc/bank.md) and the offsets over 100 mismatch samples (offsets.py), with their scripts |
+| sweeps/ | the crossing corners, the VCM steps, the integration figures, the datasheet curves, the bank's response, model and crosstalk (bank.py, doc/bank.md), the supply rejection of every channel (psrr.py) and the offsets over 100 mismatch samples (offsets.py), with their scripts |
 | tests/ | unit tests, self-written cases (among them the model's deliberate bugs) and planted faults |
 | doc/ | datasheet with its curves, design review, crossings, VCM range, integration figures, design notes and the layout pictures |
