@@ -545,15 +545,15 @@ CENTRES   = ("centres", {"type": float, "nargs": "+", "metavar": "FREQ_HZ",
 
 # argparse formats help with %, so the percent sign is doubled.
 COMMANDS = {
-    "linearity":      ("Gm and its 10 %% linear range",                  _linearity,       [FILE]),
-    "thd":            ("harmonic distortion of a transient",             _thd,             [FILE, FREQUENCY, PERIODS]),
-    "gain":           ("gain of the fundamental, input to output",       _gain,            [FILE, FREQUENCY, PERIODS]),
-    "bandpass":       ("centre, edges and Q of an AC sweep",             _bandpass,        [FILE]),
-    "bank":           ("band-pass figures of every output of the bank",  _bank,            [FILE]),
-    "settling":       ("time for a tone to settle after power-up",       _settling,        [FILE, FREQUENCY, TOLERANCE]),
-    "rejection":      ("signal gain over supply gain",                   _rejection,       [FILE, FREQUENCY]),
-    "bank_rejection": ("signal gain over supply gain of every output",   _bank_rejection,  [FILE, CENTRES]),
-    "rise":           ("rise of f0 from one AC sweep to another",        _rise,            [LOW, HIGH]),
+    "linearity":      ("Gm and its 10 %% linear range",                 _linearity,      [FILE]),
+    "thd":            ("harmonic distortion of a transient",            _thd,            [FILE, FREQUENCY, PERIODS]),
+    "gain":           ("gain of the fundamental, input to output",      _gain,           [FILE, FREQUENCY, PERIODS]),
+    "bandpass":       ("centre, edges and Q of an AC sweep",            _bandpass,       [FILE]),
+    "bank":           ("band-pass figures of every output of the bank", _bank,           [FILE]),
+    "settling":       ("time for a tone to settle after power-up",      _settling,       [FILE, FREQUENCY, TOLERANCE]),
+    "rejection":      ("signal gain over supply gain",                  _rejection,      [FILE, FREQUENCY]),
+    "bank_rejection": ("signal gain over supply gain of every output",  _bank_rejection, [FILE, CENTRES]),
+    "rise":           ("rise of f0 from one AC sweep to another",       _rise,           [LOW, HIGH]),
 }
 
 

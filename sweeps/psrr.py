@@ -294,8 +294,9 @@ def render(results, corners, views):
         "![Gain from VDD to each output against frequency](curves/supply_rejection.png)",
         "",
         "Figure 1. Gain from VDD to each output at the corner and temperature of the channel's lowest "
-        f"rejection at its centre, with the gain from IN dashed. ch0 comes from channel_psrr (run {OUT}/channel) "
-        f"on extracted cells, and ch1 and ch2 from bank_psrr (run {OUT}/bank) on schematics.",
+        "rejection at its centre, with the gain from IN dashed. ch0 comes from channel_psrr "
+        f"(run {OUT}/channel) on extracted cells, and ch1 and ch2 from bank_psrr (run {OUT}/bank) on "
+        "schematics.",
         "",
         *tables(results),
     ]
@@ -311,7 +312,8 @@ def same_corners(corners):
     first, *others = corners.values()
     for name, settings in corners.items():
         if settings != first:
-            raise RejectionError(f"the corners of the {name} run differ from those of the {RUNS[0]['name']} run")
+            raise RejectionError(f"the corners of the {name} run differ from those of the "
+                                 f"{RUNS[0]['name']} run")
     return first
 
 

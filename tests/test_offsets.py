@@ -22,12 +22,14 @@ def write_samples(out, run, bench, figures, count):
         folder = out / run / "spec" / bench / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "cells.spice").write_text(CELLS[bench])
-        (folder / "run.log").write_text("".join(f"{name} = {value(number)}\n" for name, value in figures.items()))
+        lines = [f"{name} = {value(number)}\n" for name, value in figures.items()]
+        (folder / "run.log").write_text("".join(lines))
 
 
 def write_all(out, count, shift=0.0):
     # 1 to count mV about each OTA's own mean
-    spread = {"ota": 2.0, "ota_f0": -2.0, "ota_ch1": 4.0, "ota_f0_ch1": -4.0, "ota_ch2": 8.0, "ota_f0_ch2": -8.0}
+    spread = {"ota": 2.0, "ota_f0": -2.0, "ota_ch1": 4.0, "ota_f0_ch1": -4.0,
+              "ota_ch2": 8.0, "ota_f0_ch2": -8.0}
     benches = {}
     for name, run, bench, figure in offsets.OTAS:
         benches.setdefault((run, bench), {})[figure] = (

@@ -144,8 +144,9 @@ def test_a_dead_supply_response_fails():
 
 def test_a_record_is_read_by_output(tmp_path):
     f = sweep()
-    path = write_record(tmp_path / "bank_psrr.txt", f, [(band_pass(f, centre), rising_leak(f, centre, leak))
-                                                        for centre, leak in ((618, 1e-2), (309, 1e-3), (154.5, 1e-4))])
+    responses = [(band_pass(f, centre), rising_leak(f, centre, leak))
+                 for centre, leak in ((618, 1e-2), (309, 1e-3), (154.5, 1e-4))]
+    path = write_record(tmp_path / "bank_psrr.txt", f, responses)
     read, responses = psrr.read_record(path, 3)
     assert read[0] == 20.0 and read[-1] == pytest.approx(20e3)
     assert gain_of(read, responses[1][1], 309.0) == pytest.approx(1e-3, rel=1e-6)
@@ -207,8 +208,8 @@ def write_runs(out):
                 (folder / "cells.spice").write_text(CELLS)
                 # slow, 70 C leaks twice as much as the rest
                 leak = 2 * LEAK if (corner, temp) == ("slow", 70.0) else LEAK
-                responses = [(band_pass(f, psrr.CHANNELS[channel][0]), rising_leak(f, psrr.CHANNELS[channel][0], leak))
-                             for channel in run["outputs"]]
+                centres = [psrr.CHANNELS[channel][0] for channel in run["outputs"]]
+                responses = [(band_pass(f, centre), rising_leak(f, centre, leak)) for centre in centres]
                 write_record(folder / f"{run['bench']}.txt", f, responses)
 
 
