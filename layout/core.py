@@ -6,7 +6,8 @@
 diffusion strip per unit, crossed by the gates of its series segments. Strips
 sit in rows, each row with a channel of met2 tracks below it. Nets that leave
 a row run up and down in met1 columns outside the guard rings, left or right
-as their pins lie. Strip ends on the supply or the ground drop in li1 to the
+as their pins lie, and a net that follows the supply runs over the edge of
+the n-well instead. Strip ends on the supply or the ground drop in li1 to the
 tap bar under their row."""
 
 import math
@@ -224,14 +225,16 @@ class Row(NamedTuple):
     width:  float
 
 
-def row(strips):
+def row(strips, slot=0.0):
+    """Strips left to right. Given a slot, each strip is centred in a slot of
+    that width, so an array keeps its pitch where its units differ in length."""
     places, x = [], 0.0
     for k, strip in enumerate(strips):
         if k:
             step = -END if abuts(strips[k - 1], strip) else STRIP_SPACE
-            x = places[-1] + strips[k - 1].span + step
-        places.append(snap(x))
-    return Row(strips, places, snap(places[-1] + strips[-1].span))
+            x = snap(x + max(slot, strips[k - 1].span) + step)
+        places.append(snap(x + max(slot - strip.span, 0.0) / 2))
+    return Row(strips, places, snap(x + max(slot, strips[-1].span)))
 
 
 def column(strips, ends=None):
@@ -310,7 +313,7 @@ def array_cost(grid, tap, leaving, sides):
     that need a column, for an array of strips on an even pitch routed as
     draw_cell routes it, with the side of every such net. Only the nets in
     leaving have pins outside, and those in sides keep the side given."""
-    pitch = grid[0][0].span + STRIP_SPACE
+    pitch = max(strip.span for strips in grid for strip in strips) + STRIP_SPACE
     abutting = sum(abuts(first, second)
                    for strips in grid for first, second in zip(strips, strips[1:]))
     pins = []
@@ -355,10 +358,9 @@ def common_centroid(groups, columns, net, sides, guard=(True, True), rounds=2000
     it where guard says so. The side of the column of every net that leaves a
     row is added to sides."""
     template = groups[0][0]
-    if any(strip.span != template.span for group in groups for strip in group):
-        raise ValueError("common-centroid units must have one span")
+    slot = max(strip.span for group in groups for strip in group)
     rows = -(-sum(len(group) for group in groups) // columns)
-    weight = (template.span + STRIP_SPACE) / ROW_PITCH
+    weight = (slot + STRIP_SPACE) / ROW_PITCH
     labels = spread([len(group) for group in groups], rows, columns, weight)
     leaving = {strip.gate for group in groups for strip in group}
     leaving |= {group[0].left for group in groups}
@@ -400,30 +402,61 @@ def common_centroid(groups, columns, net, sides, guard=(True, True), rounds=2000
     edge = [[dummy(template, net)] * columns]
     grid = edge * guard[0] + grid_of(choice) + edge * guard[1]
     end = dummy(template, net)
-    return [row([end] + strips + [end]) for strips in grid]
+    return [row([end] + strips + [end], slot) for strips in grid]
 
 
 # ------------------------------------------------------------------------------
 # Placement of each cell
 # ------------------------------------------------------------------------------
-# The inputs and diffusors form one common-centroid array of strips, crossed:
-# A B B A over the inputs and B A A B over the diffusors. Tails and the bias
-# diode units are flanked by dummy rows. The four NMOS mirror stacks share
-# one centroid, with a dummy row on both sides of their array, and the PMOS
-# diode and output share another, with a dummy row on the side of the
-# n-well edge.
+# A plan gives the regions of a cell from the top: n-well islands on their
+# own nets, the n-well at the supply and the substrate, which must be the
+# lowest. Rows of one group share a channel height, across regions too.
+
+class Region(NamedTuple):
+    well:   str     # net of its taps: the ground, the supply or an island's body
+    groups: dict    # group name -> rows, top down
+
+
+class Plan(NamedTuple):
+    regions:   list
+    sides:     dict     # net -> side of its column, -1 left, 1 right
+    over_well: tuple = ()
+
+
+# The inputs and diffusors keep the column m1a m1b m1b m1a over m2b m2a m2a
+# m2b, each row in an n-well island of its own on its side's source, so
+# every unit sees the same well edges. The tails form a column between dummy rows.
+# The four NMOS mirror stacks share one centroid, with a dummy row on both
+# sides of their array, and the PMOS diode and output share another, with a
+# dummy row below. The cascodes of each mirror form a row between dummies at
+# the facing edges of the n-well and the substrate, with the drain of mkc
+# under that of mqd. Node c follows the supply, so it rises straight from
+# mkc to mqd and takes its column over the n-well's edge, on the side away
+# from OUT.
 
 def ota_plan(legs, supply, ground):
     m1a, m1b, m2a, m2b = (units(legs[name]) for name in ("m1a", "m1b", "m2a", "m2b"))
-    tails = column(units(legs["mt1"]) + units(legs["mt2"]), ends=(supply, supply))
-    array = column([m1a[0], m1b[0], m1b[1], m1a[1], m2b[0], m2a[0], m2a[1], m2b[1]])
-    # OUT leaves on the left, which the channel macro turns to its middle.
-    sides = {"out": -1}
+    inputs = [m1a[0], m1b[0], m1b[1], m1a[1], flipped(m2b[0]), flipped(m2a[0]), m2a[1], m2b[1]]
+    islands = [Region(legs[unit.leg].body, {"input": [row([unit])]}) for unit in inputs]
+    tails = column([flipped(unit) for unit in units(legs["mt1"]) + units(legs["mt2"])],
+                   ends=(supply, supply))
+
+    # Both sources leave on the right, as the ends of the tails and of most
+    # input units lie, so that they load VBP and the inputs alike. OUT leaves
+    # on the left, which the channel macro turns to its middle.
+    s1, s2 = legs["m1a"].body, legs["m1b"].body
+    sides = {"out": -1, "c": 1, s1: 1, s2: 1}
     nmirror = common_centroid([units(legs[name]) for name in ("mda", "mdb", "mnc", "mno")], 7,
                               ground, sides)
     pmirror = common_centroid([units(legs["mpd"]), units(legs["mpo"])], 5, supply, sides,
                               guard=(False, True))
-    return [tails, array, pmirror], [nmirror], sides
+    (mqd,), (mqo,), (mkb,), (mkc,) = (units(legs[name]) for name in ("mqd", "mqo", "mkb", "mkc"))
+    pcascode = row([dummy(mqo, supply), mqo, mqd, dummy(mqd, supply)])
+    ncascode = row([dummy(mkb, ground), mkb, mkc, dummy(mkc, ground)])
+    return Plan(islands + [Region(supply, {"tails": tails, "pmirror": pmirror,
+                                           "pcascode": [pcascode]}),
+                           Region(ground, {"ncascode": [ncascode], "nmirror": nmirror})],
+                sides, ("c",))
 
 
 # Rows of the diode, top down: the base (mr*) and the trim units (mb*) lie
@@ -442,16 +475,18 @@ def bias_plan(legs, supply, ground):
         raise ValueError("bias: strips left out of BIAS_ROWS")
     switches = sum((units(legs[f"mp{bit}"]) for bit in range(5)), [])
     pulls = sum((units(legs[f"mn{bit}"]) for bit in range(5)), [])
-    sides = {f"trim{bit}": 1 for bit in range(5)}
-    return ([column(diodes, ends=(legs["md1"].drain, legs["md2"].drain)), [row(switches)]],
-            [[row(pulls)]], sides)
+    diode = column(diodes, ends=(legs["md1"].drain, legs["md2"].drain))
+    return Plan([Region(supply, {"diode": diode, "switches": [row(switches)]}),
+                 Region(ground, {"pulls": [row(pulls)]})],
+                {f"trim{bit}": 1 for bit in range(5)})
 
 
-# The follower takes the place of the NMOS rows, in an n-well island of its
-# own whose ring and tap bar are on its body, OUT.
+# The follower sits below the current source in an n-well island of its
+# own, whose ring is on its body, OUT.
 def buffer_plan(legs, supply, ground):
     source = column(units(legs["ms"]), ends=(supply, supply))
-    return [source], [[row(units(legs["mf"]))]], {}
+    return Plan([Region(supply, {"source": source}),
+                 Region(legs["mf"].body, {"follower": [row(units(legs["mf"]))]})], {})
 
 
 PLANS = {"ota": ota_plan, "ota_f0": ota_plan, "bias": bias_plan, "buffer": buffer_plan}
@@ -503,10 +538,10 @@ def stack_rows(parts, heights, y):
     """Bottom of each row's channel, rows placed upwards from y; returns them and the top.
     Every row has a tap bar under its channel."""
     bases, top = [], y
-    for part in parts:
+    for part, height in zip(parts, heights):
         y += RING + TAP_CLEAR
         bases.append(snap(y))
-        y = y + heights[id(part)] + max(strip.width for strip in part.strips) + POLY_CAP
+        y = y + height + max(strip.width for strip in part.strips) + POLY_CAP
         top = y
         y += ROW_GAP
     return bases, top
@@ -524,35 +559,82 @@ def draw_cell(name, cell):
     # Ports end with the supply and the ground, which a cell without NMOS
     # still needs for its p-tap ring.
     ground = next((leg.body for leg in cell.legs if "nfet" in leg.model), ports[-1])
-    # rows bottom up
-    pmos_groups, nmos_groups, planned_sides = PLANS[name](legs, supply, ground)
-    groups = [group[::-1] for group in nmos_groups[::-1] + pmos_groups[::-1]]
-    nmos = sum(groups[:len(nmos_groups)], [])
-    pmos = sum(groups[len(nmos_groups):], [])
-    parts = nmos + pmos
+    plan = PLANS[name](legs, supply, ground)
+    if any(region.well == ground for region in plan.regions[:-1]):
+        raise ValueError(f"{name}: the substrate must be the lowest region")
+
+    # rows bottom up, with the region and group of each
+    regions = plan.regions[::-1]
+    parts, region_of, group_of = [], [], []
+    for index, region in enumerate(regions):
+        for group, rows in reversed(region.groups.items()):
+            for part in rows[::-1]:
+                parts.append(part)
+                region_of.append(index)
+                group_of.append(group)
+    members = [[k for k, index in enumerate(region_of) if index == region]
+               for region in range(len(regions))]
     width = max(part.width for part in parts)
-    island = legs[nmos[0].strips[0].leg].body if nmos and nmos[0].strips[0].pmos else None
+    shifts = [snap((width - part.width) / 2) for part in parts]
+    taps = [regions[index].well for index in region_of]
+    island = [tap not in (supply, ground) for tap in taps]
+
+    # The ring of an island keeps to its own rows, so its well adds little
+    # junction capacitance to its net.
+    extents = []
+    for index, region in enumerate(regions):
+        spans = [(0.0, width)] if region.well == supply else \
+            [(shifts[k], shifts[k] + parts[k].width) for k in members[index]]
+        extents.append((min(low for low, _ in spans) - RING_CLEAR - RING,
+                        max(high for _, high in spans) + RING_CLEAR + RING))
 
     # Nets of each row. Pins of an island row on its body are kept, because
     # they carry the body out to the rest of the net.
-    shifts = [snap((width - part.width) / 2) for part in parts]
-    taps = [island or ground] * len(nmos) + [supply] * len(pmos)
-    pins = [pins_of(part, shift, None if island and k < len(nmos) else tap)
+    pins = [pins_of(part, shift, None if island[k] else tap)
             for k, (part, shift, tap) in enumerate(zip(parts, shifts, taps))]
+
+    # A net kept over the n-well leaves the top row of the substrate by a
+    # riser to its nearest pin in the row above, in place of a track over the
+    # substrate. The plans put the two pins one above the other, and a riser
+    # jogs across the gap below the n-well only where they are not.
+    risers = []
+    for k in range(len(parts) - 1):
+        if taps[k] != ground or taps[k + 1] == ground:
+            continue
+        for pin in [pin for pin in pins[k] if pin[0] in plan.over_well]:
+            above = [other for other in pins[k + 1] if other[0] == pin[0]]
+            if not above:
+                raise ValueError(f"{name}: {pin[0]} has no pin in the row above its own")
+            risers.append((k, pin, min(above, key=lambda other: abs(other[1] - pin[1]))))
+            pins[k].remove(pin)
+
     rows_of = {}
     for k, row_pins in enumerate(pins):
         for net, _, _ in row_pins:
             rows_of.setdefault(net, set()).add(k)
 
-    # Nets that leave their row go to a column on the side that the mirror
-    # arrays chose, or else on the side nearer their pins.
+    # Nets that leave their row go to a column on the side that the plan
+    # chose, or else on the side nearer their pins.
     spines = [net for net in ports if net not in (supply, ground)]
     spines += [net for net in rows_of if len(rows_of[net]) > 1
                and net not in spines and net not in (supply, ground)]
     side = {supply: -1, ground: 1}
     for net in spines:
         xs = [px for row_pins in pins for other, px, _ in row_pins if other == net]
-        side[net] = planned_sides.get(net, -1 if sum(xs) / len(xs) < width / 2 else 1)
+        side[net] = plan.sides.get(net, -1 if sum(xs) / len(xs) < width / 2 else 1)
+
+    # An island whose strips have no end on its body is tied by a pin on its
+    # ring, on the side of the body's column and level with the tap bar of
+    # its lowest row (y None).
+    for index, region in enumerate(regions):
+        first = members[index][0]
+        ends = {net for k in members[index] for strip in parts[k].strips
+                for net in (strip.left, strip.right)}
+        if island[first] and region.well not in ends:
+            direction = side.get(region.well, -1)
+            x = extents[index][0 if direction < 0 else 1] - direction * RING / 2
+            pins[first].append((region.well, snap(x), None))
+            rows_of.setdefault(region.well, set()).add(first)
 
     # tracks of each row, shared by nets whose spans do not overlap
     tracks = []
@@ -564,80 +646,100 @@ def draw_cell(name, cell):
             spans[net] = {-1: (-math.inf, high), 1: (low, math.inf)}.get(side.get(net), (low, high))
         tracks.append(lanes(spans, TRACK_PITCH))
 
-    # Rows of a group share one channel height, which keeps the centroid of
-    # the array true.
-    heights, first = {}, 0
-    for group in groups:
-        last = first + len(group)
-        most = max(max(row_tracks.values(), default=-1) + 1 for row_tracks in tracks[first:last])
-        for part in group:
-            heights[id(part)] = channel_height(most)
-        first = last
+    most = {}
+    for k, group in enumerate(group_of):
+        most[group] = max(most.get(group, 0), max(tracks[k].values(), default=-1) + 1)
+    heights = [channel_height(most[group]) for group in group_of]
 
-    # rows and guard rings
-    # An island's ring keeps to its own rows, so its well adds little
-    # junction capacitance to its net.
-    nmos_bases, nmos_top = stack_rows(nmos, heights, 0.0)
-    lower = list(zip(shifts[:len(nmos)], nmos))
-    left = min((shift for shift, _ in lower), default=0.0)
-    right = max((shift + part.width for shift, part in lower), default=width)
-    iring = (left - RING_CLEAR - RING, -RING_CLEAR - RING, right + RING_CLEAR + RING,
-             nmos_top + RING_CLEAR + RING)
-    iwell = (iring[0] - WELL_MARGIN, iring[1] - WELL_MARGIN,
-             iring[2] + WELL_MARGIN, iring[3] + WELL_MARGIN)
-    if island:
-        pmos_bottom = snap(iwell[3] + WELL_SPACE + WELL_MARGIN + RING + RING_CLEAR)
-    else:
-        pmos_bottom = snap(nmos_top + WELL_CLEAR + WELL_MARGIN + RING + RING_CLEAR) if nmos else 0.0
-    pmos_bases, pmos_top = stack_rows(pmos, heights, pmos_bottom)
-    bases = nmos_bases + pmos_bases
+    # Rows region by region upwards. The ring of an island takes the tap bar
+    # of its lowest row as its bottom side.
+    bases, rings, below = [], [], 0.0
+    for index, region in enumerate(regions):
+        clear = 0.0 if island[members[index][0]] else RING + RING_CLEAR
+        if not index:
+            start = 0.0
+        elif regions[index - 1].well == ground:
+            start = snap(below + WELL_CLEAR + WELL_MARGIN + clear)
+        else:
+            start = snap(below + WELL_SPACE + WELL_MARGIN + clear)
+        region_bases, region_top = stack_rows([parts[k] for k in members[index]],
+                                              [heights[k] for k in members[index]], start)
+        bases += region_bases
+        if region.well == ground:
+            rings.append(None)
+            below = region_top
+            continue
+        left, right = extents[index]
+        rings.append((left, start - clear, right, region_top + RING_CLEAR + RING))
+        below = rings[-1][3] + WELL_MARGIN
+    diff_ys = [base + height for base, height in zip(bases, heights)]
 
-    nring = (-RING_CLEAR - RING, pmos_bottom - RING_CLEAR - RING,
-             width + RING_CLEAR + RING, pmos_top + RING_CLEAR + RING)
-    well = (nring[0] - WELL_MARGIN, nring[1] - WELL_MARGIN,
-            nring[2] + WELL_MARGIN, nring[3] + WELL_MARGIN)
-    bottom = iwell[1] - RING_CLEAR if island else -RING_CLEAR if nmos else well[1] - RING_CLEAR
-    pring = (well[0] - RING_CLEAR - RING, bottom - RING,
-             well[2] + RING_CLEAR + RING, well[3] + RING_CLEAR + RING)
-    canvas.box("nwell", *well)
-    ring(canvas, *nring, "nsdm")
+    track_ys = {}
+    for base, row_tracks in zip(bases, tracks):
+        for net, lane in row_tracks.items():
+            track_ys.setdefault(net, []).append(snap(base + (lane + 0.5) * TRACK_PITCH))
+
+    # Columns of nets kept over the n-well run between its ring and its edge,
+    # which moves out to cover them.
+    home = next(index for index, region in enumerate(regions) if region.well == supply)
+    nring = rings[home]
+    inner = [net for net in plan.over_well if net in spines]
+    for net in inner:
+        if any(taps[k] != supply for k in rows_of[net]):
+            raise ValueError(f"{name}: {net} has pins outside the n-well at {supply}")
+    spine_x = {}
+    for direction, edge in ((-1, nring[0]), (1, nring[2])):
+        spans = {net: (min(track_ys[net]), max(track_ys[net]))
+                 for net in inner if side[net] == direction}
+        for net, lane in lanes(spans, TRACK_PITCH).items():
+            spine_x[net] = snap(edge + direction * (WELL_MARGIN + TRACK / 2 + lane * SPINE_PITCH))
+    well_of = {index: (box[0] - WELL_MARGIN, box[1] - WELL_MARGIN,
+                       box[2] + WELL_MARGIN, box[3] + WELL_MARGIN)
+               for index, box in enumerate(rings) if box}
+    for net in inner:
+        left, bottom, right, upper = well_of[home]
+        well_of[home] = (min(left, spine_x[net] - TRACK / 2 - WELL_MARGIN), bottom,
+                         max(right, spine_x[net] + TRACK / 2 + WELL_MARGIN), upper)
+    wells = list(well_of.values())
+
+    # wells, guard rings and tap bars
+    bottom = -RING_CLEAR if regions[0].well == ground else wells[0][1] - RING_CLEAR
+    pring = (min(well[0] for well in wells) - RING_CLEAR - RING, bottom - RING,
+             max(well[2] for well in wells) + RING_CLEAR + RING,
+             max(well[3] for well in wells) + RING_CLEAR + RING)
+    for well in wells:
+        canvas.box("nwell", *well)
+    for box in rings:
+        if box:
+            ring(canvas, *box, "nsdm")
     ring(canvas, *pring, "psdm")
-    if island:
-        canvas.box("nwell", *iwell)
-        ring(canvas, *iring, "nsdm")
-    for base in nmos_bases:
-        if island:
-            tap_bar(canvas, iring[0] + RING, base - TAP_CLEAR - RING, iring[2] - RING,
+    for k, base in enumerate(bases):
+        box = rings[region_of[k]]
+        if island[k] and k == members[region_of[k]][0]:
+            continue
+        if box:
+            tap_bar(canvas, box[0] + RING, base - TAP_CLEAR - RING, box[2] - RING,
                     base - TAP_CLEAR, "nsdm")
         else:
             tap_bar(canvas, pring[0] + RING, base - TAP_CLEAR - RING, pring[2] - RING,
                     base - TAP_CLEAR, "psdm")
-    for base in pmos_bases:
-        tap_bar(canvas, nring[0] + RING, base - TAP_CLEAR - RING, nring[2] - RING,
-                base - TAP_CLEAR, "nsdm")
     supply_x = snap(nring[0] + RING / 2)
     ground_x = snap(pring[2] - RING / 2)
     rail(canvas, supply_x, nring[1], nring[3], supply)
     rail(canvas, ground_x, pring[1], pring[3], ground)
 
-    # Columns for nets that leave their row, shared by nets whose tracks lie
-    # apart in height.
-    track_ys = {}
-    for base, row_tracks in zip(bases, tracks):
-        for net, lane in row_tracks.items():
-            track_ys.setdefault(net, []).append(snap(base + (lane + 0.5) * TRACK_PITCH))
-    spine_x = {}
+    # Other columns lie outside the p-tap ring, shared by nets whose tracks
+    # lie apart in height.
     for direction, edge in ((-1, pring[0]), (1, pring[2])):
         spans = {net: (min(track_ys[net]), max(track_ys[net]))
-                 for net in spines if side[net] == direction}
+                 for net in spines if side[net] == direction and net not in inner}
         for net, lane in lanes(spans, TRACK_PITCH).items():
             spine_x[net] = snap(edge + direction * (RING_CLEAR + TRACK / 2 + lane * SPINE_PITCH))
 
     # strips, stubs and tracks
     placed = {}
-    for part, base, shift, tap, row_pins, row_tracks in zip(parts, bases, shifts, taps, pins,
-                                                            tracks):
-        diff_y = base + heights[id(part)]
+    for part, base, diff_y, shift, tap, row_pins, row_tracks in zip(
+            parts, bases, diff_ys, shifts, taps, pins, tracks):
         for strip, x in zip(part.strips, part.places):
             draw_strip(canvas, strip, x + shift, diff_y)
             strap(canvas, strip, x + shift, diff_y, base - TAP_CLEAR, tap)
@@ -649,10 +751,10 @@ def draw_cell(name, cell):
             track_y = snap(base + (lane + 0.5) * TRACK_PITCH)
             xs = []
             for px, py in [(px, py) for other, px, py in row_pins if other == net]:
-                py = snap(py + diff_y)
+                py = snap(base - TAP_CLEAR - RING / 2 if py is None else py + diff_y)
                 canvas.mcon(px, py)
-                canvas.box("met1", px - STUB / 2, track_y - VIA_PAD,
-                           px + STUB / 2, py + CUT / 2 + STUB_OVER)
+                canvas.box("met1", px - STUB / 2, min(track_y - VIA_PAD, py - CUT / 2 - STUB_OVER),
+                           px + STUB / 2, max(track_y + VIA_PAD, py + CUT / 2 + STUB_OVER))
                 canvas.via(px, track_y)
                 xs.append(px)
             target = {supply: supply_x, ground: ground_x}.get(net, spine_x.get(net))
@@ -661,6 +763,16 @@ def draw_cell(name, cell):
                 xs.append(target)
             canvas.box("met2", min(xs) - VIA_PAD, track_y - TRACK / 2,
                        max(xs) + VIA_PAD, track_y + TRACK / 2)
+
+    for k, (_, x, low), (_, upper_x, high) in risers:
+        low, high = snap(low + diff_ys[k]), snap(high + diff_ys[k + 1])
+        jog = snap((diff_ys[k] + max(strip.width for strip in parts[k].strips) + POLY_CAP
+                    + well_of[home][1]) / 2)
+        canvas.mcon(x, low)
+        canvas.box("met1", x - STUB / 2, low - CUT / 2 - STUB_OVER, x + STUB / 2, jog + STUB / 2)
+        canvas.box("met1", min(x, upper_x) - STUB / 2, jog - STUB / 2,
+                   max(x, upper_x) + STUB / 2, jog + STUB / 2)
+        canvas.box("met1", upper_x - STUB / 2, jog - STUB / 2, upper_x + STUB / 2, high)
 
     for net, x in spine_x.items():
         ys = track_ys[net]
@@ -688,7 +800,7 @@ def draw_cell(name, cell):
     OUT.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT / f"{name}.gds"))
     box = top.dbbox()
-    return Drawn(box.width(), box.height(), matching(placed, MATCHED[name], well), pins)
+    return Drawn(box.width(), box.height(), matching(placed, MATCHED[name], wells), pins)
 
 
 class Pin(NamedTuple):
@@ -892,7 +1004,7 @@ def rail(canvas, x, y0, y1, net):
 
 OTA_PAIRS = [(("m1a",), ("m1b",)), (("m2a",), ("m2b",)), (("mt1",), ("mt2",)),
              (("mda",), ("mdb",)), (("mda",), ("mno",)), (("mdb",), ("mnc",)),
-             (("mpd",), ("mpo",))]
+             (("mkb",), ("mkc",)), (("mpd",), ("mpo",)), (("mqd",), ("mqo",))]
 
 MATCHED = {
     "ota":    OTA_PAIRS,
@@ -924,7 +1036,16 @@ def well_distance(box, well):
     return math.hypot(dx, dy)
 
 
-def matching(placed, pairs, well):
+def own_well_distance(box, wells):
+    """Distance from a diffusion box to the edge of the n-well around it, or
+    to the nearest n-well from outside them all."""
+    for left, bottom, right, top in wells:
+        if box[0] >= left and box[2] <= right and box[1] >= bottom and box[3] <= top:
+            return well_distance(box, (left, bottom, right, top))
+    return min(well_distance(box, well) for well in wells)
+
+
+def matching(placed, pairs, wells):
     """Label, centroid distance and least n-well distance of every matched pair."""
     table = []
     for names in pairs:
@@ -934,7 +1055,7 @@ def matching(placed, pairs, well):
                 raise ValueError(f"{' '.join(half)}: not drawn")
             halves.append([unit for name in half for unit in placed[name]])
         (xa, ya), (xb, yb) = (centroid(half) for half in halves)
-        nearest = min(well_distance(box, well) for half in halves for box, _ in half)
+        nearest = min(own_well_distance(box, wells) for half in halves for box, _ in half)
         label = "/".join(" ".join(half) for half in names)
         table.append((label, math.hypot(xa - xb, ya - yb), nearest))
     return table

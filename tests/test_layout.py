@@ -51,6 +51,14 @@ def test_diffusion_across_the_edge_fails():
         core.well_distance((-1.0, 10.0, 5.0, 11.0), WELL)
 
 
+def test_a_unit_in_an_island_sees_its_own_edge():
+    island = (0.0, 52.0, 30.0, 60.0)
+    inside = (10.0, 54.0, 20.0, 55.0)
+    assert core.own_well_distance(inside, [WELL, island]) == pytest.approx(2.0)
+    assert core.own_well_distance((10.0, 51.2, 20.0, 51.4), [WELL, island]) == \
+        pytest.approx(0.6)
+
+
 # ------------------------------------------------------------------------------
 # Matching table
 # ------------------------------------------------------------------------------
@@ -59,21 +67,21 @@ def test_pair_distance_and_nearest_unit():
     placed = {"ma": [((10.0, 10.0, 20.0, 11.0), 1.0), ((30.0, 10.0, 40.0, 11.0), 1.0)],
               "mb": [((20.0, 14.0, 30.0, 15.0), 1.0)],
               "mc": [((60.0, 2.5, 70.0, 3.5), 1.0)]}
-    (label, distance, nearest), = core.matching(placed, [(("ma",), ("mb",))], WELL)
+    (label, distance, nearest), = core.matching(placed, [(("ma",), ("mb",))], [WELL])
     assert label == "ma/mb"
     assert distance == pytest.approx(4.0)
     assert nearest == pytest.approx(10.0)
-    (_, distance, nearest), = core.matching(placed, [(("mc",), ("ma",))], WELL)
+    (_, distance, nearest), = core.matching(placed, [(("mc",), ("ma",))], [WELL])
     assert distance == pytest.approx(math.hypot(40.0, 7.5))
     assert nearest == pytest.approx(2.5)
-    (_, _, nearest), = core.matching(placed, [(("ma",), ("mc",))], WELL)
+    (_, _, nearest), = core.matching(placed, [(("ma",), ("mc",))], [WELL])
     assert nearest == pytest.approx(2.5)
 
 
 def test_pair_with_an_undrawn_half_fails():
     placed = {"ma": [((10.0, 10.0, 20.0, 11.0), 1.0)]}
     with pytest.raises(ValueError, match="mb"):
-        core.matching(placed, [(("ma",), ("mb",))], WELL)
+        core.matching(placed, [(("ma",), ("mb",))], [WELL])
 
 
 # ------------------------------------------------------------------------------
@@ -105,15 +113,36 @@ def test_spread_refuses_too_many_units():
         core.spread([7, 7], 2, 5, 6.0)
 
 
+def test_units_of_unequal_length_keep_the_pitch_of_their_slots():
+    strip = core.Strip(core.cells.PFET, 0.76, 19.09, 1, "a", "b", "g")
+    longer = strip._replace(length=19.21, left="c", right="d")
+    drawn = core.row([strip, longer, strip], slot=longer.span)
+    centres = [x + unit.span / 2 for unit, x in zip(drawn.strips, drawn.places)]
+    assert centres[1] - centres[0] == pytest.approx(centres[2] - centres[1], abs=0.006)
+    assert drawn.width == pytest.approx(3 * longer.span + 2 * core.STRIP_SPACE)
+
+
 @pytest.mark.parametrize("name", ["ota", "ota_f0"])
 def test_drawn_mirrors_share_centroids_away_from_the_well(name, tmp_path, monkeypatch):
     monkeypatch.setattr(core, "OUT", tmp_path)
     table = core.draw_cell(name, core.cells.CELLS[name]).table
     figures = {label: (distance, nearest) for label, distance, nearest in table}
+    assert set(figures) == {"/".join(" ".join(half) for half in pair) for pair in core.OTA_PAIRS}
     for pair in ("mda/mdb", "mda/mno", "mdb/mnc", "mpd/mpo", "m1a/m1b", "m2a/m2b"):
         assert figures[pair][0] < 0.01, pair
     for pair in ("mda/mdb", "mda/mno", "mdb/mnc", "mpd/mpo"):
         assert figures[pair][1] > 5.0, pair
+
+
+def test_input_units_sit_in_islands_apart_from_the_supply_well(tmp_path, monkeypatch):
+    import klayout.db as db
+    monkeypatch.setattr(core, "OUT", tmp_path)
+    core.draw_cell("ota", core.cells.CELLS["ota"])
+    layout = db.Layout()
+    layout.read(str(tmp_path / "ota.gds"))
+    wells = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(64, 20))).merged()
+    assert wells.count() == 1 + 8
+    assert not wells.space_check(round(core.WELL_SPACE * 1000) - 1).count()
 
 
 # ------------------------------------------------------------------------------
