@@ -214,36 +214,47 @@ Two klayout.db scripts draw the channel. layout/core.py draws ota, ota_f0, bias 
 
 | Cell | Size | Area |
 |------|------|------|
-| ota | 163.4 × 158.0 um | 25 815 um² |
-| ota_f0 | 168.2 × 163.0 um | 27 415 um² |
+| ota | 164.6 × 199.4 um | 32 828 um² |
+| ota_f0 | 168.2 × 204.8 um | 34 454 um² |
 | bias | 183.7 × 193.1 um | 35 467 um² |
-| buffer | 156.8 × 31.6 um | 4 960 um² |
+| buffer | 156.8 × 30.2 um | 4 739 um² |
 | intcap | 156.9 × 117.7 um | 18 472 um² |
-| channel, the macro | 381.3 × 652.8 um | 248 893 um² |
+| channel, the macro | 381.3 × 736.0 um | 280 646 um² |
 
-The macro takes 35 % more than its leaves. Most of it is the trunks between the columns and rows, and the bias bank, which grew with the trim, leaves a bare area beside the buffer in the bottom row.
+The macro takes 33 % more than its leaves. Most of it is the trunks between the columns and rows, and the bias bank, which grew with the trim, leaves a bare area beside the buffer in the bottom row.
 
-The buffer's current source is one tail unit between dummy rows in the n-well at VDD, and its lvt follower sits below in an n-well island of its own, ringed by an n-tap on OUT and no wider than the follower needs, which holds the well's load on OUT to 17.8 fF in its extraction (doc/notes/follower-well.md). intcap is 15 cap_mim_m3_1 units of 30.58 um in three rows of five on one met3 bottom plate, their met4 top plates strapped together, with its nine res_high_po segments (w = 0.35, l = 47 um) in a serpentine below over a p-tap bar. The last segment rises in a via stack to the top plates, 3 um clear of the bottom plate.
+The buffer's current source is one tail unit between dummy rows in the n-well at VDD, and its lvt follower sits below in an n-well island of its own, ringed by an n-tap on OUT and no wider than the follower needs, which holds the well's load on OUT to 17.0 fF in its extraction (doc/notes/follower-well.md). intcap is 15 cap_mim_m3_1 units of 30.58 um in three rows of five on one met3 bottom plate, their met4 top plates strapped together, with its nine res_high_po segments (w = 0.35, l = 47 um) in a serpentine below over a p-tap bar. The last segment rises in a via stack to the top plates, 3 um clear of the bottom plate.
 
 The bias bank draws its diode as one column of strips, each a tail unit's width and 18.15 um segment with 9 segments in series, between dummy rows. The base units and the trim units lie symmetric about the middle row, so the two groups share one centroid, and the p-channel switches and the n-channel pull-downs of the five bits form one row each. Strips at the tail's width keep the mirror ratio, because narrower strips carried a third more current per W/L (doc/notes/trim-strip-width.md).
 
 In the macro the four OTAs stand in two columns with a channel of met3 trunks on each side and one between them. The left column is mirrored, so every OTA output faces the middle channel, which carries BP and LP alone with VCM and IREF, away from IN and OUT on the outer trunks. C2 and C1 sit above the columns as mirror images about the middle channel, and the bias bank and the buffer below. Trunks of one net in different channels are joined by met4 bars in the gaps between rows. Every port (IN, VCM, IREF, trim0 to trim4, OUT, VDD, VSS) leaves at the bottom edge on met3 with its label, and BP and LP carry labels on their trunks for probing.
 
-The input and diffusor units of each OTA form one common-centroid column inside the n-well (m1a m1b m1b m1a over m2b m2a m2a m2b). The NMOS mirror stacks (mda, mdb, mnc, mno) form a second common-centroid array, seven units wide, in which all four share one centroid, with a dummy row on the n-well side and another along its far edge. The PMOS diode and output (mpd, mpo) share the centroid of a third array, five units wide, with a dummy row on the side of the n-well edge. Every row of these arrays has a dummy at each end, and an empty slot holds a dummy. The tails have dummy rows at both ends, and each cell has an n-tap ring and a p-tap ring with a tap bar under every row. doc/layout_ota.png shows the drawn ota (`make picture`), and doc/notes/mirror-placement.md gives the placement that this replaced.
+The input and diffusor units of each OTA form one common-centroid column at the top of the cell (m1a m1b m1b m1a over m2b m2a m2a m2b). Each of its eight rows sits in an n-well island of its own, on s1 for m1a and m2a and on s2 for m1b and m2b, ringed by an n-tap on that net and no wider than the row. Every input unit therefore sees the same well edges, and the gates of INP and INN, with their tracks inside the islands, lie over their own side's well and none over the n-well at VDD. The islands lie 1.4 um from each other and from the n-well at VDD. A ring whose row has no strip end on its source is tied through its side to the source's track. In the extracted cells the islands put about 296 fF of well between each source and VSS.
 
-`python3 -m layout.core` prints, for every matched pair, the distance between the centroids of its halves and the least distance of any of its units to the n-well edge. A centroid is the gate-area weighted mean of the units' gate centres, and the distance to the n-well is measured from the unit's diffusion. The tails and the bias strips span the width of the well, so their end segments lie 1.71 um from its side edges, and both units of each pair see that edge alike. The two tail units (mt1, mt2) are one row each between dummy rows, 4.95 um apart.
+The n-well at VDD holds the tails, one row each between dummy rows, the PMOS diode and output (mpd, mpo), which share the centroid of an array five units wide with a dummy row below it, and the PMOS cascodes (mqd, mqo) in one row between dummies at its lower edge. In ota_f0 the output units are 19.21 um long against the diode's 19.09 um, and every unit of the array is centred in a slot of the longer length. Below the n-well the NMOS cascodes (mkb, mkc) form one row between dummies, and under them the NMOS mirror stacks (mda, mdb, mnc, mno) share one centroid in an array seven units wide, with a dummy row along both of its edges. The two units of each cascode pair have the same orientation and lie symmetric about the axis of the cell. Every row of the arrays has a dummy at each end, an empty slot holds a dummy, and each cell has a p-tap ring and a tap bar under every row. doc/layout_ota.png shows the drawn ota (`make picture`), and doc/notes/mirror-placement.md gives the mirror placement that came before the arrays.
+
+Node c, the gate of the PMOS mirrors, follows VDD, so its capacitance to VSS or to a node near VSS would carry the supply into the output. The drain of mkc lies straight under that of mqd, and c rises between them in met1 across the gap below the n-well. The rest of c lies over the n-well at VDD, and its column runs between the n-tap ring and the well's right edge, which is widened for it. OUT leaves on the left and c on the right, so their tracks never run side by side. The table below gives the capacitance of c in the extracted cells, split by the net that it faces, with the internal nodes of the PMOS stacks counted with VDD.
+
+| Cell | c in all | To VDD | To VSS | To qd and qo | To other nets |
+|------|----------|--------|--------|--------------|---------------|
+| ota | 131.8 fF | 118.1 fF | 3.3 fF | 9.6 fF | 0.8 fF |
+| ota_f0 | 124.4 fF | 107.1 fF | 3.7 fF | 12.8 fF | 0.8 fF |
+
+`python3 -m layout.core` prints, for every matched pair, the distance between the centroids of its halves and the least distance of any of its units to the edge of its own n-well, or to the nearest n-well for a unit in the substrate. A centroid is the gate-area weighted mean of the units' gate centres, and the distance to the n-well is measured from the unit's diffusion. The tails and the bias strips span the width of the well, and the input units that of their islands, so their end segments lie 1.71 um from its side edges, and both units of each pair see that edge alike. The two tail units (mt1, mt2) are one row each between dummy rows, 4.95 um apart, and each cascode pair, of one unit a side, lies one slot (5.64 um) apart.
 
 The table below gives the pairs of ota and ota_f0 as drawn.
 
 | Pair | Centroids apart, ota | To n-well, ota | Centroids apart, ota_f0 | To n-well, ota_f0 |
 |------|----------------------|----------------|-------------------------|-------------------|
-| m1a/m1b | 0.00 um | 21.64 um | 0.00 um | 21.64 um |
-| m2a/m2b | 0.00 um | 14.61 um | 0.00 um | 14.61 um |
+| m1a/m1b | 0.00 um | 1.71 um | 0.00 um | 1.71 um |
+| m2a/m2b | 0.00 um | 1.71 um | 0.00 um | 1.71 um |
 | mt1/mt2 | 4.95 um | 1.71 um | 4.95 um | 1.71 um |
-| mda/mdb | 0.00 um | 8.80 um | 0.00 um | 9.30 um |
-| mda/mno | 0.00 um | 8.80 um | 0.00 um | 9.30 um |
-| mdb/mnc | 0.00 um | 8.80 um | 0.00 um | 9.30 um |
-| mpd/mpo | 0.00 um | 10.48 um | 0.00 um | 10.48 um |
+| mda/mdb | 0.00 um | 17.37 um | 0.00 um | 17.87 um |
+| mda/mno | 0.00 um | 17.37 um | 0.00 um | 17.87 um |
+| mdb/mnc | 0.00 um | 17.37 um | 0.00 um | 17.87 um |
+| mkb/mkc | 5.64 um | 1.63 um | 5.64 um | 1.63 um |
+| mpd/mpo | 0.00 um | 15.25 um | 0.00 um | 15.65 um |
+| mqd/mqo | 5.64 um | 4.95 um | 5.64 um | 4.95 um |
 
 In bias the base (mrba, mrbb, mrc, mrl) and the trim units (mb0 to mb4) share their centroid, 1.71 um from the n-well edge.
 
