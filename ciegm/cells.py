@@ -276,20 +276,24 @@ DRAWN = tuple(CELLS)
 
 # The lower channels' OTAs are not drawn yet. Their estimated wire loads are
 # the net totals of ch0's extracted ota, split by what each net faces there:
-# VDD and the inner nodes of the PMOS stacks on it, or VSS with everything
-# else. The inputs' share over the n-well of the input devices goes to their
-# own source, which now carries that well. The input side, whose stacks are
-# longer, is scaled by the segment factor. A supply tone reaches the output
-# through the part of c and vbp that faces VSS, so the split matters.
+# VDD and the inner nodes of the PMOS stacks on it, the input's own source
+# and the inner nodes of its input stack, or VSS with every other net. The
+# n-well islands on s1 and s2 face VSS. The input side is scaled by the
+# channel's segment factor, and each mirror's nets by the segment factor of
+# that mirror. A supply tone reaches the output through the part of c and
+# vbp that faces VSS, so the split matters.
 def wire_loads(channel):
     scale = SCALE[channel]
-    mirror_side = {"da": {"vss": 219, "vdd": 5}, "db": {"vss": 213, "vdd": 5},
-                   "c": {"vss": 25, "vdd": 121}, "out": {"vss": 19, "vdd": 5}}
-    input_side = {"inp": {"vss": 54, "s1": 76}, "inn": {"vss": 55, "s2": 78},
-                  "s1": {"vss": 35, "vdd": 9}, "s2": {"vss": 11, "vdd": 9},
-                  "vbp": {"vss": 16, "vdd": 72}}
-    return mirror_side | {net: {to: value * scale for to, value in faces.items()}
-                          for net, faces in input_side.items()}
+    nmos, pmos = MIRROR_SEGMENTS[channel]
+    input_side = {"inp": {"s1": 97, "s2": 4, "vss": 24}, "inn": {"s2": 98, "s1": 4, "vss": 26},
+                  "s1": {"vss": 296, "s2": 11}, "s2": {"vss": 296, "vdd": 3},
+                  "vbp": {"vdd": 73, "vss": 5}}
+    nmos_side = {"da": {"vss": 210, "db": 13}, "db": {"vss": 216}, "kb": {"vss": 34},
+                 "kc": {"vss": 28}, "out": {"vss": 20, "vdd": 5}}
+    pmos_side = {"c": {"vdd": 128, "vss": 4}, "qd": {"vdd": 24, "vss": 3}, "qo": {"vdd": 28, "vss": 1}}
+    return {net: {other: value * factor for other, value in faces.items()}
+            for side, factor in ((input_side, scale), (nmos_side, nmos), (pmos_side, pmos))
+            for net, faces in side.items()}
 
 
 for _channel in ("ch1", "ch2"):

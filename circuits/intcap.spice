@@ -13,25 +13,23 @@ xr_3 r_2 r_3 vss sky130_fd_pr__res_high_po w=0.35 l=47
 xr_4 r_3 r_4 vss sky130_fd_pr__res_high_po w=0.35 l=47
 xr_5 r_4 r_5 vss sky130_fd_pr__res_high_po w=0.35 l=47
 xr_6 r_5 r_6 vss sky130_fd_pr__res_high_po w=0.35 l=47
-xr_7 r_6 r_7 vss sky130_fd_pr__res_high_po w=0.35 l=47
-xr_8 r_7 r_8 vss sky130_fd_pr__res_high_po w=0.35 l=47
-xr_9 r_8 plate vss sky130_fd_pr__res_high_po w=0.35 l=47
+xr_7 r_6 plate vss sky130_fd_pr__res_high_po w=0.35 l=47
 
 * 15 MIM units of 30.6 x 30.6 um, 28 pF, top plate toward the resistor
-xc_1 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_2 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_3 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_4 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_5 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_6 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_7 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_8 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_9 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_10 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_11 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_12 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_13 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_14 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
-xc_15 plate vss sky130_fd_pr__cap_mim_m3_1 w=30.58 l=30.58
+xc_1 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_2 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_3 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_4 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_5 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_6 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_7 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_8 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_9 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_10 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_11 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_12 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_13 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_14 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
+xc_15 plate vss sky130_fd_pr__cap_mim_m3_1 w=31.15 l=31.15
 
 .ends intcap

@@ -828,7 +828,7 @@ class Drawn(NamedTuple):
 
 MIM_UNITS     = 15
 MIM_COLUMNS   = 5
-MIM_SIDE      = 30.58
+MIM_SIDE      = 31.15
 MIM_SPACE     = 0.84    # capm.2a
 MIM_BOTTOM    = 0.20    # met3 past capm
 MIM_TOP       = 0.195   # met4 inside capm
@@ -837,7 +837,7 @@ MIM_VIA_PITCH = 0.40
 MIM_VIA_EDGE  = 0.39    # capm edge to the first via3
 MIM_STRAP     = 4.00    # met4 between top plates
 
-RES_SEGMENTS  = 9
+RES_SEGMENTS  = 7
 RES_WIDTH     = 0.35
 RES_LENGTH    = 47.0
 RES_HEAD      = 2.08    # poly past the body
