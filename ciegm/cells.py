@@ -340,8 +340,8 @@ SEGMENT_KOHM = 48          # at tt, as ch0's intcap gives it
 MIM_UNITS    = 15
 
 INTCAPS = {
-    "intcap_ch1_bp": Intcap("Integrating capacitor of ch1 at BP", 33, 29.27, "Q 1.411 at tt"),
-    "intcap_ch1_lp": Intcap("Integrating capacitor of ch1 at LP", 33, 30.39, "Q 1.411 at tt"),
-    "intcap_ch2_bp": Intcap("Integrating capacitor of ch2 at BP", 54, 27.06, "Q 1.413 at tt"),
-    "intcap_ch2_lp": Intcap("Integrating capacitor of ch2 at LP", 54, 29.43, "Q 1.413 at tt"),
+    "intcap_ch1_bp": Intcap("Integrating capacitor of ch1 at BP", 27, 30.00, "Q 1.411 at tt"),
+    "intcap_ch1_lp": Intcap("Integrating capacitor of ch1 at LP", 27, 31.14, "Q 1.411 at tt"),
+    "intcap_ch2_bp": Intcap("Integrating capacitor of ch2 at BP", 35, 28.21, "Q 1.408 at tt"),
+    "intcap_ch2_lp": Intcap("Integrating capacitor of ch2 at LP", 35, 30.67, "Q 1.408 at tt"),
 }

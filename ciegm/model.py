@@ -239,6 +239,15 @@ class Channel:
     def lp_pins(self):
         return self.feedback.pin_inn
 
+    # The pins' own capacitance at VCM, below which the law may not take them
+    @property
+    def bp_pin_rest(self):
+        return self.damping.c_inn + self.forward.c_inp
+
+    @property
+    def lp_pin_rest(self):
+        return self.feedback.c_inn
+
     @property
     def g_bp(self):
         return self.input.g_out + self.damping.g_out + self.feedback.g_out
@@ -423,6 +432,10 @@ def _state_equations(channel):
 
     c_bp, c_lp = channel.c_bp, channel.c_lp
     (slope_bp, bend_bp), (slope_lp, bend_lp) = channel.bp_pins, channel.lp_pins
+    # The law is fitted over 0.15 V either side of VCM. Beyond it the parabola
+    # can take a pin's capacitance below zero, which no gate has, so the
+    # change is held to the pins' own capacitance at VCM.
+    rest_bp, rest_lp = channel.bp_pin_rest, channel.lp_pin_rest
     r1, c1 = channel.bp.resistor, channel.bp.capacitor
     r2, c2 = channel.lp.resistor, channel.lp.capacitor
     slots, first = [], 4
@@ -443,8 +456,8 @@ def _state_equations(channel):
             lagged, dx[slot] = step(x[slot], vid)
             current.append(lagged + cell.output_stage(vid, out))
         i_in, i_q, i_lp, i_fb = current
-        node_bp = c_bp + (slope_bp + bend_bp * v_bp) * v_bp
-        node_lp = c_lp + (slope_lp + bend_lp * v_lp) * v_lp
+        node_bp = c_bp + max((slope_bp + bend_bp * v_bp) * v_bp, -rest_bp)
+        node_lp = c_lp + max((slope_lp + bend_lp * v_lp) * v_lp, -rest_lp)
         if min(node_bp, node_lp) <= 0.0:
             raise ModelError("node capacitance falls to zero at this swing")
         dx[0] = (i_in + i_q + i_fb - (v_bp - p1) / r1) / node_bp

@@ -440,6 +440,25 @@ def test_pin_slope_gives_second_harmonic():
     assert record_phasor(t, bp, frequency, 2) == pytest.approx(v2[0], rel=1e-4, abs=0)
 
 
+# A pin law fitted over 0.15 V is a parabola that can fall below zero at a
+# large swing. The change is held to the pins' own capacitance, so LP keeps
+# the rest of its node capacitance, while a swing that raises the pin is
+# taken whole. Each case is set against a channel with the node capacitance
+# that the law should give and no law.
+@pytest.mark.parametrize("v_lp, pin", [(0.6, 0.0), (-0.6, 0.5e-12 + 3e-12), (0.05, 0.5e-12 - 0.25e-12)])
+def test_pin_law_held_to_the_pins_own_capacitance(v_lp, pin):
+    cells = {name: replace(offset_cell(name, "conductance"), offset=0.0) for name in CELLS}
+
+    def lp_rate(c_inn, law):
+        changed = dict(cells, feedback=replace(cells["feedback"], c_inn=c_inn, pin_inn=law))
+        derivatives, start = model._state_equations(loaded(**changed))
+        x = start(0.0, 0.0)
+        x[1] = x[3] = v_lp
+        return derivatives(x, 0.0)[1]
+
+    assert lp_rate(0.5e-12, (-5e-12, 0.0)) == pytest.approx(lp_rate(pin, (0.0, 0.0)), rel=1e-9)
+
+
 # ------------------------------------------------------------------------------
 # Loop offsets
 # ------------------------------------------------------------------------------
