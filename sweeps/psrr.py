@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 from matplotlib.lines import Line2D
 
+from ciegm.blocks import read_figures
 from ciegm.measure import MeasurementError, gain_at, read_columns
+from ciegm.model import ModelError
 from ciegm.sweep import SweepError, check_cells, listing, load_sweep, record, signoff_sim
 from ciegm.sweep import check_output as sweep_check
 from sweeps.curves import frequency_ticks, new_figure, png_bytes, table_head
@@ -44,6 +46,15 @@ RUNS = [
      "bench": "bank_psrr", "outputs": ["ch0", "ch1", "ch2"]},
 ]
 SOURCE = {"ch0": "channel", "ch1": "bank", "ch2": "bank"}
+
+# The wells of the input pairs load their own sources, which can narrow the
+# common-mode rejection of an OTA, so its common-mode gain into its own
+# integrating capacitor is read in the same sweep.
+COMMON_MODE = {"name": "cm", "config": "sweeps/psrr.toml", "limits": "signoff/bank.toml",
+               "bench": "ota_cm"}
+OTAS = {"ota": "ch0", "ota_f0": "ch0", "ota_ch1": "ch1", "ota_f0_ch1": "ch1",
+        "ota_ch2": "ch2", "ota_f0_ch2": "ch2"}
+CM_FIGURES = ("centre", "20k", "max")
 
 RUN_FOLDER = re.compile(r"^([a-z]+)_temp_([-+0-9.e]+)$")
 
@@ -185,6 +196,33 @@ def collect(out, views):
     return results
 
 
+def common_mode_figures(folder):
+    """Common-mode gain of every OTA at its channel's centre, at 20 kHz and
+    its highest from 20 Hz to 20 kHz, in dB, from one run's log."""
+    names = [f"cm_{ota}_{figure}_db" for ota in OTAS for figure in CM_FIGURES]
+    try:
+        found = read_figures(Path(folder) / "run.log", names)
+    except ModelError as error:
+        raise RejectionError(str(error)) from None
+    return {ota: {figure: found[f"cm_{ota}_{figure}_db"] for figure in CM_FIGURES} for ota in OTAS}
+
+
+def collect_common_mode(out, views):
+    run = COMMON_MODE
+    entries = {}
+    for where, folder in run_folders(Path(out) / run["name"] / "spec" / run["bench"]).items():
+        check_cells(folder, views)
+        entries[where] = common_mode_figures(folder)
+    return entries
+
+
+def highest(entries, ota, figure):
+    """Corner and temperature of an OTA's highest common-mode gain."""
+    if not entries:
+        raise RejectionError(f"no runs to take the highest {figure} of {ota} from")
+    return max(entries, key=lambda where: entries[where][ota][figure])
+
+
 # ------------------------------------------------------------------------------
 # Figure and document
 # ------------------------------------------------------------------------------
@@ -249,6 +287,27 @@ def tables(results):
     return lines[:-1]
 
 
+def common_mode_section(number, entries):
+    lines = [
+        f"## {number} Common-mode gain of the OTAs",
+        "",
+        "Each OTA drives its own integrating capacitor and the next input with both of its inputs on "
+        "VCM, which carries the tone through 10 kOhm (ota_cm). The table gives the highest gain from "
+        "VCM to the output over the corners and temperatures at the centre of the OTA's channel, at "
+        "20 kHz and anywhere from 20 Hz to 20 kHz.",
+        "",
+        *table_head("| OTA | At the centre (dB) | Corner | At 20 kHz (dB) | Corner "
+                    "| Highest, 20 Hz to 20 kHz (dB) | Corner |"),
+    ]
+    for ota in OTAS:
+        row = f"| {ota} |"
+        for figure in CM_FIGURES:
+            where = highest(entries, ota, figure)
+            row += f" {entries[where][ota][figure]:.2f} | {where_text(where)} |"
+        lines.append(row)
+    return lines
+
+
 def view_sentence(run, views):
     drawn = [cell for cell, view in views.items() if view == "extracted"]
     plain = [cell for cell, view in views.items() if view == "schematic"]
@@ -258,7 +317,7 @@ def view_sentence(run, views):
     return text + "."
 
 
-def render(results, corners, views):
+def render(results, corners, views, common):
     lines = [
         "# Supply rejection of the bank's channels",
         "",
@@ -271,7 +330,7 @@ def render(results, corners, views):
         "The tables and the figure were made by one run of the following commands.",
         "",
         "```",
-        *(" ".join(command_line(run)) for run in RUNS),
+        *(" ".join(command_line(run)) for run in RUNS + [COMMON_MODE]),
         "```",
         "",
         " ".join(view_sentence(run, views[run["name"]]) for run in RUNS)
@@ -299,6 +358,8 @@ def render(results, corners, views):
         "schematics.",
         "",
         *tables(results),
+        "",
+        *common_mode_section(len(CHANNELS) + 3, common),
     ]
     return "\n".join(lines) + "\n"
 
@@ -319,15 +380,16 @@ def same_corners(corners):
 
 def make():
     views, corners = {}, {}
-    for run in RUNS:
+    for run in RUNS + [COMMON_MODE]:
         _, views[run["name"]], corners[run["name"]] = load_sweep(run["config"], run["limits"], CORNERS)
     settings = same_corners(corners)
-    for run in RUNS:
+    for run in RUNS + [COMMON_MODE]:
         simulate(run)
     results = collect(ROOT / OUT, views)
-    print("\n".join(tables(results)))
+    common = collect_common_mode(ROOT / OUT, views[COMMON_MODE["name"]])
+    print("\n".join(tables(results) + [""] + common_mode_section(6, common)))
     picture = plot_supply(results)
-    document = render(results, settings, views)
+    document = render(results, settings, views, common)
     return {FIGURE: picture, DOCUMENT: document}, f"wrote {DOCUMENT} and {FIGURE}"
 
 

@@ -222,10 +222,12 @@ def test_every_channel_is_documented_with_its_worst_corner(tmp_path):
         20 * math.log10(GAIN / (2 * LEAK)), abs=0.01)
     corners = {"tt": {"process": "tt", "vdd": 1.8}, "slow": {"process": "ss", "vdd": 1.7},
                "fast": {"process": "ff", "vdd": 1.9}}
-    document = psrr.render(results, corners, VIEWS)
+    common = {where: write_common_mode(tmp_path, where) for where in results["ch0"]}
+    document = psrr.render(results, corners, VIEWS, common)
     assert "| at the centre | 53.06 | 309.0 | slow, 70 C |" in document
     assert "signoff sim signoff/ciegm.toml channel_psrr --corner tt,slow,fast --at temp=0,70" in document
     assert "schematics of ota_ch1" in document
+    assert "| ota_ch2 | -20.00 | slow, 70 C | -15.00 | slow, 70 C | -15.00 | slow, 70 C |" in document
     picture = psrr.plot_supply(results)
     assert picture.startswith(b"\x89PNG") and len(picture) < 100_000
 
@@ -242,3 +244,49 @@ def test_configurations_with_other_corners_fail():
     assert psrr.same_corners({"channel": {"tt": tt}, "bank": {"tt": dict(tt)}}) == {"tt": tt}
     with pytest.raises(psrr.RejectionError, match="corners of the bank run differ"):
         psrr.same_corners({"channel": {"tt": tt}, "bank": {"tt": tt | {"vdd": 1.7}}})
+
+
+# ------------------------------------------------------------------------------
+# Common-mode gain
+# ------------------------------------------------------------------------------
+
+def write_common_mode(out, where, skip=None):
+    """A run log of ota_cm, every OTA 10 dB below ch2's, which is 3 dB higher
+    at slow, 70 C than elsewhere."""
+    folder = out / "cm" / f"{where[0]}_temp_{where[1]}"
+    folder.mkdir(parents=True, exist_ok=True)
+    rise = 3.0 if where == ("slow", 70.0) else 0.0
+    lines = ["Circuit: * ota_cm"]
+    for ota, channel in psrr.OTAS.items():
+        base = (-23.0 if channel == "ch2" else -33.0) + rise
+        for figure, value in (("centre", base), ("20k", base + 5), ("max", base + 5)):
+            name = f"cm_{ota}_{figure}_db"
+            if name != skip:
+                lines.append(f"{name} = {value}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return psrr.common_mode_figures(folder) if skip is None else folder
+
+
+def test_common_mode_figures_by_ota(tmp_path):
+    figures = write_common_mode(tmp_path, ("slow", 70.0))
+    assert figures["ota_ch2"] == {"centre": -20.0, "20k": -15.0, "max": -15.0}
+    assert figures["ota"]["centre"] == -30.0
+
+
+def test_a_missing_common_mode_figure_fails(tmp_path):
+    folder = write_common_mode(tmp_path, ("tt", 0.0), skip="cm_ota_f0_ch1_20k_db")
+    with pytest.raises(psrr.RejectionError, match="no value for cm_ota_f0_ch1_20k_db"):
+        psrr.common_mode_figures(folder)
+    with pytest.raises(psrr.RejectionError, match="no such file"):
+        psrr.common_mode_figures(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_highest_common_mode_gain_in_either_order(order):
+    entries = {("tt", 0.0): {"ota": {"centre": -33.0, "20k": -25.0}},
+               ("fast", 70.0): {"ota": {"centre": -31.0, "20k": -29.0}}}
+    entries = dict(list(entries.items())[::order])
+    assert psrr.highest(entries, "ota", "centre") == ("fast", 70.0)
+    assert psrr.highest(entries, "ota", "20k") == ("tt", 0.0)
+    with pytest.raises(psrr.RejectionError):
+        psrr.highest({}, "ota", "centre")
