@@ -820,7 +820,7 @@ class Drawn(NamedTuple):
 # Integrating capacitor
 # ------------------------------------------------------------------------------
 # intcap is 15 MIM units in three rows of five on one met3 bottom plate, with
-# their top plates strapped in met4, and three res_high_po segments in a
+# their top plates strapped in met4, and RES_SEGMENTS res_high_po segments in a
 # serpentine below them. The first segment's free head is TOP, and the last
 # one's rises in a via stack to the top plates, 3 um clear of the bottom
 # plate. A p-tap bar under the segments is their body and VSS, and a met3 tab
