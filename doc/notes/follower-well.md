@@ -10,4 +10,4 @@ layout/core.py drew the n-well island of the follower, with its tap ring, across
 
 ## Fix
 
-An island's ring now keeps to the extent of its own rows. The well is about 5 um wide, and OUT carries 17.8 fF in the extracted buffer (16.2 fF of it to VSS). The buffer and the macro pass DRC and LVS as before.
+An island's ring now keeps to the extent of its own rows. The well is about 5 um wide, and OUT carries 17.8 fF in the extracted buffer (16.2 fF of it to VSS), and 17.0 fF once the island's ring took its lowest tap bar as its bottom side. The buffer and the macro pass DRC and LVS as before.

@@ -22,3 +22,7 @@ The table gives the worst range of ota_dc over tt, slow and fast at 0 and 70 C, 
 | across the sources, S1/S2 = 6, tails twice as wide (IC 4.5), present | 72 to 88 nS | 652.0 mVpp | slow, 0 C | +6.3 % (slow, 0 C) |
 
 With tails at IC 9 the worst case was bounded on the positive side (+298 mV at slow, 0 C), where INP rises, S1 follows it and the tail at 1.7 V leaves saturation. The negative side reached 440 mV there, so the 600 mVpp stretch row was missed by 3.4 mVpp at that one point and met at the five others. Doubling the width of every tail unit (and of the bias diode units and the buffer's source, which mirror them) halves their IC and lowers their saturation voltage. A `signoff sim` of ota_dc on the schematic at the six corner and temperature points gave 652.3 mVpp at slow, 0 C, and the drawn cells followed. The tails then sit below the IC of 8 to 10 that the offset budget assumed, but the doubled area more than pays for the higher gm/ID, and the 3 sigma offset of the drawn ota stays at 9.34 mV. The cells grew by 567 um² (ota) and 784 um² (bias).
+
+## Wells on the sources
+
+The input devices and diffusors later moved from the one n-well on VDD into n-wells on their own sources, m1a and m2a on S1 and m1b and m2b on S2, to take their gate capacitance off the supply (doc/notes/supply-rejection.md). With the body at the source, M1's source conductance is gm1 itself rather than n·gm1, so the same diffusor conductance attenuates less: K = 1 + (S1/S2)/(4n), with n the body factor gms/gm of the input stack, 1.23 at 25 nA in the kit's models. ciegm/sizing.py solves the four devices with each body on its own source. Its Gm for the drawn S1/S2 = 6 is 84.8 nS against 83.9 nS from ota_dc at tt, 27 C, about 12 % above the former 75 nS, and the capacitors grew to 31.15 um to keep f0. The model's range comes out conservative beside the simulated one, because gm/ID and gms/ID imply different inversion levels on this kit, and it prefers S1/S2 = 7. The cells keep S1/S2 = 6, whose simulated 10 % range stays above 650 mVpp at every corner.
