@@ -10,4 +10,4 @@ The output ratio of ota_f0 is set by segment counts: mpd is 7 segments and mpo 5
 
 ## Fix
 
-The drain voltages of the two mirrors were tried first, through the widths of the lvt cascodes mqd and mqo, which set the drain voltage of mpd and mpo, but the stacks' output resistance leaves that lever far too weak. The segments of mpo are lengthened instead, by the amount that nulls the systematic offset of each channel's ota_f0 at tt, 27 C: 19.21 um in ch0, 19.17 um in ch1 and 19.13 um in ch2, against 19.09 um for mpd (OUTPUT_SEGMENT in ciegm/cells.py). The systematic offset of ota_f0 fell from 1.81 to −0.09 mV. The drawn ota_f0 centres each PMOS unit in a slot of the longer length, so the arrays keep their pitch.
+The drain voltages of the mirrors were weighed first. Moving the output's drain voltage by 100 mV (VCM from 0.45 to 0.55 V) moved the systematic offset by only 0.58 mV, so the 1.8 mV would have needed about 0.3 V. The segments of mpo are lengthened instead, by the amount that nulls the systematic offset of each channel's ota_f0 at tt, 27 C: 19.21 um in ch0, 19.17 um in ch1 and 19.13 um in ch2, against 19.09 um for mpd (OUTPUT_SEGMENT in ciegm/cells.py). The systematic offset of ota_f0 fell from 1.81 to −0.09 mV. The drawn ota_f0 centres each PMOS unit in a slot of the longer length, so the arrays keep their pitch.
