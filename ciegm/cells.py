@@ -115,8 +115,8 @@ def input_stage(channel="ch0"):
 # fell to 1.15 and 0.58, and their share of the offset put 3 sigma of
 # ota_f0_ch1 at 15.1 mV and of ota_ch2 at 17.3 mV (doc/notes/bank-offset.md).
 # ch2's PMOS mirrors take twice the segments too: at ch0's size and a
-# quarter of its current they were the largest share, 1.6 and 1.9 mV of
-# sigma in ota_ch2 and ota_f0_ch2, and 3 sigma of ota_f0_ch2 came to 10.2 mV.
+# quarter of its current they gave ota_f0_ch2 -13.03 mV at 3 sigma of 100
+# samples once the mirrors were cascoded (doc/notes/bank-offset.md).
 MIRROR_SEGMENTS = {"ch0": (1, 1), "ch1": (2, 1), "ch2": (2, 2)}
 
 

@@ -20,3 +20,7 @@ Every run of a lower channel simulates OTAs with 2 and 4 times ch0's series segm
 ## Result
 
 With attempts 5 and 6, `.ci/run` on a clean clone took 16 min 17 s and 71 min 29 s of user time, every configuration ending as before (signoff/ciegm.toml SIGNOFF OPEN with the supply rejection alone pending, signoff/bank.toml and the six drawn-cell configurations SIGNOFF PASS). A later fresh clone, with only the THD decks' level variable renamed and without ../shared, so with the lock not compared, took 14 min 20 s and 60 min 37 s with every row's figure unchanged. The bank's runs summed to about 31 min in the first: THD 18 min, the trim search 4 min, the AC runs of the bank 3 min and the offset samples 3 min. The worst figure of every row is that of the run before to the digits that the README gives, except the output levels of the THD runs, now within 399.32 to 400.43 mVpp on all three channels where the worst of ch0, ch1 and ch2 were 399.21, 401.66 and 401.61 mVpp, and ch2's centre and band edges at tt, 0.01 to 0.05 Hz apart. The model's dc and swing decks, which start an OTA from a large input, still took gmin stepping for their operating point at slow, because the guesses are those of a balanced input.
+
+## After the supply work
+
+With the input wells on the sources, the mirror cascodes and the bank's supply bench, a clean-clone CI run of commit 030a07b took 21 min 34 s and 101 min 56 s of user time on 8 cores, rc 0. Summed over the durations of their runs, the largest shares were channel_thd (34 runs, 23 min), bank_thd_ch2 and bank_thd_ch1 (14 and 11 min), the model bench (9 min), channel_tran (5 min), bank_trim (5 min) and bank_psrr (5 min). The first guesses of benches/guess.sp were refitted for the sources of the wells and the cascodes: `signoff sim signoff/bank.toml bank_ac --corner slow --at temp=70 --schematic` took 18 s with them against about 40 s with the former guesses. The run stays inside the budget of 30 minutes and two hours of CPU time with 18 minutes of CPU to spare.
