@@ -196,7 +196,7 @@ The plan for the trim and the lower channels was read against the specification 
      - Held by a row, although the review found it sound.
      - Own row supply_current_top_code at tt: 0.763 uA against 1.5 uA.
 
-The supply rejection, which the tuning work measured for the first time as a row, stands in signoff/pending at 24.5 dB against 40 dB (doc/notes/supply-rejection.md).
+The supply rejection, which the tuning work measured for the first time as a row, stood in signoff/pending at 24.5 dB against 40 dB until the work of section 8 (doc/notes/supply-rejection.md).
 
 7 Review of the plan for the bank
 =================================
@@ -233,3 +233,39 @@ The plan's scaling of the lower channels, as the review of the plan for tuning h
      - Own rows model_f0_error_ch1 and _ch2 at tt in CI (0.33 and 0.62 %), and `make bank` at every corner (doc/bank.md).
 
 Every row of signoff/bank.toml is met. The lower channels are not drawn yet, and their estimated wire loads are those of ch0's drawn cells.
+
+8 Review of the plan for the bank's supply
+==========================================
+
+The plan for the supply path of every channel, the offset margin, the drawn bank and the channel enables was reviewed before any of it was built. The cases below were then closed for the supply path and the offsets, the serious ones first, each with the row or run that covers it. The figures come from the CI run that the README gives (signoff/ciegm.toml with ch0's leaves extracted, signoff/bank.toml with the lower channels as schematics) unless the last column names another run. The drawn bank and the enables are the next steps of the plan, so the cases that bear on them are recorded with the part that will carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A filtered n-well for the input pairs does not scale: ch2's well net alone carries about 24 pF, and 38 dB at 154.5 Hz would need a corner near 2 Hz and about 3 GOhm.
+     - high
+     - No filter. Each side's input device and diffusor sit in an n-well on their own source, so their gate capacitance is bootstrapped and the wells' junctions face VSS. The sizing model derives K = 1 + r/(4n) for the body at the source (doc/notes/linear-range.md).
+     - Own rows supply_rejection (45.57 dB worst), supply_rejection_ch1 (45.47 dB) and supply_rejection_ch2 (43.42 dB) at every corner, 0 and 70 C. tests/test_sizing.py holds K and the transfer to their weak- and strong-inversion limits for the drawn ratio, and the predicted Gm to ota_dc within 10 % (84.8 against 83.9 nS).
+   * - With a quiet well and both cascodes ch0 reached only 40.8 dB on the schematic, so a residual path of about −41 dB was unnamed and the planned levers left no margin for the extraction.
+     - high
+     - Both cascodes are self-biased: mkc and mkb on the gate of mnc at 78 times its W/L, and lvt cascodes mqd and mqo on node c. Node c runs over the n-well at VDD in the drawing, 3.3 to 3.7 fF to VSS. The residual is named with its share in doc/notes/supply-rejection.md: the tails through VBP in ch0, node c's capacitance to VSS and the cascoded mirrors' own conductance in ch1 and ch2.
+     - `signoff sim signoff/bank.toml bank_psrr --corner slow --at temp=70 --schematic`: 48.3, 45.6 and 43.4 dB for ch0, ch1 and ch2 before the leaves are drawn, at least 43 dB for every channel. ch0 extracted: 45.57 to 47.60 dB in CI.
+   * - The lower channels' supply path grows as 1/I, 6 and 12 dB worse than ch0's, and no row measured it. Above the series resistor's zero BP is a high impedance and the coupling rises.
+     - high
+     - Wells on the sources, which removes the 1/I path, and a supply row for every channel at its own centre.
+     - Own rows supply_rejection_ch1 and _ch2 in signoff/bank.toml. `make psrr` records every channel from 20 Hz to 20 kHz at every corner and temperature in doc/psrr.md, with doc/curves/supply_rejection.png.
+   * - An lvt PMOS diode and output mirror would give mnc's cascode room but cost 1.85 times the mirror's offset share, 12.9 mV at 3 sigma from ch2's PMOS mirror alone. A 30-sample estimate also moves by about ±13 % with the draw, so a true 11.25 mV read above 15 mV in about one CI run in nine over six rows.
+     - medium
+     - The mirrors stay standard VT, and only the cascodes are lvt, whose mismatch reaches the input through their own gain. mkc is self-biased on the gate of mnc and needs no lower node c. ch2's PMOS mirrors take twice ch0's segments, and ota_f0's output segments are lengthened against the systematic offset of its 7:5 PMOS mirror (doc/notes/pmos-stack-ratio.md, doc/notes/bank-offset.md).
+     - Own offset rows of all six OTAs (9.32 mV worst of 30 samples). `make offsets`, 100 samples at tt, in the README.
+   * - Waking a channel by pulling its tail gates to VDD and isolating them from VBP would dump their charge onto the shared line, starve every running tail and move OUT0 by 0.1 to 0.3 V.
+     - high
+     - For the enables, a series switch in each tail and buffer stack with every tail gate kept on VBP, and a MOS decoupling capacitor on VBP. Not built here: the enables follow the drawn bank.
+     - The enables' own row on the output step of a running channel, with the enables.
+
+The review found sound the 1 fF bound from each output to VBP, the leaf area estimate of the drawn bank, the bank's current at the top code, the off current and turn-on time of a channel, and the handling of the MIM double count in the macro's untuned centre frequency row. Every row of signoff/ciegm.toml and signoff/bank.toml is met, and signoff/pending is empty.
