@@ -206,5 +206,17 @@ def spice_number(text):
     return float(found.group(1)) * scale
 
 
+def corner_rows(corners, names, temperature=False):
+    """Table rows of the named corners: process, supply, the temperature
+    where asked, and the resistor and capacitor settings."""
+    rows = []
+    for name in names:
+        corner = corners[name]
+        temp = f" {corner['temp']:g} |" if temperature else ""
+        rows.append(f"| {name} | {corner['process']} | {corner['vdd']:g} |{temp} "
+                    f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |")
+    return rows
+
+
 def listing(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]

@@ -16,7 +16,7 @@ import numpy as np
 from matplotlib.ticker import FuncFormatter, NullFormatter
 
 from ciegm.measure import MeasurementError, bandpass, gm_at_zero, gm_curve, read_columns, thd
-from ciegm.sweep import SweepError, bench_names, check_cells, listing, load_sweep, record, signoff_sim, \
+from ciegm.sweep import SweepError, bench_names, check_cells, corner_rows, listing, load_sweep, record, signoff_sim, \
     spice_number
 from ciegm.sweep import check_output as sweep_check
 
@@ -456,11 +456,8 @@ def render(runs, results, corners, views):
         "The corners are defined as follows. Each corner was run at its own temperature.",
         "",
         *table_head("| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |"),
+        *corner_rows(corners, CORNERS, temperature=True),
     ]
-    for name in CORNERS:
-        corner = corners[name]
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} "
-                     f"| {corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |")
 
     lines += [
         "",

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from ciegm import sweep
-from ciegm.sweep import SweepError, listing, spice_number
+from ciegm.sweep import SweepError, corner_rows, listing, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -332,11 +332,8 @@ def render(runs, rows, tuning, area, corners, views):
         "listed below. The tt corner runs at 27 C, and slow and fast run at 0 and 70 C.",
         "",
         *table_head("| Corner | Process | Supply (V) | Resistors | Capacitors |"),
+        *corner_rows(corners, CORNERS),
     ]
-    for name in CORNERS:
-        corner = corners[name]
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} "
-                     f"| {corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |")
 
     worst_gap = max(abs(entry["shift_mv"] - entry["op_shift_mv"]) for entry in op)
     agreement = ("to within 0.1 mV" if worst_gap < 0.1 else f"to within {worst_gap:.1f} mV")

@@ -14,7 +14,7 @@ from matplotlib.lines import Line2D
 from ciegm.blocks import read_figures
 from ciegm.measure import MeasurementError, gain_at, read_columns
 from ciegm.model import ModelError
-from ciegm.sweep import SweepError, check_cells, listing, load_sweep, record, signoff_sim
+from ciegm.sweep import SweepError, check_cells, corner_rows, listing, load_sweep, record, signoff_sim
 from ciegm.sweep import check_output as sweep_check
 from sweeps.curves import frequency_ticks, new_figure, png_bytes, table_head
 
@@ -341,12 +341,7 @@ def render(results, corners, views, common):
         "The corners are defined as follows.",
         "",
         *table_head("| Corner | Process | Supply (V) | Resistors | Capacitors |"),
-    ]
-    for name in CORNERS:
-        corner = corners[name]
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner.get('res', 'typical')} "
-                     f"| {corner.get('cap', 'typical')} |")
-    lines += [
+        *corner_rows(corners, CORNERS),
         "",
         "## 2 Gain from VDD",
         "",

@@ -120,3 +120,13 @@ def test_a_signoff_run_that_cannot_start_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "ROOT", tmp_path)
     with pytest.raises(SweepError, match="tt: signoff sim did not complete"):
         sweep.signoff_sim("tt", [str(tmp_path / "absent")], "build/tt.log", 10)
+
+
+def test_corner_rows_with_and_without_temperature():
+    corners = {"slow": {"process": "ss", "vdd": 1.7, "temp": 0, "res": "high", "cap": "high"},
+               "tt": {"process": "tt", "vdd": 1.8, "temp": 27}}
+    assert sweep.corner_rows(corners, ["tt", "slow"]) == [
+        "| tt | tt | 1.8 | typical | typical |", "| slow | ss | 1.7 | high | high |"]
+    assert sweep.corner_rows(corners, ["slow"], temperature=True) == ["| slow | ss | 1.7 | 0 | high | high |"]
+    with pytest.raises(KeyError):
+        sweep.corner_rows(corners, ["fast"])
