@@ -304,6 +304,6 @@ The repository is laid out as follows.
 | ciegm/trim.py, ciegm/runs.py | the trim search, and the channel and bank AC runs that the command benches make at a code of their choice |
 | ciegm/sweep.py | the configuration, cell views, corners and SPICE numbers that every sweep reads |
 | signoff/ | sign-off configurations of the channel, of the bank (bank.toml, own rows) and of each drawn cell, the locked limits and the pending list |
-| sweeps/ | the crossing corners, the VCM steps, the integration figures, the datasheet curves, the bank's response, model and crosstalk (bank.py, doc/bank.md), the supply rejection of every channel (psrr.py) and the offsets over 100 mismatch samples (offsets.py), with their scripts |
+| sweeps/ | the crossing corners, the VCM steps, the integration figures, the datasheet curves, the bank's response, model and crosstalk (bank.py, doc/bank.md), the supply rejection of every channel and the OTAs' common-mode gain (psrr.py, psrr.toml with the bench ota_cm, doc/psrr.md) and the offsets over 100 mismatch samples (offsets.py), with their scripts |
 | tests/ | unit tests, self-written cases (among them the model's deliberate bugs) and planted faults |
-| doc/ | datasheet with its curves, design review, crossings, VCM range, integration figures, design notes and the layout pictures |
+| doc/ | datasheet with its curves, design review, crossings, VCM range, integration figures, supply rejection, design notes and the layout pictures |
