@@ -84,7 +84,7 @@ Over the corners and temperatures the ratio of ch0's centre to ch1's stays withi
 
 The bank's configuration costs about 52 min of the CI run's CPU time, summed over the durations of its runs (its rows took 381 s and its fault 38 s of wall time on 8 cores), most of it the THD runs of the lower channels at every corner and VCM (24 min), the trim search (5 min), the supply rejection (5 min), the AC runs of the whole bank (4 min) and the 30-sample offset runs (4 min). The decks solve their operating points from first guesses (benches/guess.sp), which cover the cascodes' sources too. `make bank` runs the bank's response, its model at every corner and its crosstalk outside CI and records them in doc/bank.md.
 
-The supply reaches each output through four paths, and doc/notes/supply-rejection.md gives the share of each in every channel. The gate capacitance of the input pairs and diffusors to an n-well on VDD was the largest and grew as 1/I in the lower channels, so each side's input device and diffusor now sit in an n-well on their own source. The output conductance of mnc, whose drain follows VDD, came next, so mnc and diode b have a self-biased cascode each (mkc, mkb) on the gate of mnc, and the PMOS diode and output lvt cascodes on node c (mqd, mqo). What remains is the tails through VBP in ch0, and the capacitance of node c to VSS and the cascoded mirrors' own conductance in ch1 and ch2. `make psrr` (sweeps/psrr.py) records the rejection of every channel from 20 Hz to 20 kHz at every corner and temperature in doc/psrr.md, with the figure below, and the common-mode gain of every OTA up to 20 kHz, which the wells on the sources raise by about 3 dB.
+The supply reaches each output through four paths, and doc/notes/supply-rejection.md gives the share of each in every channel. The gate capacitance of the input pairs and diffusors to an n-well on VDD was the largest and grew as 1/I in the lower channels, so each side's input device and diffusor now sit in an n-well on their own source. The output conductance of mnc, whose drain follows VDD, came next, so mnc and diode b have a self-biased cascode each (mkc, mkb) on the gate of mnc, and the PMOS diode and output lvt cascodes on node c (mqd, mqo). What remains is the tails through VBP in ch0, and the capacitance of node c to VSS and the cascoded mirrors' own conductance in ch1 and ch2. `make psrr` (sweeps/psrr.py) records the rejection of every channel from 20 Hz to 20 kHz at every corner and temperature in doc/psrr.md, with the figure below, and the common-mode gain of every OTA up to 20 kHz, which the wells on the sources raise by about 3 dB. Taken as the gain from IN at the channel's centre over the gain from VDD at each frequency, the worst rejection in the pass band is 45.27, 44.29 and 42.21 dB for ch0, ch1 and ch2, and from the upper band edge to 20 kHz 46.88, 39.66 and 41.66 dB, the last two at 20 kHz (slow, 0 C). ch0 is the extracted channel, ch1 and ch2 are schematics in the bank.
 
 ![Gain from VDD to each output](doc/curves/supply_rejection.png)
 
