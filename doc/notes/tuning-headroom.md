@@ -42,3 +42,7 @@ Three other mirror sizes were tried on the way, each on the schematic at tt:
 The larger mirrors lower the mirror pole to about 14 kHz, so intcap's series resistor grew to 9 segments of 47 um (0.43 MOhm) (doc/notes/mirror-pole-lag.md). Because the resistor's phase advance grows with f0 while the mirror lag does not, Q falls as the code rises. The larger the mirrors, the larger the resistor and the wider this spread of Q, which must stay within 1.31 to 1.51 from the top code at slow, 70 C to the bottom code at fast, 0 C, and the largest mirrors also cost the centre gain at 1.8 times the current. The mirrors at 376 um² are the largest that keep that spread inside the window.
 
 With the fix, the five-bit trim of the bias bank reaches 618 Hz at slow, 70 C: in the CI run that the README gives, the trim bench picks code 28 there, 623.5 Hz (+0.89 %) on the extracted cells with the MIM top plates counted once.
+
+## After the input wells moved to the sources
+
+With the wells of the input pairs on their sources and nothing else changed, the headroom row's centre gain at 1.8 times the nominal current fell to −1.05 dB on the schematic (`signoff sim signoff/ciegm.toml channel_headroom --corner slow --schematic`), outside ±1 dB. With the mirror cascodes in as well, Q at the top code at slow, 70 C read 1.309 on the schematic against at least 1.31. Gm rose by about 12 % with the body at the source, so f0 and with it the series resistor's phase advance rose, while the mirror lag did not. The capacitors went to 31.15 um for f0 and the series resistor from nine to seven segments for Q. On the extracted cells of the CI run the headroom row gives a rise of 3.75 % and −0.68 dB, and the top and bottom codes give Q of 1.348 and 1.489. At the headroom point node c sits at 0.25 V, where the cascode of mnc leaves saturation, which costs none of these rows.
