@@ -30,15 +30,15 @@ The figures at each crossing are compared below with the limits of the rows that
 
 | Figure | Unit | Row | Limit | ss_cold | ff_hot_low_supply | ff_passives_high | ss_passives_low |
 |--------|------|-----|-------|---------|-------------------|------------------|-----------------|
-| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 620.9 met | 601.2 met | 493.5 met | 696.8 met |
-| Centre gain | dB | peak_gain | -1 to 1 | -0.2651 met | 0.0296 met | -0.5556 met | 0.0623 met |
-| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 668.4 met | 971.2 met | 996.4 met | 668.4 met |
-| Linear edge, negative | mV |  | no row | 474.2 | 513.8 | 513.2 | 474.2 |
-| Linear edge, positive | mV |  | no row | 334.2 | 485.6 | 498.2 | 334.2 |
-| Gm at zero input | nS |  | no row | 85.7 | 73.88 | 75.84 | 85.7 |
-| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.71 met | 89.16 met | 90.22 met | 89.12 met |
-| Centre frequency, macro | Hz | f0_corners_channel | 432.6 to 803.4 | 619 met | 599.1 met | 492.2 met | 694.4 met |
-| Centre gain, macro | dB |  | no row | -0.2624 | 0.0312 | -0.5523 | 0.0639 |
+| Centre frequency | Hz | f0_corners | 432.6 to 803.4 | 644 met | 601 met | 479.7 met | 723.6 met |
+| Centre gain | dB | peak_gain | -1 to 1 | -0.1178 met | 0.0982 met | -0.4092 met | 0.1787 met |
+| Gm linear range (10 %) | mVpp | gm_linear_range | at least 400 | 686.9 met | 656 met | 655.9 met | 686.9 met |
+| Linear edge, negative | mV |  | no row | 422.2 | 328 | 328 | 422.2 |
+| Linear edge, positive | mV |  | no row | 343.5 | 499 | 506.3 | 343.5 |
+| Gm at zero input | nS |  | no row | 91.05 | 75.77 | 75.79 | 91.05 |
+| Phase margin, worst OTA | deg | ota_phase_margin | at least 60 | 89.49 met | 89.08 met | 90 met | 88.96 met |
+| Centre frequency, macro | Hz | f0_corners_channel | 432.6 to 803.4 | 641.8 met | 598.7 met | 478.2 met | 720.8 met |
+| Centre gain, macro | dB |  | no row | -0.1156 | 0.0993 | -0.4065 | 0.1798 |
 
 The macro's rows are those of the drawn channel, extracted whole with the wiring between its blocks.
 
