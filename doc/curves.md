@@ -35,9 +35,9 @@ The band-pass figures of each corner are listed below, with the reference curren
 
 | Corner | f0 (Hz) | Centre gain (dB) | Lower edge (Hz) | Upper edge (Hz) | Q |
 |--------|---------|------------------|-----------------|-----------------|---|
-| tt | 593.3 | -0.27 | 419.1 | 839.8 | 1.410 |
-| slow | 556.6 | -0.55 | 389.1 | 796.6 | 1.366 |
-| fast | 617.8 | 0.05 | 441.9 | 863.4 | 1.466 |
+| tt | 594.2 | -0.15 | 420.5 | 839.3 | 1.419 |
+| slow | 576.8 | -0.37 | 404.6 | 822.2 | 1.381 |
+| fast | 601.2 | 0.10 | 429.8 | 840.7 | 1.463 |
 
 ## 3 OTA transconductance
 
@@ -49,8 +49,8 @@ The transconductance at zero input is listed below.
 
 | Corner | Gm at zero input (nS) |
 |--------|-----------------------|
-| tt | 81.8 |
-| slow | 85.7 |
+| tt | 84.1 |
+| slow | 91.1 |
 | fast | 75.8 |
 
 ## 4 Bias tuning
@@ -59,17 +59,17 @@ The transconductance at zero input is listed below.
 
 Figure 3. Centre frequency against the reference current at tt, extracted cells (channel_iref, run build/curves/iref). The dotted line is proportional to IREF from the 100 nA point.
 
-The band-pass figures at each reference current are listed below. From 50 to 200 nA the centre frequency rises by a factor of 2.29, against 4 for a law proportional to IREF.
+The band-pass figures at each reference current are listed below. From 50 to 200 nA the centre frequency rises by a factor of 2.32, against 4 for a law proportional to IREF.
 
 | IREF (nA) | f0 (Hz) | f0 relative to 100 nA | Centre gain (dB) | Q |
 |-----------|---------|-----------------------|------------------|---|
-| 50 | 387.9 | 0.654 | 0.20 | 1.481 |
-| 75 | 499.1 | 0.841 | -0.06 | 1.441 |
-| 100 | 593.3 | 1.000 | -0.27 | 1.410 |
-| 125 | 676.7 | 1.141 | -0.45 | 1.385 |
-| 150 | 752.6 | 1.268 | -0.60 | 1.364 |
-| 175 | 822.9 | 1.387 | -0.73 | 1.345 |
-| 200 | 889.3 | 1.499 | -0.84 | 1.328 |
+| 50 | 387.5 | 0.652 | 0.29 | 1.484 |
+| 75 | 498.9 | 0.840 | 0.04 | 1.447 |
+| 100 | 594.2 | 1.000 | -0.15 | 1.419 |
+| 125 | 679.4 | 1.144 | -0.31 | 1.396 |
+| 150 | 757.4 | 1.275 | -0.44 | 1.377 |
+| 175 | 829.9 | 1.397 | -0.55 | 1.361 |
+| 200 | 898.0 | 1.511 | -0.65 | 1.347 |
 
 ## 5 Distortion
 
@@ -81,12 +81,12 @@ The tone of each transistor run is set for a target level and corrected once for
 
 | Target (mVpp) | Level (mVpp) | THD, extracted cells (%) | THD, model (%) |
 |---------------|--------------|--------------------------|----------------|
-| 200 | 200.0 | 0.151 | outside the model curve |
-| 300 | 300.0 | 0.228 | 0.296 |
-| 400 | 400.0 | 0.306 | 0.395 |
-| 500 | 500.0 | 0.376 | 0.486 |
-| 600 | 600.6 | 0.400 | 0.516 |
-| 700 | 702.1 | 0.512 | outside the model curve |
+| 200 | 200.0 | 0.129 | outside the model curve |
+| 300 | 300.0 | 0.198 | 0.239 |
+| 400 | 399.9 | 0.270 | 0.324 |
+| 500 | 499.8 | 0.352 | 0.418 |
+| 600 | 600.2 | 0.482 | 0.553 |
+| 700 | 701.7 | 1.092 | outside the model curve |
 
 The output amplitude at 2 % THD is outside the sweep on the extracted cells and outside the model curve on the model.
 
@@ -100,5 +100,5 @@ The density at the centre frequency is listed below.
 
 | Netlist | Density at 618 Hz (nV/√Hz) |
 |---------|----------------------------|
-| extracted cells | 4178 |
-| model | 4275 |
+| extracted cells | 4071 |
+| model | 4164 |
