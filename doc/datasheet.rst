@@ -359,27 +359,27 @@ The curves below come from one run of `make curves` (sweeps/curves.py), with the
 .. image:: curves/ac_response.png
    :width: 80 %
 
-Figure 1 gives the channel's gain at tt, slow and fast (channel_ac). The centre frequency is 593.3, 556.6 and 617.8 Hz, with a Q of 1.410, 1.366 and 1.466.
+Figure 1 gives the channel's gain at tt, slow and fast (channel_ac). The centre frequency is 594.2, 576.8 and 601.2 Hz, with a Q of 1.419, 1.381 and 1.463.
 
 .. image:: curves/ota_gm.png
    :width: 80 %
 
-Figure 2 gives the Gm of ota against its differential input at the same corners (ota_dc, output held at VCM). Gm at zero input is 81.8, 85.7 and 75.8 nS, and within ±0.45 V the curve peaks 6.2 to 6.7 % above that value before it falls (numerical derivative of the same records).
+Figure 2 gives the Gm of ota against its differential input at the same corners (ota_dc, output held at VCM). Gm at zero input is 84.1, 91.1 and 75.8 nS, and within ±0.45 V the curve peaks 0.5, 3.1 and 0.4 % above that value before it falls (numerical derivative of the same records).
 
 .. image:: curves/thd_level.png
    :width: 80 %
 
-Figure 3 gives THD at 618 Hz against the output level at tt, for the transistor channel (channel_thd_level) and for the model. THD stays below 0.52 % up to 702 mVpp on the transistors, and the model reaches 2 % at 760 mVpp (section 3). The model reads about 30 % above the transistors over the sweep (section 3 gives why).
+Figure 3 gives THD at 618 Hz against the output level at tt, for the transistor channel (channel_thd_level) and for the model. THD stays below 0.49 % up to 600 mVpp on the transistors and reaches 1.09 % at 702 mVpp, and the model reaches 2 % at 734 mVpp (section 3). Between 300 and 600 mVpp the model reads 15 to 21 % above the transistors (section 3 gives why).
 
 .. image:: curves/noise_density.png
    :width: 80 %
 
-Figure 4 gives the output noise density at tt from .noise and from the model, 4178 and 4275 nV/√Hz at 618 Hz.
+Figure 4 gives the output noise density at tt from .noise and from the model, 4071 and 4164 nV/√Hz at 618 Hz.
 
 .. image:: curves/f0_iref.png
    :width: 80 %
 
-Figure 5 gives the centre frequency against IREF at tt and the nominal code (channel_iref). It rises from 387.9 Hz at 50 nA to 889.3 Hz at 200 nA, a factor of 2.29 for a factor of 4 in current, because the input pairs move toward strong inversion.
+Figure 5 gives the centre frequency against IREF at tt and the nominal code (channel_iref). It rises from 387.5 Hz at 50 nA to 898.0 Hz at 200 nA, a factor of 2.32 for a factor of 4 in current, because the input pairs move toward strong inversion.
 
 5 Layout
 ========
