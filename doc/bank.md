@@ -12,11 +12,11 @@ The figures of the same run are listed below.
 
 | Channel | f0 (Hz) | Lower edge (Hz) | Upper edge (Hz) | Q | Centre gain (dB) |
 |---|---|---|---|---|---|
-| ch0 | 593.28 | 419.13 | 839.75 | 1.410 | -0.27 |
-| ch1 | 308.20 | 217.99 | 435.69 | 1.416 | -0.04 |
-| ch2 | 153.57 | 108.57 | 217.22 | 1.413 | -0.04 |
+| ch0 | 594.15 | 420.52 | 839.30 | 1.419 | -0.15 |
+| ch1 | 309.13 | 218.43 | 437.43 | 1.412 | 0.03 |
+| ch2 | 154.75 | 109.35 | 219.21 | 1.409 | 0.23 |
 
-IN carries the three channels' input OTAs. At 618 Hz their load is 6.85 pF beside 0.721 nS, from the current through the bench's 10 kOhm source resistance.
+IN carries the three channels' input OTAs. At 618 Hz their load is 5.13 pF beside 0.211 nS, from the current through the bench's 10 kOhm source resistance.
 
 ## 2 Model of the lower channels
 
@@ -24,12 +24,12 @@ The model of each lower channel is built from its own block runs (`python3 -m be
 
 | Corner | Channel | f0, model (Hz) | f0, transistors (Hz) | Error (%) | Q, model | Q, transistors |
 |---|---|---|---|---|---|---|
-| tt | ch1 | 309.22 | 308.20 | 0.332 | 1.417 | 1.416 |
-| tt | ch2 | 154.52 | 153.57 | 0.614 | 1.424 | 1.413 |
-| slow | ch1 | 289.69 | 288.80 | 0.311 | 1.337 | 1.337 |
-| slow | ch2 | 145.99 | 145.33 | 0.454 | 1.359 | 1.349 |
-| fast | ch1 | 322.52 | 321.31 | 0.376 | 1.523 | 1.519 |
-| fast | ch2 | 159.62 | 158.44 | 0.750 | 1.509 | 1.492 |
+| tt | ch1 | 309.87 | 309.13 | 0.238 | 1.415 | 1.412 |
+| tt | ch2 | 155.26 | 154.75 | 0.326 | 1.470 | 1.409 |
+| slow | ch1 | 300.25 | 299.60 | 0.216 | 1.344 | 1.343 |
+| slow | ch2 | 151.86 | 151.52 | 0.225 | 1.407 | 1.361 |
+| fast | ch1 | 314.18 | 313.43 | 0.238 | 1.502 | 1.497 |
+| fast | ch2 | 156.17 | 155.30 | 0.560 | 1.560 | 1.467 |
 
 ## 3 Crosstalk
 
@@ -37,12 +37,12 @@ A tone at each channel's centre is set for 400 mVpp at that channel's output fro
 
 | Tone (Hz) | Output | Level (mVpp) | Own gain at the tone (dB) | Level against own gain (dB) |
 |---|---|---|---|---|
-| 618 | ch0 | 402.85 | -0.33 | +0.062 |
-| 618 | ch1 | 176.05 | -7.49 | +0.033 |
-| 618 | ch2 | 75.68 | -14.75 | -0.042 |
-| 309 | ch0 | 175.98 | -7.17 | -0.010 |
-| 309 | ch1 | 404.17 | -0.04 | +0.090 |
-| 309 | ch2 | 169.65 | -7.52 | +0.022 |
-| 154.5 | ch0 | 75.84 | -14.50 | +0.010 |
-| 154.5 | ch1 | 170.99 | -7.42 | -0.004 |
-| 154.5 | ch2 | 406.87 | -0.04 | +0.148 |
+| 618 | ch0 | 402.97 | -0.20 | +0.064 |
+| 618 | ch1 | 175.54 | -7.36 | +0.001 |
+| 618 | ch2 | 78.50 | -14.20 | -0.150 |
+| 309 | ch0 | 175.81 | -7.10 | -0.008 |
+| 309 | ch1 | 405.20 | 0.03 | +0.112 |
+| 309 | ch2 | 175.47 | -7.10 | -0.025 |
+| 154.5 | ch0 | 73.95 | -14.43 | -0.001 |
+| 154.5 | ch1 | 166.95 | -7.36 | -0.004 |
+| 154.5 | ch2 | 408.70 | 0.23 | +0.187 |
