@@ -530,9 +530,9 @@ The channel needs VCM from a low-impedance source shared with the preceding stag
      - 436
      - mV
    * - DC level of BP and LP
-     - 497.8
-     - 498.4, 502.6
-     - 504.8
+     - 499.3
+     - 500.1, 500.1
+     - 500.6
      - mV
    * - IREF pin voltage, 100 nA sunk
      - 397
@@ -540,27 +540,27 @@ The channel needs VCM from a low-impedance source shared with the preceding stag
      - 708
      - mV
    * - Load of IN at 618 Hz, capacitance
-     - 954
-     - 957
-     - 965
+     - 689
+     - 715
+     - 738
      - fF
    * - Load of VCM at 618 Hz, capacitance
-     - 2566
-     - 3356
-     - 3979
+     - 1348
+     - 2214
+     - 2940
      - fF
    * - Power-up, supply ramp to within 1 dB of the final gain
-     - 2.79
-     - 4.24
-     - 4.78
+     - 3.23
+     - 4.25
+     - 4.27
      - ms
    * - Supply rejection at 618 Hz, signal gain over VDD gain
-     - 24.5
-     - 25.3
-     - 25.9
+     - 45.6
+     - 47.2
+     - 47.6
      - dB
 
-OUT sits 117 mV above BP at fast, 70 C and 436 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.94 V. The IREF sink must stay in saturation down to 0.40 V. IN, VCM and the code lines reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −4.2 to −6.6 nS to its source at 618 Hz.
+OUT sits 117 mV above BP at fast, 70 C and 436 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.94 V. The IREF sink must stay in saturation down to 0.40 V. IN, VCM and the code lines reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −6.1 to −8.9 nS to its source at 618 Hz. With the wells of the input pairs on their sources, IN and VCM carry about a quarter and a third less capacitance than with the wells on VDD.
 
 The supply rejection is the gain from IN over the gain from VDD to the channel's output at its centre. In the CI run of section 3 it is 45.57 dB at worst (slow, 0 C) and 47.60 dB at best (fast, 0 C) for the channel alone (channel_psrr), against the project's own row of 40 dB. In the bank's run the same output gives 44.89 to 47.26 dB, and ch1 and ch2 give 45.47 to 46.72 dB and 43.42 to 44.52 dB at their own centres, both lowest at slow, 70 C (bank_psrr, section 8). A supply tone used to reach BP and LP mainly through the gate capacitance of the input pairs to their n-well on VDD and through the output conductance of mnc, whose drain follows VDD. The wells on the sources and the cascodes of section 1 close both paths. What remains is the tails through VBP in ch0, and the capacitance of node c to VSS and the cascoded mirrors' own conductance in ch1 and ch2 (doc/notes/supply-rejection.md).
 
@@ -625,7 +625,7 @@ The centre frequency follows the MIM capacitance and the Gm of the OTAs. At the 
      - +0.17
      - 1.58 %, 1.71 %
 
-The codes span 6 to 27, which leaves four codes above the slowest corner and six below the fastest for the spread of a channel. The steps grow with the code, because each LSB is a larger share of the current and because f0 rises faster with the current at slow, 70 C. The largest seen is 2.44 % at slow, 70 C between codes 27 and 28. The code moves Q and the centre gain, because the phase advance of intcap's resistor grows with f0 while the mirror lag does not. At the top code at slow, 70 C Q is 1.348 and the centre gain −0.63 dB, and at the bottom code at fast, 0 C they are 1.489 and +0.30 dB, each inside 1.31 to 1.51 and ±1 dB. THD at 400 mVpp stays at or below 1.78 % at the top code and 0.40 % at the bottom code with VCM at 0.45 to 0.55 V. At slow, 70 C, 1.7 V and VCM 0.45 V f0 still rises by 3.75 % from 1.65 to 1.8 times the nominal tail current, with a centre gain of −0.68 dB at 1.8 times (channel_headroom), because the NMOS mirrors run at IC 2.3 (doc/notes/tuning-headroom.md). Node c then sits at 0.25 V and the cascode of mnc leaves saturation, which the rows allow. At fixed code 17, `make integration` finds that 151.1 nA of IREF brings f0 to 618 Hz at slow, 70 C and 77.6 nA at fast, 0 C (doc/integration.md, section 7). The tuning loop itself, a replica biquad or a reference tone that sets the code, is not part of this IP.
+The codes span 6 to 27, which leaves four codes above the slowest corner and six below the fastest for the spread of a channel. The steps grow with the code, because each LSB is a larger share of the current and because f0 rises faster with the current at slow, 70 C. The largest seen is 2.44 % at slow, 70 C between codes 27 and 28. The code moves Q and the centre gain, because the phase advance of intcap's resistor grows with f0 while the mirror lag does not. At the top code at slow, 70 C Q is 1.348 and the centre gain −0.63 dB, and at the bottom code at fast, 0 C they are 1.489 and +0.30 dB, each inside 1.31 to 1.51 and ±1 dB. THD at 400 mVpp stays at or below 1.78 % at the top code and 0.40 % at the bottom code with VCM at 0.45 to 0.55 V. At slow, 70 C, 1.7 V and VCM 0.45 V f0 still rises by 3.75 % from 1.65 to 1.8 times the nominal tail current, with a centre gain of −0.68 dB at 1.8 times (channel_headroom), because the NMOS mirrors run at IC 2.3 (doc/notes/tuning-headroom.md). Node c then sits at 0.25 V and the cascode of mnc leaves saturation, which the rows allow. At fixed code 17, `make integration` finds that 145.6 nA of IREF brings f0 to 618 Hz at slow, 70 C and 82.2 nA at fast, 0 C (doc/integration.md, section 7). The tuning loop itself, a replica biquad or a reference tone that sets the code, is not part of this IP.
 
 The channel is ch0 of a bank of three, whose lower channels (218.5 to 437.5 Hz and 109.3 to 218.8 Hz) share its bias bank and trim code. Section 8 gives the bank.
 

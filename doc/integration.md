@@ -23,13 +23,13 @@ signoff sim sweeps/integration.toml channel_op --corner slow,fast --at temp=0,70
 
 | Corner | BP (mV) | LP (mV) | OUT (mV) | OUT − BP (mV) | LP drift (mV) | OUT − BP, operating point (mV) |
 |--------|---------|---------|----------|---------------|---------------|--------------------------------|
-| tt, 27 C | 498.4 | 502.6 | 790.3 | 291.9 | +0.03 | 291.9 |
-| slow, 0 C | 499.0 | 500.4 | 934.7 | 435.7 | +0.05 | 435.7 |
-| slow, 70 C | 498.9 | 501.2 | 789.7 | 290.8 | -0.16 | 290.8 |
-| fast, 0 C | 497.8 | 504.2 | 759.3 | 261.5 | +0.01 | 261.5 |
-| fast, 70 C | 497.8 | 504.8 | 614.7 | 116.9 | -0.01 | 116.9 |
+| tt, 27 C | 500.1 | 500.1 | 791.9 | 291.8 | +0.06 | 291.9 |
+| slow, 0 C | 499.8 | 500.6 | 935.5 | 435.7 | +0.05 | 435.7 |
+| slow, 70 C | 500.4 | 499.4 | 791.2 | 290.8 | -0.17 | 291.3 |
+| fast, 0 C | 499.8 | 500.6 | 761.2 | 261.4 | -0.03 | 261.4 |
+| fast, 70 C | 500.5 | 499.3 | 617.3 | 116.8 | +0.05 | 117.3 |
 
-OUT sits 117 mV (fast, 70 C) to 436 mV (slow, 0 C) above BP. BP lies at 497.8 mV (fast, 70 C) to 499.0 mV (slow, 0 C) and LP at 500.4 mV (slow, 0 C) to 504.8 mV (fast, 70 C). The operating point agrees with the transient to within 0.1 mV on OUT − BP.
+OUT sits 117 mV (fast, 70 C) to 436 mV (slow, 0 C) above BP. BP lies at 499.8 mV (slow, 0 C) to 500.5 mV (fast, 70 C) and LP at 499.3 mV (fast, 70 C) to 500.6 mV (fast, 0 C). The operating point agrees with the transient to within 0.5 mV on OUT − BP.
 
 ## 3 IREF pin
 
@@ -56,13 +56,13 @@ signoff sim sweeps/integration.toml channel_pins --corner slow,fast --at temp=0,
 
 | Corner | IN, C (fF) | IN, G (pS) | VCM, C (fF) | VCM, G (nS) |
 |--------|------------|------------|-------------|-------------|
-| tt, 27 C | 957 | 9.09 | 3356 | -6.04 |
-| slow, 0 C | 964 | 7.09 | 3607 | -5.33 |
-| slow, 70 C | 965 | 9.76 | 3979 | -4.19 |
-| fast, 0 C | 954 | 8.75 | 2566 | -5.29 |
-| fast, 70 C | 954 | 10.45 | 3161 | -6.56 |
+| tt, 27 C | 715 | -4.97 | 2214 | -8.33 |
+| slow, 0 C | 689 | -5.78 | 2264 | -7.73 |
+| slow, 70 C | 705 | -5.34 | 2940 | -6.14 |
+| fast, 0 C | 732 | -4.53 | 1348 | -7.83 |
+| fast, 70 C | 738 | -4.82 | 2256 | -8.85 |
 
-IN presents 954 fF (fast, 70 C) to 965 fF (slow, 70 C), and VCM 2566 fF (fast, 0 C) to 3979 fF (slow, 70 C). VCM carries the gates of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and a negative conductance means that the pin returns power to its source. The DC current into either pin at the operating point is exactly zero in the simulation (channel_op). Both pins reach MOS gates only, and the kit's models carry no gate current (igcmod = 0, igbmod = 0), so the DC load is the gate leakage of the silicon, which these models cannot give.
+IN presents 689 fF (slow, 0 C) to 738 fF (fast, 70 C), and VCM 1348 fF (fast, 0 C) to 2940 fF (slow, 70 C). VCM carries the gates of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and a negative conductance means that the pin returns power to its source. The DC current into either pin at the operating point is exactly zero in the simulation (channel_op). Both pins reach MOS gates only, and the kit's models carry no gate current (igcmod = 0, igbmod = 0), so the DC load is the gate leakage of the silicon, which these models cannot give.
 
 ## 5 Power-up
 
@@ -75,13 +75,13 @@ signoff sim sweeps/integration.toml channel_powerup --corner slow,fast --at temp
 
 | Corner | Settling time (ms) | Final output (mVpp) |
 |--------|--------------------|---------------------|
-| tt, 27 C | 4.24 | 96.3 |
-| slow, 0 C | 4.18 | 90.3 |
-| slow, 70 C | 4.78 | 77.1 |
-| fast, 0 C | 2.79 | 91.1 |
-| fast, 70 C | 4.12 | 100.6 |
+| tt, 27 C | 4.25 | 97.7 |
+| slow, 0 C | 4.21 | 94.1 |
+| slow, 70 C | 3.45 | 81.7 |
+| fast, 0 C | 3.23 | 95.0 |
+| fast, 70 C | 4.27 | 100.8 |
 
-The output is within 1 dB of its final amplitude at most 4.78 ms after the ramp starts (slow, 70 C).
+The output is within 1 dB of its final amplitude at most 4.27 ms after the ramp starts (fast, 70 C).
 
 ## 6 Supply rejection
 
@@ -94,13 +94,13 @@ signoff sim sweeps/integration.toml channel_psrr --corner slow,fast --at temp=0,
 
 | Corner | f0 (Hz) | Rejection at 618 Hz (dB) | Rejection at f0 (dB) | VDD to OUT at f0 (dB) |
 |--------|---------|--------------------------|----------------------|-----------------------|
-| tt, 27 C | 593.3 | 25.3 | 25.6 | -25.9 |
-| slow, 0 C | 556.6 | 25.2 | 25.8 | -26.4 |
-| slow, 70 C | 477.9 | 24.5 | 26.2 | -26.6 |
-| fast, 0 C | 719.6 | 25.9 | 24.9 | -24.9 |
-| fast, 70 C | 617.8 | 25.1 | 25.1 | -25.1 |
+| tt, 27 C | 594.2 | 47.2 | 47.3 | -47.5 |
+| slow, 0 C | 576.8 | 45.6 | 45.8 | -46.2 |
+| slow, 70 C | 493.9 | 45.8 | 46.9 | -47.2 |
+| fast, 0 C | 695.9 | 47.6 | 47.0 | -47.0 |
+| fast, 70 C | 601.2 | 47.1 | 47.2 | -47.1 |
 
-The rejection at 618 Hz is 24.5 dB (slow, 70 C) to 25.9 dB (fast, 0 C), and at f0 24.9 dB (fast, 0 C) to 26.2 dB (slow, 70 C).
+The rejection at 618 Hz is 45.6 dB (slow, 0 C) to 47.6 dB (fast, 0 C), and at f0 45.8 dB (slow, 0 C) to 47.3 dB (tt, 27 C).
 
 ## 7 Reference current for 618 Hz
 
@@ -115,25 +115,25 @@ The band-pass figures of each run are listed below.
 
 | Corner | IREF (nA) | f0 (Hz) | Centre gain (dB) | Q |
 |--------|-----------|---------|------------------|---|
-| slow, 70 C | 100 | 477.9 | -0.45 | 1.384 |
-| slow, 70 C | 120 | 532.9 | -0.58 | 1.364 |
-| slow, 70 C | 140 | 586.6 | -0.70 | 1.347 |
-| slow, 70 C | 150 | 614.6 | -0.76 | 1.339 |
-| slow, 70 C | 160 | 644.0 | -0.80 | 1.331 |
-| slow, 70 C | 180 | 702.4 | -0.87 | 1.319 |
-| fast, 0 C | 60 | 528.3 | 0.34 | 1.506 |
-| fast, 0 C | 70 | 580.8 | 0.23 | 1.490 |
-| fast, 0 C | 80 | 629.8 | 0.14 | 1.476 |
-| fast, 0 C | 90 | 675.9 | 0.05 | 1.463 |
+| slow, 70 C | 100 | 493.9 | -0.30 | 1.396 |
+| slow, 70 C | 120 | 550.8 | -0.42 | 1.378 |
+| slow, 70 C | 140 | 603.7 | -0.53 | 1.363 |
+| slow, 70 C | 150 | 628.9 | -0.58 | 1.356 |
+| slow, 70 C | 160 | 653.0 | -0.61 | 1.351 |
+| slow, 70 C | 180 | 693.0 | -0.66 | 1.341 |
+| fast, 0 C | 60 | 509.8 | 0.37 | 1.500 |
+| fast, 0 C | 70 | 560.5 | 0.28 | 1.486 |
+| fast, 0 C | 80 | 608.1 | 0.19 | 1.473 |
+| fast, 0 C | 90 | 653.1 | 0.11 | 1.461 |
 
 The IREF for 618 Hz is interpolated between the two points that bracket it, straight in log-log. The exponent of f0 against IREF is taken from the first point of each sweep to its highest f0.
 
 | Corner | IREF for 618 Hz (nA) | Highest f0 (Hz) | At IREF (nA) | Exponent |
 |--------|----------------------|-----------------|--------------|----------|
-| slow, 70 C | 151.1 | 702.4 | 180 | 0.655 |
-| fast, 0 C | 77.6 | 675.9 | 90 | 0.608 |
+| slow, 70 C | 145.6 | 693.0 | 180 | 0.576 |
+| fast, 0 C | 82.2 | 653.1 | 90 | 0.611 |
 
-At slow, 70 C 151.1 nA brings f0 to 618 Hz. At fast, 0 C 77.6 nA brings f0 to 618 Hz.
+At slow, 70 C 145.6 nA brings f0 to 618 Hz. At fast, 0 C 82.2 nA brings f0 to 618 Hz.
 
 ## 8 Area
 
@@ -141,12 +141,12 @@ Every cell is drawn. The areas are the bounding boxes of the cells in build/layo
 
 | Cell | Count | Size | Area each (um²) | Area (um²) |
 |------|-------|------|-----------------|------------|
-| ota | 2 | 163.4 × 158.0 um | 25 815 | 51 631 |
-| ota_f0 | 2 | 168.2 × 163.0 um | 27 415 | 54 830 |
+| ota | 2 | 164.6 × 199.4 um | 32 828 | 65 655 |
+| ota_f0 | 2 | 168.2 × 204.8 um | 34 454 | 68 908 |
 | bias | 1 | 183.7 × 193.1 um | 35 467 | 35 467 |
-| buffer | 1 | 156.8 × 31.6 um | 4 960 | 4 960 |
-| intcap | 2 | 156.9 × 117.7 um | 18 472 | 36 944 |
-| leaves, sum | | | | 183 832 |
-| channel, the macro | 1 | 381.3 × 652.8 um | 248 893 | 248 893 |
+| buffer | 1 | 156.8 × 30.2 um | 4 739 | 4 739 |
+| intcap | 2 | 159.8 × 115.0 um | 18 378 | 36 756 |
+| leaves, sum | | | | 211 525 |
+| channel, the macro | 1 | 381.3 × 733.3 um | 279 620 | 279 620 |
 
-The macro takes 0.249 mm², 35 % more than its leaves for the trunks between the columns and the rows.
+The macro takes 0.280 mm², 32 % more than its leaves for the trunks between the columns and the rows.
