@@ -304,7 +304,7 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
 
 The Gm linear range is measured by ota_dc with the OTA output held at VCM by the bench, so it is the range of the input stage alone. In the channel each output swings 0.2 V either side of VCM at 400 mVpp, down to about 0.3 V, where the NMOS output stacks set the limit. The THD rows cover that swinging output at VCM 0.45, 0.50 and 0.55 V, over mismatch and at both ends of the code. THD is highest at the top code at slow, 70 C, where the tails sit near the edge of saturation at 1.7 V (doc/notes/tuning-headroom.md).
 
-Every OTA is sized for a 3 sigma offset of about 10 mV, because a 3 sigma read from 30 samples moves by about ±13 % with the draw. `make offsets` (sweeps/offsets.py) runs the offset deck of every OTA of the bank over 100 mismatch samples at tt outside CI, ch0's OTAs extracted and the lower channels' as schematics. The table gives 3 sigma of each from its run on the circuits of the CI run.
+Every OTA is sized for a 3 sigma offset of about 10 mV, because a 3 sigma read from 30 samples moves by about ±13 % with the draw. `make offsets` (sweeps/offsets.py) runs the offset deck of every OTA of the bank over 100 mismatch samples at tt outside CI, ch0's OTAs extracted and the lower channels' as schematics. The table gives 3 sigma of each, the one of mean ± 3 sigma farther from zero, from its run on commit 84e315d, whose circuits are those of the CI run. Every OTA stays within 11.25 mV.
 
 .. list-table::
    :header-rows: 1
@@ -318,12 +318,12 @@ Every OTA is sized for a 3 sigma offset of about 10 mV, because a 3 sigma read f
      - ota_ch2
      - ota_f0_ch2
    * - 3 sigma of 100 samples
-     - OFFSET_OTA
-     - OFFSET_OTA_F0
-     - OFFSET_OTA_CH1
-     - OFFSET_OTA_F0_CH1
-     - OFFSET_OTA_CH2
-     - OFFSET_OTA_F0_CH2
+     - −8.72 mV
+     - −9.65 mV
+     - 7.75 mV
+     - −8.32 mV
+     - −7.64 mV
+     - −7.98 mV
 
 The model's THD at 400 mVpp is compared below with the transistors' at each corner's own temperature. The transistor figures at slow, 0 C and fast, 70 C are those of the thd row in the run above. That row runs tt at 0 and 70 C only, where it gives 0.28 % at both, and the transistor channel was not run at tt, 27 C on the present cells. The transistor runs read the extracted intcap as it is, and the model reads it with the top plates counted once, so the 618 Hz tone lies about 4 % further above f0 in the transistor runs.
 

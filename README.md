@@ -88,11 +88,11 @@ The supply reaches each output through four paths, and doc/notes/supply-rejectio
 
 ![Gain from VDD to each output](doc/curves/supply_rejection.png)
 
-Every OTA is sized for a 3 sigma offset of about 10 mV, since an estimate of 30 samples moves by about ±13 % with the draw. `make offsets` (sweeps/offsets.py) runs each OTA's offset deck over 100 mismatch samples at tt and gives the mean and 3 sigma of each, ch0's OTAs extracted and the lower channels' as schematics. The table gives its run on the circuits of the CI run.
+Every OTA is sized for a 3 sigma offset of about 10 mV, since an estimate of 30 samples moves by about ±13 % with the draw. `make offsets` (sweeps/offsets.py) runs each OTA's offset deck over 100 mismatch samples at tt and gives the mean and 3 sigma of each, ch0's OTAs extracted and the lower channels' as schematics. The table gives its run on commit 84e315d, whose circuits are those of the CI run, each figure the one of mean ± 3 sigma farther from zero. Every OTA stays within 11.25 mV.
 
 | OTA | ota | ota_f0 | ota_ch1 | ota_f0_ch1 | ota_ch2 | ota_f0_ch2 |
 |-----|-----|--------|---------|------------|---------|------------|
-| 3 sigma of 100 samples | OFFSET_OTA | OFFSET_OTA_F0 | OFFSET_OTA_CH1 | OFFSET_OTA_F0_CH1 | OFFSET_OTA_CH2 | OFFSET_OTA_F0_CH2 |
+| 3 sigma of 100 samples | −8.72 mV | −9.65 mV | 7.75 mV | −8.32 mV | −7.64 mV | −7.98 mV |
 
 ch2's PMOS mirrors take twice ch0's segments, because at ch0's size they gave ota_f0_ch2 −13.03 mV and ota_ch2 −9.62 mV over 100 samples with the cascodes in place (doc/notes/bank-offset.md). ota_f0's output segments are lengthened against a systematic offset of its 7:5 PMOS mirror (doc/notes/pmos-stack-ratio.md).
 
@@ -220,7 +220,7 @@ Each drawn cell is also signed off alone, with the rows below from `signoff run`
 
 signoff/ota.toml catches a planted layout fault of units abutted across nets, and signoff/channel.toml one of two loop straps crossed in the macro, both by LVS.
 
-The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, for the extracted leaves and for the drawn macro, and every row that holds at every corner is met there. The integration figures (DC levels, IREF pin, pin loads, power-up, supply rejection, IREF for 618 Hz and area) are in doc/integration.md. Both were made on the trimmed cells before the input wells moved to the sources and the mirrors took their cascodes, as was doc/vcm_range.md (`make vcm`), and section 1 of each names its run. The own rows thd_vcm_margin, thd_top_code and thd_bottom_code hold the distortion at both ends of the VCM window in every CI run. signoff/pending, which CI prints, is empty.
+The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, for the extracted leaves and for the drawn macro, and every row that holds at every corner is met there. The integration figures (DC levels, IREF pin, pin loads, power-up, supply rejection, IREF for 618 Hz and area) are in doc/integration.md. Both were rerun on the present cells, with the input wells on the sources and the cascoded mirrors, and section 1 of each names its run. VCM_SENTENCE The own rows thd_vcm_margin, thd_top_code and thd_bottom_code hold the distortion at both ends of the VCM window in every CI run. signoff/pending, which CI prints, is empty.
 
 ## 5 Drawn cells
 
