@@ -101,7 +101,7 @@ The rows of section 3 hold under the conditions below. The corners are tt (1.8 V
      -
      - pF
 
-The VCM range is the span over which the distortion rows are held. In every CI run the own rows thd_vcm_margin (every corner at 0 and 70 C), thd_top_code (code 31 at slow, 70 C) and thd_bottom_code (code 0 at fast, 0 C) run the THD bench at VCM 0.45 and 0.55 V, and the worst figure is 1.78 % at the top code and 0.55 V (section 3). `make vcm` (sweeps/vcm_range.py, doc/vcm_range.md) runs the benches of the locked rows at both ends of the window and the short benches beyond it. It was run on the cells of section 3, at tt with both 30-sample offset runs and at slow and fast at 0 and 70 C, on the extracted cells at the nominal code. Every binding row of those benches holds at both ends. The worst THD is 0.58 % at 0.45 V (fast, 0 C) and 0.65 % at 0.55 V (slow, 0 C). The stretch row of Gm within 10 % over 600 mVpp holds at 0.45 V but not at 0.55 V (597.9 mVpp at slow, 0 C), because the tails of the input stage lose headroom at 1.7 V. Beyond the window every binding row of the short benches (ota_dc, channel_ac, channel_thd) holds at 0.40 V, with THD at 0.49 % (fast, 0 C), and the Gm linear range fails at 0.65 V (389.9 mVpp at slow, 0 C). With the NMOS mirrors at IC 2.3 the output stacks no longer set the lower edge near 0.435 V, as they did on the earlier cells (doc/notes/vcm-window.md), so the nominal 0.50 V now lies at least 100 mV above the THD edge and about 50 mV below the edge of the stretch row. The trim, headroom, supply-current and supply-rejection benches were not run at the ends.
+The VCM range is the span over which the distortion rows are held. In every CI run the own rows thd_vcm_margin (every corner at 0 and 70 C), thd_top_code (code 31 at slow, 70 C) and thd_bottom_code (code 0 at fast, 0 C) run the THD bench at VCM 0.45 and 0.55 V, and the worst figure is 1.78 % at the top code and 0.55 V (section 3). `make vcm` (sweeps/vcm_range.py, doc/vcm_range.md) runs the benches of the locked rows at both ends of the window and the short benches beyond it. It was run on the cells of section 3, at tt with both 30-sample offset runs and at slow and fast at 0 and 70 C, on the extracted cells at the nominal code. Every binding row of those benches holds at both ends. The worst THD is 0.42 % at 0.45 V (fast, 70 C) and 0.61 % at 0.55 V (slow, 0 C). With the wells of the input pairs on their sources the input devices need less VSG, so the range of the input stage moved up: the stretch row of Gm within 10 % over 600 mVpp now misses at 0.45 V (554.8 mVpp at fast, 70 C) and holds at 0.55 V (621.7 mVpp at slow, 0 C). Beyond the window every binding row of the short benches (ota_dc, channel_ac, channel_thd) holds at 0.40 V, with THD at 0.87 % and a Gm linear range of 449.6 mVpp (both fast, 70 C), and at 0.65 V, with 1.05 % and 443.2 mVpp (both slow, 0 C). The nominal 0.50 V therefore lies at least 100 mV inside the edges of every binding row, and between 0 and 50 mV above the edge of the stretch row. The trim, headroom, supply-current and supply-rejection benches were not run at the ends.
 
 3 Electrical characteristics
 ============================

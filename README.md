@@ -220,7 +220,7 @@ Each drawn cell is also signed off alone, with the rows below from `signoff run`
 
 signoff/ota.toml catches a planted layout fault of units abutted across nets, and signoff/channel.toml one of two loop straps crossed in the macro, both by LVS.
 
-The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, for the extracted leaves and for the drawn macro, and every row that holds at every corner is met there. The integration figures (DC levels, IREF pin, pin loads, power-up, supply rejection, IREF for 618 Hz and area) are in doc/integration.md. Both were rerun on the present cells, with the input wells on the sources and the cascoded mirrors, and section 1 of each names its run. VCM_SENTENCE The own rows thd_vcm_margin, thd_top_code and thd_bottom_code hold the distortion at both ends of the VCM window in every CI run. signoff/pending, which CI prints, is empty.
+The crossings of the corner ranges (slow and cold, fast and hot at 1.7 V, passives against transistors) are recorded in doc/crossings.md, for the extracted leaves and for the drawn macro, and every row that holds at every corner is met there. The integration figures (DC levels, IREF pin, pin loads, power-up, supply rejection, IREF for 618 Hz and area) are in doc/integration.md. Both were rerun on the present cells, with the input wells on the sources and the cascoded mirrors, and section 1 of each names its run. `make vcm` was rerun too (doc/vcm_range.md): every binding row of its benches holds at VCM 0.45 and 0.55 V and the short benches' rows at 0.40 and 0.65 V. With the input wells on their sources the input pairs need less VSG, so the window moved up: the stretch row of 600 mVpp now misses at 0.45 V (554.8 mVpp at fast, 70 C) and holds at 0.55 V (621.7 mVpp at slow, 0 C), where it missed before, and the Gm range at 0.65 V now holds (443.2 mVpp). The own rows thd_vcm_margin, thd_top_code and thd_bottom_code hold the distortion at both ends of the VCM window in every CI run. signoff/pending, which CI prints, is empty.
 
 ## 5 Drawn cells
 

@@ -17,3 +17,7 @@ The own rows thd_vcm_margin (0.45 and 0.55 V, every corner and temperature) and 
 ## On the resized mirrors
 
 With the NMOS mirrors at IC 2.3 for the trim's headroom (doc/notes/tuning-headroom.md), `make vcm` on the extracted cells gives THD of 0.49 % at VCM 0.40 V (fast, 0 C), so the output stacks no longer set the lower edge of the window near 0.435 V. The upper edge is unchanged in kind: the Gm linear range falls to 389.9 mVpp at 0.65 V and the stretch row to 597.9 mVpp at 0.55 V (slow, 0 C). The nominal 0.50 V was kept, at least 100 mV above the THD edge and about 50 mV below the stretch edge.
+
+## With the input wells on their sources
+
+Once the input devices and diffusors sat in n-wells on their own sources, `make vcm` (doc/vcm_range.md) found every binding row held from VCM 0.40 to 0.65 V on the extracted cells, where the Gm linear range had failed at 0.65 V (389.9 mVpp) before. Without body effect the input devices need less VSG, which gives the tails more room at the top of the window and takes room from the input pair's drains at the bottom. The stretch row of 600 mVpp now misses at 0.45 V (554.8 mVpp at fast, 70 C) and holds at 0.55 V, the other way round from before. It gates nothing, and the nominal 0.50 V was kept, since it is the preceding stage's analog ground and every binding row has at least 100 mV on either side of it.
