@@ -47,8 +47,8 @@ PMIRROR = dict(model=PFET, width=0.76, length=19.09)
 # The cascodes of mnc and mpo take their bias from the mirrors themselves.
 # mkc shares the gate of mnc at 78 times its W/L (ch0), so mnc sits about
 # 6 UT into saturation below it, and mqd and mqo are lvt devices on node c,
-# whose VSG is lower than that of mpd by about 0.4 V, so mpd keeps its drain
-# voltage without lowering node c.
+# whose VSG is lower than that of mpd by about 0.7 V at tt, so mpd keeps its
+# drain voltage without lowering node c.
 CASCODE_N = dict(model=NLVT, width=4.80, length=4.00, segments=1, units=1)
 CASCODE_P = dict(model=PLVT, width=1.00, length=4.00, segments=1, units=1)
 
@@ -82,7 +82,7 @@ def input_stage(channel="ch0"):
                 reason="input, matched to m1a"),
             Leg("m2a", PLVT, "s2", "inp", "s1", "s1", DIFFUSOR_WIDTH, INPUT["length"],
                 DIFFUSOR_SEGMENTS, 2,
-                "diffusor across the sources, S1/S2 = 6 for the widest range at a 5 % peak"),
+                "diffusor across the sources, S1/S2 = 6, Gm within 10 % over 650 mVpp at every corner"),
             Leg("m2b", PLVT, "s2", "inn", "s1", "s2", DIFFUSOR_WIDTH, INPUT["length"],
                 DIFFUSOR_SEGMENTS, 2,
                 "diffusor, idle at balance, so its VT mismatch adds no offset"),
