@@ -285,7 +285,7 @@ make check    # unit tests, then signoff run on every configuration in signoff/
 
 ## 7 Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone of commit a1068d6 on this 8-core machine the run took 21 min 34 s and 101 min 56 s of user time (5 min 34 s of system time), within the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 54 min if the work divides evenly (not run). signoff/ciegm.toml took 361 s for its rows and 198 s for its faults, signoff/bank.toml 381 s and 38 s, and each drawn cell's configuration under a minute. The THD runs of the three channels take about half of the CPU time (channel_thd 23 min, bank_thd_ch1 and _ch2 24 min), the model bench 9 min, the supply rejection of the bank 5 min. Against the run before the supply work (14 min 20 s and 60 min 37 s) every OTA carries four cascode devices and eight well islands, the bank has one more bench, and the THD runs of the lower channels cost 24 min against 18 min (doc/notes/bank-ci-cost.md). It ends with SIGNOFF PASS for signoff/ciegm.toml, signoff/bank.toml and the six configurations of the drawn cells, with signoff/pending empty.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It runs the benches of each configuration in signoff/ at every corner and judges each figure against the locked rows that the configuration includes, or against its own rows. For the drawn cells it also runs DRC, LVS and extraction. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. `.ci/run` runs the unit tests and `signoff run` of all eight configurations. On a clean clone of commit a1068d6 on this 8-core machine the run took 21 min 34 s and 101 min 56 s of user time (5 min 34 s of system time), within the project's budget of 30 minutes and two hours of CPU time, and on 2 cores it would come to about 54 min if the work divides evenly (not run). signoff/ciegm.toml took 361 s for its rows and 198 s for its faults, signoff/bank.toml 381 s and 38 s, and each drawn cell's configuration under a minute. The THD runs of the three channels take about half of the CPU time (channel_thd 23 min, bank_thd_ch1 and _ch2 24 min), the model bench 9 min, the supply rejection of the bank 5 min. Against the run before the supply work (14 min 20 s and 60 min 37 s) every OTA carries four cascode devices and eight well islands, the bank has one more bench, and the THD runs of the lower channels cost 24 min against 18 min (doc/notes/bank-ci-cost.md). It ends with SIGNOFF PASS for signoff/ciegm.toml, signoff/bank.toml and the six configurations of the drawn cells, with signoff/pending empty. A second clean clone, of commit 328b11f, after the records and the comments of the description had changed, took 21 min 15 s and 99 min 30 s of user time, rc 0, with every configuration's table of rows identical to the first.
 
 ## 8 Files
 

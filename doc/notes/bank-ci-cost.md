@@ -23,4 +23,4 @@ With attempts 5 and 6, `.ci/run` on a clean clone took 16 min 17 s and 71 min 29
 
 ## After the supply work
 
-With the input wells on the sources, the mirror cascodes and the bank's supply bench, a clean-clone CI run of commit a1068d6 took 21 min 34 s and 101 min 56 s of user time on 8 cores, rc 0. Summed over the durations of their runs, the largest shares were channel_thd (34 runs, 23 min), bank_thd_ch2 and bank_thd_ch1 (14 and 11 min), the model bench (9 min), channel_tran (5 min), bank_trim (5 min) and bank_psrr (5 min). The first guesses of benches/guess.sp were refitted for the sources of the wells and the cascodes: `signoff sim signoff/bank.toml bank_ac --corner slow --at temp=70 --schematic` took 18 s with them against about 40 s with the former guesses. The run stays inside the budget of 30 minutes and two hours of CPU time with 18 minutes of CPU to spare.
+With the input wells on the sources, the mirror cascodes and the bank's supply bench, a clean-clone CI run of commit a1068d6 took 21 min 34 s and 101 min 56 s of user time on 8 cores, rc 0. Summed over the durations of their runs, the largest shares were channel_thd (34 runs, 23 min), bank_thd_ch2 and bank_thd_ch1 (14 and 11 min), the model bench (9 min), channel_tran (5 min), bank_trim (5 min) and bank_psrr (5 min). The first guesses of benches/guess.sp were refitted for the sources of the wells and the cascodes: `signoff sim signoff/bank.toml bank_ac --corner slow --at temp=70 --schematic` took 18 s with them against about 40 s with the former guesses. The run stays inside the budget of 30 minutes and two hours of CPU time with 18 minutes of CPU to spare. A second clean clone, of commit 328b11f, took 21 min 15 s and 99 min 30 s with every row identical.
