@@ -5,7 +5,7 @@ ciegm band-pass channel, datasheet
 1 Description
 =============
 
-ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.46 uA from a 1.8 V supply, the reference current excluded, with its analog ground at 0.50 V. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. Each side's input device and diffusor sit in an n-well on their own source, and Gm stays within 10 % over at least 655.9 mVpp of differential input at every corner. Cascodes on the OTA mirrors keep the supply out of the signal path, and the gain from IN is at least 45.6 dB above the gain from VDD at 618 Hz. A static five-bit code scales every tail current from 0.67 to 1.67 times its nominal value, and the trim search places f0 within 1.1 % of 618 Hz at every corner and temperature. Every block is drawn, and the channel is one macro of 381.3 × 733.3 um (0.280 mm²) that is signed off on its extracted netlist.
+ciegm is a nanowatt Gm-C band-pass channel for an always-on acoustic front end on the SKY130 1.8 V devices. It centres at 618 Hz with a quality factor of 1.4, passes 437 to 875 Hz with unity gain at the centre and draws 0.46 uA from a 1.8 V supply, the reference current excluded, with its analog ground at 0.50 V. The filter is a two-integrator biquad of four Krummenacher linearized OTAs, whose pfet_01v8_lvt input pairs have their sources joined by a diffusor pair, one diffusor gated by each input. Each side's input device and diffusor sit in an n-well on their own source, and Gm stays within 10 % over at least 655.9 mVpp of differential input at every corner. Cascodes on the OTA mirrors keep the supply out of the signal path, and, on the extracted leaves without the macro's wiring and with the reference sink alone on IREF, the gain from IN is at least 45.6 dB above the gain from VDD at 618 Hz. On the drawn macro it falls below that, because the IREF trunk couples to BP and VCM, and capacitance on IREF lowers it further. A static five-bit code scales every tail current from 0.67 to 1.67 times its nominal value, and the trim search places f0 within 1.1 % of 618 Hz at every corner and temperature. Every block is drawn, and the channel is one macro of 381.3 × 733.3 um (0.280 mm²) that is signed off on its extracted netlist.
 
 The block diagram below shows the channel subcircuit (circuits/channel.spice).
 
@@ -245,7 +245,7 @@ The extraction of the drawn intcap counts the met4 over met3 area capacitance un
      - 47.3, 46.9
      - 47.6
      - dB
-     - extracted, channel_psrr
+     - extracted leaves, no macro wiring, channel_psrr
    * - Tuned f0 against 618 Hz, code of the trim search
      - −0.20
      - −0.14, +0.44
@@ -554,20 +554,20 @@ The channel needs VCM from a low-impedance source shared with the preceding stag
      - 4.25
      - 4.27
      - ms
-   * - Supply rejection at 618 Hz, signal gain over VDD gain
+   * - Supply rejection at 618 Hz, signal gain over VDD gain, extracted leaves, no macro wiring (channel_psrr)
      - 45.6
      - 47.2
      - 47.6
      - dB
 
-OUT sits 117 mV above BP at fast, 70 C and 436 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.94 V. The IREF sink must stay in saturation down to 0.40 V. IN, VCM and the code lines reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −6.1 to −8.9 nS to its source at 618 Hz. With the wells of the input pairs on their sources, IN and VCM carry about a quarter and a third less capacitance than with the wells on VDD.
+OUT sits 117 mV above BP at fast, 70 C and 436 mV above it at slow, 0 C, so the next stage must accept 0.61 to 0.94 V. The IREF sink must stay in saturation down to 0.40 V. Capacitance on IREF lowers the supply rejection, which was measured with none. IN, VCM and the code lines reach MOS gates only, and the kit's models carry no gate current, so their DC load is the gate leakage of the silicon, which was not simulated. The VCM pin carries the inputs of four OTAs whose other inputs move with BP and LP, so its current is not in quadrature with its voltage, and it returns a conductance of −6.1 to −8.9 nS to its source at 618 Hz. With the wells of the input pairs on their sources, IN and VCM carry about a quarter and a third less capacitance than with the wells on VDD.
 
-The supply rejection is the gain from IN over the gain from VDD to the channel's output at its centre. In the CI run of section 3 it is 45.57 dB at worst (slow, 0 C) and 47.60 dB at best (fast, 0 C) for the channel alone (channel_psrr), against the project's own row of 40 dB. In the bank's run the same output gives 44.89 to 47.26 dB, and ch1 and ch2 give 45.47 to 46.72 dB and 43.42 to 44.52 dB at their own centres, both lowest at slow, 70 C (bank_psrr, section 8). A supply tone used to reach BP and LP mainly through the gate capacitance of the input pairs to their n-well on VDD and through the output conductance of mnc, whose drain follows VDD. The wells on the sources and the cascodes of section 1 close both paths. What remains is the tails through VBP in ch0, and the capacitance of node c to VSS and the cascoded mirrors' own conductance in ch1 and ch2 (doc/notes/supply-rejection.md).
+The supply rejection is the gain from IN over the gain from VDD to the channel's output at its centre. In the CI run of section 3 it is 45.57 dB at worst (slow, 0 C) and 47.60 dB at best (fast, 0 C) for the extracted leaves without the macro's wiring (channel_psrr), against the project's own row of 40 dB. On the drawn macro the rejection falls below these figures, because the IREF trunk couples to BP and VCM. In the bank's run the same output gives 44.89 to 47.26 dB, and ch1 and ch2 give 45.47 to 46.72 dB and 43.42 to 44.52 dB at their own centres, both lowest at slow, 70 C (bank_psrr, section 8). A supply tone used to reach BP and LP mainly through the gate capacitance of the input pairs to their n-well on VDD and through the output conductance of mnc, whose drain follows VDD. The wells on the sources and the cascodes of section 1 close both paths. What remains is the tails through VBP in ch0, and the capacitance of node c to VSS and the cascoded mirrors' own conductance in ch1 and ch2 (doc/notes/supply-rejection.md).
 
 .. image:: curves/supply_rejection.png
    :width: 80 %
 
-Figure 6 gives the gain from VDD to each output against frequency, with the gain from IN dashed, each channel at the corner and temperature of its lowest rejection at its centre. It comes from one run of `make psrr` (sweeps/psrr.py, doc/psrr.md), ch0 from channel_psrr on its extracted cells and ch1 and ch2 from bank_psrr on their schematics with estimated wire loads, beside ch0's extracted cells. Taken as the gain from IN at the centre over the gain from VDD at each frequency, the worst rejection over every corner at 0 and 70 C is 45.27, 44.29 and 42.21 dB in the pass bands of ch0, ch1 and ch2. From the upper band edge to 20 kHz it is 46.88, 39.66 and 41.66 dB, the last two at 20 kHz (slow, 0 C). ch1 therefore falls just below 40 dB at the top of the audio band, where no row holds it.
+Figure 6 gives the gain from VDD to each output against frequency, with the gain from IN dashed, each channel at the corner and temperature of its lowest rejection at its centre. It comes from one run of `make psrr` (sweeps/psrr.py, doc/psrr.md), ch0 from channel_psrr on its extracted leaves without the macro's wiring and ch1 and ch2 from bank_psrr on their schematics with estimated wire loads, beside ch0's extracted cells. Taken as the gain from IN at the centre over the gain from VDD at each frequency, the worst rejection over every corner at 0 and 70 C is 45.27, 44.29 and 42.21 dB in the pass bands of ch0, ch1 and ch2. From the upper band edge to 20 kHz it is 46.88, 39.66 and 41.66 dB, the last two at 20 kHz (slow, 0 C). ch0's figures are those of its leaves, and on the drawn macro its rejection falls below them, above the pass band too. ch1 therefore falls just below 40 dB at the top of the audio band, where no row holds it.
 
 The centre frequency follows the MIM capacitance and the Gm of the OTAs. At the nominal code the capacitor corners alone move it by about ±12 % (C1 is 33.1 pF at the high corner and 26.1 pF at the low one, from the model bench), and temperature moves it from 633.3 Hz at 0 C to 544.4 Hz at 70 C at tt. The host holds a five-bit code that scales every tail current by 9/(52 − code) against IREF. The trim bench (benches/trim.py) finds the code nearest 618 Hz at a corner by bisection on the channel's AC response, with the MIM top plates counted once, and the table gives its result at every corner and temperature in the CI run of section 3.
 
@@ -819,7 +819,7 @@ The table below gives the worst figure of each own row of signoff/bank.toml over
      - 0.33
      - %
 
-In the same run the bank's supply bench (bank_psrr) gives 44.89 to 47.26 dB at ch0's output, against 45.57 to 47.60 dB for the channel alone. With the code that the trim search picks for ch0 (benches/bank_trim.py, ch0's MIM top plates counted once), the centres of the three channels are as follows in the same CI run.
+In the same run the bank's supply bench (bank_psrr) gives 44.89 to 47.26 dB at ch0's output, against 45.57 to 47.60 dB for the channel's leaves alone (channel_psrr). With the code that the trim search picks for ch0 (benches/bank_trim.py, ch0's MIM top plates counted once), the centres of the three channels are as follows in the same CI run.
 
 .. list-table::
    :header-rows: 1

@@ -255,6 +255,10 @@ The plan for the supply path of every channel, the offset margin, the drawn bank
      - high
      - Both cascodes are self-biased: mkc and mkb on the gate of mnc at 78 times its W/L, and lvt cascodes mqd and mqo on node c. Node c runs over the n-well at VDD in the drawing, 3.3 to 3.7 fF to VSS. The residual is named with its share in doc/notes/supply-rejection.md: the tails through VBP in ch0, node c's capacitance to VSS and the cascoded mirrors' own conductance in ch1 and ch2.
      - `signoff sim signoff/bank.toml bank_psrr --corner slow --at temp=70 --schematic`: 48.3, 45.6 and 43.4 dB for ch0, ch1 and ch2 before the leaves are drawn, at least 43 dB for every channel. ch0 extracted: 45.57 to 47.60 dB in CI.
+   * - ch0's supply rejection was given as the drawn macro's, but channel_psrr runs the extracted leaves without its wiring, with the sink alone on IREF.
+     - medium
+     - The documents name those conditions.
+     - No row runs the macro's supply path.
    * - The lower channels' supply path grows as 1/I, 6 and 12 dB worse than ch0's, and no row measured it. Above the series resistor's zero BP is a high impedance and the coupling rises.
      - high
      - Wells on the sources, which removes the 1/I path, and a supply row for every channel at its own centre.

@@ -430,8 +430,10 @@ def render(runs, rows, tuning, area, corners, views):
         "",
         "The supply rejection is the ratio of the gain from IN to OUT to the gain from VDD to OUT, with IN "
         "quiet for the latter, at 618 Hz and at the centre frequency of the same deck's signal response "
-        f"(ciegm.measure.supply_rejection). The table is on the {view} (channel_psrr), from the commands "
-        "below.",
+        f"(ciegm.measure.supply_rejection). The table is on the {view} (channel_psrr) without the macro's "
+        "wiring, with the 100 nA sink alone on IREF, from the commands below. On the drawn macro the "
+        "rejection falls below these figures, at 618 Hz and above the pass band, because the IREF trunk "
+        "couples to BP and VCM, and capacitance on IREF lowers it further.",
         "",
         *commands_block(runs, "channel_psrr"),
         "",

@@ -37,8 +37,9 @@ CHANNELS = {
     "ch2":     (154.5, 109.3, 218.8),
 }
 
-# ch0 is held by its own bench, the channel alone, and the lower channels by
-# the bank's. The bank's record of ch0 is read for comparison.
+# ch0 is held by its own bench, on the channel's leaves without the macro's
+# wiring, and the lower channels by the bank's. The bank's record of ch0 is
+# read for comparison.
 RUNS = [
     {"name": "channel", "config": "signoff/ciegm.toml", "limits": "signoff/ciegm.limits.toml",
      "bench": "channel_psrr", "outputs": ["ch0"]},
@@ -254,12 +255,16 @@ def channel_section(number, channel, results):
     header = "| Corner | Gain from VDD at the centre (dB) | Rejection at the centre (dB) |"
     header += " Rejection at the centre in the bank (dB) |" if bank else ""
     header += " Worst in the pass band (dB) | At (Hz) | Worst above the pass band (dB) | At (Hz) |"
+    intro = (f"The table gives the rejection of {channel} at every corner and temperature, with the pass "
+             f"band from {low:g} to {high:g} Hz and the range above it from {high:g} Hz to 20 kHz"
+             + (", and the rejection of the same output in the bank's run." if bank else "."))
+    if SOURCE[channel] == "channel":
+        intro += (" These are figures of the extracted leaves without the macro's wiring. On the drawn "
+                  "macro the rejection falls below them, at the centre and above the pass band.")
     lines = [
         f"## {number} {channel}, {centre:g} Hz",
         "",
-        f"The table gives the rejection of {channel} at every corner and temperature, with the pass band "
-        f"from {low:g} to {high:g} Hz and the range above it from {high:g} Hz to 20 kHz"
-        + (", and the rejection of the same output in the bank's run." if bank else "."),
+        intro,
         "",
         *table_head(header),
     ]
@@ -334,9 +339,13 @@ def render(results, corners, views, common):
         "```",
         "",
         " ".join(view_sentence(run, views[run["name"]]) for run in RUNS)
-        + " ch0's figures come from channel_psrr, the channel alone, and those of ch1 and ch2 from "
-        "bank_psrr, the whole bank. Every run has VCM at 0.50 V and the nominal code 17, with a 10 kOhm "
-        "source at IN and 1 pF at each output, and each corner was run at 0 and 70 C.",
+        + " ch0's figures come from channel_psrr, the channel's extracted leaves without the macro's "
+        "wiring, and those of ch1 and ch2 from bank_psrr, the whole bank. Every run has VCM at 0.50 V "
+        "and the nominal code 17, with a 10 kOhm source at IN and 1 pF at each output, and each corner "
+        "was run at 0 and 70 C. Every run sinks 100 nA from IREF with nothing else on the pin, and "
+        "capacitance there lowers the rejection. On the drawn macro ch0's rejection falls below the "
+        "figures here, at its centre and above its pass band, because the IREF trunk couples to BP and "
+        "VCM.",
         "",
         "The corners are defined as follows.",
         "",
@@ -349,8 +358,8 @@ def render(results, corners, views, common):
         "",
         "Figure 1. Gain from VDD to each output at the corner and temperature of the channel's lowest "
         "rejection at its centre, with the gain from IN dashed. ch0 comes from channel_psrr "
-        f"(run {OUT}/channel) on extracted cells, and ch1 and ch2 from bank_psrr (run {OUT}/bank) on "
-        "schematics.",
+        f"(run {OUT}/channel) on extracted leaves without the macro's wiring, and ch1 and ch2 from "
+        f"bank_psrr (run {OUT}/bank) on schematics.",
         "",
         *tables(results),
         "",

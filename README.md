@@ -1,6 +1,6 @@
 # ciegm
 
-ciegm is a bank of three nanowatt Gm-C band-pass channels, an octave apart, for an always-on acoustic front end on SKY130 1.8 V devices. ch0 centres at 618 Hz and passes 437 to 875 Hz, ch1 at 309 Hz (218.5 to 437.5 Hz) and ch2 at 154.5 Hz (109.3 to 218.8 Hz), each with unity gain at its centre. The three channels share IN, VCM, IREF, one bias bank and its five-bit trim code, run from a 1.7 to 1.9 V supply and draw 0.833 uA together at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input, and each side's input device and diffusor sit in an n-well on their own source. The trim code scales every tail current of the bank from 0.67 to 1.67 times its nominal value, and the code that the search picks for ch0 puts every channel within 2.1 % of its centre at every corner and temperature (section 1, from the CI run, with ch0's cells extracted and the lower channels' as schematics). The gain from IN over the gain from VDD is at least 45.6, 45.5 and 43.4 dB at the centres of ch0, ch1 and ch2 over every corner and temperature in the same run. The analog ground VCM sits at 0.50 V.
+ciegm is a bank of three nanowatt Gm-C band-pass channels, an octave apart, for an always-on acoustic front end on SKY130 1.8 V devices. ch0 centres at 618 Hz and passes 437 to 875 Hz, ch1 at 309 Hz (218.5 to 437.5 Hz) and ch2 at 154.5 Hz (109.3 to 218.8 Hz), each with unity gain at its centre. The three channels share IN, VCM, IREF, one bias bank and its five-bit trim code, run from a 1.7 to 1.9 V supply and draw 0.833 uA together at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input, and each side's input device and diffusor sit in an n-well on their own source. The trim code scales every tail current of the bank from 0.67 to 1.67 times its nominal value, and the code that the search picks for ch0 puts every channel within 2.1 % of its centre at every corner and temperature (section 1, from the CI run, with ch0's cells extracted and the lower channels' as schematics). The gain from IN over the gain from VDD is at least 45.6, 45.5 and 43.4 dB at the centres of ch0, ch1 and ch2 over every corner and temperature in the same run, with ch0's leaves extracted without the macro's wiring and the reference sink alone on IREF. On the drawn macro ch0's rejection falls below its leaves' figures, at its centre and above its pass band. The analog ground VCM sits at 0.50 V.
 
 ch0 is the channel of the specification. It is drawn as one macro of 381.3 × 733.3 um (0.280 mm²) and signed off on its extraction against the locked rows (sections 2 to 5). ch1 and ch2 divide the reference current by the segment count of their tails and hold ch0's rows at their own frequencies as the project's own rows in signoff/bank.toml. They are not drawn yet, so they are simulated as schematics with estimated wire loads, beside ch0's extracted cells.
 
@@ -67,7 +67,7 @@ The bank's rows come from one `signoff run signoff/bank.toml`, made by `.ci/run`
 | Supply rejection at the centre, every corner, 0 and 70 C | at least 40 dB | 45.57 dB | 45.47 dB | 43.42 dB |
 | Model centre frequency against the transistors | at most 3 % | 0.014 % (every corner) | 0.24 % (tt) | 0.33 % (tt) |
 
-Every row of signoff/bank.toml is met and it ends SIGNOFF PASS. ch0's supply rejection is its own row in signoff/ciegm.toml (channel_psrr, the channel alone), and the bank's run of the same output (bank_psrr) gives 44.89 to 47.26 dB. The whole bank draws 0.833 uA at tt (at most 1.5 uA), of which ch1 alone takes 0.242 uA and ch2 0.134 uA, each with its own buffer (bank_idd, which runs each lower channel again alone on a supply of its own). At 618 Hz IN carries 5.13 pF beside 0.21 nS of the three channels' input OTAs (bank_ac). The planted fault of ch2's tails at ch1's division (tests/faults/ch2_tail_division.patch) is caught by ch2's centre frequency at tt (231.6 Hz).
+Every row of signoff/bank.toml is met and it ends SIGNOFF PASS. ch0's supply rejection is its own row in signoff/ciegm.toml (channel_psrr, the channel's leaves alone), and the bank's run of the same output (bank_psrr) gives 44.89 to 47.26 dB. The whole bank draws 0.833 uA at tt (at most 1.5 uA), of which ch1 alone takes 0.242 uA and ch2 0.134 uA, each with its own buffer (bank_idd, which runs each lower channel again alone on a supply of its own). At 618 Hz IN carries 5.13 pF beside 0.21 nS of the three channels' input OTAs (bank_ac). The planted fault of ch2's tails at ch1's division (tests/faults/ch2_tail_division.patch) is caught by ch2's centre frequency at tt (231.6 Hz).
 
 The bank's trim bench (benches/bank_trim.py) bisects the code for ch0 as the channel's own trim bench does, with ch0's MIM top plates counted once, and then runs the whole bank once at that code. The table gives each channel's centre at ch0's code in the same CI run, and the ratios of neighbouring centres.
 
@@ -84,7 +84,7 @@ Over the corners and temperatures the ratio of ch0's centre to ch1's stays withi
 
 The bank's configuration costs about 52 min of the CI run's CPU time, summed over the durations of its runs (its rows took 381 s and its fault 38 s of wall time on 8 cores), most of it the THD runs of the lower channels at every corner and VCM (24 min), the trim search (5 min), the supply rejection (5 min), the AC runs of the whole bank (4 min) and the 30-sample offset runs (4 min). The decks solve their operating points from first guesses (benches/guess.sp), which cover the cascodes' sources too. `make bank` runs the bank's response, its model at every corner and its crosstalk outside CI and records them in doc/bank.md.
 
-The supply reaches each output through four paths, and doc/notes/supply-rejection.md gives the share of each in every channel. The gate capacitance of the input pairs and diffusors to an n-well on VDD was the largest and grew as 1/I in the lower channels, so each side's input device and diffusor now sit in an n-well on their own source. The output conductance of mnc, whose drain follows VDD, came next, so mnc and diode b have a self-biased cascode each (mkc, mkb) on the gate of mnc, and the PMOS diode and output lvt cascodes on node c (mqd, mqo). What remains is the tails through VBP in ch0, and the capacitance of node c to VSS and the cascoded mirrors' own conductance in ch1 and ch2. `make psrr` (sweeps/psrr.py) records the rejection of every channel from 20 Hz to 20 kHz at every corner and temperature in doc/psrr.md, with the figure below, and the common-mode gain of every OTA up to 20 kHz, which the wells on the sources raise by about 3 dB. Taken as the gain from IN at the channel's centre over the gain from VDD at each frequency, the worst rejection in the pass band is 45.27, 44.29 and 42.21 dB for ch0, ch1 and ch2, and from the upper band edge to 20 kHz 46.88, 39.66 and 41.66 dB, the last two at 20 kHz (slow, 0 C). ch0 is the extracted channel, ch1 and ch2 are schematics in the bank.
+The supply reaches each output through four paths, and doc/notes/supply-rejection.md gives the share of each in every channel. The gate capacitance of the input pairs and diffusors to an n-well on VDD was the largest and grew as 1/I in the lower channels, so each side's input device and diffusor now sit in an n-well on their own source. The output conductance of mnc, whose drain follows VDD, came next, so mnc and diode b have a self-biased cascode each (mkc, mkb) on the gate of mnc, and the PMOS diode and output lvt cascodes on node c (mqd, mqo). What remains is the tails through VBP in ch0, and the capacitance of node c to VSS and the cascoded mirrors' own conductance in ch1 and ch2. `make psrr` (sweeps/psrr.py) records the rejection of every channel from 20 Hz to 20 kHz at every corner and temperature in doc/psrr.md, with the figure below, and the common-mode gain of every OTA up to 20 kHz, which the wells on the sources raise by about 3 dB. Taken as the gain from IN at the channel's centre over the gain from VDD at each frequency, the worst rejection in the pass band is 45.27, 44.29 and 42.21 dB for ch0, ch1 and ch2, and from the upper band edge to 20 kHz 46.88, 39.66 and 41.66 dB, the last two at 20 kHz (slow, 0 C). ch0's figures are those of its extracted leaves without the macro's wiring and ch1's and ch2's those of schematics in the bank, all with the reference sink alone on IREF. On the drawn macro ch0's rejection falls below these figures, in the pass band and above it, because the IREF trunk couples to BP and VCM (section 2).
 
 ![Gain from VDD to each output](doc/curves/supply_rejection.png)
 
@@ -100,7 +100,7 @@ ch2's PMOS mirrors take twice ch0's segments, because at ch0's size they gave ot
 
 ch0, the channel of the specification, is a nanowatt Gm-C band-pass channel. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and runs from a 1.7 to 1.9 V supply on SKY130 1.8 V devices and draws 0.46 uA at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 1.1 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
 
-Every block is drawn. The channel is one macro of 381.3 × 733.3 um (0.280 mm²), printed by `python3 -m layout.channel`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 492.3 Hz (slow, 70 C) to 693.3 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 594.2 Hz, a band of 420.5 to 839.3 Hz and 0.457 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 617.7 Hz and the band 438.0 to 871.1 Hz. The gain from IN over the gain from VDD is at least 45.6 dB at 618 Hz. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
+Every block is drawn. The channel is one macro of 381.3 × 733.3 um (0.280 mm²), printed by `python3 -m layout.channel`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 492.3 Hz (slow, 70 C) to 693.3 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 594.2 Hz, a band of 420.5 to 839.3 Hz and 0.457 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 617.7 Hz and the band 438.0 to 871.1 Hz. Its supply rejection falls below the 45.6 dB of its leaves (section 4), because the IREF trunk couples to BP and VCM, about 30 fF and 80 fF in the macro's extraction. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
 
 ![The channel macro](doc/layout_channel.png)
 
@@ -201,7 +201,7 @@ The code spans 6 to 27 over the corners, which leaves four codes above the slowe
 
 The headroom row runs the channel at slow, 70 C, 1.7 V with VCM at 0.45 V and IREF raised to 1.65 and 1.8 times its nominal value at the nominal code: f0 rises from 661.0 to 685.8 Hz, and Q is 1.341 and the centre gain −0.68 dB at 1.8 times. doc/notes/tuning-headroom.md gives the device that left saturation first and the resized NMOS mirrors. There node c sits at 0.25 V, and the cascode of mnc leaves saturation, which the rows allow.
 
-The supply rejection, the ratio of the gain from IN to OUT to the gain from VDD to OUT at 618 Hz (channel_psrr), is 45.57 dB at slow, 0 C to 47.60 dB at fast, 0 C, against the own row's 40 dB. It was 24.5 dB before the input wells moved to the sources and the mirrors took their cascodes (section 1, doc/notes/supply-rejection.md).
+The supply rejection, the ratio of the gain from IN to OUT to the gain from VDD to OUT at 618 Hz (channel_psrr), is 45.57 dB at slow, 0 C to 47.60 dB at fast, 0 C, against the own row's 40 dB. The bench runs the extracted leaves without the macro's wiring and sinks IREF with the reference alone, and capacitance on IREF lowers the rejection. It was 24.5 dB before the input wells moved to the sources and the mirrors took their cascodes (section 1, doc/notes/supply-rejection.md).
 
 The mismatch row runs at fast, 0 C, where THD is worst at the nominal VCM. This run catches the planted fault of an OTA output stack one unit short (offset −56.6 mV at 3 sigma) and the planted fault of an integrating capacitor one MIM unit short, whose build redraws intcap too (model centre frequency 660.9 Hz against at most 648.9 Hz).
 

@@ -85,7 +85,7 @@ The output is within 1 dB of its final amplitude at most 4.27 ms after the ramp 
 
 ## 6 Supply rejection
 
-The supply rejection is the ratio of the gain from IN to OUT to the gain from VDD to OUT, with IN quiet for the latter, at 618 Hz and at the centre frequency of the same deck's signal response (ciegm.measure.supply_rejection). The table is on the extracted ota, ota_f0, bias, buffer and intcap (channel_psrr), from the commands below.
+The supply rejection is the ratio of the gain from IN to OUT to the gain from VDD to OUT, with IN quiet for the latter, at 618 Hz and at the centre frequency of the same deck's signal response (ciegm.measure.supply_rejection). The table is on the extracted ota, ota_f0, bias, buffer and intcap (channel_psrr) without the macro's wiring, with the 100 nA sink alone on IREF, from the commands below. On the drawn macro the rejection falls below these figures, at 618 Hz and above the pass band, because the IREF trunk couples to BP and VCM, and capacitance on IREF lowers it further.
 
 ```
 signoff sim sweeps/integration.toml channel_psrr --corner tt --at temp=27 -j 2 --out build/integration/channel_psrr_tt
