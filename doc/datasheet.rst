@@ -567,7 +567,7 @@ The supply rejection is the gain from IN over the gain from VDD to the channel's
 .. image:: curves/supply_rejection.png
    :width: 80 %
 
-Figure 6 gives the gain from VDD to each output against frequency, with the gain from IN dashed, each channel at the corner and temperature of its lowest rejection at its centre. It comes from one run of `make psrr` (sweeps/psrr.py, doc/psrr.md), ch0 from channel_psrr on its extracted leaves without the macro's wiring and ch1 and ch2 from bank_psrr on their schematics with estimated wire loads, beside ch0's extracted cells. Taken as the gain from IN at the centre over the gain from VDD at each frequency, the worst rejection over every corner at 0 and 70 C is 45.27, 44.29 and 42.21 dB in the pass bands of ch0, ch1 and ch2. From the upper band edge to 20 kHz it is 46.88, 39.66 and 41.66 dB, the last two at 20 kHz (slow, 0 C). ch0's figures are those of its leaves, and on the drawn macro its rejection falls below them, above the pass band too. ch1 therefore falls just below 40 dB at the top of the audio band, where no row holds it.
+Figure 6 gives the gain from VDD to each output against frequency, with the gain from IN dashed, each channel at the corner and temperature of its lowest rejection at its centre. It comes from one run of `make psrr` (sweeps/psrr.py, doc/psrr.md), ch0 from channel_psrr on its extracted leaves without the macro's wiring and ch1 and ch2 from bank_psrr on their schematics with estimated wire loads, beside ch0's extracted cells. Taken as the gain from IN at the centre over the gain from VDD at each frequency, the worst rejection over every corner at 0 and 70 C is 45.27, 44.29 and 42.21 dB in the pass bands of ch0, ch1 and ch2. From the upper band edge to 20 kHz it is 46.88, 39.66 and 41.66 dB, the last two at 20 kHz (slow, 0 C). ch1 therefore falls just below 40 dB at the top of the audio band, where no row holds it. On the drawn macro ch0's rejection falls below its leaves' figures above the pass band too.
 
 The centre frequency follows the MIM capacitance and the Gm of the OTAs. At the nominal code the capacitor corners alone move it by about ±12 % (C1 is 33.1 pF at the high corner and 26.1 pF at the low one, from the model bench), and temperature moves it from 633.3 Hz at 0 C to 544.4 Hz at 70 C at tt. The host holds a five-bit code that scales every tail current by 9/(52 − code) against IREF. The trim bench (benches/trim.py) finds the code nearest 618 Hz at a corner by bisection on the channel's AC response, with the MIM top plates counted once, and the table gives its result at every corner and temperature in the CI run of section 3.
 

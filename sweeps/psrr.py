@@ -259,8 +259,8 @@ def channel_section(number, channel, results):
              f"band from {low:g} to {high:g} Hz and the range above it from {high:g} Hz to 20 kHz"
              + (", and the rejection of the same output in the bank's run." if bank else "."))
     if SOURCE[channel] == "channel":
-        intro += (" These are figures of the extracted leaves without the macro's wiring. On the drawn "
-                  "macro the rejection falls below them, at the centre and above the pass band.")
+        intro += (" On the drawn macro, whose IREF trunk couples to BP and VCM, the rejection falls "
+                  "below these figures, at the centre and above the pass band.")
     lines = [
         f"## {number} {channel}, {centre:g} Hz",
         "",
@@ -343,9 +343,7 @@ def render(results, corners, views, common):
         "wiring, and those of ch1 and ch2 from bank_psrr, the whole bank. Every run has VCM at 0.50 V "
         "and the nominal code 17, with a 10 kOhm source at IN and 1 pF at each output, and each corner "
         "was run at 0 and 70 C. Every run sinks 100 nA from IREF with nothing else on the pin, and "
-        "capacitance there lowers the rejection. On the drawn macro ch0's rejection falls below the "
-        "figures here, at its centre and above its pass band, because the IREF trunk couples to BP and "
-        "VCM.",
+        "capacitance there lowers the rejection.",
         "",
         "The corners are defined as follows.",
         "",

@@ -100,7 +100,7 @@ ch2's PMOS mirrors take twice ch0's segments, because at ch0's size they gave ot
 
 ch0, the channel of the specification, is a nanowatt Gm-C band-pass channel. It centres at 618 Hz, passes 437 to 875 Hz with unity gain at the centre and runs from a 1.7 to 1.9 V supply on SKY130 1.8 V devices and draws 0.46 uA at 1.8 V, the reference current excluded. Every OTA is a Krummenacher linearized OTA with a pfet_01v8_lvt input pair whose sources are joined by a diffusor pair, one diffusor gated by each input. The bias bank takes a static five-bit code that scales every tail current from 0.67 to 1.67 times its nominal value, and a search over that code tunes the centre frequency to within 1.1 % of 618 Hz at every corner and temperature. The analog ground VCM sits at 0.50 V, in the middle of the window over which the distortion rows are held.
 
-Every block is drawn. The channel is one macro of 381.3 × 733.3 um (0.280 mm²), printed by `python3 -m layout.channel`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 492.3 Hz (slow, 70 C) to 693.3 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 594.2 Hz, a band of 420.5 to 839.3 Hz and 0.457 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 617.7 Hz and the band 438.0 to 871.1 Hz. Its supply rejection falls below the 45.6 dB of its leaves (section 4), because the IREF trunk couples to BP and VCM, about 30 fF and 80 fF in the macro's extraction. The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
+Every block is drawn. The channel is one macro of 381.3 × 733.3 um (0.280 mm²), printed by `python3 -m layout.channel`, with its ports labelled on the top cell. Its extraction, every block and the wiring between them, holds the centre frequency at the nominal code over every corner in signoff/channel.toml, from 492.3 Hz (slow, 70 C) to 693.3 Hz (fast, 0 C) against 432.6 to 803.4 Hz. At tt, 27 C the channel's rows on the extracted cells give f0 594.2 Hz, a band of 420.5 to 839.3 Hz and 0.457 uA. With the MIM top plates counted once (section 4 gives why Magic's extraction counts them twice) f0 is 617.7 Hz and the band 438.0 to 871.1 Hz. Its supply rejection falls below the 45.6 dB of its leaves (section 4), because the IREF trunk couples to BP and VCM, about 30 fF and 80 fF in the macro's extraction (`signoff extract signoff/channel.toml channel`). The picture shows the macro (`make picture`): the four OTAs in two columns around the middle channel that carries BP and LP, the two integrating capacitors above, and the bias bank and the buffer below.
 
 ![The channel macro](doc/layout_channel.png)
 
@@ -201,7 +201,7 @@ The code spans 6 to 27 over the corners, which leaves four codes above the slowe
 
 The headroom row runs the channel at slow, 70 C, 1.7 V with VCM at 0.45 V and IREF raised to 1.65 and 1.8 times its nominal value at the nominal code: f0 rises from 661.0 to 685.8 Hz, and Q is 1.341 and the centre gain −0.68 dB at 1.8 times. doc/notes/tuning-headroom.md gives the device that left saturation first and the resized NMOS mirrors. There node c sits at 0.25 V, and the cascode of mnc leaves saturation, which the rows allow.
 
-The supply rejection, the ratio of the gain from IN to OUT to the gain from VDD to OUT at 618 Hz (channel_psrr), is 45.57 dB at slow, 0 C to 47.60 dB at fast, 0 C, against the own row's 40 dB. The bench runs the extracted leaves without the macro's wiring and sinks IREF with the reference alone, and capacitance on IREF lowers the rejection. It was 24.5 dB before the input wells moved to the sources and the mirrors took their cascodes (section 1, doc/notes/supply-rejection.md).
+The supply rejection, the ratio of the gain from IN to OUT to the gain from VDD to OUT at 618 Hz (channel_psrr), is 45.57 dB at slow, 0 C to 47.60 dB at fast, 0 C, against the own row's 40 dB. The bench sinks IREF with the reference alone, and capacitance on IREF lowers the rejection. It was 24.5 dB before the input wells moved to the sources and the mirrors took their cascodes (section 1, doc/notes/supply-rejection.md).
 
 The mismatch row runs at fast, 0 C, where THD is worst at the nominal VCM. This run catches the planted fault of an OTA output stack one unit short (offset −56.6 mV at 3 sigma) and the planted fault of an integrating capacitor one MIM unit short, whose build redraws intcap too (model centre frequency 660.9 Hz against at most 648.9 Hz).
 

@@ -12,7 +12,7 @@ signoff sim signoff/bank.toml bank_psrr --corner tt,slow,fast --at temp=0,70 --o
 signoff sim sweeps/psrr.toml ota_cm --corner tt,slow,fast --at temp=0,70 --out build/psrr/cm -j 3
 ```
 
-channel_psrr (signoff/ciegm.toml) runs on the extracted netlists of ota, ota_f0, bias, buffer and intcap. bank_psrr (signoff/bank.toml) runs on the extracted netlists of ota, ota_f0, bias, buffer and intcap and the schematics of ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2, intcap_ch1_bp, intcap_ch1_lp, intcap_ch2_bp and intcap_ch2_lp, with their estimated wire loads. ch0's figures come from channel_psrr, the channel's extracted leaves without the macro's wiring, and those of ch1 and ch2 from bank_psrr, the whole bank. Every run has VCM at 0.50 V and the nominal code 17, with a 10 kOhm source at IN and 1 pF at each output, and each corner was run at 0 and 70 C. Every run sinks 100 nA from IREF with nothing else on the pin, and capacitance there lowers the rejection. On the drawn macro ch0's rejection falls below the figures here, at its centre and above its pass band, because the IREF trunk couples to BP and VCM.
+channel_psrr (signoff/ciegm.toml) runs on the extracted netlists of ota, ota_f0, bias, buffer and intcap. bank_psrr (signoff/bank.toml) runs on the extracted netlists of ota, ota_f0, bias, buffer and intcap and the schematics of ota_ch1, ota_f0_ch1, ota_ch2, ota_f0_ch2, intcap_ch1_bp, intcap_ch1_lp, intcap_ch2_bp and intcap_ch2_lp, with their estimated wire loads. ch0's figures come from channel_psrr, the channel's extracted leaves without the macro's wiring, and those of ch1 and ch2 from bank_psrr, the whole bank. Every run has VCM at 0.50 V and the nominal code 17, with a 10 kOhm source at IN and 1 pF at each output, and each corner was run at 0 and 70 C. Every run sinks 100 nA from IREF with nothing else on the pin, and capacitance there lowers the rejection.
 
 The corners are defined as follows.
 
@@ -30,7 +30,7 @@ Figure 1. Gain from VDD to each output at the corner and temperature of the chan
 
 ## 3 ch0, 618 Hz
 
-The table gives the rejection of ch0 at every corner and temperature, with the pass band from 437 to 875 Hz and the range above it from 875 Hz to 20 kHz, and the rejection of the same output in the bank's run. These are figures of the extracted leaves without the macro's wiring. On the drawn macro the rejection falls below them, at the centre and above the pass band.
+The table gives the rejection of ch0 at every corner and temperature, with the pass band from 437 to 875 Hz and the range above it from 875 Hz to 20 kHz, and the rejection of the same output in the bank's run. On the drawn macro, whose IREF trunk couples to BP and VCM, the rejection falls below these figures, at the centre and above the pass band.
 
 | Corner | Gain from VDD at the centre (dB) | Rejection at the centre (dB) | Rejection at the centre in the bank (dB) | Worst in the pass band (dB) | At (Hz) | Worst above the pass band (dB) | At (Hz) |
 |--------|----------------------------------|------------------------------|------------------------------------------|-----------------------------|---------|--------------------------------|---------|
